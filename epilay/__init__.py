@@ -1,0 +1,1 @@
+"""Epilay: SKY130 row cells from hand-written SPICE subcircuits."""

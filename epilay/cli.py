@@ -1,0 +1,96 @@
+"""Command line."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import gds, layout, lef, library, netlist, rules, template
+
+ROOT = Path.cwd()
+
+
+def drawn_cells(cells: dict) -> list[str]:
+    """Every cell of the library that has a schematic."""
+    return [name for name in cells if (ROOT / "cells" / f"{name}.spice").exists()]
+
+
+def outputs(out: Path, name: str) -> list[Path]:
+    return [out / "layout" / f"{name}.json", out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef"]
+
+
+def build(arguments) -> int:
+    table = rules.load(ROOT / arguments.rules)
+    cells = library.load(ROOT / "cells" / "library.yaml")
+    shape = template.derive(table)
+    out = ROOT / arguments.out
+    names = arguments.cells or drawn_cells(cells)
+    layout.atomic_write(out / "lef" / "epilay_site.lef", lef.site().encode())
+
+    failed = 0
+    for name in names:
+        start = time.perf_counter()
+        try:
+            if name not in cells:
+                raise layout.LayoutError(f"{name}: not in cells/library.yaml")
+            spec = cells[name]
+            schematic = netlist.read(ROOT / "cells" / f"{name}.spice", spec, table, shape.wn_max, shape.wp_max,
+                                     search=[ROOT / "cells"])
+            description = layout.build(spec, schematic, shape)
+            macro = lef.macro(description)
+        except Exception as error:
+            # remove the cell's old views, so that nothing stale passes for this build
+            for path in outputs(out, name):
+                path.unlink(missing_ok=True)
+            print(f"epilay: {name}: FAILED: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        json_path, gds_path, lef_path = outputs(out, name)
+        layout.write_json(description, json_path)
+        gds.write(description, gds_path)
+        layout.atomic_write(lef_path, macro.encode())
+        seconds = time.perf_counter() - start
+        sites = description["template"]["sites"]
+        print(f"epilay: {name}: {sites} sites, {len(description['fingers'])} fingers, "
+              f"routed in {description['routing']['iterations']} attempt(s), {seconds:.2f} s")
+    return 1 if failed else 0
+
+
+def check(arguments) -> int:
+    from . import check as template_check
+
+    cells = library.load(ROOT / "cells" / "library.yaml")
+    out = ROOT / arguments.out
+    names = arguments.cells or drawn_cells(cells)
+    table = rules.load(ROOT / arguments.rules)
+    faults = 0
+    for name in names:
+        found = template_check.check(out / "layout" / f"{name}.json", out / "gds" / f"{name}.gds", table)
+        for line in found:
+            print(f"epilay check: {name}: {line}")
+        print(f"epilay check: {name}: {'FAIL' if found else 'pass'}")
+        faults += bool(found)
+    return 1 if faults else 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="epilay")
+    parser.add_argument("--rules", default="rules/sky130.yaml")
+    parser.add_argument("--out", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for command, function in (("build", build), ("check", check)):
+        sub = commands.add_parser(command)
+        sub.add_argument("cells", nargs="*")
+        sub.set_defaults(function=function)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (rules.RuleError, library.LibraryError) as error:
+        print(f"epilay: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+"""Layout description."""
+
+from __future__ import annotations
+
+import json
+import os
+import tempfile
+from pathlib import Path
+
+from . import place, route
+from .geometry import Shape, rect
+from .template import HEIGHT, RAIL_WIDTH, Template
+
+LAYER_ORDER = ["nwell", "diff", "tap", "poly", "npc", "nsdm", "psdm", "lvtn", "licon1", "li1", "mcon", "met1",
+               "areaid.sc", "li1.pin", "met1.pin"]
+RAILS = {"VGND": "bottom", "VPWR": "top"}
+
+
+class LayoutError(Exception):
+    pass
+
+
+def rails(width: int) -> list[Shape]:
+    half = RAIL_WIDTH // 2
+    return [rect("met1", 0, -half, width, half, "VGND"), rect("met1", 0, HEIGHT - half, width, HEIGHT + half, "VPWR")]
+
+
+def wells(template: Template, width: int, cls: str) -> list[Shape]:
+    over = template.nwell_overhang
+    shapes = [rect("nwell", -over, template.nwell_y, width + over, HEIGHT + over, "VPWR" if cls == "tap" else "VPB")]
+    if cls == "fill":
+        return shapes
+    edge = template.implant_overhang
+    if cls != "tap":
+        return shapes + [rect("nsdm", 0, -edge, width, template.nwell_y), rect("psdm", 0, template.nwell_y, width, HEIGHT + edge)]
+
+    # a tap takes the opposite implant over each of its taps, and the logic cells' own bands elsewhere
+    low, high = tap_bands(template)
+    return shapes + [
+        rect("nsdm", 0, -edge, width, edge), rect("psdm", 0, edge, width, low),
+        rect("nsdm", 0, low, width, template.nwell_y), rect("psdm", 0, template.nwell_y, width, high),
+        rect("nsdm", 0, high, width, HEIGHT - edge), rect("psdm", 0, HEIGHT - edge, width, HEIGHT + edge),
+    ]
+
+
+def tap_span(template: Template) -> tuple[int, int]:
+    """The p-tap's lower and upper edge; the n-tap mirrors it."""
+    r = template.rules.nm
+    bottom = template.implant_overhang + r("implant_diff_enclosure")
+    return bottom, bottom + r("licon_size") + 2 * r("licon_tap_enclosure_one")
+
+
+def tap_bands(template: Template) -> tuple[int, int]:
+    r = template.rules.nm
+    low = tap_span(template)[1] + r("implant_diff_enclosure")
+    return low, HEIGHT - low
+
+
+def tap_shapes(template: Template, width: int) -> list[Shape]:
+    """A p-tap under VGND and an n-tap under VPWR, each tied straight to its rail."""
+    r = template.rules.nm
+    size = r("licon_size")
+    x0, x1 = r("diff_space") // 2, width - r("diff_space") // 2
+    x = width // 2
+    t0, t1 = tap_span(template)
+    shapes = []
+    for net, bottom in (("VGND", True), ("VPWR", False)):
+        licon = (t0 + r("licon_tap_enclosure_one"), t1 - r("licon_tap_enclosure_one"))
+        contact = template.rail_contact_y
+        tap = (t0, t1)
+        li = (contact[0], licon[1] + r("li_licon_enclosure_one"))
+        if not bottom:
+            licon, contact, tap, li = (tuple(sorted(HEIGHT - v for v in pair)) for pair in (licon, contact, tap, li))
+        shapes += [
+            rect("tap", x0, tap[0], x1, tap[1], net),
+            rect("licon1", x - size // 2, licon[0], x + size // 2, licon[1], net),
+            rect("li1", x - size // 2, li[0], x + size // 2, li[1], net),
+            rect("mcon", x - size // 2, contact[0], x + size // 2, contact[1], net),
+        ]
+    return shapes
+
+
+def build(spec, schematic, template: Template) -> dict:
+    """Place and route one cell and return its layout description."""
+    ports = list(spec.port_names)
+    if spec.cls in ("tap", "fill"):
+        width = template.site
+        shapes = rails(width) + wells(template, width, spec.cls)
+        if spec.cls == "tap":
+            shapes += tap_shapes(template, width)
+        return describe(spec, template, width, 0, [], [], [], shapes, {}, None)
+
+    signals = [port.name for port in spec.ports if port.use == "signal"]
+    placement = place.place_rows(spec.name, spec.cls, schematic, template, ports)
+    width = placement.width
+    base = list(placement.shapes)
+    nets = sorted({shape.net for shape in base if shape.net} | {net for net in placement.gate_nets.values()})
+
+    # try poly contact choices until one routes
+    options = place.polycon_options(template, placement)
+    if not options:
+        raise LayoutError(f"{spec.name}: no poly contact assignment clears the fixed shapes")
+    failures = []
+    for contacts in options:
+        pc_shapes, lines = [], dict(placement.poly_lines)
+        for contact in contacts:
+            licon, pad, li = place.polycon_shapes(template, placement, contact)
+            pc_shapes += [licon, pad, li]
+            lines[contact.gate] = place.line_to(template, lines[contact.gate], pad)
+        fixed = base + pc_shapes + rails(width)
+        try:
+            routed = route.route(template, placement.columns, [s for s in fixed if s.layer in ("li1", "met1", "mcon")],
+                                 nets, signals, RAILS)
+        except route.RouteError as error:
+            failures.append(str(error))
+            continue
+        shapes = base + pc_shapes + list(lines.values()) + rails(width) + wells(template, width, spec.cls) + routed.shapes
+        if contacts:
+            shapes.append(rect("npc", 0, template.npc_band[0], width, template.npc_band[1]))
+        return describe(spec, template, width, placement.columns, placement.strips, placement.stacks, contacts, shapes,
+                        routed.pins, routed)
+    raise LayoutError(f"{spec.name}: no poly contact choice routes ({failures[-1]})")
+
+
+def describe(spec, template, width, columns, strips, stacks, contacts, shapes, pins, routed) -> dict:
+    shapes = list(shapes) + [rect("areaid.sc", 0, 0, width, HEIGHT)]
+    labels = []
+
+    # pins: signals on li1 crossings, rails on met1, wells by their own layers
+    pin_entries = []
+    half = template.rules.nm("mcon_size") // 2
+    for port in spec.ports:
+        entry = {"name": port.name, "direction": port.direction, "use": port.use}
+        if port.name in pins:
+            x, y = pins[port.name]
+            entry.update(layer="li1", crossing=[x, y])
+            shapes.append(rect("li1.pin", x - half, y - half, x + half, y + half, port.name))
+            labels.append({"layer": "li1.label", "text": port.name, "x": x, "y": y})
+        elif port.name in RAILS:
+            y = 0 if port.name == "VGND" else HEIGHT
+            entry.update(layer="met1")
+            shapes.append(rect("met1.pin", 0, y - RAIL_WIDTH // 2, width, y + RAIL_WIDTH // 2, port.name))
+            labels.append({"layer": "met1.label", "text": port.name, "x": width // 2, "y": y})
+        elif port.name == "VPB":
+            entry.update(layer="nwell")
+            labels.append({"layer": "nwell.label", "text": port.name, "x": width // 2, "y": HEIGHT})
+        elif port.name == "VNB":
+            entry.update(layer="pwell")
+            labels.append({"layer": "pwell.label", "text": port.name, "x": width // 2, "y": 0})
+        else:
+            raise LayoutError(f"{spec.name}: port {port.name} has no pin")
+        pin_entries.append(entry)
+
+    ordered = sorted(shapes, key=lambda s: (LAYER_ORDER.index(s.layer), s.rect, s.net or ""))
+    unique = []
+    for shape in ordered:
+        if not unique or unique[-1] != shape:
+            unique.append(shape)
+
+    fingers = []
+    for strip in strips:
+        for index, finger in enumerate(strip.fingers):
+            fingers.append({"name": finger.name, "device": finger.device, "row": finger.row, "vt": finger.vt,
+                            "gate": finger.gate, "left": strip.nets[index], "right": strip.nets[index + 1],
+                            "width": finger.width, "column": strip.start + index})
+    return {
+        "cell": spec.name,
+        "class": spec.cls,
+        "generator": "epilay",
+        "template": {
+            "height": template.height, "site": template.site, "sites": width // template.site, "width": width,
+            "n_row": [template.n_bottom, template.n_top], "p_row": [template.p_bottom, template.p_top],
+            "nwell_y": template.nwell_y, "rail_width": RAIL_WIDTH,
+        },
+        "columns": columns,
+        "fingers": sorted(fingers, key=lambda f: (f["row"], f["column"])),
+        "contacts": [{"net": s.net, "row": s.row, "column": s.column, "x": s.x, "licons": [list(c) for c in s.licons]}
+                     for s in stacks],
+        "poly_contacts": [{"net": c.net, "gate": c.gate, "column": c.column, "track": c.track, "x": c.x, "y": c.y}
+                          for c in contacts],
+        "routing": {"iterations": routed.iterations if routed else 0, "met1_tracks": routed.met1_tracks if routed else []},
+        "pins": pin_entries,
+        "shapes": [shape.to_json() for shape in unique],
+        "labels": labels,
+    }
+
+
+def write_json(description: dict, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(description, indent=1, sort_keys=False) + "\n"
+    atomic_write(path, text.encode())
+
+
+def atomic_write(path: Path, data: bytes):
+    """Write through a temporary file, so that a failed build leaves no half-written view."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(data)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def read_json(path: Path) -> dict:
+    try:
+        description = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise LayoutError(f"{path}: no layout description") from None
+    except json.JSONDecodeError as error:
+        raise LayoutError(f"{path}: not readable: {error}") from None
+    for key in ("cell", "class", "template", "shapes", "pins", "labels"):
+        if key not in description:
+            raise LayoutError(f"{path}: no '{key}' entry")
+    return description

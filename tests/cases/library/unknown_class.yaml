@@ -1,0 +1,16 @@
+# class that the generator does not know
+
+cells:
+  inv_1:
+    class: macro
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!A"}
+    drive: 1
+    kit: sky130_fd_sc_hd__inv_1
+    pass: []

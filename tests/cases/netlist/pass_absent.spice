@@ -1,0 +1,6 @@
+* library lists a pass device that the schematic lacks
+
+.subckt pass_1 A S VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends pass_1

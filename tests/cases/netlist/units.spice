@@ -1,0 +1,6 @@
+* sizes with SPICE suffixes
+
+.subckt inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=650000u L=150000u M=1 nf=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends inv_1

@@ -1,0 +1,60 @@
+"""Cell library tests."""
+
+from pathlib import Path
+
+import pytest
+
+from epilay import library
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "library"
+
+CORE = ["inv_1", "inv_4", "buf_2", "gdi_and2_1", "gdi_or2_1", "gdi_mux2_1", "gdi_mux2_2",
+        "gdi_eafa_1", "gdi_fa_1", "conb_1", "tap_1", "fill_1"]
+
+# file, part of the message
+REJECTED = [
+    ("bad_direction.yaml", "port Y: direction 'outward' is not one of input, output, inout"),
+    ("unknown_pin.yaml", "function of Y names B, which is no input pin"),
+    ("port_order.yaml", "ports A Y VGND VNB VPB VPWR are not in library order"),
+    ("supply_order.yaml", "ports A VNB VGND VPB VPWR Y are not in library order"),
+    ("garbled.yaml", "not readable as YAML"),
+    ("missing_key.yaml", "missing keys: drive"),
+    ("duplicate_port.yaml", "duplicate ports: A"),
+    ("unknown_class.yaml", "class 'macro' is not one of logic, tap, fill"),
+    ("bad_use.yaml", "port VPB must be inout with use power"),
+    ("bad_function.yaml", "function of Y: operand missing"),
+    ("nokit.yaml", "kit 'nokit__inv_1' does not name a sky130_fd_sc_hd__* cell"),
+    ("nosuch.yaml", "no such library file"),
+]
+
+
+def test_real_library():
+    cells = library.load(ROOT / "cells" / "library.yaml")
+    print(f"cells/library.yaml: {len(cells)} cells, {', '.join(cells)}")
+    assert list(cells) == CORE
+
+    adder = cells["gdi_fa_1"]
+    print(f"gdi_fa_1: inputs {adder.inputs}, outputs {adder.outputs}, functions {adder.functions}")
+    assert adder.port_names == ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
+    assert adder.functions == {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}
+
+    tie = cells["conb_1"]
+    print(f"conb_1: inputs {tie.inputs}, outputs {tie.outputs}, functions {tie.functions}")
+    assert tie.inputs == () and tie.functions == {"HI": "1", "LO": "0"}
+
+    for name in ("tap_1", "fill_1"):
+        cell = cells[name]
+        print(f"{name}: class {cell.cls}, ports {cell.port_names}, drive {cell.drive}")
+        assert cell.port_names == ("VGND", "VPWR") and cell.functions == {} and cell.drive == 0
+    assert all(cell.kit.startswith("sky130_fd_sc_hd__") for cell in cells.values())
+
+
+@pytest.mark.parametrize("name, message", REJECTED, ids=[case[0] for case in REJECTED])
+def test_rejected(name, message):
+    with pytest.raises(library.LibraryError) as caught:
+        library.load(CASES / name)
+    text = str(caught.value)
+    print(f"{name}: {text.replace(f'{CASES}/', '').splitlines()[0]}")
+    assert text.startswith(f"{CASES / name}: ")
+    assert message in text
