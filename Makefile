@@ -1,0 +1,45 @@
+# Epilay cell library
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+EPILAY := $(PY) -m epilay.cli
+SIGNOFF ?= signoff
+STAGE := scripts/stage
+
+.PHONY: all venv cells views test signoff check clean
+
+all: cells
+
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "Python 3.11 is needed")'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# build every cell that has a schematic, then hold it to the template
+cells: venv
+	$(STAGE) cells sh -c '$(EPILAY) build && $(EPILAY) check'
+
+# copy the built views that are committed
+views: cells
+	cp build/layout/*.json layout/
+	cp build/lef/*.lef lef/
+
+test: venv
+	$(STAGE) unit-tests $(PY) -m pytest
+
+signoff: cells
+	$(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml
+
+check:
+	$(STAGE) set-up $(MAKE) --no-print-directory venv
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory cells
+	@status=0; $(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml || status=$$?; \
+	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+# empty kit rule name
+
+poly_width: {rule: " ", value: 0.15}

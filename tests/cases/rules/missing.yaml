@@ -1,0 +1,3 @@
+# poly spacing dropped
+
+poly_space: null

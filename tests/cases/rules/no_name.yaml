@@ -1,0 +1,3 @@
+# no kit rule name
+
+poly_width: {value: 0.15}

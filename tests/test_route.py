@@ -1,0 +1,64 @@
+"""Grid router."""
+
+from pathlib import Path
+
+import pytest
+
+from epilay import rules, route, template
+from epilay.geometry import rect
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def shape():
+    return template.derive(rules.load(ROOT / "rules" / "sky130.yaml"))
+
+
+def pad(net, column, track, grid):
+    x, y = grid.x(column), grid.y(track)
+    return rect("li1", x - 85, y - 85, x + 85, y + 85, net)
+
+
+def test_two_pads_join_on_li1():
+    tpl = shape()
+    grid = route.Grid(tpl, 3, {})
+    fixed = [pad("N", 0, 3, grid), pad("N", 3, 3, grid)]
+    routed = route.route(tpl, 3, fixed, ["N"], ["N"], {})
+    layers = {s.layer for s in routed.shapes}
+    assert layers == {"li1"}
+    assert routed.pins["N"][1] == tpl.track_y(3)
+    print(f"two pads joined on li1 in {routed.iterations} attempt(s), pin at {routed.pins['N']}")
+
+
+def test_walled_net_is_reported_by_name():
+    tpl = shape()
+    grid = route.Grid(tpl, 4, {})
+    fixed = [pad("N", 0, 4, grid), pad("N", 4, 4, grid)]
+    # a wall of another net across every track on both layers in column 2
+    x = grid.x(2)
+    fixed += [rect("li1", x - 85, 0, x + 85, 3330, "WALL"), rect("met1", x - 115, 300, x + 115, 3030, "WALL")]
+    with pytest.raises(route.RouteError, match="net N could not be routed"):
+        route.route(tpl, 4, fixed, ["N", "WALL"], [], {})
+    print("a walled net fails with its name")
+
+
+def test_blocked_li1_goes_over_met1():
+    tpl = shape()
+    grid = route.Grid(tpl, 4, {})
+    fixed = [pad("N", 0, 4, grid), pad("N", 4, 4, grid)]
+    x = grid.x(2)
+    fixed.append(rect("li1", x - 85, 0, x + 85, 3330, "WALL"))
+    routed = route.route(tpl, 4, fixed, ["N", "WALL"], [], {})
+    assert any(s.layer == "met1" and s.net == "N" for s in routed.shapes)
+    assert any(s.layer == "mcon" and s.net == "N" for s in routed.shapes)
+    print(f"li1 wall crossed on met1 tracks {routed.met1_tracks}")
+
+
+def test_rail_net_drops_to_its_rail():
+    tpl = shape()
+    grid = route.Grid(tpl, 1, {"VGND": "bottom"})
+    fixed = [pad("VGND", 0, 1, grid)]
+    routed = route.route(tpl, 1, fixed, ["VGND"], [], {"VGND": "bottom"})
+    contacts = [s for s in routed.shapes if s.layer == "mcon"]
+    assert contacts and all(s.y0 == -85 and s.y1 == 85 for s in contacts)
+    print("a VGND pad drops to a contact on the rail")
