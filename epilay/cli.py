@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import gds, layout, lef, library, netlist, rules, template
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def drawn_cells(cells: dict) -> list[str]:

@@ -106,7 +106,8 @@ def build(spec, schematic, template: Template) -> dict:
         for contact in contacts:
             licon, pad, li = place.polycon_shapes(template, placement, contact)
             pc_shapes += [licon, pad, li]
-            lines[contact.gate] = place.line_to(template, lines[contact.gate], pad)
+            for gate in contact.gates:
+                lines[gate] = place.line_to(template, lines[gate], pad)
         fixed = base + pc_shapes + rails(width)
         try:
             routed = route.route(template, placement.columns, [s for s in fixed if s.layer in ("li1", "met1", "mcon")],
@@ -176,7 +177,7 @@ def describe(spec, template, width, columns, strips, stacks, contacts, shapes, p
         "fingers": sorted(fingers, key=lambda f: (f["row"], f["column"])),
         "contacts": [{"net": s.net, "row": s.row, "column": s.column, "x": s.x, "licons": [list(c) for c in s.licons]}
                      for s in stacks],
-        "poly_contacts": [{"net": c.net, "gate": c.gate, "column": c.column, "track": c.track, "x": c.x, "y": c.y}
+        "poly_contacts": [{"net": c.net, "gates": list(c.gates), "column": c.column, "track": c.track, "x": c.x, "y": c.y}
                           for c in contacts],
         "routing": {"iterations": routed.iterations if routed else 0, "met1_tracks": routed.met1_tracks if routed else []},
         "pins": pin_entries,

@@ -31,7 +31,7 @@ class Stack:
 @dataclasses.dataclass
 class PolyContact:
     net: str
-    gate: int
+    gates: tuple[int, ...]   # adjacent gate columns of one net, strapped in poly
     column: int
     track: int
     x: int = 0
@@ -206,16 +206,28 @@ def polycon_shapes(template: Template, placement: Placement, contact: PolyContac
     y = template.track_y(contact.track)
     contact.x, contact.y = x, y
     net = contact.net
-    gate_x = template.gate_x(contact.gate)
+    first, last = template.gate_x(min(contact.gates)), template.gate_x(max(contact.gates))
     half_poly = r("poly_width") // 2
     pad_x = size // 2 + r("licon_poly_enclosure")
     pad_y = size // 2 + r("licon_poly_enclosure_one")
     li_x = size // 2 + r("li_licon_enclosure_one")
     return [
         square("licon1", x, y, size, net),
-        rect("poly", min(x - pad_x, gate_x - half_poly), y - pad_y, max(x + pad_x, gate_x + half_poly), y + pad_y, net),
+        rect("poly", min(x - pad_x, first - half_poly), y - pad_y, max(x + pad_x, last + half_poly), y + pad_y, net),
         rect("li1", x - li_x, y - size // 2, x + li_x, y + size // 2, net),
     ]
+
+
+def gate_runs(placement: Placement) -> list[tuple[str, tuple[int, ...]]]:
+    """Adjacent gate columns of one net, which share one poly strap and one contact."""
+    runs = []
+    for gate in sorted(placement.gate_nets):
+        net = placement.gate_nets[gate]
+        if runs and runs[-1][0] == net and runs[-1][1][-1] == gate - 1:
+            runs[-1] = (net, runs[-1][1] + (gate,))
+        else:
+            runs.append((net, (gate,)))
+    return runs
 
 
 def line_to(template: Template, line: Shape, pad: Shape) -> Shape:
@@ -226,7 +238,6 @@ def line_to(template: Template, line: Shape, pad: Shape) -> Shape:
 def polycon_options(template: Template, placement: Placement):
     """Poly contact assignments, best first, each clear of the others and of every fixed shape."""
     r = template.rules.nm
-    gates = sorted(placement.gate_nets)
     fixed_li = [stack.li for stack in placement.stacks]
 
     # columns whose strap a diffusion net must cross are worth keeping free
@@ -238,28 +249,28 @@ def polycon_options(template: Template, placement: Placement):
         if len(rows) == 2 and rows["n"] == rows["p"]:
             crossing.add(column)
 
+    runs = gate_runs(placement)
     candidates = {}
-    for gate in gates:
-        net = placement.gate_nets[gate]
+    for net, members in runs:
         options = []
-        for column in (gate - 1, gate):
+        for column in range(members[0] - 1, members[-1] + 1):
             for track in template.polycon_tracks:
-                contact = PolyContact(net, gate, column, track)
+                contact = PolyContact(net, members, column, track)
                 pad_shapes = polycon_shapes(template, placement, contact)
-                poly = line_to(template, placement.poly_lines[gate], pad_shapes[1])
-                shapes = pad_shapes + [poly]
-                if not clear(template, shapes, [line for g, line in placement.poly_lines.items() if g != gate], fixed_li):
+                lines = [line_to(template, placement.poly_lines[gate], pad_shapes[1]) for gate in members]
+                others = [line for gate, line in placement.poly_lines.items() if gate not in members]
+                if not clear(template, pad_shapes + lines, others, fixed_li):
                     continue
                 cost = (column in crossing) * 10 + (track != template.polycon_tracks[0])
-                options.append((cost, contact, shapes))
+                options.append((cost, contact, pad_shapes + lines))
         if not options:
-            raise PlaceError(f"gate column {gate} ({net}) has no room for a poly contact")
-        candidates[gate] = sorted(options, key=lambda option: (option[0], option[1].column, option[1].track))
+            raise PlaceError(f"gate columns {', '.join(map(str, members))} ({net}) have no room for a poly contact")
+        candidates[members] = sorted(options, key=lambda option: (option[0], option[1].column, option[1].track))
 
     # search the combinations by total cost, bounded by count
     found = []
     examined = 0
-    for combination in itertools.product(*(candidates[gate] for gate in gates)):
+    for combination in itertools.product(*(candidates[members] for _, members in runs)):
         examined += 1
         if examined > POLYCON_SEARCH:
             break

@@ -1,3 +1,3 @@
 # empty kit rule name
 
-poly_width: {rule: " ", value: 0.15}
+poly_width: {rule: "", value: 0.15}

@@ -1,0 +1,180 @@
+Design review
+=============
+
+Before the generator was built, the plan in *Epilay architecture* was read in
+three separate passes, each looking for one kind of failure: ordinary
+operation, limits and mode changes, and budgets. The findings are set out in
+*Design review of the architecture*. This page keeps each finding with its
+failing case, its severity, its fix and the test or run that covers it.
+
+Only the first part of the plan is built so far. It consists of the generator
+skeleton with the cells inv_1 and tap_1, the rule table and its reader, the
+netlist reader, folding, Euler ordering, and the template with its check. A
+finding whose fix lies in a later part has no test yet. Its row names the entry
+in ``signoff/pending`` that stays open until that part is built, and you can
+see the open entries at the end of a ``make check`` run.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Tap pitch
+     - With the full tap pitch of about 29 um given to ``tapcell -distance``,
+       a diffusion at the start of an odd row is about 29 um from any tap, and
+       LU.2 and LU.3 fail in Magic.
+     - blocks the routed block
+     - A tap study models OpenROAD's alternating pattern and the row starts
+       and sets D to about 14 um. tap_1 is also placed as the end cap, and a
+       check of the placed DEF reports the worst diffusion-to-tap distance.
+     - Nothing yet. The study and the check wait under
+       ``brief:study:tap_pitch`` and ``brief:block:tap_check``.
+   * - R2 lvtn spacing
+     - In the N row of gdi_and2_1 the only Euler trail puts the lvt pass gate
+       one column from a standard gate across shared diffusion, which breaks
+       Magic's lvtn.3a and lvtn.3b.
+     - breaks zero DRC
+     - Euler graphs are built per threshold type, with a diffusion break and
+       one empty column at a threshold change. The lvtn rules are taken from
+       Magic's deck.
+     - Partly. ``rules/sky130.yaml`` holds lvtn.3a (0.36 um) and lvtn.3b
+       (0.415 um) as ``lvtn_gate_space`` and ``lvtn_gate_space_sd``.
+       ``tests/test_euler.py`` splits a row of mixed standard and lvt fingers
+       into separate strips with an empty column between them. The lvtn region
+       is drawn with gdi_and2_1 and waits under ``brief:generator:lvt``.
+   * - R3 Tap implants
+     - Full-width logic implants put psdm on the n-tap of tap_1, so VPB is
+       not tied (Magic diff/tap.11 and nwell.4) and LVS fails.
+     - blocks a central cell
+     - tap_1 has its own implant bands, psdm over the p-tap at VGND and
+       nsdm over the n-tap at VPWR. The template check reads implant edges by
+       cell class.
+     - ``tests/test_check.py`` (``test_cell_passes``,
+       ``test_tap_with_logic_implants`` and ``test_logic_with_tap_bands``),
+       and sign-off drc, abutment and lvs on tap_1, which pass.
+   * - R4 RTL of the block
+     - Written as behaviour, the block loses its EAFA cells and conb_1 in
+       synthesis. Written with instances, the stock sky130hd run stops at
+       ``hierarchy -check``. The floorplan step removes slice cells whose
+       outputs reach no port.
+     - breaks the block and the comparison
+     - The RTL instantiates gdi_eafa_1 and conb_1, the kit run reads their
+       behavioural models as RTL, and every slice output reaches a port.
+     - Nothing yet. The block waits under ``brief:block:eahseta16``.
+   * - R5 CI budget
+     - A run of 30 minutes on 8 cores takes about 90 minutes on 2 cores,
+       because the pooled stages slow by four.
+     - breaks the 60-minute limit
+     - Budgets are set for 2 cores and must add up to less than 50 minutes
+       under ``taskset -c 0,1``. Work is bounded by counts, and the time of
+       each stage is printed.
+     - Partly. The CI run prints the time of each stage. The timing of the
+       full budget on 2 cores waits until all stages exist, under
+       ``brief:ci:two_cores``.
+   * - R6 Skewed corners
+     - At fs, -40 C and 1.60 V an nMOS-passed 1 stays below the switching
+       point of the restoring inverter. At sf a pMOS-passed 0 stays above it.
+     - breaks the swing floor once phase 2 lands
+     - Pass paths are nMOS only (the F2 form), with lvt devices where needed,
+       a restoring inverter skewed low and a pMOS keeper. The level study must
+       show a margin of 100 mV at every corner the library carries.
+     - Nothing yet, because no GDI cell exists. The studies wait under
+       ``brief:study:level`` and ``brief:study:level_full``, and the swing
+       rows under ``epilay:spec:swing_*``.
+   * - R7 Folding window
+     - An nMOS of W = 0.80 um needs two fingers of 0.40 um, below the 0.42 um
+       minimum. Three equal fingers of 1.55 um leave the 5 nm grid.
+     - a legal netlist fails to build
+     - The netlist reader rejects a W between the row maximum and 0.84 um with
+       file and line. Fingers are near-equal, on the grid, and add up to W.
+     - ``tests/test_fold.py`` and ``tests/test_netlist.py``
+       (``test_rejected[w_080.spice]``).
+   * - R8 Zero-valued rules
+     - ct.4 (li1 over mcon) is 0 um, and the reader rejected it as
+       non-positive.
+     - breaks the rule-table requirement
+     - Zero is legal and a negative value is not.
+     - ``tests/test_rules.py`` (``test_zero_rule`` and
+       ``test_rejected[negative.yaml]``).
+   * - R9 Model loading
+     - Each further load of the kit's models in one ngspice process takes
+       longer (7.8, 23.4, then 49.6 s).
+     - breaks the characterisation budget
+     - One fresh process per cell and corner, with ``alter`` inside it.
+     - Nothing yet. The harness waits under ``brief:views:ngspice_harness``.
+   * - R10 Area goals
+     - The goals of 7 sites for gdi_mux2_1 and 12 for gdi_eafa_1 cannot be
+       met, since the circuits need about 8 and 13.
+     - blocks SIGNOFF PASS for good
+     - The goals are removed from the locked limits, and area is reported
+       against the kit.
+     - Partly. The locked limits hold no area goal. The area rows of the
+       datasheets wait under ``brief:views:datasheets``.
+   * - R11 Swap patch
+     - A patch that swaps A and B on the ``.subckt`` line is refused by the
+       netlist reader. The build stops, and sign-off counts the crash as no
+       catch.
+     - the fault would crash instead of being caught
+     - The patch swaps the device connections inside the subcircuit.
+     - Nothing yet. The fault waits under ``brief:fault:ab_swap``.
+
+Notes
+-----
+
+R2 lvtn spacing
+~~~~~~~~~~~~~~~
+
+The break at a threshold change is tested on the Euler graphs only. No cell of
+the library has an lvt device yet, so no layout contains lvtn, and sign-off DRC
+with Magic's full rules cannot judge lvtn.3a and lvtn.3b until gdi_and2_1 is
+drawn. The fix is described in *Epilay architecture*, section Cell template.
+
+R3 Tap implants
+~~~~~~~~~~~~~~~
+
+The template check holds inv_1 and tap_1 each to the implant rule of its
+class, and both pass as built. inv_1 drawn with the tap bands must fail, and so
+must tap_1 drawn with full-width bands. The bands are set in ``epilay/layout.py``
+(``wells`` and ``tap_bands``).
+
+R7 Folding window
+~~~~~~~~~~~~~~~~~
+
+The fold tests cover 0.80 um, which fails, and 1.55 um, which gives fingers of
+0.52, 0.515 and 0.515 um. They also cover widths just around the row maximum
+and around 0.84 um. The netlist reader stops a W inside the window before
+folding runs, so the error reaches you with the file and line of the device.
+
+R8 Zero-valued rules
+~~~~~~~~~~~~~~~~~~~~
+
+The reader tests load the real table and read ct.4 as zero, and they also load
+ct.4 written as an integer 0. A negative value is refused with the key and the
+kit rule name in the message. The same tests hold the reader to its other
+refusals: a value off the 5 nm grid, a missing rule, a rule with no kit name or
+an empty one, a value that is not a number, garbled YAML and a missing file.
+Each case in ``tests/cases/rules`` is a one-entry edit that is merged over
+``rules/sky130.yaml`` before it is read, so the cases follow the real table.
+
+R10 Area goals
+~~~~~~~~~~~~~~
+
+The locked limits (``signoff/epilay.limits.toml``) were searched for an area
+entry, and none was found. Area is not gated, and the datasheets will set each
+cell beside its nearest kit cell.
+
+R11 Swap patch
+~~~~~~~~~~~~~~
+
+The refusal that makes the patch crash is already tested.
+``tests/test_netlist.py`` (``test_rejected[port_order.spice]``) shows that the
+reader stops on a port list that differs from the library. When you plant the
+fault, leave the ``.subckt`` line as it is and swap the connections of the
+devices.
