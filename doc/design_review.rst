@@ -46,7 +46,7 @@ Findings
        Magic's deck.
      - Partly. ``rules/sky130.yaml`` holds lvtn.3a (0.36 um) and lvtn.3b
        (0.415 um) as ``lvtn_gate_space`` and ``lvtn_gate_space_sd``.
-       ``tests/test_euler.py`` splits a row of mixed standard and lvt fingers
+       ``tests/test_euler.py`` (``test_mixed_threshold``) splits a row of mixed standard and lvt fingers
        into separate strips with an empty column between them. The lvtn region
        is drawn with gdi_and2_1 and waits under ``brief:generator:lvt``.
    * - R3 Tap implants
@@ -94,7 +94,8 @@ Findings
      - a legal netlist fails to build
      - The netlist reader rejects a W between the row maximum and 0.84 um with
        file and line. Fingers are near-equal, on the grid, and add up to W.
-     - ``tests/test_fold.py`` and ``tests/test_netlist.py``
+     - ``tests/test_fold.py`` (``test_three_fingers``, ``test_window_width``,
+       ``test_two_minimum_fingers``) and ``tests/test_netlist.py``
        (``test_rejected[w_080.spice]``).
    * - R8 Zero-valued rules
      - ct.4 (li1 over mcon) is 0 um, and the reader rejected it as

@@ -2,9 +2,8 @@
 
 from __future__ import annotations
 
-import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import networkx as nx
 
@@ -12,9 +11,8 @@ ROWS = ("n", "p")
 THRESHOLDS = ("std", "lvt")
 
 # search limits
-VARIANTS = 1000
-ARRANGEMENTS = 5000
-PAIRS = 1000
+ARRANGEMENTS = 300
+PAIRS = 1200
 
 
 class EulerError(Exception):
@@ -48,6 +46,7 @@ class _Flat:
     lefts: list[str]
     rights: list[str]
     starts: list[bool]
+    moves: list[tuple[tuple[int, str | None], ...]] = field(default_factory=list)
 
 
 def _check(fingers: list[Finger]) -> None:
@@ -125,64 +124,6 @@ def _signature(trail):
     return tuple((finger.gate, left, right) for finger, left, right in trail)
 
 
-def _distinct_permutations(items):
-    items = sorted(items)
-    while True:
-        yield tuple(items)
-
-        # step to the next permutation in lexicographic order
-        pivot = len(items) - 2
-        while pivot >= 0 and items[pivot] >= items[pivot + 1]:
-            pivot -= 1
-        if pivot < 0:
-            return
-        swap = len(items) - 1
-        while items[swap] <= items[pivot]:
-            swap -= 1
-        items[pivot], items[swap] = items[swap], items[pivot]
-        items[pivot + 1:] = reversed(items[pivot + 1:])
-
-
-def _variants(trail, rank):
-    forms = [trail]
-    if trail[0][1] == trail[-1][2]:
-        forms = [trail[shift:] + trail[:shift] for shift in range(len(trail))]
-    forms += [_reverse(form) for form in forms]
-
-    # Fingers between the same two nets can trade places in a trail. Try gate orders that follow
-    # the other row first, because those are the ones that line up.
-    classes = {}
-    for finger, left, right in trail:
-        classes.setdefault(frozenset((left, right)), []).append(finger)
-    names = list(classes)
-    orders = [
-        _distinct_permutations((rank.get(finger.gate, len(rank)), finger.gate) for finger in classes[name])
-        for name in names
-    ]
-
-    def generate():
-        for choice in itertools.product(*orders):
-            for form in forms:
-                pools = {}
-                for name, sequence in zip(names, choice):
-                    for _, gate in sequence:
-                        pools.setdefault((name, gate), [])
-                    for finger in sorted(classes[name], key=lambda finger: finger.name):
-                        pools[(name, finger.gate)].append(finger)
-                queues = {name: iter(gate for _, gate in sequence) for name, sequence in zip(names, choice)}
-                filled = []
-                for _, left, right in form:
-                    name = frozenset((left, right))
-                    filled.append((pools[(name, next(queues[name]))].pop(0), left, right))
-                yield filled
-
-    # drop forms that differ only in interchangeable fingers
-    unique = {}
-    for form in itertools.islice(generate(), VARIANTS):
-        unique.setdefault(_signature(form), form)
-    return list(unique.values())
-
-
 def _key(arrangement):
     return tuple((vt, _signature(trail)) for vt, trail in arrangement)
 
@@ -191,22 +132,108 @@ def _mirror(arrangement):
     return tuple((vt, _reverse(trail)) for vt, trail in reversed(arrangement))
 
 
-def _arrangements(row_trails, rank):
-    if not row_trails:
+def _arrangements(fingers, need, rank):
+    if not fingers:
         return [()]
-    variants = [_variants(trail, rank) for _, trail in row_trails]
-    vts = [vt for vt, _ in row_trails]
+    ordered = sorted(fingers, key=lambda finger: (rank.get(finger.gate, len(rank)), finger.name))
+    found = []
 
-    # enumerate trail orders and forms
-    def generate():
-        for permutation in itertools.permutations(range(len(row_trails))):
-            for forms in itertools.product(*(variants[index] for index in permutation)):
-                yield tuple((vts[index], form) for index, form in zip(permutation, forms))
+    # number the nets of each threshold type, plus one loose end for a growing strip
+    nodes = {}
+    for finger in ordered:
+        for net in (finger.drain, finger.source):
+            nodes.setdefault((finger.vt, net), len(nodes))
+    ends = [(nodes[(finger.vt, finger.drain)], nodes[(finger.vt, finger.source)]) for finger in ordered]
+    loose = len(nodes)
+    counts = {}
 
-    unique = {}
-    for arrangement in itertools.islice(generate(), ARRANGEMENTS):
-        unique.setdefault(_key(arrangement), arrangement)
-    return list(unique.values())
+    # Count the fewest trails that cover the fingers left in mask. A tail adds a pendant edge at
+    # that node, which stands for the strip still growing from it.
+    def count(mask, tail=None):
+        if (mask, tail) in counts:
+            return counts[(mask, tail)]
+        edges = [ends[index] for index in range(len(ordered)) if mask >> index & 1]
+        if tail is not None:
+            edges.append((tail, loose))
+        parent = list(range(loose + 1))
+        degree = [0] * (loose + 1)
+
+        def root(node):
+            while parent[node] != node:
+                node = parent[node]
+            return node
+
+        for left, right in edges:
+            degree[left] += 1
+            degree[right] += 1
+            parent[root(left)] = root(right)
+        odd = {}
+        for node in range(loose + 1):
+            if degree[node]:
+                odd[root(node)] = odd.get(root(node), 0) + degree[node] % 2
+        counts[(mask, tail)] = sum(max(1, number // 2) for number in odd.values())
+        return counts[(mask, tail)]
+
+    # Grow strips left to right, so that every trail cover, order and orientation comes up. Fingers
+    # of the same type, gate and nets can trade places, so only the first of them is tried.
+    def grow(strips, mask, quota, spread):
+        if not mask:
+            found.append(tuple((vt, list(trail)) for vt, trail in strips))
+            return 1
+        left_over = [(index, finger) for index, finger in enumerate(ordered) if mask >> index & 1]
+        moves = []
+
+        # extend the open strip
+        if strips:
+            vt, trail = strips[-1]
+            end = trail[-1][2]
+            tried = set()
+            for index, finger in left_over:
+                if finger.vt != vt or end not in (finger.drain, finger.source):
+                    continue
+                far = finger.source if finger.drain == end else finger.drain
+                if (finger.gate, far) in tried:
+                    continue
+                tried.add((finger.gate, far))
+                if len(strips) - 1 + count(mask & ~(1 << index), nodes[(vt, far)]) <= need:
+                    moves.append((False, index, finger, end, far))
+
+        # or close it and open the next strip
+        if len(strips) + count(mask) <= need:
+            tried = set()
+            for index, finger in left_over:
+                for left, right in dict.fromkeys(((finger.drain, finger.source), (finger.source, finger.drain))):
+                    if (finger.vt, finger.gate, left, right) in tried:
+                        continue
+                    tried.add((finger.vt, finger.gate, left, right))
+                    if len(strips) + count(mask & ~(1 << index), nodes[(finger.vt, right)]) <= need:
+                        moves.append((True, index, finger, left, right))
+
+        produced = 0
+        for number, (opens, index, finger, left, right) in enumerate(moves):
+            share = quota - produced
+            if spread:
+                share = -(-share // (len(moves) - number))
+            if share <= 0:
+                break
+            if opens:
+                strips.append((finger.vt, [(finger, left, right)]))
+            else:
+                strips[-1][1].append((finger, left, right))
+            produced += grow(strips, mask & ~(1 << index), share, spread)
+            if opens:
+                strips.pop()
+            else:
+                strips[-1][1].pop()
+        return produced
+
+    # Take every arrangement if they fit the limit. Otherwise give each branch an equal share of
+    # the limit, so that the list holds different first strips instead of variations of the last.
+    grow([], (1 << len(ordered)) - 1, ARRANGEMENTS, False)
+    if len(found) >= ARRANGEMENTS:
+        found.clear()
+        grow([], (1 << len(ordered)) - 1, ARRANGEMENTS, True)
+    return found
 
 
 def _flatten(arrangement) -> _Flat:
@@ -217,71 +244,80 @@ def _flatten(arrangement) -> _Flat:
             flat.lefts.append(left)
             flat.rights.append(right)
             flat.starts.append(index == 0)
+
+    # List the moves at each position, with and without a finger in the column before. A move
+    # is a finger or an empty column, with the net that the row then shows at the boundary.
+    count = len(flat.gates)
+    for index in range(count + 1):
+        for occupied in (0, 1):
+            if occupied and index == 0:
+                places = ()
+            elif index == count:
+                places = (0,)
+            elif index > 0 and not flat.starts[index]:
+                places = (1,) if occupied else ()
+            elif index > 0 and occupied:
+                places = (0,)
+            else:
+                places = (1, 0)
+            flat.moves.append(tuple(
+                (place, flat.rights[index - 1] if occupied else (flat.lefts[index] if place else None))
+                for place in places
+            ))
     return flat
-
-
-def _options(flat: _Flat, index: int, occupied: int):
-    if index == len(flat.gates):
-        return (0,)
-    if index > 0 and not flat.starts[index]:
-        return (1,)
-    if index > 0 and occupied:
-        return (0,)
-    return (1, 0)
 
 
 def _align(top: _Flat, bottom: _Flat):
     count_top, count_bottom = len(top.gates), len(bottom.gates)
+    gates_top, gates_bottom = top.gates, bottom.gates
+    moves_top, moves_bottom = top.moves, bottom.moves
 
     # Pack the three goals into one integer. Columns and contacts never exceed weight, so the
     # match count dominates, then the column count, then the contact count.
     weight = 4 * (count_top + count_bottom) + 4
     match_weight = weight * weight
+    unreached = -match_weight * (count_top + count_bottom + 1)
 
-    def state(i, j, a, b):
-        return ((i * (count_bottom + 1) + j) * 2 + a) * 2 + b
-
-    size = (count_top + 1) * (count_bottom + 1) * 4
-    value = [None] * size
+    # index states as ((i, j) row-major, top occupied, bottom occupied)
+    stride = (count_bottom + 1) * 4
+    size = (count_top + 1) * stride
+    value = [unreached] * size
     back = [None] * size
     value[0] = 0
 
     # advance one column at a time
     for i in range(count_top + 1):
         for j in range(count_bottom + 1):
-            if i == count_top and j == count_bottom:
-                continue
-            for a, b in ((1, 1), (1, 0), (0, 1), (0, 0)):
-                here = state(i, j, a, b)
+            base = i * stride + j * 4
+            for flags in (3, 2, 1, 0):
+                here = base + flags
                 score = value[here]
-                if score is None:
+                if score == unreached:
                     continue
-                for place_top in _options(top, i, a):
-                    for place_bottom in _options(bottom, j, b):
+                for place_top, net_top in moves_top[i * 2 + (flags >> 1)]:
+                    for place_bottom, net_bottom in moves_bottom[j * 2 + (flags & 1)]:
                         gain = -weight
                         if place_top and place_bottom:
-                            if top.gates[i] != bottom.gates[j]:
+                            if gates_top[i] != gates_bottom[j]:
                                 continue
                             gain += match_weight
-                        elif not place_top and not place_bottom and not (a or b):
+                        elif not place_top and not place_bottom and not flags:
                             continue
-                        net_top = top.rights[i - 1] if a else (top.lefts[i] if place_top else None)
-                        net_bottom = bottom.rights[j - 1] if b else (bottom.lefts[j] if place_bottom else None)
                         if net_top is not None and net_top == net_bottom:
                             gain += 1
-                        there = state(i + place_top, j + place_bottom, place_top, place_bottom)
-                        if value[there] is None or score + gain > value[there]:
+                        there = base + place_top * (stride + 2) + place_bottom * 5
+                        if score + gain > value[there]:
                             value[there] = score + gain
                             back[there] = (here, place_top, place_bottom)
 
     # close the last boundary
     best, end = None, None
-    for a, b in ((1, 1), (1, 0), (0, 1), (0, 0)):
-        here = state(count_top, count_bottom, a, b)
-        if value[here] is None:
+    for flags in (3, 2, 1, 0):
+        here = count_top * stride + count_bottom * 4 + flags
+        if value[here] == unreached:
             continue
         score = value[here]
-        if a and b and top.rights[-1] == bottom.rights[-1]:
+        if flags == 3 and top.rights[-1] == bottom.rights[-1]:
             score += 1
         if best is None or score > best:
             best, end = score, here
@@ -316,6 +352,90 @@ def _strips(row, arrangement, columns):
     return result
 
 
+def _rank(row_trails):
+    rank = {}
+    for trail in row_trails:
+        for finger, _, _ in trail:
+            rank.setdefault(finger.gate, len(rank))
+    return rank
+
+
+def _neighbours(arrangement):
+    strips = list(arrangement)
+    result = []
+
+    # turn or rotate one strip
+    for index, (vt, trail) in enumerate(strips):
+        forms = [_reverse(trail)]
+        if trail[0][1] == trail[-1][2]:
+            forms += [trail[shift:] + trail[:shift] for shift in range(1, len(trail))]
+        for form in forms:
+            result.append(tuple(strips[:index] + [(vt, form)] + strips[index + 1:]))
+
+    # move one strip to another place
+    for index in range(len(strips)):
+        rest = strips[:index] + strips[index + 1:]
+        for place in range(len(strips)):
+            if place != index:
+                result.append(tuple(rest[:place] + [strips[index]] + rest[place:]))
+    return result
+
+
+def _search(top, bottom):
+    top = [(_key(arrangement), arrangement) for arrangement in top]
+    bottom = [(_key(arrangement), arrangement) for arrangement in bottom]
+    flats = {}
+    scored = set()
+    best = None
+
+    def visit(entry_top, entry_bottom):
+        nonlocal best
+        keys = (entry_top[0], entry_bottom[0])
+        if keys in scored or len(scored) >= PAIRS:
+            return
+        scored.add(keys)
+        for key, arrangement in (entry_top, entry_bottom):
+            if key not in flats:
+                flats[key] = _flatten(arrangement)
+        score, columns_top, columns_bottom = _align(flats[keys[0]], flats[keys[1]])
+        if best is None or score > best[0]:
+            best = (score, entry_top, columns_top, entry_bottom, columns_bottom)
+
+    def near(entry):
+        return [(_key(arrangement), arrangement) for arrangement in _neighbours(entry[1])]
+
+    # score every pair, or the leading pairs when they are too many
+    if len(top) * len(bottom) <= PAIRS:
+        width, height = len(top), len(bottom)
+    else:
+        side = math.isqrt(PAIRS // 2)
+        width = min(len(top), max(side, PAIRS // 2 // len(bottom)))
+        height = min(len(bottom), PAIRS // 2 // width)
+    for entry_top in top[:width]:
+        for entry_bottom in bottom[:height]:
+            visit(entry_top, entry_bottom)
+
+    # Then improve one row at a time while the budget lasts, first by small changes to the best
+    # pair, then against the whole list of the other row.
+    while len(scored) < PAIRS:
+        start = best
+        for entry in near(best[3]):
+            visit(best[1], entry)
+        for entry in near(best[1]):
+            visit(entry, best[3])
+        if best is not start:
+            continue
+        for entry in bottom:
+            visit(best[1], entry)
+        for entry in top:
+            visit(entry, best[3])
+        if best is start:
+            break
+
+    _, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom = best
+    return arrangement_top, columns_top, arrangement_bottom, columns_bottom
+
+
 def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
     if not fingers:
         raise EulerError("no fingers to order")
@@ -328,45 +448,32 @@ def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
         covers[row] = []
         for vt in THRESHOLDS:
             group = [finger for finger in ordered if finger.row == row and finger.vt == vt]
-            covers[row] += [(vt, trail) for trail in trails(group)]
+            covers[row] += trails(group)
 
     # list arrangements, ranking gates by their place in the other row
+    row_fingers = {row: [finger for finger in ordered if finger.row == row] for row in ROWS}
     candidates = {}
     for row, other in zip(ROWS, reversed(ROWS)):
-        rank = {}
-        for _, trail in covers[other]:
-            for finger, _, _ in trail:
-                rank.setdefault(finger.gate, len(rank))
-        candidates[row] = _arrangements(covers[row], rank)
+        candidates[row] = _arrangements(row_fingers[row], len(covers[row]), _rank(covers[other]))
+
+    # Let the row with fewer arrangements lead, and list the other row again in the gate order of
+    # the leader's first arrangement, so that the two lists start with arrangements that line up.
+    leader, follower = sorted(ROWS, key=lambda row: (len(candidates[row]), row))
+    if candidates[leader][0] and len(candidates[follower]) > 1:
+        rank = _rank(trail for _, trail in candidates[leader][0])
+        candidates[follower] = _arrangements(row_fingers[follower], len(covers[follower]), rank)
 
     # Keep one of each mirror pair in the longer list, because a mirrored cell scores the same.
-    longer = max(ROWS, key=lambda row: (len(candidates[row]), row))
-    candidates[longer] = [
-        arrangement for arrangement in candidates[longer]
-        if _key(arrangement) <= _key(_mirror(arrangement))
-    ]
+    # This holds only while the shorter list is complete and so holds every mirror image too.
+    if len(candidates[leader]) < ARRANGEMENTS:
+        present = {_key(arrangement) for arrangement in candidates[follower]}
+        kept = []
+        for arrangement in candidates[follower]:
+            mirror = _key(_mirror(arrangement))
+            if _key(arrangement) <= mirror or mirror not in present:
+                kept.append(arrangement)
+        candidates[follower] = kept
 
-    # trim both lists to the pair budget
-    top, bottom = candidates["p"], candidates["n"]
-    if len(top) * len(bottom) > PAIRS:
-        side = math.isqrt(PAIRS)
-        if len(top) < side:
-            bottom = bottom[:PAIRS // len(top)]
-        elif len(bottom) < side:
-            top = top[:PAIRS // len(bottom)]
-        else:
-            top, bottom = top[:side], bottom[:side]
-
-    # score every pair
-    flats_bottom = [_flatten(arrangement) for arrangement in bottom]
-    best = None
-    for arrangement_top in top:
-        flat_top = _flatten(arrangement_top)
-        for arrangement_bottom, flat_bottom in zip(bottom, flats_bottom):
-            score, columns_top, columns_bottom = _align(flat_top, flat_bottom)
-            if best is None or score > best[0]:
-                best = (score, arrangement_top, columns_top, arrangement_bottom, columns_bottom)
-
-    _, arrangement_top, columns_top, arrangement_bottom, columns_bottom = best
+    arrangement_top, columns_top, arrangement_bottom, columns_bottom = _search(candidates["p"], candidates["n"])
     strips = _strips("n", arrangement_bottom, columns_bottom) + _strips("p", arrangement_top, columns_top)
     return strips, max(columns_top + columns_bottom)

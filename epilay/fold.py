@@ -10,11 +10,12 @@ class FoldError(Exception):
 
 
 def fingers(width: int, row_max: int, minimum: int = 420, grid: int = 5) -> list[int]:
-    if grid <= 0:
-        raise FoldError(f"grid of {grid} nm must be positive")
-    for label, value in (("width", width), ("row limit", row_max)):
+    for label, value in (("width", width), ("row limit", row_max), ("grid", grid)):
         if not isinstance(value, int) or isinstance(value, bool):
             raise FoldError(f"{label} {value!r} must be a whole number of nm")
+    if grid <= 0 or row_max <= 0:
+        raise FoldError(f"grid of {grid} nm and row limit of {row_max} nm must be positive")
+    for label, value in (("width", width), ("row limit", row_max)):
         if value % grid:
             raise FoldError(f"{label} of {value} nm is off the {grid} nm grid")
     if width < minimum:

@@ -237,7 +237,6 @@ def line_to(template: Template, line: Shape, pad: Shape) -> Shape:
 
 def polycon_options(template: Template, placement: Placement):
     """Poly contact assignments, best first, each clear of the others and of every fixed shape."""
-    r = template.rules.nm
     fixed_li = [stack.li for stack in placement.stacks]
 
     # columns whose strap a diffusion net must cross are worth keeping free
@@ -293,8 +292,6 @@ def clear(template: Template, shapes: list[Shape], other_poly: list[Shape], fixe
             for other in fixed_li:
                 if gap(shape, other) < r("li_space") and not (other.net == shape.net and overlaps(shape, other)):
                     return False
-        if shape.layer == "licon1" and shape.x0 < 0:
-            return False
     return True
 
 

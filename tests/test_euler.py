@@ -1,0 +1,213 @@
+"""Euler ordering tests."""
+
+import pytest
+
+from epilay.euler import EulerError, Finger, Strip, order, trails
+
+
+def finger(name, row, gate, drain, source, vt="std"):
+    return Finger(name, name, row, vt, gate, drain, source, 420)
+
+
+def check_trail(trail):
+    for item, left, right in trail:
+        assert {left, right} == {item.drain, item.source}
+    for (_, _, right), (_, left, _) in zip(trail, trail[1:]):
+        assert right == left
+
+
+def columns_of(strips):
+    used = {}
+    for strip in strips:
+        for offset, item in enumerate(strip.fingers):
+            key = (strip.row, strip.start + offset)
+            assert key not in used, f"two fingers in {key}"
+            used[key] = item
+    return used
+
+
+def check_layout(fingers, strips, columns):
+    # every finger once, in its own row and type
+    placed = [item for strip in strips for item in strip.fingers]
+    assert sorted(item.name for item in placed) == sorted(item.name for item in fingers)
+    for strip in strips:
+        assert isinstance(strip, Strip)
+        assert len(strip.nets) == len(strip.fingers) + 1
+        assert all(item.row == strip.row and item.vt == strip.vt for item in strip.fingers)
+        check_trail([(item, strip.nets[index], strip.nets[index + 1]) for index, item in enumerate(strip.fingers)])
+
+    # one empty column between strips of a row
+    for row in ("n", "p"):
+        ordered = sorted((strip for strip in strips if strip.row == row), key=lambda strip: strip.start)
+        for left, right in zip(ordered, ordered[1:]):
+            assert right.start >= left.start + len(left.fingers) + 1
+
+    # one gate net per column
+    used = columns_of(strips)
+    assert min(column for _, column in used) == 1
+    assert max(column for _, column in used) == columns
+    for column in range(1, columns + 1):
+        gates = {used[(row, column)].gate for row in ("n", "p") if (row, column) in used}
+        assert len(gates) <= 1, f"column {column} holds gates {gates}"
+
+
+def aligned(strips):
+    used = columns_of(strips)
+    return sum(1 for row, column in used if row == "n" and ("p", column) in used)
+
+
+def test_two_trails():
+    print("euler: a row with four odd nets gives two trails that cover every finger once")
+    fingers = [
+        finger("MA", "n", "A", "VGND", "n1"),
+        finger("MB", "n", "B", "n1", "n2"),
+        finger("MC", "n", "C", "n2", "Y"),
+        finger("MD", "n", "D", "n1", "Z"),
+    ]
+    result = trails(fingers)
+    assert len(result) == 2
+    assert sorted(item.name for trail in result for item, _, _ in trail) == ["MA", "MB", "MC", "MD"]
+    for trail in result:
+        check_trail(trail)
+
+
+def test_circuit():
+    print("euler: an Euler circuit gives one closed trail")
+    fingers = [
+        finger("MPA", "p", "A", "Y", "VPWR"),
+        finger("MPB", "p", "B", "VPWR", "Y"),
+        finger("MPC", "p", "C", "Y", "x"),
+        finger("MPD", "p", "D", "x", "Y"),
+    ]
+    (trail,) = trails(fingers)
+    check_trail(trail)
+    assert len(trail) == 4
+    assert trail[0][1] == trail[-1][2]
+
+
+def test_trail_order():
+    print("euler: the short trail goes to the side the other row needs, whatever the input order")
+    short = [finger("MND", "n", "D", "m1", "m2")]
+    long = [
+        finger("MNA", "n", "A", "VGND", "n1"),
+        finger("MNB", "n", "B", "n1", "n2"),
+        finger("MNC", "n", "C", "n2", "Y"),
+    ]
+    for gates in (("D", "A", "B", "C"), ("A", "B", "C", "D")):
+        nets = ["VPWR", "p1", "p2", "p3", "Y"]
+        upper = [finger(f"MP{gate}", "p", gate, nets[index], nets[index + 1]) for index, gate in enumerate(gates)]
+        results = []
+        for lower in (long + short, short + long):
+            strips, columns = order(upper + lower)
+            check_layout(upper + lower, strips, columns)
+            used = columns_of(strips)
+            place = {(row, item.gate): column for (row, column), item in used.items()}
+            short_left = place[("n", "D")] < place[("n", "A")]
+            assert short_left == (place[("p", "D")] < place[("p", "A")])
+            results.append((columns, aligned(strips)))
+        assert results[0] == results[1] == (5, 3)
+
+
+def test_inv_1():
+    print("euler: inv_1 gives one column with Y on the same side of both rows")
+    fingers = [finger("MN", "n", "A", "Y", "VGND"), finger("MP", "p", "A", "Y", "VPWR")]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    assert columns == 1
+    lower, upper = strips
+    assert (lower.row, lower.start, upper.row, upper.start) == ("n", 1, "p", 1)
+    assert lower.nets.index("Y") == upper.nets.index("Y")
+
+
+def test_nand2():
+    print("euler: a NAND2 gives one strip per row, both gates aligned, in two columns")
+    fingers = [
+        finger("MNA", "n", "A", "Y", "x"),
+        finger("MNB", "n", "B", "x", "VGND"),
+        finger("MPA", "p", "A", "Y", "VPWR"),
+        finger("MPB", "p", "B", "VPWR", "Y"),
+    ]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    assert columns == 2
+    assert [strip.row for strip in strips] == ["n", "p"]
+    assert aligned(strips) == 2
+
+
+def test_nand6():
+    print("euler: a NAND6 aligns all six gates, which needs parallel fingers in the series order")
+    nets = ["Y", "x1", "x2", "x3", "x4", "x5", "VGND"]
+    gates = ["A", "B", "C", "D", "E", "F"]
+    fingers = [finger(f"MN{gate}", "n", gate, nets[index], nets[index + 1]) for index, gate in enumerate(gates)]
+    fingers += [finger(f"MP{gate}", "p", gate, "Y", "VPWR") for gate in reversed(gates)]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    assert (columns, aligned(strips)) == (6, 6)
+
+
+def test_mixed_threshold():
+    print("euler: std and lvt fingers of one row take separate strips with an empty column between")
+    fingers = [
+        finger("MN1", "n", "A", "Y", "VGND"),
+        finger("MN2", "n", "B", "Z", "VGND"),
+        finger("MN3", "n", "C", "Y", "W", vt="lvt"),
+        finger("MP1", "p", "A", "Y", "VPWR"),
+        finger("MP2", "p", "B", "Z", "VPWR"),
+        finger("MP3", "p", "C", "W", "VPWR"),
+    ]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    lower = [strip for strip in strips if strip.row == "n"]
+    assert sorted(strip.vt for strip in lower) == ["lvt", "std"]
+    assert {item.name for strip in lower if strip.vt == "lvt" for item in strip.fingers} == {"MN3"}
+
+
+def test_mux_columns():
+    print("euler: a restored nMOS mux keeps one gate net per column and one strip per trail")
+    fingers = [
+        finger("MN1", "n", "S", "Sb", "VGND"),
+        finger("MN2", "n", "S", "node", "A1", vt="lvt"),
+        finger("MN3", "n", "Sb", "node", "A0", vt="lvt"),
+        finger("MN4", "n", "node", "m", "VGND"),
+        finger("MN5", "n", "m", "X", "VGND"),
+        finger("MP1", "p", "S", "Sb", "VPWR"),
+        finger("MP2", "p", "m", "node", "VPWR"),
+        finger("MP3", "p", "node", "m", "VPWR"),
+        finger("MP4", "p", "m", "X", "VPWR"),
+    ]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    for row in ("n", "p"):
+        expected = sum(len(trails([item for item in fingers if item.row == row and item.vt == vt])) for vt in ("std", "lvt"))
+        assert len([strip for strip in strips if strip.row == row]) == expected
+
+
+def test_twelve_fingers():
+    print("euler: twelve parallel fingers per row, each with its own gate, line up in twelve columns")
+    gates = [f"G{index}" for index in range(12)]
+    fingers = [finger(f"MN{gate}", "n", gate, "Y", "VGND") for gate in gates]
+    fingers += [finger(f"MP{gate}", "p", gate, "VPWR", "Y") for gate in gates]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    assert (columns, aligned(strips)) == (12, 12)
+
+
+def test_one_row():
+    print("euler: an empty row gives no strips")
+    fingers = [finger("MN1", "n", "A", "Y", "VGND"), finger("MN2", "n", "B", "Z", "VGND")]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    assert {strip.row for strip in strips} == {"n"}
+    assert columns == 2
+
+
+def test_bad_input():
+    print("euler: empty input, unknown rows, mixed rows in trails and repeated names raise EulerError")
+    with pytest.raises(EulerError):
+        order([])
+    with pytest.raises(EulerError):
+        order([finger("M1", "x", "A", "Y", "VGND")])
+    with pytest.raises(EulerError):
+        trails([finger("M1", "n", "A", "Y", "VGND"), finger("M2", "p", "A", "Y", "VPWR")])
+    with pytest.raises(EulerError):
+        order([finger("M1", "n", "A", "Y", "VGND"), finger("M1", "n", "B", "Y", "VGND")])

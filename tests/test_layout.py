@@ -1,0 +1,61 @@
+"""Cell generation end to end."""
+
+from pathlib import Path
+
+import pytest
+
+from epilay import check, gds, layout, library, netlist, rules, template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "layout"
+
+
+@pytest.fixture(scope="module")
+def setting():
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    return table, template.derive(table), library.load(ROOT / "cells" / "library.yaml")
+
+
+def generate(setting, name, source):
+    table, shape, cells = setting
+    schematic = netlist.read(source, cells[name], table, shape.wn_max, shape.wp_max)
+    return layout.build(cells[name], schematic, shape)
+
+
+def test_inv_1_builds_the_same_twice(setting):
+    first = generate(setting, "inv_1", ROOT / "cells" / "inv_1.spice")
+    second = generate(setting, "inv_1", ROOT / "cells" / "inv_1.spice")
+    assert first == second
+    print(f"inv_1: {first['template']['sites']} sites, identical on a second build")
+
+
+def test_folded_inverter_aligns_every_gate(setting, tmp_path):
+    description = generate(setting, "inv_4", CASES / "inv_4.spice")
+    widths = {row: sorted(f["width"] for f in description["fingers"] if f["row"] == row) for row in "np"}
+    assert widths == {"n": [650] * 4, "p": [1000] * 4}
+    columns = {row: sorted(f["column"] for f in description["fingers"] if f["row"] == row) for row in "np"}
+    assert columns["n"] == columns["p"] == [1, 2, 3, 4]
+
+    # one strap and one contact serve the four gates of A
+    assert [contact["gates"] for contact in description["poly_contacts"]] == [[1, 2, 3, 4]]
+    print(f"inv_4: 4 + 4 fingers in {description['columns']} aligned columns, one poly contact")
+
+    # the template check holds it too
+    table = setting[0]
+    layout.write_json(description, tmp_path / "inv_4.json")
+    gds.write(description, tmp_path / "inv_4.gds")
+    assert check.check(tmp_path / "inv_4.json", tmp_path / "inv_4.gds", table) == []
+    print("inv_4: template check passes")
+
+
+def test_two_stage_buffer_joins_its_inner_net(setting, tmp_path):
+    description = generate(setting, "buf_2", CASES / "buf_2.spice")
+    gates = {f["gate"] for f in description["fingers"]}
+    assert gates == {"A", "N"}
+    nets = {shape.get("net") for shape in description["shapes"] if shape["layer"] == "li1"}
+    assert {"A", "N", "X", "VGND", "VPWR"} <= nets
+    table = setting[0]
+    layout.write_json(description, tmp_path / "buf_2.json")
+    gds.write(description, tmp_path / "buf_2.gds")
+    assert check.check(tmp_path / "buf_2.json", tmp_path / "buf_2.gds", table) == []
+    print(f"buf_2: {description['template']['sites']} sites, met1 tracks {description['routing']['met1_tracks']}")
