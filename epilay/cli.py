@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import check as template_check
 from . import gds, layout, lef, library, netlist, rules, template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,8 +60,6 @@ def build(arguments) -> int:
 
 
 def check(arguments) -> int:
-    from . import check as template_check
-
     cells = library.load(ROOT / "cells" / "library.yaml")
     out = ROOT / arguments.out
     names = arguments.cells or drawn_cells(cells)

@@ -179,6 +179,7 @@ def describe(spec, template, width, columns, strips, stacks, contacts, shapes, p
                      for s in stacks],
         "poly_contacts": [{"net": c.net, "gates": list(c.gates), "column": c.column, "track": c.track, "x": c.x, "y": c.y}
                           for c in contacts],
+        "wires": [shape.to_json() for shape in routed.shapes] if routed else [],
         "routing": {"iterations": routed.iterations if routed else 0, "met1_tracks": routed.met1_tracks if routed else []},
         "pins": pin_entries,
         "shapes": [shape.to_json() for shape in unique],

@@ -50,7 +50,6 @@ class Placement:
     gate_nets: dict[int, str]
     poly_lines: dict[int, Shape]
     shapes: list[Shape]
-    polycons: list[PolyContact] = dataclasses.field(default_factory=list)
 
     @property
     def sites(self) -> int:

@@ -59,3 +59,24 @@ def test_two_stage_buffer_joins_its_inner_net(setting, tmp_path):
     gds.write(description, tmp_path / "buf_2.gds")
     assert check.check(tmp_path / "buf_2.json", tmp_path / "buf_2.gds", table) == []
     print(f"buf_2: {description['template']['sites']} sites, met1 tracks {description['routing']['met1_tracks']}")
+
+
+def test_failed_build_leaves_no_view(tmp_path, monkeypatch):
+    from epilay import cli
+
+    # a project copy whose inv_1 schematic is garbled after a good build
+    project = tmp_path / "project"
+    (project / "cells").mkdir(parents=True)
+    (project / "rules").mkdir()
+    for name in ("library.yaml", "inv_1.spice", "tap_1.spice"):
+        (project / "cells" / name).write_text((ROOT / "cells" / name).read_text())
+    (project / "rules" / "sky130.yaml").write_text((ROOT / "rules" / "sky130.yaml").read_text())
+    monkeypatch.setattr(cli, "ROOT", project)
+    assert cli.main(["build", "inv_1"]) == 0
+    assert (project / "build" / "layout" / "inv_1.json").exists()
+
+    (project / "cells" / "inv_1.spice").write_text("* inv_1\n.subckt inv_1 A VGND VNB VPB VPWR Y\nXMN Y A\n.ends inv_1\n")
+    assert cli.main(["build", "inv_1"]) == 1
+    left = [path.name for path in (project / "build").rglob("inv_1*")]
+    assert left == []
+    print("a failed build removes inv_1's old views and writes none")

@@ -43,10 +43,11 @@ def test_real_library():
     print(f"conb_1: inputs {tie.inputs}, outputs {tie.outputs}, functions {tie.functions}")
     assert tie.inputs == () and tie.functions == {"HI": "1", "LO": "0"}
 
-    for name in ("tap_1", "fill_1"):
+    # a fill cell carries the wells as ports, as the kit's does; a tap ties them to the rails
+    for name, ports in (("tap_1", ("VGND", "VPWR")), ("fill_1", ("VGND", "VNB", "VPB", "VPWR"))):
         cell = cells[name]
         print(f"{name}: class {cell.cls}, ports {cell.port_names}, drive {cell.drive}")
-        assert cell.port_names == ("VGND", "VPWR") and cell.functions == {} and cell.drive == 0
+        assert cell.port_names == ports and cell.functions == {} and cell.drive == 0
     assert all(cell.kit.startswith("sky130_fd_sc_hd__") for cell in cells.values())
 
 
