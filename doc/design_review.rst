@@ -179,3 +179,48 @@ The refusal that makes the patch crash is already tested.
 reader stops on a port list that differs from the library. When you plant the
 fault, leave the ``.subckt`` line as it is and swap the connections of the
 devices.
+
+Template findings
+-----------------
+
+Three choices of the template came from sign-off runs on the first inv_1 and
+tap_1 layouts, and each one changes a detail that the plan leaves to the
+template. They are kept here with the same columns as the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1 Rail contacts
+     - With the mcon of a rail tie inside the rail (0.04 to 0.21 um), the
+       flipped row's own tie sits 0.08 um away. Sign-off abutment found
+       mcon.2 and li.3 at every VGND and VPWR tie.
+     - breaks zero DRC
+     - Rail ties are centred on the cell edge, so the flipped row's ties land
+       exactly on them. Signal li1 in the nMOS row then starts 0.255 um above
+       the edge (li.3 from the tie), and diffusion contacts at 0.335 um.
+     - ``tests/test_template.py`` (``test_rail_contacts_clear_the_flipped_row``)
+       and sign-off drc and abutment on inv_1 and tap_1.
+   * - T2 Implant corners
+     - With implants ending at the rails, the bands of tap_1 met those of the
+       logic cells only at corners, and KLayout reported nsdm.1, nsdm.2,
+       psdm.1 and psdm.2 at every junction.
+     - breaks zero DRC
+     - Every cell carries the logic implant 0.19 um past each rail, and
+       tap_1 puts its own bands between those edge bands, so no two bands of
+       one implant meet at a corner.
+     - ``tests/test_check.py`` (tap_1 and inv_1 each by its own rule) and
+       sign-off drc and abutment.
+   * - T3 Contact jogs
+     - An end contact moves 0.02 um towards its gate, while the wire on its
+       track does not. The 0.02 um jog between them gave li.1 in both decks.
+     - breaks zero DRC
+     - The li1 of a contact stack covers both the moved contact and the track
+       column.
+     - Sign-off drc on inv_1, and ``tests/test_layout.py``, whose cells pass
+       the template check.
