@@ -222,5 +222,4 @@ template. They are kept here with the same columns as the findings above.
      - breaks zero DRC
      - The li1 of a contact stack covers both the moved contact and the track
        column.
-     - Sign-off drc on inv_1, and ``tests/test_layout.py``, whose cells pass
-       the template check.
+     - Sign-off drc on inv_1, whose end contacts both move.
