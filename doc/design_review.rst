@@ -184,8 +184,9 @@ Template findings
 -----------------
 
 Three choices of the template came from sign-off runs on the first inv_1 and
-tap_1 layouts, and each one changes a detail that the plan leaves to the
-template. They are kept here with the same columns as the findings above.
+tap_1 layouts, and a fourth from reading the kit's rules against the decks.
+Each one changes a detail that the plan leaves to the template. They are kept
+here with the same columns as the findings above.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,14 @@ template. They are kept here with the same columns as the findings above.
      - The li1 of a contact stack covers both the moved contact and the track
        column.
      - Sign-off drc on inv_1, whose end contacts both move.
+   * - T4 Poly contact to psdm
+     - Magic checks licon.9 only through its combined poly-contact to
+       p-diffusion spacing (licon.9 + psdm.5a, 0.235 um), and the KLayout deck
+       not at all. With the n-well and psdm edge at 1.805 um, a poly contact on
+       track 4 (1.665 um) would lie 0.055 um from psdm, against licon.9's
+       0.11 um, and both decks would pass it.
+     - a rule broken that sign-off does not see
+     - The n-well and psdm edge is derived from licon.9 (1.86 um), and the
+       pMOS row starts difftap.8 above it. The widest pMOS finger drops from
+       1.11 to 1.055 um.
+     - ``tests/test_template.py`` (``test_rows_against_hand_calculation``).

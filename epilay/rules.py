@@ -18,7 +18,7 @@ REQUIRED = (
     "lvtn_width", "lvtn_space", "lvtn_gate_space", "lvtn_gate_space_sd", "lvtn_gate_enclosure",
     "licon_size", "licon_space", "licon_npc_space", "licon_diff_enclosure", "licon_diff_enclosure_one",
     "licon_tap_enclosure_one", "licon_poly_enclosure", "licon_poly_enclosure_one", "licon_gate_space",
-    "polycon_diff_space", "polycon_pdiff_space", "npc_width", "npc_space", "npc_polycon_enclosure",
+    "polycon_diff_space", "polycon_pdiff_space", "polycon_psdm_space", "npc_width", "npc_space", "npc_polycon_enclosure",
     "li_width", "li_space", "li_licon_enclosure_one", "li_area_min",
     "mcon_size", "mcon_space", "li_mcon_enclosure",
     "m1_width", "m1_space", "m1_mcon_enclosure", "m1_mcon_enclosure_one", "m1_area_min",

@@ -82,10 +82,9 @@ def derive(rules: Rules) -> Template:
     low, high = 3, 4
     low_y, high_y = TRACK_FIRST + TRACK_PITCH * low, TRACK_FIRST + TRACK_PITCH * high
     n_top = down(low_y - half_licon - r("polycon_diff_space"), grid)
-    p_bottom = up(high_y + half_licon + r("polycon_pdiff_space"), grid)
-
-    # the n-well edge takes the highest place that still encloses the pMOS row
-    nwell_y = p_bottom - r("nwell_pdiff_enclosure")
+    # the n-well edge, which is also the psdm edge, stays licon.9 above the upper poly contacts
+    nwell_y = up(high_y + half_licon + r("polycon_psdm_space"), grid)
+    p_bottom = up(max(high_y + half_licon + r("polycon_pdiff_space"), nwell_y + r("nwell_pdiff_enclosure")), grid)
     if nwell_y - n_top < r("nwell_ndiff_space"):
         raise ValueError("rows leave no room for the n-well edge")
 

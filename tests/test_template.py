@@ -18,8 +18,11 @@ def test_rows_against_hand_calculation():
     assert shape.p_top == 3330 - 235
     # poly contact on track 3 (1.295): half a licon and licon.14 above the nMOS row
     assert shape.n_top == 1295 - 85 - 190
-    # poly contact on track 4 (1.665): half a licon and licon.9 + psdm.5a below the pMOS row
-    assert shape.p_bottom == 1665 + 85 + 235
+    # poly contact on track 4 (1.665): half a licon and licon.9 (0.11) to the psdm edge, then difftap.8
+    assert shape.nwell_y == 1665 + 85 + 110
+    assert shape.p_bottom == shape.nwell_y + 180
+    # Magic's combined pc-to-pdiff rule (0.235) is then met with room
+    assert shape.p_bottom - (1665 + 85) >= 235
     print(f"rows: n {shape.n_bottom}..{shape.n_top}, p {shape.p_bottom}..{shape.p_top}, "
           f"wn_max {shape.wn_max}, wp_max {shape.wp_max}")
 
