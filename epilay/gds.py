@@ -3,11 +3,10 @@
 from __future__ import annotations
 
 import datetime
+import os
 from pathlib import Path
 
 import gdstk
-
-from .layout import atomic_write
 
 # kit layer and datatype of every layer name in a description
 LAYERS = {
@@ -41,6 +40,10 @@ def write(description: dict, path: Path):
     path = Path(path)
     temporary = path.with_name(f".{path.name}.part")
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(temporary), timestamp=EPOCH)
-    atomic_write(path, temporary.read_bytes())
-    temporary.unlink()
+
+    # write beside the view and rename, so that a failed write leaves no half file
+    try:
+        library.write_gds(str(temporary), timestamp=EPOCH)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
