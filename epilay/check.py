@@ -409,7 +409,7 @@ def agreement(cell: Cell) -> list[str]:
 ROWS = (outline, rails, nwell, implants, areaid, pins, devices, agreement)
 
 
-def check(description_path, gds_path, rules: Rules) -> list[str]:
+def check(description_path, gds_path, rules: Rules, spec=None, schematic=None) -> list[str]:
     """One line per template fault of a cell; an empty list means it passes."""
     # read both views
     description_path, gds_path = Path(description_path), Path(gds_path)

@@ -13,9 +13,27 @@ from . import gds, layout, lef, library, netlist, rules, template
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def drawn_cells(cells: dict) -> list[str]:
+class CellListError(Exception):
+    pass
+
+
+def drawn_cells(cells: dict, folder: Path) -> list[str]:
     """Every cell of the library that has a schematic."""
-    return [name for name in cells if (ROOT / "cells" / f"{name}.spice").exists()]
+    return [name for name in cells if (folder / f"{name}.spice").exists()]
+
+
+def selected(arguments, cells: dict) -> list[str]:
+    names = arguments.cells or drawn_cells(cells, ROOT / arguments.schematics)
+    if not names:
+        raise CellListError(f"no cell selected: none named, and no schematic in {arguments.schematics}/ "
+                            f"matches a cell of {arguments.library}")
+    return names
+
+
+def read_schematic(arguments, spec, table, shape):
+    folder = ROOT / arguments.schematics
+    return netlist.read(folder / f"{spec.name}.spice", spec, table, shape.wn_max, shape.wp_max,
+                        search=[folder, ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max)
 
 
 def outputs(out: Path, name: str) -> list[Path]:
@@ -24,10 +42,10 @@ def outputs(out: Path, name: str) -> list[Path]:
 
 def build(arguments) -> int:
     table = rules.load(ROOT / arguments.rules)
-    cells = library.load(ROOT / "cells" / "library.yaml")
+    cells = library.load(ROOT / arguments.library)
     shape = template.derive(table)
     out = ROOT / arguments.out
-    names = arguments.cells or drawn_cells(cells)
+    names = selected(arguments, cells)
     layout.atomic_write(out / "lef" / "epilay_site.lef", lef.site().encode())
 
     failed = 0
@@ -35,10 +53,9 @@ def build(arguments) -> int:
         start = time.perf_counter()
         try:
             if name not in cells:
-                raise layout.LayoutError(f"{name}: not in cells/library.yaml")
+                raise layout.LayoutError(f"{name}: not in {arguments.library}")
             spec = cells[name]
-            schematic = netlist.read(ROOT / "cells" / f"{name}.spice", spec, table, shape.wn_max, shape.wp_max,
-                                     search=[ROOT / "cells"])
+            schematic = read_schematic(arguments, spec, table, shape)
             description = layout.build(spec, schematic, shape)
             macro = lef.macro(description)
         except Exception as error:
@@ -60,13 +77,25 @@ def build(arguments) -> int:
 
 
 def check(arguments) -> int:
-    cells = library.load(ROOT / "cells" / "library.yaml")
+    cells = library.load(ROOT / arguments.library)
     out = ROOT / arguments.out
-    names = arguments.cells or drawn_cells(cells)
+    names = selected(arguments, cells)
     table = rules.load(ROOT / arguments.rules)
+    shape = template.derive(table)
     faults = 0
     for name in names:
-        found = template_check.check(out / "layout" / f"{name}.json", out / "gds" / f"{name}.gds", table)
+        # a cell the library or the reader refuses fails the check
+        try:
+            if name not in cells:
+                raise layout.LayoutError(f"not in {arguments.library}")
+            schematic = read_schematic(arguments, cells[name], table, shape)
+        except Exception as error:
+            print(f"epilay check: {name}: {error}")
+            print(f"epilay check: {name}: FAIL")
+            faults += 1
+            continue
+        found = template_check.check(out / "layout" / f"{name}.json", out / "gds" / f"{name}.gds", table,
+                                     spec=cells[name], schematic=schematic)
         for line in found:
             print(f"epilay check: {name}: {line}")
         print(f"epilay check: {name}: {'FAIL' if found else 'pass'}")
@@ -78,6 +107,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="epilay")
     parser.add_argument("--rules", default="rules/sky130.yaml")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--library", default="cells/library.yaml")
+    parser.add_argument("--schematics", default="cells", help="folder of the NAME.spice schematics")
     commands = parser.add_subparsers(dest="command", required=True)
     for command, function in (("build", build), ("check", check)):
         sub = commands.add_parser(command)
@@ -86,7 +117,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (rules.RuleError, library.LibraryError) as error:
+    except (rules.RuleError, library.LibraryError, CellListError) as error:
         print(f"epilay: {error}", file=sys.stderr)
         return 1
 

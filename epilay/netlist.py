@@ -100,9 +100,9 @@ def _um(nm: int) -> str:
 
 
 def read(path: str | Path, spec: CellSpec, rules: Rules, wn_max: int, wp_max: int,
-         search: list[Path] = ()) -> Schematic:
+         search: list[Path] = (), wn_lvt_max: int | None = None) -> Schematic:
     path = Path(path)
-    reader = _Reader(spec, rules, wn_max, wp_max, search)
+    reader = _Reader(spec, rules, wn_max, wp_max, search, wn_max if wn_lvt_max is None else wn_lvt_max)
     reader.load(path, f"{path}:1")
 
     # find the cell and check its ports
@@ -131,12 +131,12 @@ def read(path: str | Path, spec: CellSpec, rules: Rules, wn_max: int, wp_max: in
 
 
 class _Reader:
-    def __init__(self, spec: CellSpec, rules: Rules, wn_max: int, wp_max: int, search):
+    def __init__(self, spec: CellSpec, rules: Rules, wn_max: int, wp_max: int, search, wn_lvt_max: int):
         self.spec = spec
         self.grid = rules.nm("grid")
         self.w_min = rules.nm("gate_width_min")
         self.length = rules.nm("poly_width")
-        self.rows = {False: wn_max, True: wp_max}
+        self.rows = {"nfet_01v8": wn_max, "pfet_01v8": wp_max, "nfet_01v8_lvt": wn_lvt_max}
         self.search = [Path(folder) for folder in search]
         self.subckts: dict[str, _Subckt] = {}
         self.files: set[Path] = set()
@@ -339,10 +339,11 @@ class _Reader:
             _fail(where, f"{name}: L = {_um(l)} um is below the minimum {_um(self.length)} um")
         if l > self.length:
             _fail(where, f"{name}: L = {_um(l)} um, but the template draws only L = {_um(self.length)} um")
-        row = self.rows[is_p]
+        row = self.rows[model]
         if row < w < 2 * self.w_min:
+            kind = "pMOS" if is_p else ("lvt nMOS" if model == "nfet_01v8_lvt" else "nMOS")
             _fail(where, f"{name}: W = {_um(w)} um cannot fold, it is wider than the "
-                         f"{'p' if is_p else 'n'}MOS row ({_um(row)} um) and narrower than two "
+                         f"{kind} row ({_um(row)} um) and narrower than two "
                          f"minimum fingers ({_um(2 * self.w_min)} um)")
 
         # check body and threshold

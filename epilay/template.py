@@ -32,6 +32,7 @@ class Template:
     site: int
     n_bottom: int          # lowest edge of the nMOS row
     n_top: int             # highest edge of the nMOS row
+    n_lvt_bottom: int      # lowest edge of an lvt finger, whose lvtn keeps half of lvtn.2 from the cell edge
     p_bottom: int
     p_top: int
     nwell_y: int
@@ -49,6 +50,10 @@ class Template:
     @property
     def wn_max(self) -> int:
         return self.n_top - self.n_bottom
+
+    @property
+    def wn_lvt_max(self) -> int:
+        return self.n_top - self.n_lvt_bottom
 
     @property
     def wp_max(self) -> int:
@@ -85,6 +90,10 @@ def derive(rules: Rules) -> Template:
     # the n-well edge, which is also the psdm edge, stays licon.9 above the upper poly contacts
     nwell_y = up(high_y + half_licon + r("polycon_psdm_space"), grid)
     p_bottom = up(max(high_y + half_licon + r("polycon_pdiff_space"), nwell_y + r("nwell_pdiff_enclosure")), grid)
+    # lvtn stops half of lvtn.2 inside the cell, so that any neighbour's lvtn keeps its distance
+    n_lvt_bottom = up(max(n_bottom, r("lvtn_space") / 2 + r("lvtn_gate_enclosure")), grid)
+    if n_top - n_lvt_bottom < r("gate_width_min"):
+        raise ValueError("the nMOS row leaves no room for an lvt finger")
     if nwell_y - n_top < r("nwell_ndiff_space"):
         raise ValueError("rows leave no room for the n-well edge")
 
@@ -113,7 +122,7 @@ def derive(rules: Rules) -> Template:
 
     return Template(
         rules=rules, height=HEIGHT, site=SITE,
-        n_bottom=n_bottom, n_top=n_top, p_bottom=p_bottom, p_top=p_top,
+        n_bottom=n_bottom, n_top=n_top, n_lvt_bottom=n_lvt_bottom, p_bottom=p_bottom, p_top=p_top,
         nwell_y=nwell_y, nwell_overhang=190, end_shift=end_shift,
         polycon_tracks=(low, high), npc_band=(int(npc[0]), int(npc[1])),
         rail_contact_y=rail_contact, li_floor=li_floor, contact_floor=contact_floor, implant_overhang=190, m1_wire=m1_wire, m1_end=m1_end,
