@@ -7,7 +7,7 @@ EPILAY := $(PY) -m epilay.cli
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-.PHONY: all venv cells views test signoff check clean
+.PHONY: all venv cells views test signoff cases check clean
 
 all: cells
 
@@ -33,6 +33,10 @@ test: venv
 
 signoff: cells
 	$(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml
+
+# build the layout cases into build/cases and sign them off, outside CI
+cases: cells
+	$(STAGE) cases $(PY) scripts/cases --signoff '$(SIGNOFF)'
 
 check:
 	$(STAGE) set-up $(MAKE) --no-print-directory venv

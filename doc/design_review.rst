@@ -43,12 +43,13 @@ Findings
      - breaks zero DRC
      - Euler graphs are built per threshold type, with a diffusion break and
        one empty column at a threshold change. The lvtn rules are taken from
-       Magic's deck.
-     - Partly. ``rules/sky130.yaml`` holds lvtn.3a (0.36 um) and lvtn.3b
-       (0.415 um) as ``lvtn_gate_space`` and ``lvtn_gate_space_sd``.
-       ``tests/test_euler.py`` (``test_mixed_threshold``) splits a row of mixed standard and lvt fingers
-       into separate strips with an empty column between them. The lvtn region
-       is drawn with gdi_and2_1 and waits under ``brief:generator:lvt``.
+       Magic's deck. lvtn is drawn over each lvt strip with lvtn.4b around
+       every gate.
+     - ``tests/test_euler.py`` (``test_mixed_threshold``),
+       ``tests/test_place.py`` (``test_lvt_finger_gets_lvtn_and_a_break`` and
+       ``test_one_threshold_row_has_no_break``), the template check's lvtn
+       tests in ``tests/test_check.py``, and sign-off drc and lvs on the
+       case pass_1 in ``make cases``.
    * - R3 Tap implants
      - Full-width logic implants put psdm on the n-tap of tap_1, so VPB is
        not tied (Magic diff/tap.11 and nwell.4) and LVS fails.
@@ -126,16 +127,53 @@ Findings
      - The patch swaps the device connections inside the subcircuit.
      - Nothing yet. The fault waits under ``brief:fault:ab_swap``.
 
+   * - R12 Gate-line poly contacts
+     - A contact beside a gate needs a free side, so a 3-input NAND, an AOI21
+       and every series stack of three stopped with no room for a poly
+       contact. A contact on the gate line closes both flanking columns to
+       li1, can strand a pin, and a met1 crossing can run over a pin's only
+       access.
+     - a cell with three or more contacted gates fails to build or to route
+     - Contacts on the gate line with an li1 bridge to one flanking column,
+       diffusion contacts packed away from the band, a search by cost over
+       all gate runs that counts the crossing columns it closes, pins fixed
+       before routing with met1 kept m1.2 from each access pad, and one more
+       column where nothing fits.
+     - ``tests/test_place.py`` (``test_inner_gates_take_gate_line_contacts``
+       for nand3_1, aoi21_1 and nand4_1, ``test_no_assignment_grows_by_one_column``
+       and ``test_inner_column_keeps_a_strip_whole`` for the three inner gates
+       of nand5_1, the two search tests and the two bound tests),
+       ``tests/test_route.py`` (``test_met1_keeps_clear_of_an_access_pad``,
+       ``test_pins_of_two_nets_keep_their_pads_apart``), the template check's
+       access pad test, ``tests/test_cases.py`` on every case, and
+       ``make cases``.
+
 Notes
 -----
 
 R2 lvtn spacing
 ~~~~~~~~~~~~~~~
 
-The break at a threshold change is tested on the Euler graphs only. No cell of
-the library has an lvt device yet, so no layout contains lvtn, and sign-off DRC
-with Magic's full rules cannot judge lvtn.3a and lvtn.3b until gdi_and2_1 is
-drawn. The fix is described in *Epilay architecture*, section Cell template.
+No library cell has an lvt device yet. The case pass_1, an lvt pass device
+with a restoring inverter and a keeper, carries lvtn and is taken through
+sign-off drc (the KLayout deck and Magic's full rules) and lvs by
+``make cases``. Magic's lvtn.3a holds lvt gates 0.36 um from standard gates;
+the empty column puts them 0.81 um apart. The lvt finger starts 0.37 um above
+the cell edge, so that its lvtn stays 0.19 um, half of lvtn.2, inside the
+cell (finding C5 below).
+
+R12 Gate-line poly contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rule table's values, a gate-line pad (li1 0.17 by 0.33 um on the gate)
+lies 0.07 um from li1 in either flanking contact column at its own track and
+0.139 um at the next one, so it closes tracks 2 to 5 of both columns
+whichever height it takes. Three neighbouring gates that all need gate-line
+contacts therefore have no assignment at any height, and the middle one is
+reached only after one more column; the case nand5_1 shows this. The search
+reports such a cell and grows it instead of failing in routing. The access
+pad of a pin is taken as the square of both mcon orientations (0.29 by 0.29
+um), and the template check holds every other net's met1 m1.2 from it.
 
 R3 Tap implants
 ~~~~~~~~~~~~~~~
@@ -235,3 +273,81 @@ here with the same columns as the findings above.
        pMOS row starts difftap.8 above it. The widest pMOS finger drops from
        1.11 to 1.055 um.
      - ``tests/test_template.py`` (``test_rows_against_hand_calculation``).
+
+Contact repair findings
+-----------------------
+
+Building the layout cases with contacts on the gate line showed five more
+failures of the plan's details. Each was found by a failed build or by
+reading the rule table against the geometry, and each fix changes how the
+generator works. They are kept with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1 Neighbouring side contacts
+     - Side contacts in two neighbouring columns at one track have li1 pads
+       of 0.33 um along the track, 0.15 um apart (li.3 asks 0.17 um). In an
+       XOR whose first four gates reach only the pMOS row, no assignment
+       existed.
+     - a legal netlist fails to build
+     - A side contact may also take its li1 pad upright along the column,
+       at a small cost, which leaves 0.31 um to the next column.
+     - ``tests/test_cases.py`` on every case, and sign-off drc in
+       ``make cases``.
+   * - C2 Strips that cannot align
+     - The Euler ordering placed each row as one unbroken strip, so two
+       strips whose gate orders differ share a gate column only where they
+       agree. In the XOR two of six gates shared a column, and the cell took
+       ten columns with a crowded band.
+     - a legal netlist fails to build or grows
+     - The alignment may leave one empty column inside a strip, across which
+       the diffusion runs on. The XOR cases now share four gate columns.
+     - ``tests/test_euler.py`` (every ordering test holds strips to their
+       rows and columns), ``tests/test_place.py``
+       (``test_inner_column_keeps_a_strip_whole``), and sign-off lvs in
+       ``make cases``.
+   * - C3 Same-net spacing in the router
+     - The router refused any same-net shape near a new one that it did not
+       touch. A met1 run of three steps was refused, because its third step
+       lay 0.08 um from its first, and so was a via on a gate-line bridge,
+       0.07 um from its own pad. An AOI21 failed to route its output.
+     - a legal netlist fails to route
+     - A shape inside one of its own net passes, and a near piece of the
+       same net passes where the net's own shapes, the step before on the
+       same path included, cover the space between them.
+     - ``tests/test_route.py`` (``test_a_shape_inside_its_own_net_is_clear``
+       and ``test_blocked_li1_goes_over_met1``), and sign-off drc in
+       ``make cases``.
+   * - C4 Nets walled in by earlier nets
+     - Routing one net at a time with only a new order after a failure, an
+       XOR's input A took li1 track 5 across six columns and walled in AN.
+     - a legal netlist fails to route
+     - After a failure the failed net is routed alone, and the grid places
+       it needs cost more for every net in the next attempt.
+     - ``tests/test_route.py`` (``test_walled_net_is_reported_by_name``) and
+       ``tests/test_cases.py``. The cases that still fail in routing are
+       listed there.
+   * - C5 lvtn at the cell edge
+     - An lvt finger at the bottom of the nMOS row (0.235 um) puts its lvtn
+       0.055 um above the cell edge, 0.11 um from the lvtn of a flipped
+       neighbour (lvtn.2 asks 0.38 um).
+     - breaks zero DRC at abutment
+     - lvt fingers start 0.37 um up (half of lvtn.2 and lvtn.4b), which
+       limits an lvt finger to 0.65 um; the netlist reader refuses an lvt
+       nMOS between 0.65 and 0.84 um.
+     - ``tests/test_template.py``, ``tests/test_netlist.py`` (the lvt fold
+       window), ``tests/test_place.py``
+       (``test_lvt_finger_gets_lvtn_and_a_break``), and sign-off abutment in
+       ``make cases``.
+
+The plan grows a cell only where no assignment satisfies the four
+consequences. The generator also grows one whose assignments all exist but
+none of the first few routes, because a net that cannot cross the band is the
+first consequence broken. The build prints which of the two happened.

@@ -70,10 +70,22 @@ def build(arguments) -> int:
         gds.write(description, gds_path)
         layout.atomic_write(lef_path, macro.encode())
         seconds = time.perf_counter() - start
-        sites = description["template"]["sites"]
-        print(f"epilay: {name}: {sites} sites, {len(description['fingers'])} fingers, "
-              f"routed in {description['routing']['iterations']} attempt(s), {seconds:.2f} s")
+        print(f"epilay: {name}: {summary(description)}, {seconds:.2f} s")
     return 1 if failed else 0
+
+
+def summary(description: dict) -> str:
+    """Size and the work the contact search and the router did, by count."""
+    text = f"{description['template']['sites']} sites, {len(description['fingers'])} fingers"
+    search = description["routing"].get("contact_search")
+    if search:
+        text += (f", contact search {search['states']} states"
+                 f"{' (stopped at its bound)' if search['bound_reached'] else ''}, "
+                 f"{search['tried']} contact and pin choice(s) tried")
+        if search["grown"]:
+            grown = search["grown"]
+            text += f", grown by one column after gate column {grown['after_gate']} because {grown['reason']}"
+    return text + f", routed in {description['routing']['iterations']} attempt(s)"
 
 
 def check(arguments) -> int:

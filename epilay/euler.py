@@ -38,6 +38,11 @@ class Strip:
     start: int
     fingers: list[Finger]
     nets: list[str]
+    columns: list[int] = field(default_factory=list)
+
+    def column(self, index: int) -> int:
+        """Gate column of a finger; placement may spread a strip over an inserted column."""
+        return self.columns[index] if self.columns else self.start + index
 
 
 @dataclass
@@ -255,7 +260,8 @@ def _flatten(arrangement) -> _Flat:
             elif index == count:
                 places = (0,)
             elif index > 0 and not flat.starts[index]:
-                places = (1,) if occupied else ()
+                # inside a strip: the next finger, or one empty column over which the diffusion runs on
+                places = (1, 0) if occupied else (1,)
             elif index > 0 and occupied:
                 places = (0,)
             else:
@@ -347,6 +353,7 @@ def _strips(row, arrangement, columns):
             start=columns[position],
             fingers=[finger for finger, _, _ in trail],
             nets=[trail[0][1]] + [right for _, _, right in trail],
+            columns=columns[position:position + len(trail)],
         ))
         position += len(trail)
     return result

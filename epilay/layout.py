@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
 import tempfile
@@ -80,6 +81,21 @@ def tap_shapes(template: Template, width: int) -> list[Shape]:
     return shapes
 
 
+# inserted columns tried before a cell is given up
+GROW_TRIES = 4
+
+
+@dataclasses.dataclass
+class Attempt:
+    placement: place.Placement
+    search: place.Search | None = None
+    contacts: list = dataclasses.field(default_factory=list)
+    shapes: list = dataclasses.field(default_factory=list)
+    routed: route.Routed | None = None
+    tried: int = 0
+    failure: str = ""
+
+
 def build(spec, schematic, template: Template) -> dict:
     """Place and route one cell and return its layout description."""
     ports = list(spec.port_names)
@@ -91,39 +107,101 @@ def build(spec, schematic, template: Template) -> dict:
         return describe(spec, template, width, 0, [], [], [], shapes, {}, None)
 
     signals = [port.name for port in spec.ports if port.use == "signal"]
-    placement = place.place_rows(spec.name, spec.cls, schematic, template, ports)
-    width = placement.width
-    base = list(placement.shapes)
-    nets = sorted({shape.net for shape in base if shape.net} | {net for net in placement.gate_nets.values()})
+    ordered = place.order(schematic, template)
+    first = attempt(spec, template, place.place_rows(spec.name, spec.cls, schematic, template, ports, ordered=ordered),
+                    signals)
+    result, grown = first, None
+    if first.routed is None:
+        if first.search is not None and first.search.bound_reached and not first.search.assignments:
+            raise LayoutError(f"{spec.name}: {first.failure}")
 
-    # try poly contact choices until one routes
-    options = place.polycon_options(template, placement)
-    if not options:
-        raise LayoutError(f"{spec.name}: no poly contact assignment clears the fixed shapes")
+        # grow by one empty column next to the run that could not be contacted, or from the middle
+        for boundary in boundaries(first.placement, first.search.stuck if first.search else None)[:GROW_TRIES]:
+            wider = attempt(spec, template, place.place_rows(spec.name, spec.cls, schematic, template, ports,
+                                                             gap=boundary, ordered=ordered), signals)
+            if wider.routed is not None:
+                result, grown = wider, {"after_gate": boundary, "reason": first.failure}
+                break
+        else:
+            raise LayoutError(f"{spec.name}: {first.failure}; one more column did not help "
+                              f"(tried after gate columns {boundaries(first.placement, None)[:GROW_TRIES]})")
+
+    placement = result.placement
+    shapes = result.shapes + rails(placement.width) + wells(template, placement.width, spec.cls) + result.routed.shapes
+    if result.contacts:
+        shapes.append(rect("npc", 0, template.npc_band[0], placement.width, template.npc_band[1]))
+    search = {"states": result.search.expansions, "bound_reached": result.search.bound_reached,
+              "assignments": len(result.search.assignments), "tried": result.tried, "grown": grown}
+    return describe(spec, template, placement.width, placement.columns, placement.strips, placement.stacks,
+                    result.contacts, shapes, result.routed.pins, result.routed, search)
+
+
+def boundaries(placement: place.Placement, stuck) -> list[int]:
+    """Gate columns after which an empty column may go, nearest the stuck run first."""
+    inner = list(range(1, placement.columns))
+    if stuck:
+        return sorted(inner, key=lambda gate: (min(abs(gate - stuck[0] + 0.5), abs(gate - stuck[-1] - 0.5)), gate))
+    middle = placement.columns / 2
+    return sorted(inner, key=lambda gate: (abs(gate - middle), gate))
+
+
+def attempt(spec, template: Template, placement: place.Placement, signals: list[str]) -> Attempt:
+    """Contacts, pins and routes for one placement: the cheapest assignment that routes."""
+    result = Attempt(placement)
+    search = place.assign(template, placement)
+    result.search = search
+    if not search.assignments:
+        if search.bound_reached:
+            result.failure = f"the contact search stopped at its bound of {search.expansions} states with no assignment"
+        else:
+            nets = placement.gate_nets.get(search.stuck[0]) if search.stuck else "?"
+            result.failure = (f"no poly contact assignment exists (gate columns "
+                              f"{', '.join(map(str, search.stuck or ()))}, net {nets}, cannot be contacted)")
+        return result
+
+    base = list(placement.shapes)
+    nets = sorted({shape.net for shape in base if shape.net} | set(placement.gate_nets.values()))
+    crossings = place.crossing_columns(placement)
+    grid = route.Grid(template, placement.columns, RAILS)
+    gate_nets = set(placement.gate_nets.values())
     failures = []
-    for contacts in options:
-        pc_shapes, lines = [], dict(placement.poly_lines)
+    for options in search.assignments:
+        contacts = [option.contact for option in options]
+        contact_shapes, lines = [], dict(placement.poly_lines)
         for contact in contacts:
-            licon, pad, li = place.polycon_shapes(template, placement, contact)
-            pc_shapes += [licon, pad, li]
+            own = place.contact_shapes(template, placement, contact)
+            contact_shapes += own
             for gate in contact.gates:
-                lines[gate] = place.line_to(template, lines[gate], pad)
-        fixed = base + pc_shapes + rails(width)
+                lines[gate] = place.line_to(template, lines[gate], own[1])
+        fixed = [s for s in base + contact_shapes + rails(placement.width) if s.layer in ("li1", "met1", "mcon")]
+
+        # reserve the first open crossing column of each net that crosses the band
+        blocked = set().union(*(option.blocks for option in options))
+        first = sorted(net for net, columns in crossings.items() if columns - blocked)
         try:
-            routed = route.route(template, placement.columns, [s for s in fixed if s.layer in ("li1", "met1", "mcon")],
-                                 nets, signals, RAILS)
+            choices = route.pin_sets(grid, fixed, signals, gate_nets)
         except route.RouteError as error:
             failures.append(str(error))
             continue
-        shapes = base + pc_shapes + list(lines.values()) + rails(width) + wells(template, width, spec.cls) + routed.shapes
-        if contacts:
-            shapes.append(rect("npc", 0, template.npc_band[0], width, template.npc_band[1]))
-        return describe(spec, template, width, placement.columns, placement.strips, placement.stacks, contacts, shapes,
-                        routed.pins, routed)
-    raise LayoutError(f"{spec.name}: no poly contact choice routes ({failures[-1]})")
+        for pins in choices:
+            result.tried += 1
+            patches = [patch for _, patch in pins.values() if patch is not None]
+            keepouts = [route.access_pad(grid, node, port) for port, (node, _) in pins.items()]
+            try:
+                routed = route.route(template, placement.columns, fixed + patches, nets,
+                                     {port: node for port, (node, _) in pins.items()}, RAILS, keepouts, first)
+            except route.RouteError as error:
+                failures.append(str(error))
+                continue
+            routed.shapes = patches + routed.shapes
+            result.contacts, result.routed = contacts, routed
+            result.shapes = base + contact_shapes + list(lines.values())
+            return result
+    result.failure = f"no poly contact assignment routes ({failures[-1]})"
+    return result
 
 
-def describe(spec, template, width, columns, strips, stacks, contacts, shapes, pins, routed) -> dict:
+def describe(spec, template, width, columns, strips, stacks, contacts, shapes, pins, routed, search=None) -> dict:
     shapes = list(shapes) + [rect("areaid.sc", 0, 0, width, HEIGHT)]
     labels = []
 
@@ -163,7 +241,7 @@ def describe(spec, template, width, columns, strips, stacks, contacts, shapes, p
         for index, finger in enumerate(strip.fingers):
             fingers.append({"name": finger.name, "device": finger.device, "row": finger.row, "vt": finger.vt,
                             "gate": finger.gate, "left": strip.nets[index], "right": strip.nets[index + 1],
-                            "width": finger.width, "column": strip.start + index})
+                            "width": finger.width, "column": strip.column(index)})
     return {
         "cell": spec.name,
         "class": spec.cls,
@@ -177,10 +255,11 @@ def describe(spec, template, width, columns, strips, stacks, contacts, shapes, p
         "fingers": sorted(fingers, key=lambda f: (f["row"], f["column"])),
         "contacts": [{"net": s.net, "row": s.row, "column": s.column, "x": s.x, "licons": [list(c) for c in s.licons]}
                      for s in stacks],
-        "poly_contacts": [{"net": c.net, "gates": list(c.gates), "column": c.column, "track": c.track, "x": c.x, "y": c.y}
-                          for c in contacts],
+        "poly_contacts": [{"net": c.net, "gates": list(c.gates), "kind": c.kind, "gate": c.gate, "upright": c.upright,
+                           "column": c.column, "track": c.track, "x": c.x, "y": c.y} for c in contacts],
         "wires": [shape.to_json() for shape in routed.shapes] if routed else [],
-        "routing": {"iterations": routed.iterations if routed else 0, "met1_tracks": routed.met1_tracks if routed else []},
+        "routing": {"iterations": routed.iterations if routed else 0, "met1_tracks": routed.met1_tracks if routed else [],
+                    "contact_search": search},
         "pins": pin_entries,
         "shapes": [shape.to_json() for shape in unique],
         "labels": labels,

@@ -3,15 +3,23 @@
 from __future__ import annotations
 
 import dataclasses
+import heapq
 import itertools
 
 from . import euler, fold
 from .geometry import Shape, gap, overlaps, rect, square
 from .template import Template
 
-# poly contact assignments tried per cell
-POLYCON_CHOICES = 24
-POLYCON_SEARCH = 20000
+# poly contact search, bounded by count
+CONTACT_SEARCH = 20000
+CONTACT_CHOICES = 8
+KEPT_PER_STATE = 2
+
+# option costs
+COST_UPPER_TRACK = 1
+COST_UPRIGHT = 1
+COST_GATE_LINE = 3
+COST_MET1_CROSSING = 8
 
 
 class PlaceError(Exception):
@@ -31,11 +39,30 @@ class Stack:
 @dataclasses.dataclass
 class PolyContact:
     net: str
-    gates: tuple[int, ...]   # adjacent gate columns of one net, strapped in poly
-    column: int
+    gates: tuple[int, ...]   # gate columns of one net, strapped in poly
+    column: int              # contact column where the net meets the li1 grid
     track: int
+    kind: str = "side"       # side: in a contact column beside its gate; gate: on the gate line itself
+    gate: int | None = None  # the gate line that holds a gate-line contact
+    upright: bool = False    # li1 of a side contact along the column instead of along the track
     x: int = 0
     y: int = 0
+
+
+@dataclasses.dataclass
+class Option:
+    cost: int
+    contact: PolyContact
+    shapes: list[Shape]
+    blocks: frozenset        # contact columns that li1 can no longer cross the band in
+
+
+@dataclasses.dataclass
+class Search:
+    assignments: list[list[Option]]
+    expansions: int
+    bound_reached: bool
+    stuck: tuple | None      # gate columns of the run that no option could follow
 
 
 @dataclasses.dataclass
@@ -50,20 +77,22 @@ class Placement:
     gate_nets: dict[int, str]
     poly_lines: dict[int, Shape]
     shapes: list[Shape]
+    gap: int | None = None
 
     @property
     def sites(self) -> int:
         return self.width // self.template.site
 
 
-def row_span(template: Template, row: str, width: int) -> tuple[int, int]:
+def row_span(template: Template, row: str, width: int, vt: str = "std") -> tuple[int, int]:
     if row == "n":
-        return template.n_bottom, template.n_bottom + width
+        bottom = template.n_lvt_bottom if vt == "lvt" else template.n_bottom
+        return bottom, bottom + width
     return template.p_top - width, template.p_top
 
 
-def contact_rows(template: Template, y0: int, y1: int) -> list[tuple[int, int]]:
-    """Contacts stacked in a diffusion span, centred on the grid, clear of the rail contacts."""
+def contact_rows(template: Template, y0: int, y1: int, row: str) -> list[tuple[int, int]]:
+    """Contacts stacked in a diffusion span, packed away from the poly contact band."""
     r = template.rules.nm
     size, pitch, margin = r("licon_size"), r("licon_size") + r("licon_space"), r("licon_diff_enclosure_one")
     low = max(y0 + margin, template.contact_floor)
@@ -73,8 +102,7 @@ def contact_rows(template: Template, y0: int, y1: int) -> list[tuple[int, int]]:
     if count < 1:
         raise PlaceError(f"a diffusion from {y0} to {y1} nm holds no contact")
     span = size + (count - 1) * pitch
-    start = low + (room - span) // 2
-    start -= start % r("grid")
+    start = low if row == "n" else high - span
     return [(start + index * pitch, start + index * pitch + size) for index in range(count)]
 
 
@@ -89,17 +117,48 @@ def nets_elsewhere(strips) -> dict[str, int]:
     return count
 
 
-def place_rows(name: str, cls: str, schematic, template: Template, ports: list[str]) -> Placement:
+def fold_all(schematic, template: Template) -> list:
     r = template.rules.nm
     fingers = []
     for device in schematic.devices:
-        row_max = template.wp_max if device.model.startswith("pfet") else template.wn_max
+        if device.model.startswith("pfet"):
+            row_max = template.wp_max
+        elif device.model.endswith("_lvt"):
+            row_max = template.wn_lvt_max
+        else:
+            row_max = template.wn_max
         fingers += fold.fold(device, row_max, r("gate_width_min"), r("grid"))
-    if not fingers:
+    return fingers
+
+
+def order(schematic, template: Template):
+    """Euler strips of a cell, or none for a cell without devices."""
+    fingers = fold_all(schematic, template)
+    return euler.order(fingers) if fingers else ([], 0)
+
+
+def spread(strips, gap: int | None) -> list:
+    """Strips with each finger's gate column, one column further right past an inserted empty column."""
+    moved = []
+    for strip in strips:
+        columns = [strip.column(index) for index in range(len(strip.fingers))]
+        columns = [column + (gap is not None and column > gap) for column in columns]
+        moved.append(dataclasses.replace(strip, start=columns[0], columns=columns))
+    return moved
+
+
+def place_rows(name: str, cls: str, schematic, template: Template, ports: list[str], gap: int | None = None,
+               ordered=None) -> Placement:
+    r = template.rules.nm
+    strips, columns = ordered if ordered is not None else order(schematic, template)
+    if not strips:
         width = template.site
         return Placement(name, cls, template, 0, width, [], [], {}, {}, [])
 
-    strips, columns = euler.order(fingers)
+    # insert the empty column
+    strips = spread(strips, gap)
+    if gap is not None:
+        columns += 1
     width = template.width(columns)
     shapes: list[Shape] = []
     stacks: list[Stack] = []
@@ -111,37 +170,41 @@ def place_rows(name: str, cls: str, schematic, template: Template, ports: list[s
     half_poly = r("poly_width") // 2
     for strip in strips:
         for index, finger in enumerate(strip.fingers):
-            gate = strip.start + index
+            gate = strip.column(index)
             if gate_nets.setdefault(gate, finger.gate) != finger.gate:
                 raise PlaceError(f"gate column {gate} holds {gate_nets[gate]} and {finger.gate}")
             x = template.gate_x(gate)
-            y0, y1 = row_span(template, strip.row, finger.width)
+            y0, y1 = row_span(template, strip.row, finger.width, strip.vt)
             reach = []
             for side, neighbour in ((-1, index - 1), (1, index + 1)):
                 if 0 <= neighbour < len(strip.fingers):
                     other = strip.fingers[neighbour].width
-                    reach.append(r("diff_past_gate") if finger.width >= other else
-                                 template.site - 2 * half_poly - r("diff_past_gate"))
+                    distance = abs(strip.column(neighbour) - gate)
+                    if distance > 1 or finger.width >= other:
+                        reach.append((distance - 1) * template.site + r("diff_past_gate"))
+                    else:
+                        reach.append(template.site - 2 * half_poly - r("diff_past_gate"))
                 else:
                     reach.append(diffusion_end(template))
             shapes.append(rect("diff", x - half_poly - reach[0], y0, x + half_poly + reach[1], y1))
 
     # contacts on every diffusion that a net leaves through
     for strip in strips:
+        last = len(strip.fingers)
         for position, net in enumerate(strip.nets):
             if occupancy.get(net, 0) < 2 and net not in port_set:
                 continue
-            column = strip.start - 1 + position
+            column = strip.column(position - 1) if position > 0 else strip.column(0) - 1
             left = strip.fingers[position - 1].width if position > 0 else None
-            right = strip.fingers[position].width if position < len(strip.fingers) else None
+            right = strip.fingers[position].width if position < last else None
             narrow = min(w for w in (left, right) if w is not None)
-            y0, y1 = row_span(template, strip.row, narrow)
+            y0, y1 = row_span(template, strip.row, narrow, strip.vt)
             x = template.column_x(column)
             if position == 0:
                 x += template.end_shift
-            elif position == len(strip.fingers):
+            elif position == last:
                 x -= template.end_shift
-            licons = contact_rows(template, y0, y1)
+            licons = contact_rows(template, y0, y1, strip.row)
             low = licons[0][0] - r("li_licon_enclosure_one")
             high = licons[-1][1] + r("li_licon_enclosure_one")
             # cover the track column too, so that a wire on it leaves no jog
@@ -152,7 +215,7 @@ def place_rows(name: str, cls: str, schematic, template: Template, ports: list[s
             for c0, c1 in licons:
                 shapes.append(rect("licon1", x - r("licon_size") // 2, c0, x + r("licon_size") // 2, c1, net))
 
-    # reach the nearest li1 track from every stack
+    # reach the nearest li1 track away from the band
     for stack in stacks:
         stack.li = snap_to_tracks(template, stack.li, stack.row)
         shapes.append(stack.li)
@@ -163,14 +226,24 @@ def place_rows(name: str, cls: str, schematic, template: Template, ports: list[s
         spans = []
         for strip in strips:
             for index, finger in enumerate(strip.fingers):
-                if strip.start + index == gate:
-                    spans.append(row_span(template, strip.row, finger.width))
+                if strip.column(index) == gate:
+                    spans.append(row_span(template, strip.row, finger.width, strip.vt))
         low = min(s[0] for s in spans) - r("poly_past_diff")
         high = max(s[1] for s in spans) + r("poly_past_diff")
         x = template.gate_x(gate)
         poly_lines[gate] = rect("poly", x - half_poly, low, x + half_poly, high, net)
 
-    return Placement(name, cls, template, columns, width, strips, stacks, gate_nets, poly_lines, shapes)
+    # lvtn over every lvt strip, with lvtn.4b around each gate
+    for strip in strips:
+        if strip.vt != "lvt":
+            continue
+        enclosure = r("lvtn_gate_enclosure")
+        spans = [row_span(template, strip.row, finger.width, strip.vt) for finger in strip.fingers]
+        x0 = template.gate_x(strip.column(0)) - half_poly - enclosure
+        x1 = template.gate_x(strip.column(len(strip.fingers) - 1)) + half_poly + enclosure
+        shapes.append(rect("lvtn", x0, min(s[0] for s in spans) - enclosure, x1, max(s[1] for s in spans) + enclosure))
+
+    return Placement(name, cls, template, columns, width, strips, stacks, gate_nets, poly_lines, shapes, gap)
 
 
 def diffusion_end(template: Template) -> int:
@@ -181,9 +254,13 @@ def diffusion_end(template: Template) -> int:
 
 
 def snap_to_tracks(template: Template, li: Shape, row: str) -> Shape:
-    """Grow a stack's li1 over any track square it nearly reaches, to leave no notch."""
+    """Grow a stack's li1 over any outer track square it nearly reaches, to leave no notch.
+
+    Tracks 2 and 5 are left alone: a gate-line contact on track 3 or 4 beside the stack would
+    then lie within li.3 of it.
+    """
     r = template.rules.nm
-    tracks = (1, 2) if row == "n" else (5, 6, 7)
+    tracks = (1,) if row == "n" else (6, 7)
     half = r("li_width") // 2
     x0, y0, x1, y1 = li.rect
     for track in tracks:
@@ -194,27 +271,47 @@ def snap_to_tracks(template: Template, li: Shape, row: str) -> Shape:
     return Shape("li1", x0, y0, x1, y1, li.net)
 
 
-def polycon_shapes(template: Template, placement: Placement, contact: PolyContact) -> list[Shape]:
+def contact_shapes(template: Template, placement: Placement, contact: PolyContact) -> list[Shape]:
+    """Contact, poly pad and strap, and li1 of a poly contact; sets the contact's centre."""
     r = template.rules.nm
     size = r("licon_size")
-    x = template.column_x(contact.column)
-    if contact.column == 0:
-        x += template.end_shift
-    elif contact.column == placement.columns:
-        x -= template.end_shift
-    y = template.track_y(contact.track)
-    contact.x, contact.y = x, y
-    net = contact.net
-    first, last = template.gate_x(min(contact.gates)), template.gate_x(max(contact.gates))
     half_poly = r("poly_width") // 2
     pad_x = size // 2 + r("licon_poly_enclosure")
     pad_y = size // 2 + r("licon_poly_enclosure_one")
-    li_x = size // 2 + r("li_licon_enclosure_one")
-    return [
+    y = template.track_y(contact.track)
+    net = contact.net
+    first, last = template.gate_x(min(contact.gates)), template.gate_x(max(contact.gates))
+
+    # a side contact sits on its column, a gate-line contact on its gate
+    if contact.kind == "side":
+        x = template.column_x(contact.column)
+        if contact.column == 0:
+            x += template.end_shift
+        elif contact.column == placement.columns:
+            x -= template.end_shift
+    else:
+        x = template.gate_x(contact.gate)
+    contact.x, contact.y = x, y
+    shapes = [
         square("licon1", x, y, size, net),
         rect("poly", min(x - pad_x, first - half_poly), y - pad_y, max(x + pad_x, last + half_poly), y + pad_y, net),
-        rect("li1", x - li_x, y - size // 2, x + li_x, y + size // 2, net),
     ]
+
+    # li1: across the track for a side contact; along the gate, with a bridge to the grid, for a gate-line one
+    if contact.kind == "side":
+        reach = size // 2 + r("li_licon_enclosure_one")
+        if contact.upright:
+            shapes.append(rect("li1", x - size // 2, y - reach, x + size // 2, y + reach, net))
+        else:
+            shapes.append(rect("li1", x - reach, y - size // 2, x + reach, y + size // 2, net))
+    else:
+        li_y = size // 2 + r("li_licon_enclosure_one")
+        node = template.column_x(contact.column)
+        half = r("li_width") // 2
+        shapes.append(rect("li1", x - size // 2, y - li_y, x + size // 2, y + li_y, net))
+        shapes.append(rect("li1", min(x - size // 2, node - half), y - half, max(x + size // 2, node + half), y + half,
+                           net))
+    return shapes
 
 
 def gate_runs(placement: Placement) -> list[tuple[str, tuple[int, ...]]]:
@@ -234,48 +331,127 @@ def line_to(template: Template, line: Shape, pad: Shape) -> Shape:
     return Shape("poly", line.x0, min(line.y0, pad.y0), line.x1, max(line.y1, pad.y1), line.net)
 
 
-def polycon_options(template: Template, placement: Placement):
-    """Poly contact assignments, best first, each clear of the others and of every fixed shape."""
-    fixed_li = [stack.li for stack in placement.stacks]
-
-    # columns whose strap a diffusion net must cross are worth keeping free
-    crossing = set()
-    by_column: dict[int, dict[str, str]] = {}
+def crossing_columns(placement: Placement) -> dict[str, set[int]]:
+    """For each net with contacts in both rows, the columns where both rows contact it."""
+    rows: dict[tuple[str, int], set[str]] = {}
     for stack in placement.stacks:
-        by_column.setdefault(stack.column, {})[stack.row] = stack.net
-    for column, rows in by_column.items():
-        if len(rows) == 2 and rows["n"] == rows["p"]:
-            crossing.add(column)
+        rows.setdefault((stack.net, stack.column), set()).add(stack.row)
+    found: dict[str, set[int]] = {}
+    for (net, column), present in rows.items():
+        if present == {"n", "p"}:
+            found.setdefault(net, set()).add(column)
+    return found
 
-    runs = gate_runs(placement)
-    candidates = {}
-    for net, members in runs:
-        options = []
+
+def contact_options(template: Template, placement: Placement) -> list[tuple[str, tuple[int, ...], list[Option]]]:
+    """Every legal poly contact of each gate run, on its own against the fixed shapes."""
+    fixed_li = [stack.li for stack in placement.stacks]
+    runs = []
+    for net, members in gate_runs(placement):
+        others = [line for gate, line in placement.poly_lines.items() if gate not in members]
+        candidates = []
+
+        # beside the run, in a contact column
         for column in range(members[0] - 1, members[-1] + 1):
             for track in template.polycon_tracks:
-                contact = PolyContact(net, members, column, track)
-                pad_shapes = polycon_shapes(template, placement, contact)
-                lines = [line_to(template, placement.poly_lines[gate], pad_shapes[1]) for gate in members]
-                others = [line for gate, line in placement.poly_lines.items() if gate not in members]
-                if not clear(template, pad_shapes + lines, others, fixed_li):
-                    continue
-                cost = (column in crossing) * 10 + (track != template.polycon_tracks[0])
-                options.append((cost, contact, pad_shapes + lines))
-        if not options:
-            raise PlaceError(f"gate columns {', '.join(map(str, members))} ({net}) have no room for a poly contact")
-        candidates[members] = sorted(options, key=lambda option: (option[0], option[1].column, option[1].track))
+                for upright in (False, True):
+                    candidates.append(PolyContact(net, members, column, track, upright=upright))
 
-    # search the combinations by total cost, bounded by count
-    found = []
-    examined = 0
-    for combination in itertools.product(*(candidates[members] for _, members in runs)):
-        examined += 1
-        if examined > POLYCON_SEARCH:
+        # on a gate line, bridged to the contact column on either side
+        for gate in members:
+            for column in (gate - 1, gate):
+                for track in template.polycon_tracks:
+                    candidates.append(PolyContact(net, members, column, track, kind="gate", gate=gate))
+
+        options = []
+        for contact in candidates:
+            pad_shapes = contact_shapes(template, placement, contact)
+            lines = [line_to(template, placement.poly_lines[gate], pad_shapes[1]) for gate in members]
+            if not clear(template, pad_shapes + lines, others, fixed_li):
+                continue
+            cost = COST_UPPER_TRACK * (contact.track != template.polycon_tracks[0]) + COST_UPRIGHT * contact.upright
+            if contact.kind == "side":
+                blocks = {contact.column}
+            else:
+                cost += COST_GATE_LINE
+                blocks = {contact.gate - 1, contact.gate}
+            options.append(Option(cost, dataclasses.replace(contact), pad_shapes + lines, frozenset(blocks)))
+        options.sort(key=lambda option: (option.cost, option.contact.kind, option.contact.column,
+                                         option.contact.track, option.contact.upright, option.contact.gate or 0))
+        runs.append((net, members, options))
+    return runs
+
+
+def assign(template: Template, placement: Placement, limit: int | None = None,
+           choices: int | None = None) -> Search:
+    """Contact assignments in order of cost: one option per gate run, all clear of each other.
+
+    Runs are taken left to right. Options of runs more than two apart cannot meet, so a state is
+    known by its depth, its last two options and the crossing columns still open, and only the
+    cheapest few states of each kind are expanded.
+    """
+    limit = CONTACT_SEARCH if limit is None else limit
+    choices = CONTACT_CHOICES if choices is None else choices
+    runs = contact_options(template, placement)
+    for net, members, options in runs:
+        if not options:
+            return Search([], 0, False, members)
+    crossings = crossing_columns(placement)
+    watched = set().union(*crossings.values()) if crossings else set()
+
+    # pairwise clearance, computed once
+    cache: dict[tuple, bool] = {}
+
+    def fits(i, a, j, b):
+        key = (i, a, j, b)
+        if key not in cache:
+            cache[key] = mutually_clear(template, runs[i][2][a], runs[j][2][b])
+        return cache[key]
+
+    def penalty(blocked, lost, run_net):
+        """Nets that lose their last crossing column, and the cost of sending them over met1."""
+        newly = set()
+        for net, columns in crossings.items():
+            if net in lost or net == run_net:
+                continue
+            if columns <= blocked:
+                newly.add(net)
+        return newly
+
+    counter = itertools.count()
+    queue = [(0, 0, next(counter), (), frozenset(), frozenset())]
+    kept: dict[tuple, int] = {}
+    found: list[list[Option]] = []
+    expansions, deepest, bound = 0, 0, False
+    while queue and len(found) < choices:
+        if expansions >= limit:
+            bound = True
             break
-        if mutually_clear(template, combination):
-            found.append((sum(option[0] for option in combination), [option[1] for option in combination]))
-    found.sort(key=lambda entry: entry[0])
-    return [contacts for _, contacts in found[:POLYCON_CHOICES]]
+        cost, depth, _, chosen, blocked, lost = heapq.heappop(queue)
+        depth = -depth
+        if depth == len(runs):
+            found.append([runs[index][2][option] for index, option in enumerate(chosen)])
+            continue
+        expansions += 1
+        deepest = max(deepest, depth)
+        net, members, options = runs[depth]
+        for index, option in enumerate(options):
+            if depth >= 1 and not fits(depth - 1, chosen[-1], depth, index):
+                continue
+            if depth >= 2 and not fits(depth - 2, chosen[-2], depth, index):
+                continue
+            now_blocked = blocked | (option.blocks & watched)
+            newly = penalty(now_blocked, lost, net)
+            step = option.cost + COST_MET1_CROSSING * len(newly)
+            now_lost = lost | newly
+            open_columns = set().union(*(crossings[n] for n in crossings if n not in now_lost))
+            state = (depth + 1, chosen[-1:] + (index,), now_blocked & open_columns, now_lost)
+            if kept.get(state, 0) >= KEPT_PER_STATE:
+                continue
+            kept[state] = kept.get(state, 0) + 1
+            heapq.heappush(queue, (cost + step, -(depth + 1), next(counter), chosen + (index,), now_blocked, now_lost))
+    stuck = None if found or bound else runs[min(deepest, len(runs) - 1)][1]
+    return Search(found, expansions, bound, stuck)
 
 
 def clear(template: Template, shapes: list[Shape], other_poly: list[Shape], fixed_li: list[Shape]) -> bool:
@@ -294,16 +470,15 @@ def clear(template: Template, shapes: list[Shape], other_poly: list[Shape], fixe
     return True
 
 
-def mutually_clear(template: Template, combination) -> bool:
+def mutually_clear(template: Template, first: Option, second: Option) -> bool:
     r = template.rules.nm
-    for (_, a, shapes_a), (_, b, shapes_b) in itertools.combinations(combination, 2):
-        for sa in shapes_a:
-            for sb in shapes_b:
-                if sa.layer != sb.layer:
-                    continue
-                space = {"poly": r("poly_space"), "li1": r("li_space"), "licon1": r("licon_space")}[sa.layer]
-                if sa.net == sb.net and overlaps(sa, sb):
-                    continue
-                if gap(sa, sb) < space:
-                    return False
+    space = {"poly": r("poly_space"), "li1": r("li_space"), "licon1": r("licon_space")}
+    for a in first.shapes:
+        for b in second.shapes:
+            if a.layer != b.layer:
+                continue
+            if a.net == b.net and overlaps(a, b):
+                continue
+            if gap(a, b) < space[a.layer]:
+                return False
     return True

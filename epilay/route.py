@@ -9,7 +9,13 @@ from .geometry import Shape, covered, gap, overlaps, rect, touches
 from .template import HEIGHT, Template
 
 # attempts of the whole cell, each with a new net order
-ROUTE_ITERATIONS = 40
+ROUTE_ITERATIONS = 12
+
+# cost added to a grid place that a failed net needs
+HISTORY_STEP = 2000
+
+# pin sets tried for each contact assignment
+PIN_SETS = 2
 
 # path costs per step
 COST = {"li1_x": 480, "li1_y": 370, "met1_x": 960, "met1_y": 740, "via": 900}
@@ -40,6 +46,7 @@ class Grid:
         self.m1_end = template.m1_end
         self.space = {"li1": r("li_space"), "met1": r("m1_space"), "mcon": r("mcon_space")}
         self.mcon = r("mcon_size")
+        self.memo: dict[tuple, list[Shape]] = {}
 
     def x(self, column: int) -> int:
         return self.template.column_x(column)
@@ -93,6 +100,12 @@ class Grid:
         return steps
 
     def edge_shapes(self, a, b, kind: str, net: str) -> list[Shape]:
+        key = (a, b, kind, net)
+        if key not in self.memo:
+            self.memo[key] = self.draw_edge(a, b, kind, net)
+        return self.memo[key]
+
+    def draw_edge(self, a, b, kind: str, net: str) -> list[Shape]:
         if kind == "via":
             column, track = a[1], a[2]
             x, y = self.x(column), self.y(track)
@@ -122,11 +135,16 @@ class Grid:
 
 
 class Board:
-    """Committed shapes per layer, with a clearance test."""
+    """Committed shapes per layer, with a clearance test.
 
-    def __init__(self, grid: Grid, shapes: list[Shape]):
+    Keep-outs are areas that are never drawn here, such as the met1 pad by which a router above
+    reaches a pin. Every new shape keeps its spacing from them, unless it joins one of its own net.
+    """
+
+    def __init__(self, grid: Grid, shapes: list[Shape], keepouts: list[Shape] = ()):
         self.grid = grid
         self.layers: dict[str, list[Shape]] = {"li1": [], "met1": [], "mcon": []}
+        self.keepouts = list(keepouts)
         for shape in shapes:
             if shape.layer in self.layers:
                 self.layers[shape.layer].append(shape)
@@ -135,18 +153,49 @@ class Board:
         board = Board.__new__(Board)
         board.grid = self.grid
         board.layers = {layer: list(shapes) for layer, shapes in self.layers.items()}
+        board.keepouts = list(self.keepouts)
         return board
 
-    def clear(self, shapes: list[Shape]) -> bool:
-        """Whether new shapes of one net keep their spacing; a same-net shape they join is no obstacle."""
+    def clear(self, shapes: list[Shape], context: list[Shape] = ()) -> bool:
+        """Whether new shapes of one net keep their spacing; a same-net shape they join is no obstacle.
+
+        Context holds shapes of the same path that are not committed yet, such as the step before.
+        """
         for shape in shapes:
-            space = self.grid.space[shape.layer]
-            for other in self.layers[shape.layer]:
-                if other.net == shape.net:
-                    if shape.layer == "mcon" and other.rect == shape.rect:
-                        continue
-                    if shape.layer != "mcon" and any(joins(new, other) for new in shapes if new.layer == shape.layer):
-                        continue
+            layer, net = shape.layer, shape.net
+            space = self.grid.space[layer]
+
+            # only shapes within the spacing box can be too close
+            x0, y0, x1, y1 = shape.x0 - space, shape.y0 - space, shape.x1 + space, shape.y1 + space
+            near = [other for other in self.layers[layer]
+                    if other.x0 < x1 and other.x1 > x0 and other.y0 < y1 and other.y1 > y0]
+
+            # a shape inside one of its own net's adds nothing
+            if any(other.net == net and inside(shape, other) for other in near):
+                continue
+            for keepout in self.keepouts:
+                if keepout.layer != layer or not (keepout.x0 < x1 and keepout.x1 > x0 and keepout.y0 < y1
+                                                  and keepout.y1 > y0):
+                    continue
+                if keepout.net == net and joins(shape, keepout):
+                    continue
+                if gap(shape, keepout) < space:
+                    return False
+            own = None
+            for other in near:
+                if other.net == net:
+                    if layer == "mcon":
+                        if other.rect == shape.rect:
+                            continue
+                    else:
+                        if any(joins(new, other) for new in shapes if new.layer == layer):
+                            continue
+                        # two pieces of one net may lie close where the net itself fills the space between them
+                        if own is None:
+                            own = [piece for piece in self.layers[layer] if piece.net == net]
+                            own += [new for new in list(shapes) + list(context) if new.layer == layer]
+                        if covered(between(shape, other), own):
+                            continue
                 if gap(shape, other) < space:
                     return False
         return True
@@ -155,6 +204,21 @@ class Board:
         for shape in shapes:
             if shape.rect not in {other.rect for other in self.layers[shape.layer] if other.net == shape.net}:
                 self.layers[shape.layer].append(shape)
+
+
+def between(a: Shape, b: Shape) -> tuple[int, int, int, int]:
+    """The area between two rectangles, across their gap."""
+    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    if x0 >= x1:
+        x0, x1 = x1, x0
+    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    if y0 >= y1:
+        y0, y1 = y1, y0
+    return (x0, y0, x1, y1)
+
+
+def inside(a: Shape, b: Shape) -> bool:
+    return b.x0 <= a.x0 and b.y0 <= a.y0 and a.x1 <= b.x1 and a.y1 <= b.y1
 
 
 def joins(a: Shape, b: Shape) -> bool:
@@ -191,7 +255,7 @@ def groups_of(grid: Grid, board: Board, net: str) -> list[set]:
     return [group for group in groups if group]
 
 
-def connect(grid: Grid, board: Board, net: str, tree: set, targets: set):
+def connect(grid: Grid, board: Board, net: str, tree: set, targets: set, history: dict | None = None):
     """Cheapest path from the tree to any target node, or None."""
     queue = [(0, index, node) for index, node in enumerate(sorted(tree))]
     heapq.heapify(queue)
@@ -210,10 +274,11 @@ def connect(grid: Grid, board: Board, net: str, tree: set, targets: set):
                 node = previous
             return list(reversed(path))
         for following, kind in grid.neighbours(node, net):
-            step = cost + COST[kind]
+            step = cost + COST[kind] + (history.get(following[1:], 0) if history else 0)
             if step >= best.get(following, float("inf")):
                 continue
-            if not board.clear(grid.edge_shapes(node, following, kind, net)):
+            context = grid.edge_shapes(back[node][0], node, back[node][1], net) if node in back else []
+            if not board.clear(grid.edge_shapes(node, following, kind, net), context):
                 continue
             best[following] = step
             back[following] = (node, kind)
@@ -222,7 +287,7 @@ def connect(grid: Grid, board: Board, net: str, tree: set, targets: set):
     return None
 
 
-def route_nets(grid: Grid, base: Board, order: list[str]):
+def route_nets(grid: Grid, base: Board, order: list[str], history: dict | None = None):
     board = base.copy()
     used: dict[str, set] = {}
     for net in order:
@@ -232,7 +297,7 @@ def route_nets(grid: Grid, base: Board, order: list[str]):
             continue
         tree, rest = set(groups[0]), [set(group) for group in groups[1:]]
         while rest:
-            path = connect(grid, board, net, tree, set().union(*rest))
+            path = connect(grid, board, net, tree, set().union(*rest), history)
             if path is None:
                 return None, net, used
             for a, b, kind in path:
@@ -246,54 +311,92 @@ def route_nets(grid: Grid, base: Board, order: list[str]):
     return board, None, used
 
 
-def route(template: Template, columns: int, fixed: list[Shape], nets: list[str], ports: list[str], rails: dict[str, str]) -> Routed:
+def route(template: Template, columns: int, fixed: list[Shape], nets: list[str], pins: dict[str, tuple[int, int]],
+          rails: dict[str, str], keepouts: list[Shape] = (), first: list[str] = ()) -> Routed:
+    """Join every net; pins are given as (column, track) nodes that fixed li1 of their net covers."""
     grid = Grid(template, columns, rails)
-    base = Board(grid, fixed)
+    base = Board(grid, fixed, keepouts)
 
-    # power first, then the smaller nets
+    # power first, then the nets whose band crossing is reserved, then the smaller nets
     def extent(net):
         own = [shape for shape in fixed if shape.net == net and shape.layer == "li1"]
-        return (net not in rails, max((s.x1 for s in own), default=0) - min((s.x0 for s in own), default=0))
+        return (net not in rails, net not in first, max((s.x1 for s in own), default=0) - min((s.x0 for s in own), default=0))
 
+    # On a failure, route the failed net alone and make the places it needs dearer for every net,
+    # so that the next attempt leaves them free; the failed net then goes first.
     order = sorted(nets, key=lambda net: (*extent(net), net))
+    history: dict[tuple[int, int], int] = {}
     for iteration in range(1, ROUTE_ITERATIONS + 1):
-        board, failed, used = route_nets(grid, base, order)
+        board, failed, used = route_nets(grid, base, order, history)
         if board is not None:
             break
+        alone, _, needed = route_nets(grid, base, [failed], history)
+        if alone is None:
+            raise RouteError(f"net {failed} cannot be routed even alone")
+        for node in needed[failed]:
+            history[node[1:]] = history.get(node[1:], 0) + HISTORY_STEP
         order = [failed] + [net for net in order if net != failed]
     else:
         raise RouteError(f"net {failed} could not be routed within {ROUTE_ITERATIONS} attempts")
 
-    # every signal pin needs a whole li1 track crossing
-    pins = {}
-    for port in ports:
-        if port in rails:
-            continue
-        crossing = pin_crossing(grid, board, port, used.get(port, set()))
-        if crossing is None:
-            raise RouteError(f"pin {port} covers no li1 track crossing")
-        pins[port] = crossing
-
     wires = [shape for layer in board.layers.values() for shape in layer if shape not in fixed]
     tracks = sorted({grid.y(node[2]) for nodes in used.values() for node in nodes if node[0] == "met1"})
-    return Routed(wires, pins, iteration, tracks)
+    located = {net: (grid.x(column), grid.y(track)) for net, (column, track) in pins.items()}
+    return Routed(wires, located, iteration, tracks)
 
 
-def pin_crossing(grid: Grid, board: Board, net: str, nodes: set):
+def access_pad(grid: Grid, node: tuple[int, int], net: str) -> Shape:
+    """The met1 that an mcon on a pin crossing needs, in either orientation."""
+    x, y = grid.x(node[0]), grid.y(node[1])
+    return rect("met1", x - grid.m1_end, y - grid.m1_end, x + grid.m1_end, y + grid.m1_end, net)
+
+
+def pin_candidates(grid: Grid, fixed: list[Shape], net: str) -> list[tuple[tuple[int, int], Shape | None]]:
+    """Track crossings that the net's fixed li1 reaches, each with the li1 patch it still needs."""
+    board = Board(grid, fixed)
     own = [shape for shape in board.layers["li1"] if shape.net == net]
-    candidates = set(nodes)
-    for node in grid.nodes(net):
-        if node[0] == "li1" and 1 <= node[2] <= 7 and any(overlaps(grid.node_square(node), shape) for shape in own):
-            candidates.add(node)
-    ranked = sorted((node for node in candidates if node[0] == "li1" and 1 <= node[2] <= 7),
-                    key=lambda node: (node[2] not in (3, 4), node[1], node[2]))
-    for node in ranked:
-        square = grid.node_square(node)
-        if covered(square, own):
-            return (grid.x(node[1]), grid.y(node[2]))
-    for node in ranked:
-        patch = Shape("li1", *grid.node_square(node), net=net)
-        if board.clear([patch]):
-            board.add([patch])
-            return (grid.x(node[1]), grid.y(node[2]))
-    return None
+    others_met1 = [shape for shape in board.layers["met1"] if shape.net != net]
+    found = []
+    for column in range(grid.columns + 1):
+        for track in SIGNAL_TRACKS:
+            square = grid.node_square(("li1", column, track))
+            if not any(overlaps(square, shape) for shape in own):
+                continue
+            patch = None
+            if not covered(square, own):
+                patch = Shape("li1", *square, net=net)
+                if not board.clear([patch]):
+                    continue
+            pad = access_pad(grid, (column, track), net)
+            if any(gap(pad, other) < grid.space["met1"] for other in others_met1):
+                continue
+            found.append(((column, track), patch))
+    return found
+
+
+def pin_sets(grid: Grid, fixed: list[Shape], ports: list[str], gate_nets: set[str]) -> list[dict]:
+    """Up to PIN_SETS choices of one crossing per signal port, their access pads apart by m1.2.
+
+    Inputs prefer the crossing at their poly contact, outputs the outer tracks, where an access
+    pad closes the fewest met1 crossings of the band.
+    """
+    candidates = {port: pin_candidates(grid, fixed, port) for port in ports}
+    preference = {True: (3, 4, 2, 5, 1, 6, 7), False: (1, 7, 6, 2, 5, 3, 4)}
+    sets = []
+    for mirrored in (False, True)[:PIN_SETS]:
+        chosen: dict[str, tuple[tuple[int, int], Shape | None]] = {}
+        for port in ports:
+            rank = preference[port in gate_nets]
+            ordered = sorted(candidates[port], key=lambda item: (
+                item[1] is not None, rank.index(item[0][1]), -item[0][0] if mirrored else item[0][0]))
+            for node, patch in ordered:
+                pad = access_pad(grid, node, port)
+                if all(gap(pad, access_pad(grid, other, name)) >= grid.space["met1"]
+                       for name, (other, _) in chosen.items()):
+                    chosen[port] = (node, patch)
+                    break
+            else:
+                raise RouteError(f"pin {port} has no track crossing with room for its access pad")
+        if chosen not in sets:
+            sets.append(chosen)
+    return sets

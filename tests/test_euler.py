@@ -20,7 +20,7 @@ def columns_of(strips):
     used = {}
     for strip in strips:
         for offset, item in enumerate(strip.fingers):
-            key = (strip.row, strip.start + offset)
+            key = (strip.row, strip.column(offset))
             assert key not in used, f"two fingers in {key}"
             used[key] = item
     return used
@@ -40,7 +40,12 @@ def check_layout(fingers, strips, columns):
     for row in ("n", "p"):
         ordered = sorted((strip for strip in strips if strip.row == row), key=lambda strip: strip.start)
         for left, right in zip(ordered, ordered[1:]):
-            assert right.start >= left.start + len(left.fingers) + 1
+            assert right.start >= left.column(len(left.fingers) - 1) + 2
+
+    # inside a strip, fingers go left to right with at most one empty column between them
+    for strip in strips:
+        steps = [strip.column(index + 1) - strip.column(index) for index in range(len(strip.fingers) - 1)]
+        assert all(step in (1, 2) for step in steps), f"strip columns {strip.columns}"
 
     # one gate net per column
     used = columns_of(strips)
@@ -105,7 +110,8 @@ def test_trail_order():
             short_left = place[("n", "D")] < place[("n", "A")]
             assert short_left == (place[("p", "D")] < place[("p", "A")])
             results.append((columns, aligned(strips)))
-        assert results[0] == results[1] == (5, 3)
+        # D lines up too: the pMOS strip runs on across the empty column of the nMOS break
+        assert results[0] == results[1] == (5, 4)
 
 
 def test_inv_1():
@@ -211,3 +217,19 @@ def test_bad_input():
         trails([finger("M1", "n", "A", "Y", "VGND"), finger("M2", "p", "A", "Y", "VPWR")])
     with pytest.raises(EulerError):
         order([finger("M1", "n", "A", "Y", "VGND"), finger("M1", "n", "B", "Y", "VGND")])
+
+
+def test_strip_runs_on_over_an_empty_column():
+    print("euler: static XOR rows share four gate columns by leaving an empty column inside a strip")
+    fingers = [
+        finger("MNA", "n", "A", "An", "VGND"), finger("MPA", "p", "A", "An", "VPWR"),
+        finger("MNB", "n", "B", "Bn", "VGND"), finger("MPB", "p", "B", "Bn", "VPWR"),
+        finger("MN1", "n", "A", "X", "n1"), finger("MN2", "n", "B", "n1", "VGND"),
+        finger("MN3", "n", "An", "X", "n2"), finger("MN4", "n", "Bn", "n2", "VGND"),
+        finger("MP1", "p", "A", "p1", "VPWR"), finger("MP2", "p", "Bn", "X", "p1"),
+        finger("MP3", "p", "An", "p2", "VPWR"), finger("MP4", "p", "B", "X", "p2"),
+    ]
+    strips, columns = order(fingers)
+    check_layout(fingers, strips, columns)
+    assert aligned(strips) == 4
+    assert any(strip.columns != list(range(strip.start, strip.start + len(strip.fingers))) for strip in strips)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from epilay import rules, route, template
-from epilay.geometry import rect
+from epilay.geometry import gap, rect
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,10 +23,10 @@ def test_two_pads_join_on_li1():
     tpl = shape()
     grid = route.Grid(tpl, 3, {})
     fixed = [pad("N", 0, 3, grid), pad("N", 3, 3, grid)]
-    routed = route.route(tpl, 3, fixed, ["N"], ["N"], {})
+    routed = route.route(tpl, 3, fixed, ["N"], {"N": (0, 3)}, {})
     layers = {s.layer for s in routed.shapes}
     assert layers == {"li1"}
-    assert routed.pins["N"][1] == tpl.track_y(3)
+    assert routed.pins["N"] == (grid.x(0), tpl.track_y(3))
     print(f"two pads joined on li1 in {routed.iterations} attempt(s), pin at {routed.pins['N']}")
 
 
@@ -37,8 +37,8 @@ def test_walled_net_is_reported_by_name():
     # a wall of another net across every track on both layers in column 2
     x = grid.x(2)
     fixed += [rect("li1", x - 85, 0, x + 85, 3330, "WALL"), rect("met1", x - 115, 300, x + 115, 3030, "WALL")]
-    with pytest.raises(route.RouteError, match="net N could not be routed"):
-        route.route(tpl, 4, fixed, ["N", "WALL"], [], {})
+    with pytest.raises(route.RouteError, match="net N cannot be routed"):
+        route.route(tpl, 4, fixed, ["N", "WALL"], {}, {})
     print("a walled net fails with its name")
 
 
@@ -48,7 +48,7 @@ def test_blocked_li1_goes_over_met1():
     fixed = [pad("N", 0, 4, grid), pad("N", 4, 4, grid)]
     x = grid.x(2)
     fixed.append(rect("li1", x - 85, 0, x + 85, 3330, "WALL"))
-    routed = route.route(tpl, 4, fixed, ["N", "WALL"], [], {})
+    routed = route.route(tpl, 4, fixed, ["N", "WALL"], {}, {})
     assert any(s.layer == "met1" and s.net == "N" for s in routed.shapes)
     assert any(s.layer == "mcon" and s.net == "N" for s in routed.shapes)
     print(f"li1 wall crossed on met1 tracks {routed.met1_tracks}")
@@ -58,7 +58,45 @@ def test_rail_net_drops_to_its_rail():
     tpl = shape()
     grid = route.Grid(tpl, 1, {"VGND": "bottom"})
     fixed = [pad("VGND", 0, 1, grid)]
-    routed = route.route(tpl, 1, fixed, ["VGND"], [], {"VGND": "bottom"})
+    routed = route.route(tpl, 1, fixed, ["VGND"], {}, {"VGND": "bottom"})
     contacts = [s for s in routed.shapes if s.layer == "mcon"]
     assert contacts and all(s.y0 == -85 and s.y1 == 85 for s in contacts)
     print("a VGND pad drops to a contact on the rail")
+
+
+def test_met1_keeps_clear_of_an_access_pad():
+    tpl = shape()
+    grid = route.Grid(tpl, 4, {})
+    fixed = [pad("N", 0, 4, grid), pad("N", 4, 4, grid)]
+    x = grid.x(2)
+    fixed.append(rect("li1", x - 85, 0, x + 85, 3330, "WALL"))
+
+    # without a pin, N crosses the wall on met1 along track 4; a pin of P at (2, 4) closes that way
+    free = route.route(tpl, 4, fixed, ["N", "WALL"], {}, {})
+    keepout = route.access_pad(grid, (2, 4), "P")
+    routed = route.route(tpl, 4, fixed + [pad("P", 2, 4, grid)], ["N", "WALL", "P"], {"P": (2, 4)}, {}, [keepout])
+    near = [s for s in routed.shapes if s.layer == "met1" and s.net != "P" and gap(s, keepout) < 140]
+    assert any(s.layer == "met1" and gap(s, keepout) < 140 for s in free.shapes)
+    assert near == []
+    print(f"met1 of N keeps m1.2 from P's access pad: tracks {routed.met1_tracks} instead of {free.met1_tracks}")
+
+
+def test_a_shape_inside_its_own_net_is_clear():
+    tpl = shape()
+    grid = route.Grid(tpl, 2, {})
+    # a bridge that covers the node, and a pad of the same net 70 nm beside the node
+    bridge = rect("li1", grid.x(0) - 85, 1210, grid.x(0) + 325, 1380, "N")
+    beside = rect("li1", grid.x(0) + 155, 1130, grid.x(0) + 325, 1460, "N")
+    board = route.Board(grid, [bridge, beside])
+    assert board.clear(grid.edge_shapes(("li1", 0, 3), ("met1", 0, 3), "via", "N"))
+    print("a via on a bridge of its own net is clear")
+
+
+def test_pins_of_two_nets_keep_their_pads_apart():
+    tpl = shape()
+    grid = route.Grid(tpl, 1, {})
+    # two nets whose only crossings are on neighbouring tracks of one column
+    fixed = [pad("P", 0, 3, grid), pad("Q", 0, 4, grid)]
+    with pytest.raises(route.RouteError, match="pin Q has no track crossing"):
+        route.pin_sets(grid, fixed, ["P", "Q"], set())
+    print("two pins on neighbouring tracks of one column are refused")

@@ -1,0 +1,276 @@
+# Epilay layout cases
+
+cells:
+  # inverters and buffers
+  inv_4:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!A"}
+    drive: 4
+    kit: sky130_fd_sc_hd__inv_4
+    pass: []
+
+  inv_12:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!A"}
+    drive: 12
+    kit: sky130_fd_sc_hd__inv_12
+    pass: []
+
+  buf_2:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A"}
+    drive: 2
+    kit: sky130_fd_sc_hd__buf_2
+    pass: []
+
+  # series stacks
+  nand3_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A&B&C)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__nand3_1
+    pass: []
+
+  nand3_2:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A&B&C)"}
+    drive: 2
+    kit: sky130_fd_sc_hd__nand3_2
+    pass: []
+
+  nand4_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: D, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A&B&C&D)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__nand4_1
+    pass: []
+
+  nand4_2:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: D, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A&B&C&D)"}
+    drive: 2
+    kit: sky130_fd_sc_hd__nand4_2
+    pass: []
+
+  # the kit has no five-input NAND, so nand4_1 stands nearest
+  nand5_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: D, direction: input, use: signal}
+      - {name: E, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A&B&C&D&E)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__nand4_1
+    pass: []
+
+  nor3_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A|B|C)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__nor3_1
+    pass: []
+
+  # compound gates
+  aoi21_1:
+    class: logic
+    ports:
+      - {name: A1, direction: input, use: signal}
+      - {name: A2, direction: input, use: signal}
+      - {name: B1, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!((A1&A2)|B1)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__a21oi_1
+    pass: []
+
+  oai21_1:
+    class: logic
+    ports:
+      - {name: A1, direction: input, use: signal}
+      - {name: A2, direction: input, use: signal}
+      - {name: B1, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!((A1|A2)&B1)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__o21ai_1
+    pass: []
+
+  aoi22_1:
+    class: logic
+    ports:
+      - {name: A1, direction: input, use: signal}
+      - {name: A2, direction: input, use: signal}
+      - {name: B1, direction: input, use: signal}
+      - {name: B2, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!((A1&A2)|(B1&B2))"}
+    drive: 1
+    kit: sky130_fd_sc_hd__a22oi_1
+    pass: []
+
+  maj3_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "(A&B)|(A&C)|(B&C)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__maj3_1
+    pass: []
+
+  xor2_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor2_1
+    pass: []
+
+  xnor2_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A^B)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xnor2_1
+    pass: []
+
+  # transmission gates and pass devices
+  mux2_1:
+    class: logic
+    ports:
+      - {name: A0, direction: input, use: signal}
+      - {name: A1, direction: input, use: signal}
+      - {name: S, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "(S&A1)|(!S&A0)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__mux2_1
+    pass: []
+
+  # Y follows !A while B is high; while B is low the keeper holds N high only
+  pass_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!A"}
+    drive: 1
+    kit: sky130_fd_sc_hd__inv_1
+    pass: [MPASS]

@@ -1,0 +1,13 @@
+* nand5_1: five-input NAND, five nMOS in one unfolded stack
+.subckt nand5_1 A B C D E VGND VNB VPB VPWR Y
+XMNA Y A N1 VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMNB N1 B N2 VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMNC N2 C N3 VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMND N3 D N4 VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMNE N4 E VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPC Y C VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPD Y D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPE Y E VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends nand5_1

@@ -1,0 +1,165 @@
+"""Poly contacts, growth and lvt placement."""
+
+from pathlib import Path
+
+import pytest
+
+from epilay import cli, layout, library, netlist, place, rules, template
+from epilay.geometry import Shape, gap
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "layout"
+
+
+@pytest.fixture(scope="module")
+def setting():
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    return table, template.derive(table), library.load(CASES / "library.yaml")
+
+
+def schematic_of(setting, name):
+    table, shape, cells = setting
+    return netlist.read(CASES / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max,
+                        wn_lvt_max=shape.wn_lvt_max)
+
+
+def generate(setting, name):
+    _, shape, cells = setting
+    return layout.build(cells[name], schematic_of(setting, name), shape)
+
+
+def pads(description, m1_end):
+    return {pin["name"]: (pin["crossing"][0] - m1_end, pin["crossing"][1] - m1_end,
+                          pin["crossing"][0] + m1_end, pin["crossing"][1] + m1_end)
+            for pin in description["pins"] if pin["use"] == "signal"}
+
+
+@pytest.mark.parametrize("name, gate_lines", [("nand3_1", 1), ("aoi21_1", 1), ("nand4_1", 2)])
+def test_inner_gates_take_gate_line_contacts(setting, name, gate_lines):
+    description = generate(setting, name)
+    gates = {finger["column"] for finger in description["fingers"]}
+    contacted = {gate for contact in description["poly_contacts"] for gate in contact["gates"]}
+    kinds = [contact["kind"] for contact in description["poly_contacts"]]
+    assert contacted == gates
+    assert kinds.count("gate") >= gate_lines
+    assert description["routing"]["contact_search"]["grown"] is None
+
+    # every pin keeps room for its access pad
+    _, shape, _ = setting
+    for pin, box in pads(description, shape.m1_end).items():
+        others = [s for s in description["shapes"] if s["layer"] == "met1" and s.get("net") != pin]
+        assert all(gap(tuple(s["rect"]), box) >= shape.rules.nm("m1_space") for s in others), pin
+    print(f"{name}: {len(gates)} gates contacted, {kinds.count('gate')} on their gate line, "
+          f"{description['template']['sites']} sites")
+
+
+def test_no_assignment_grows_by_one_column(setting, capsys, tmp_path):
+    # B, C and D of a five-input NAND sit between gates of other nets in both rows
+    description = generate(setting, "nand5_1")
+    grown = description["routing"]["contact_search"]["grown"]
+    assert grown is not None and "no poly contact assignment exists" in grown["reason"]
+    assert description["columns"] == 6
+    assert {gate for contact in description["poly_contacts"] for gate in contact["gates"]} == \
+        {finger["column"] for finger in description["fingers"]}
+
+    # the build says so
+    status = cli.main(["--library", str((CASES / "library.yaml").relative_to(ROOT)),
+                       "--schematics", str(CASES.relative_to(ROOT)), "--out", str(tmp_path), "build", "nand5_1"])
+    printed = capsys.readouterr().out
+    assert status == 0 and "grown by one column" in printed
+    print(f"nand5_1: 5 gates in {description['columns']} columns; {printed.strip()}")
+
+
+def test_inner_column_keeps_a_strip_whole(setting):
+    # the empty column goes inside the nMOS stack, whose diffusion runs on across it
+    description = generate(setting, "nand5_1")
+    after = description["routing"]["contact_search"]["grown"]["after_gate"]
+    lower = sorted(finger["column"] for finger in description["fingers"] if finger["row"] == "n")
+    assert after + 1 not in lower and after in lower and after + 2 in lower
+    print(f"nand5_1: nMOS gates in columns {lower}, the strip spans column {after + 1}")
+
+
+def option(cost, net, li=None):
+    shapes = [Shape("li1", *li, net=net)] if li else []
+    return place.Option(cost, place.PolyContact(net, (1,), 0, 3), shapes, frozenset())
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_search_takes_the_cheaper_assignment(setting, monkeypatch, reverse):
+    _, shape, _ = setting
+    # a (0) clashes with c (0) on li1, so a + d (1) beats b + c (2) and b + d (3)
+    first = [option(0, "P", (0, 0, 170, 170)), option(2, "P")]
+    second = [option(0, "Q", (200, 0, 370, 170)), option(1, "Q")]
+    runs = [("P", (1,), first[::-1] if reverse else first), ("Q", (2,), second[::-1] if reverse else second)]
+    monkeypatch.setattr(place, "contact_options", lambda template, placement: runs)
+    monkeypatch.setattr(place, "crossing_columns", lambda placement: {})
+    search = place.assign(shape, None)
+    costs = [sum(item.cost for item in found) for found in search.assignments]
+    assert costs == sorted(costs) and costs[0] == 1
+    assert [item.cost for item in search.assignments[0]] == [0, 1]
+    print(f"options given {'reversed' if reverse else 'in order'}: assignment costs {costs}")
+
+
+def test_search_bound_is_reported(setting, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(place, "CONTACT_SEARCH", 2)
+    with pytest.raises(layout.LayoutError, match="stopped at its bound of 2 states"):
+        generate(setting, "nand4_1")
+
+    # the command line names the bound too
+    status = cli.main(["--library", str((CASES / "library.yaml").relative_to(ROOT)),
+                       "--schematics", str(CASES.relative_to(ROOT)), "--out", str(tmp_path), "build", "nand4_1"])
+    printed = capsys.readouterr().err
+    assert status == 1 and "bound of 2 states" in printed
+    print(f"nand4_1 with a bound of 2 states: {printed.strip()}")
+
+
+def test_bound_reached_after_an_assignment_is_kept(setting, monkeypatch):
+    # raise the bound one state at a time until the first assignment is found within it
+    for limit in range(1, 200):
+        monkeypatch.setattr(place, "CONTACT_SEARCH", limit)
+        try:
+            description = generate(setting, "nand4_1")
+        except layout.LayoutError as error:
+            assert f"bound of {limit} states" in str(error)
+            continue
+        break
+    search = description["routing"]["contact_search"]
+    assert search["bound_reached"] and search["states"] == limit and search["assignments"] >= 1
+    assert "stopped at its bound" in cli.summary(description)
+    print(f"nand4_1 with a bound of {limit} states: {cli.summary(description)}")
+
+
+def test_lvt_finger_gets_lvtn_and_a_break(setting):
+    _, shape, _ = setting
+    description = generate(setting, "pass_1")
+    lvtn = [tuple(s["rect"]) for s in description["shapes"] if s["layer"] == "lvtn"]
+    lower = {finger["column"]: finger for finger in description["fingers"] if finger["row"] == "n"}
+    passes = [finger for finger in lower.values() if finger["vt"] == "lvt"]
+    assert [finger["device"] for finger in passes] == ["MPASS"] and len(lvtn) == 1
+
+    # lvtn.4b around the lvt gate, and no standard gate under lvtn
+    enclosure = shape.rules.nm("lvtn_gate_enclosure")
+    half = shape.rules.nm("poly_width") // 2
+    x = shape.gate_x(passes[0]["column"])
+    bottom = shape.n_lvt_bottom
+    gate = (x - half, bottom, x + half, bottom + passes[0]["width"])
+    assert lvtn[0] == (gate[0] - enclosure, gate[1] - enclosure, gate[2] + enclosure, gate[3] + enclosure)
+    for finger in lower.values():
+        if finger["vt"] == "std":
+            x = shape.gate_x(finger["column"])
+            assert gap((x - half, shape.n_bottom, x + half, shape.n_bottom + finger["width"]), lvtn[0]) > 0
+
+    # an empty gate column on each side that has a standard neighbour
+    column = passes[0]["column"]
+    assert column - 1 not in lower and column + 1 not in lower
+    assert lvtn[0][1] >= shape.rules.nm("lvtn_space") // 2
+    print(f"pass_1: lvtn {lvtn[0]} nm over MPASS in column {column}, n columns {sorted(lower)}")
+
+
+def test_one_threshold_row_has_no_break(setting):
+    description = generate(setting, "inv_4")
+    for row in "np":
+        columns = sorted(finger["column"] for finger in description["fingers"] if finger["row"] == row)
+        assert columns == list(range(columns[0], columns[0] + len(columns)))
+    assert not any(s["layer"] == "lvtn" for s in description["shapes"])
+    print("inv_4: both rows contiguous, no lvtn")

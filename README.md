@@ -11,6 +11,7 @@ You need Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and the tools Magic, Ne
 | `make` | sets up `.venv` on first use and builds every cell that has a schematic into `build/` |
 | `make check` | runs the unit tests, builds the cells, holds them to the template (`epilay check`), runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
 | `make views` | copies the built layout descriptions and LEF files into `layout/` and `lef/` for commit |
+| `make cases` | builds the layout cases of `tests/cases/layout` into `build/cases/` and runs `signoff run --only drc,lvs,lef,abutment,original` on them in a scratch configuration (outside CI) |
 
 A failed cell build removes that cell's old views from `build/`, so nothing stale is signed off.
 
@@ -26,7 +27,9 @@ The project needs the `signoff` command, which judges every view: DRC in the KLa
 2. Write `cells/NAME.spice` with one `.subckt` whose ports match that order. Use sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and, for pass devices only, sky130_fd_pr__nfet_01v8_lvt, with W and L in um (`XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15`).
 3. Run `make views`, add the cell and its port order to `signoff/epilay.toml`, and run `make check`.
 
-The netlist reader rejects, with file and line, a device outside those three, an lvt device that is not a pass device, a size below the minimum or off the 5 nm grid, a width that cannot fold, a body off VPB or VNB, a floating gate, an unknown subcircuit and a port order that differs from the library.
+The netlist reader rejects, with file and line, a device outside those three, an lvt device that is not a pass device, a size below the minimum or off the 5 nm grid, a width that cannot fold, a body off VPB or VNB, a floating gate, an unknown subcircuit and a port order that differs from the library. A finger is at most 0.785 um wide in the nMOS row, 0.65 um for an lvt nMOS and 1.055 um in the pMOS row, so an nMOS between 0.785 (0.65 for lvt) and 0.84 um is refused.
+
+You can build cells from another library file and folder with `epilay --library FILE --schematics FOLDER --out FOLDER build [CELL ...]`, and check them the same way. Both commands fail when no cell is selected.
 
 ## Layout
 
@@ -38,3 +41,19 @@ The netlist reader rejects, with file and line, a device outside those three, an
 | `epilay/place.py`, `epilay/route.py` | diffusion, contacts and poly, then a grid router on li1 and met1 |
 | `epilay/layout.py`, `epilay/gds.py`, `epilay/lef.py` | the layout description and the writers that read it |
 | `epilay/check.py` | the template check for what sign-off does not judge |
+
+### Poly contacts
+
+Every gate is contacted between the rows, on li1 track 3 or 4. A gate with a free side (the cell edge, an empty column, or a neighbour that does not reach the band at that height) takes its contact in the contact column beside it, with a poly strap. Any other gate takes its contact on the gate line itself, and a short li1 bridge joins it to the contact column on one side. Such a contact closes both flanking columns to li1 at its height, so the two gates beside it cannot have one, and a net that crosses the band there goes over on met1. Diffusion contacts are packed away from the band and grown only towards the outer tracks, so that they clear a contact beside them.
+
+The search takes the gate runs from left to right and lists assignments in order of cost: a gate-line contact, the upper track and an upright li1 pad each cost more, and so does a net that loses its last column in which both rows contact it. It is bounded by a count of states (`CONTACT_SEARCH` in `epilay/place.py`). Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router makes the places that a failed net needs dearer for the next attempt, and fails with the net named when its attempts run out.
+
+When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted, and the build prints where and why. The column goes inside a strip where it must, and the diffusion runs on across it. The build prints, for each cell, the states the search used, the contact and pin choices it tried and the routing attempts. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
+
+### Threshold types
+
+An lvt finger stands in a strip of its own, with an empty gate column between it and any standard finger (Magic's lvtn.3a and lvtn.3b). It is drawn from 0.37 um up, so that its lvtn, which encloses each gate by lvtn.4b, stays half of lvtn.2 inside the cell edge and meets no lvtn of a neighbour.
+
+### Layout cases
+
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed.
