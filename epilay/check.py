@@ -11,9 +11,11 @@ import gdstk
 
 from .gds import LAYERS
 from .geometry import covered, gap, overlaps, touches
-from .library import CLASSES
+from .layout import wells
+from .library import CLASSES, CellSpec
+from .netlist import Schematic
 from .rules import Rules
-from .template import COLUMN_FIRST, HEIGHT, RAIL_WIDTH, SITE, TRACK_FIRST, TRACK_PITCH, TRACKS, Template, derive
+from .template import COLUMN_FIRST, HEIGHT, RAIL_WIDTH, SITE, TRACK_FIRST, TRACK_PITCH, TRACKS, Template, derive, up
 
 RAILS = {"VGND": 0, "VPWR": HEIGHT}
 TEMPLATE_KEYS = ("height", "site", "sites", "width", "nwell_y")
@@ -32,6 +34,16 @@ class Cell:
     rects: dict[str, list[tuple]]
     labels: list[tuple]
     polygons: dict[str, list]
+    spec: CellSpec | None = None
+    schematic: Schematic | None = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    rect: tuple   # bounds of one region of poly over diffusion
+    exact: bool   # False when the region is no rectangle
+    row: str
+    x: int
 
 
 def box(rect) -> str:
@@ -73,8 +85,8 @@ def bounding(rects: list[tuple]) -> tuple:
     return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
 
 
-def intersection(a: tuple, b: tuple) -> tuple:
-    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+def distance(value: float) -> str:
+    return f"{round(value, 1):g}"
 
 
 # reading
@@ -154,8 +166,14 @@ def pin_fault(entry: dict) -> str | None:
 
 
 def finger_fault(entry: dict) -> str | None:
-    if entry.get("row") not in ("n", "p") or not integer(entry.get("column")) or not integer(entry.get("width")):
-        return "a finger needs a row n or p, a column and a width"
+    if not isinstance(entry.get("name"), str) or not isinstance(entry.get("device"), str):
+        return "a finger needs a name and a device"
+    if entry.get("row") not in ("n", "p"):
+        return f"finger {entry['name']}: row {entry.get('row')!r} is not n or p"
+    if entry.get("vt") not in ("std", "lvt"):
+        return f"finger {entry['name']}: vt {entry.get('vt')!r} is not std or lvt"
+    if not integer(entry.get("column")) or not integer(entry.get("width")):
+        return f"finger {entry['name']}: column and width are not integers"
     return None
 
 
@@ -256,22 +274,10 @@ def nwell(cell: Cell) -> list[str]:
 def implants(cell: Cell) -> list[str]:
     cls = cell.description["class"]
     if cls == "logic":
-        faults = logic_implants(cell)
-    elif cls == "tap":
-        faults = tap_implants(cell)
-    else:
-        faults = [f"implant: a {cls} cell draws {layer}" for layer in ("diff", "tap") if cell.rects[layer]]
-
-    # find nsdm and psdm overlaps over diffusion or tap
-    for n in cell.rects["nsdm"]:
-        for p in cell.rects["psdm"]:
-            if not overlaps(n, p):
-                continue
-            both = intersection(n, p)
-            for layer in ("diff", "tap"):
-                faults += [f"implant: nsdm and psdm overlap over {layer} {box(active)} nm"
-                           for active in cell.rects[layer] if overlaps(both, active)]
-    return faults
+        return logic_implants(cell)
+    if cls == "tap":
+        return tap_implants(cell)
+    return [f"implant: a {cls} cell draws {layer}" for layer in ("diff", "tap") if cell.rects[layer]]
 
 
 def logic_implants(cell: Cell) -> list[str]:
@@ -295,19 +301,21 @@ def logic_implants(cell: Cell) -> list[str]:
 def tap_implants(cell: Cell) -> list[str]:
     edge = cell.template.nwell_y
     taps = cell.rects["tap"]
-    kinds = (("p-tap", [t for t in taps if t[3] <= edge], "psdm", "nsdm"),
-             ("n-tap", [t for t in taps if t[1] >= edge], "nsdm", "psdm"))
+    kinds = (("p-tap", [t for t in taps if t[3] <= edge]), ("n-tap", [t for t in taps if t[1] >= edge]))
     faults = [f"implant: tap {box(t)} nm straddles the n-well edge {edge} nm" for t in taps if t[1] < edge < t[3]]
     if cell.rects["diff"]:
         faults.append("implant: the tap cell draws diffusion")
-    for kind, found, own, other in kinds:
-        if not found:
-            faults.append(f"implant: the tap cell has no {kind}")
-        for tap in found:
-            if not covered(tap, cell.rects[own]):
-                faults.append(f"implant: {kind} {box(tap)} nm is not enclosed by {own}")
-            if any(gap(tap, rect) == 0 for rect in cell.rects[other]):
-                faults.append(f"implant: {other} touches {kind} {box(tap)} nm")
+    faults += [f"implant: the tap cell has no {kind}" for kind, found in kinds if not found]
+
+    # compare the implant bands with the template's
+    expected = wells(cell.template, cell.width, "tap")
+    for layer in ("nsdm", "psdm"):
+        bands = [shape.rect for shape in expected if shape.layer == layer]
+        faults += [f"implant: {layer} does not cover the tap band {box(band)} nm"
+                   for band in bands if not covered(band, cell.rects[layer])]
+        faults += [f"implant: {layer} {box(rect)} nm reaches outside the tap bands "
+                   f"{', '.join(box(band) for band in bands)} nm"
+                   for rect in cell.rects[layer] if not covered(rect, bands)]
     return faults
 
 
@@ -323,7 +331,9 @@ def areaid(cell: Cell) -> list[str]:
 
 def pins(cell: Cell) -> list[str]:
     half = cell.template.rules.nm("mcon_size") // 2
-    faults = []
+    names = [pin["name"] for pin in cell.description["pins"]]
+    faults = [f"pin {name}: {names.count(name)} pin entries, not one"
+              for name in sorted(set(names)) if names.count(name) > 1]
     for pin in cell.description["pins"]:
         if pin["use"] != "signal":
             continue
@@ -350,27 +360,90 @@ def pins(cell: Cell) -> list[str]:
     return faults
 
 
-def devices(cell: Cell) -> list[str]:
-    rules = cell.template.rules
-    length, least = rules.nm("poly_width"), rules.nm("gate_width_min")
-    named = f"({rules['poly_width'].rule})", f"({rules['gate_width_min'].rule})"
+def ports(cell: Cell) -> list[str]:
+    spec = cell.spec
+    if spec is None:
+        return []
     faults = []
-    drawn = {"n": [], "p": []}
+    if spec.name != cell.description["cell"]:
+        faults.append(f"library: the description draws {cell.description['cell']}, the library entry is {spec.name}")
+
+    # give every port of the library entry its pin, a signal port on a crossing
+    described = {pin["name"]: pin for pin in cell.description["pins"]}
+    for port in spec.ports:
+        pin = described.get(port.name)
+        if pin is None:
+            kind = "signal port has no pin with a crossing" if port.use == "signal" else f"{port.use} port has no pin"
+            faults.append(f"pin {port.name}: the library entry's {kind} in the description")
+        elif (pin.get("direction"), pin["use"]) != (port.direction, port.use):
+            faults.append(f"pin {port.name}: {pin.get('direction')} {pin['use']} in the description, "
+                          f"{port.direction} {port.use} in the library entry")
+
+    # refuse pins that the library entry does not hold
+    for pin in cell.description["pins"]:
+        if pin["name"] not in spec.port_names:
+            faults.append(f"pin {pin['name']}: the library entry {spec.name} has no such port "
+                          f"(ports {' '.join(spec.port_names)})")
+    return faults
+
+
+def access(cell: Cell) -> list[str]:
+    rules = cell.template.rules
+    reach, space = cell.template.m1_end, rules.nm("m1_space")
+    named = f"({rules['m1_space'].rule})"
+    metal = [shape for shape in cell.description["shapes"] if shape["layer"] == "met1"]
+    faults = []
+    for pin in cell.description["pins"]:
+        if pin["use"] != "signal":
+            continue
+
+        # square the pad: the router may turn the met1 of its access mcon either way
+        x, y = pin["crossing"]
+        pad = (x - reach, y - reach, x + reach, y + reach)
+        for shape in metal:
+            if shape.get("net") == pin["name"]:
+                continue
+            apart = gap(pad, tuple(shape["rect"]))
+            if apart < space:
+                faults.append(f"pin {pin['name']}: met1 of {shape.get('net') or 'no net'} {box(shape['rect'])} nm "
+                              f"lies {distance(apart)} nm from the access pad {box(pad)} nm, below {space} nm {named}")
+    return faults
+
+
+def drawn_gates(cell: Cell) -> list[Gate]:
+    gates = []
     # merge each layer first: gdstk splits an AND result along the edges of its operands
     poly, diff = (gdstk.boolean(cell.polygons[layer], [], "or") for layer in ("poly", "diff"))
     for polygon in gdstk.boolean(gdstk.boolean(poly, diff, "and"), [], "or"):
-        gate = rectangle(polygon.points)
-        if gate is None:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            bounds = [round(value * 1000) for value in (x0, y0, x1, y1)]
-            faults.append(f"gate: poly over diffusion within {box(bounds)} nm is not a rectangle")
+        exact = rectangle(polygon.points)
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        bounds = exact or tuple(round(value * 1000) for value in (x0, y0, x1, y1))
+        row = "n" if bounds[1] + bounds[3] < 2 * cell.template.nwell_y else "p"
+        gates.append(Gate(bounds, exact is not None, row, (bounds[0] + bounds[2]) // 2))
+    return gates
+
+
+def under(cell: Cell, finger: dict, gates: list[Gate]) -> list[Gate]:
+    """The drawn gates at a finger's row and column."""
+    x = cell.template.gate_x(finger["column"])
+    return [gate for gate in gates if gate.row == finger["row"] and gate.x == x]
+
+
+def devices(cell: Cell) -> list[str]:
+    rules = cell.template.rules
+    length = rules.nm("poly_width")
+    named = f"({rules['poly_width'].rule})"
+    faults = []
+    drawn = {"n": [], "p": []}
+    for gate in drawn_gates(cell):
+        if not gate.exact:
+            faults.append(f"gate: poly over diffusion within {box(gate.rect)} nm is not a rectangle")
             continue
-        x0, y0, x1, y1 = gate
+        x0, y0, x1, y1 = gate.rect
         if x1 - x0 != length:
-            faults.append(f"gate {box(gate)} nm: length {x1 - x0} nm along x, not the poly width {length} nm {named[0]}")
-        if y1 - y0 < least:
-            faults.append(f"gate {box(gate)} nm: width {y1 - y0} nm, below the minimum {least} nm {named[1]}")
-        drawn["n" if y0 + y1 < 2 * cell.template.nwell_y else "p"].append(((x0 + x1) // 2, y1 - y0))
+            faults.append(f"gate {box(gate.rect)} nm: length {x1 - x0} nm along x, "
+                          f"not the poly width {length} nm {named}")
+        drawn[gate.row].append((gate.x, y1 - y0))
 
     # compare the gates with the description's fingers, left to right
     for row in ("n", "p"):
@@ -379,6 +452,118 @@ def devices(cell: Cell) -> list[str]:
         if sorted(drawn[row]) != expected:
             faults.append(f"devices: {row} row gates (x, W) {sorted(drawn[row])} nm "
                           f"differ from the fingers {expected} nm")
+    return faults
+
+
+def enclosure(gate: tuple, cover: list[tuple], need: int, grid: int) -> str | None:
+    """What the cover lacks around a gate grown by need on every side, or None."""
+    x0, y0, x1, y1 = gate
+    grown = (x0 - need, y0 - need, x1 + need, y1 + need)
+    if covered(grown, cover):
+        return None
+    if not covered(gate, cover):
+        return "no lvtn covers it whole"
+
+    # measure each side in grid steps
+    sides = {"left": lambda e: (x0 - e, y0, x0, y1), "bottom": lambda e: (x0, y0 - e, x1, y0),
+             "right": lambda e: (x1, y0, x1 + e, y1), "top": lambda e: (x0, y1, x1, y1 + e)}
+    held = {}
+    for side, strip in sides.items():
+        reach = 0
+        while reach < need and covered(strip(min(reach + grid, need)), cover):
+            reach = min(reach + grid, need)
+        held[side] = reach
+    if min(held.values()) >= need:
+        return f"a corner of {box(grown)} nm is bare"
+    return f"enclosure {', '.join(f'{side} {reach}' for side, reach in held.items())} nm"
+
+
+def lvtn(cell: Cell) -> list[str]:
+    rules = cell.template.rules
+    need, grid = rules.nm("lvtn_gate_enclosure"), rules.nm("grid")
+    named = f"({rules['lvtn_gate_enclosure'].rule})"
+    cover = cell.rects["lvtn"]
+    gates = drawn_gates(cell)
+    owners = {}
+    faults = []
+
+    # enclose every gate of an lvt finger
+    for finger in cell.description["fingers"]:
+        found = under(cell, finger, gates)
+        for gate in found:
+            owners.setdefault(gate, []).append(finger)
+        if finger["vt"] != "lvt":
+            continue
+        if not found:
+            faults.append(f"lvtn: lvt finger {finger['name']} has no drawn gate at x "
+                          f"{cell.template.gate_x(finger['column'])} nm in the {finger['row']} row")
+        for gate in found:
+            lack = enclosure(gate.rect, cover, need, grid)
+            if lack:
+                faults.append(f"lvtn: gate {box(gate.rect)} nm of lvt finger {finger['name']}: {lack}; "
+                              f"lvtn must enclose it by {need} nm on every side {named}")
+
+    # keep lvtn off every other gate
+    for gate in gates:
+        fingers = owners.get(gate, [])
+        if any(finger["vt"] == "lvt" for finger in fingers):
+            continue
+        owner = ", ".join(f"standard finger {finger['name']}" for finger in fingers) or "no finger"
+        faults += [f"lvtn: {box(rect)} nm overlaps the gate {box(gate.rect)} nm of {owner}"
+                   for rect in cover if overlaps(rect, gate.rect)]
+
+    # keep half of lvtn.2 inside the outline, so that the lvtn of abutting cells keeps its distance
+    margin = up(rules.nm("lvtn_space") / 2, grid)
+    inner = (margin, margin, cell.width - margin, HEIGHT - margin)
+    faults += [f"lvtn: {box(rect)} nm reaches past {box(inner)} nm, {margin} nm inside the outline "
+               f"({rules['lvtn_space'].rule} / 2)" for rect in cover if not covered(rect, [inner])]
+    return faults
+
+
+def schematic_devices(cell: Cell) -> list[str]:
+    drawing = cell.schematic
+    if drawing is None:
+        return []
+    faults = []
+    if drawing.name != cell.description["cell"]:
+        faults.append(f"schematic: {drawing.path} holds {drawing.name}, the description {cell.description['cell']}")
+    gates = drawn_gates(cell)
+    fingers = cell.description["fingers"]
+    names = {device.name for device in drawing.devices}
+    faults += [f"finger {finger['name']}: device {finger['device']} is not in the schematic {drawing.path}"
+               for finger in fingers if finger["device"] not in names]
+
+    for device in drawing.devices:
+        own = [finger for finger in fingers if finger["device"] == device.name]
+        if not own:
+            faults.append(f"device {device.name}: no finger draws it (W {device.w} nm, {device.model})")
+            continue
+
+        # add up the finger widths
+        total = sum(finger["width"] for finger in own)
+        if total != device.w:
+            faults.append(f"device {device.name}: fingers {', '.join(finger['name'] for finger in own)} "
+                          f"add up to W {total} nm, the schematic gives W {device.w} nm")
+
+        # compare threshold, row and gate length of each finger
+        vt, row = ("lvt" if device.is_lvt else "std"), ("p" if device.is_p else "n")
+        for finger in own:
+            name = finger["name"]
+            if finger["vt"] != vt:
+                faults.append(f"device {device.name}: finger {name} has vt {finger['vt']}, "
+                              f"the model {device.model} needs {vt}")
+            if finger["row"] != row:
+                faults.append(f"device {device.name}: finger {name} sits in the {finger['row']} row, "
+                              f"the model {device.model} needs the {row} row")
+            found = under(cell, finger, gates)
+            if not found:
+                faults.append(f"device {device.name}: finger {name} has no drawn gate at x "
+                              f"{cell.template.gate_x(finger['column'])} nm in the {finger['row']} row")
+            for gate in found:
+                drawn = gate.rect[2] - gate.rect[0]
+                if drawn != device.l:
+                    faults.append(f"device {device.name}: finger {name} has a gate {box(gate.rect)} nm "
+                                  f"{drawn} nm long, the schematic gives L {device.l} nm")
     return faults
 
 
@@ -406,10 +591,11 @@ def agreement(cell: Cell) -> list[str]:
     return faults
 
 
-ROWS = (outline, rails, nwell, implants, areaid, pins, devices, agreement)
+ROWS = (outline, rails, nwell, implants, areaid, pins, ports, access, devices, lvtn, schematic_devices, agreement)
 
 
-def check(description_path, gds_path, rules: Rules, spec=None, schematic=None) -> list[str]:
+def check(description_path, gds_path, rules: Rules, spec: CellSpec | None = None,
+          schematic: Schematic | None = None) -> list[str]:
     """One line per template fault of a cell; an empty list means it passes."""
     # read both views
     description_path, gds_path = Path(description_path), Path(gds_path)
@@ -423,7 +609,7 @@ def check(description_path, gds_path, rules: Rules, spec=None, schematic=None) -
         template = derive(rules)
     except (KeyError, ValueError) as error:
         return [f"template: the rule table derives no template: {error!r}"]
-    cell = Cell(description, template, description["template"]["width"], *drawing)
+    cell = Cell(description, template, description["template"]["width"], *drawing, spec, schematic)
 
     # judge each template row; a row that crashes reports it, so that it never passes unseen
     for row in ROWS:

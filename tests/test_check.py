@@ -3,6 +3,7 @@
 import copy
 import dataclasses
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from epilay.geometry import Shape
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "sky130.yaml"
+CASES = ROOT / "tests" / "cases" / "check"
 
 
 @dataclasses.dataclass
@@ -21,41 +23,80 @@ class Built:
     table: rules.Rules
     shape: template.Template
     descriptions: dict
+    specs: dict
+    schematics: dict
+
+
+def build(out: Path, table: rules.Rules, shape: template.Template, cells: dict, folder: Path, names) -> Built:
+    """Build and write the views of cells, with the library entries and schematics they came from."""
+    built = Built(out, table, shape, {}, {}, {})
+    for name in names:
+        schematic = netlist.read(folder / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max,
+                                 search=[folder], wn_lvt_max=shape.wn_lvt_max)
+        built.descriptions[name] = layout.build(cells[name], schematic, shape)
+        built.specs[name], built.schematics[name] = cells[name], schematic
+        layout.write_json(built.descriptions[name], out / "layout" / f"{name}.json")
+        gds.write(built.descriptions[name], out / "gds" / f"{name}.gds")
+    return built
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
     table = rules.load(RULES)
     cells = library.load(ROOT / "cells" / "library.yaml")
-    shape = template.derive(table)
-    descriptions = {}
-    for name in ("inv_1", "tap_1"):
-        schematic = netlist.read(ROOT / "cells" / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max,
-                                 search=[ROOT / "cells"])
-        descriptions[name] = layout.build(cells[name], schematic, shape)
-        layout.write_json(descriptions[name], out / "layout" / f"{name}.json")
-        gds.write(descriptions[name], out / "gds" / f"{name}.gds")
-    return Built(out, table, shape, descriptions)
+    return build(tmp_path_factory.mktemp("build"), table, template.derive(table), cells, ROOT / "cells",
+                 ("inv_1", "tap_1"))
 
 
-def redraw(built, folder: Path, name: str, change) -> list[str]:
+@pytest.fixture(scope="module")
+def lvt(tmp_path_factory):
+    """pass_1, whose pass device is nfet_01v8_lvt."""
+    table = rules.load(RULES)
+    cells = library.load(CASES / "library.yaml")
+    return build(tmp_path_factory.mktemp("lvt"), table, template.derive(table), cells, CASES, ("pass_1",))
+
+
+def as_built(built, name: str) -> list[str]:
+    """Check the written views of a built cell against its library entry and schematic."""
+    return check.check(built.out / "layout" / f"{name}.json", built.out / "gds" / f"{name}.gds", built.table,
+                       spec=built.specs[name], schematic=built.schematics[name])
+
+
+def redraw(built, folder: Path, name: str, change, **views) -> list[str]:
     """Check a changed copy of a built cell, its GDS written from the changed description."""
     description = copy.deepcopy(built.descriptions[name])
     change(description)
     layout.write_json(description, folder / f"{name}.json")
     gds.write(description, folder / f"{name}.gds")
-    return check.check(folder / f"{name}.json", folder / f"{name}.gds", built.table)
+    views = {"spec": built.specs[name], "schematic": built.schematics[name], **views}
+    return check.check(folder / f"{name}.json", folder / f"{name}.gds", built.table, **views)
 
 
 def shape(description: dict, layer: str, net: str | None = None) -> dict:
     return next(s for s in description["shapes"] if s["layer"] == layer and s.get("net") == net)
 
 
+def finger(description: dict, name: str) -> dict:
+    return next(f for f in description["fingers"] if f["name"] == name)
+
+
 def set_edge(layer: str, net: str | None, index: int, value: int):
     """A change that moves one edge of the first shape of a layer and net."""
     def change(description):
         shape(description, layer, net)["rect"][index] = value
+    return change
+
+
+def shift_edge(layer: str, net: str | None, index: int, step: int):
+    """A change that shifts one edge of the first shape of a layer and net by a step."""
+    def change(description):
+        shape(description, layer, net)["rect"][index] += step
+    return change
+
+
+def set_finger(name: str, key: str, value):
+    def change(description):
+        finger(description, name)[key] = value
     return change
 
 
@@ -70,17 +111,43 @@ def report(what: str, faults: list[str]):
 
 @pytest.mark.parametrize("name", ["inv_1", "tap_1"])
 def test_cell_passes(built, name):
-    faults = check.check(built.out / "layout" / f"{name}.json", built.out / "gds" / f"{name}.gds", built.table)
-    report(f"{name} ({built.descriptions[name]['class']}) as built", faults)
+    faults = as_built(built, name)
+    report(f"{name} ({built.descriptions[name]['class']}) as built, with its library entry and schematic", faults)
     assert faults == []
+
+
+def test_lvt_cell_passes(lvt):
+    description = lvt.descriptions["pass_1"]
+    faults = as_built(lvt, "pass_1")
+    drawn = [s["rect"] for s in description["shapes"] if s["layer"] == "lvtn"]
+    report(f"pass_1 as built, lvt fingers {[f['name'] for f in description['fingers'] if f['vt'] == 'lvt']}, "
+           f"lvtn {drawn} nm", faults)
+    assert drawn and faults == []
 
 
 def test_tap_with_logic_implants(built, tmp_path):
     width = built.descriptions["tap_1"]["template"]["width"]
     faults = redraw(built, tmp_path, "tap_1", lambda d: implants_of(d, layout.wells(built.shape, width, "logic")))
     report("tap_1 with full-width logic implants", faults)
-    assert any("nsdm touches p-tap" in line for line in faults)
-    assert any("n-tap" in line and "not enclosed by nsdm" in line for line in faults)
+    assert any(line.startswith("implant: nsdm does not cover the tap band") for line in faults)
+    band = check.box((0, -built.shape.implant_overhang, width, built.shape.nwell_y))
+    assert any(line.startswith(f"implant: nsdm {band} nm reaches outside the tap bands") for line in faults)
+
+
+@pytest.mark.parametrize("step", [5, -5])
+def test_tap_band_moved(built, tmp_path, step):
+    low = layout.tap_bands(built.shape)[0]
+    width = built.descriptions["tap_1"]["template"]["width"]
+
+    def move(description):
+        band = next(s for s in description["shapes"] if s["layer"] == "psdm" and s["rect"][3] == low)
+        band["rect"][3] += step
+    faults = redraw(built, tmp_path, "tap_1", move)
+    report(f"tap_1 with the psdm band over its p-tap ending {step:+} nm off {low} nm", faults)
+    drawn, band = ((0, built.shape.implant_overhang, width, edge) for edge in (low + step, low))
+    expected = (f"implant: psdm {check.box(drawn)} nm reaches outside the tap bands" if step > 0
+                else f"implant: psdm does not cover the tap band {check.box(band)} nm")
+    assert len(faults) == 1 and faults[0].startswith(expected)
 
 
 def test_logic_with_tap_bands(built, tmp_path):
@@ -112,10 +179,154 @@ def test_pin_off_crossing(built, tmp_path):
     assert any(line.startswith("pin A: crossing x 245 nm") for line in faults)
 
 
+def test_pin_removed(built, tmp_path):
+    def remove(description):
+        description["pins"] = [p for p in description["pins"] if p["name"] != "A"]
+        description["shapes"] = [s for s in description["shapes"] if (s["layer"], s.get("net")) != ("li1.pin", "A")]
+        description["labels"] = [entry for entry in description["labels"] if entry["text"] != "A"]
+    faults = redraw(built, tmp_path, "inv_1", remove)
+    report("inv_1 without pin A", faults)
+    assert faults == ["pin A: the library entry's signal port has no pin with a crossing in the description"]
+
+
+def test_pin_not_in_library(built, tmp_path):
+    spec = built.specs["inv_1"]
+    spec = dataclasses.replace(spec, ports=tuple(port for port in spec.ports if port.name != "A"))
+    faults = redraw(built, tmp_path, "inv_1", lambda description: None, spec=spec)
+    report("inv_1 against a library entry without port A", faults)
+    assert faults == ["pin A: the library entry inv_1 has no such port (ports VGND VNB VPB VPWR Y)"]
+
+
+@pytest.mark.parametrize("dx, dy, shown", [(135, 0, "135"), (140, 0, None), (100, 100, None), (95, 100, "137.9")])
+def test_access_pad_spacing(built, tmp_path, dx, dy, shown):
+    pin = next(p for p in built.descriptions["inv_1"]["pins"] if p["name"] == "A")
+    x, y = pin["crossing"]
+    reach = built.shape.m1_end
+    pad = (x - reach, y - reach, x + reach, y + reach)
+
+    # put met1 of Y beside the pad, or off its upper right corner
+    x0 = pad[2] + dx
+    y0 = pad[1] if dy == 0 else pad[3] + dy
+    wire = [x0, y0, x0 + built.shape.m1_wire, y0 + pad[3] - pad[1]]
+    faults = redraw(built, tmp_path, "inv_1",
+                    lambda d: d["shapes"].append({"layer": "met1", "rect": wire, "net": "Y"}))
+    report(f"inv_1 with met1 of Y {math.hypot(dx, dy):.1f} nm from pin A's access pad", faults)
+    if shown is None:
+        assert faults == []
+    else:
+        assert faults == [f"pin A: met1 of Y {check.box(wire)} nm lies {shown} nm from the access pad "
+                          f"{check.box(pad)} nm, below 140 nm (m1.2)"]
+
+
+def test_lvtn_removed(lvt, tmp_path):
+    def remove(description):
+        description["shapes"] = [s for s in description["shapes"] if s["layer"] != "lvtn"]
+    faults = redraw(lvt, tmp_path, "pass_1", remove)
+    report("pass_1 without its lvtn", faults)
+    assert faults and all(line.startswith("lvtn: gate ") for line in faults)
+    assert any("of lvt finger MPASS.0: no lvtn covers it whole" in line for line in faults)
+
+
+@pytest.mark.parametrize("side, index, step", [("bottom", 1, 5), ("right", 2, -5)])
+def test_lvtn_enclosure_short(lvt, tmp_path, side, index, step):
+    faults = redraw(lvt, tmp_path, "pass_1", shift_edge("lvtn", None, index, step))
+    report(f"pass_1 with lvtn {abs(step)} nm short on the {side} of the lvt gate", faults)
+    assert len(faults) == 1
+    assert f"{side} 175" in faults[0]
+    assert faults[0].endswith("lvtn must enclose it by 180 nm on every side (lvtn.4b)")
+
+
+def test_lvtn_near_edge(lvt, tmp_path):
+    margin = template.up(lvt.table.nm("lvtn_space") / 2)
+    faults = redraw(lvt, tmp_path, "pass_1", set_edge("lvtn", None, 1, margin - 5))
+    report(f"pass_1 with lvtn {margin - 5} nm above the cell's lower edge", faults)
+    assert len(faults) == 1 and faults[0].startswith("lvtn: ")
+    assert faults[0].endswith(f"{margin} nm inside the outline (lvtn.2 / 2)")
+
+
+def test_lvtn_corner_bare():
+    gate = (405, 370, 555, 790)
+    cross = [(225, 370, 735, 790), (405, 190, 555, 970)]
+    lack = check.enclosure(gate, cross, 180, 5)
+    print(f"lvtn as a cross of {cross} nm around the gate {list(gate)} nm: {lack}")
+    assert lack == "a corner of [225, 190, 735, 970] nm is bare"
+
+
+def test_standard_finger_under_lvtn(lvt, tmp_path):
+    description = lvt.descriptions["pass_1"]
+    standard = next(f for f in description["fingers"] if f["row"] == "n" and f["vt"] == "std")
+    x = lvt.shape.gate_x(standard["column"])
+    bottom = lvt.shape.n_bottom
+    cover = [x - 200, bottom + 100, x + 200, bottom + 300]
+    faults = redraw(lvt, tmp_path, "pass_1", lambda d: d["shapes"].append({"layer": "lvtn", "rect": cover}))
+    report(f"pass_1 with lvtn over standard finger {standard['name']}", faults)
+    assert len(faults) == 1
+    left = x - lvt.table.nm("poly_width") // 2
+    assert faults[0].startswith(f"lvtn: {check.box(cover)} nm overlaps the gate [{left}, ")
+    assert faults[0].endswith(f"of standard finger {standard['name']}")
+
+
+@pytest.mark.parametrize("name, finger_name, vt", [("pass_1", "MPASS.0", "std"), ("inv_1", "MN.0", "lvt")])
+def test_finger_vt(request, tmp_path, name, finger_name, vt):
+    source = request.getfixturevalue("lvt" if name == "pass_1" else "built")
+    faults = redraw(source, tmp_path, name, set_finger(finger_name, "vt", vt))
+    report(f"{name} with finger {finger_name} described as {vt}", faults)
+    device = finger_name.split(".")[0]
+    model = "nfet_01v8" if vt == "lvt" else "nfet_01v8_lvt"
+    needed = "std" if vt == "lvt" else "lvt"
+    assert f"device {device}: finger {finger_name} has vt {vt}, the model {model} needs {needed}" in faults
+    lvtn_line = (f"of lvt finger {finger_name}: no lvtn covers it whole" if vt == "lvt"
+                 else f"of standard finger {finger_name}")
+    assert any(line.startswith("lvtn: ") and lvtn_line in line for line in faults)
+
+
+@pytest.mark.parametrize("step", [5, -5])
+def test_finger_width(built, tmp_path, step):
+    def widen(description):
+        finger(description, "MN.0")["width"] += step
+        diff = next(s for s in description["shapes"] if s["layer"] == "diff" and s["rect"][1] < built.shape.nwell_y)
+        diff["rect"][3] += step
+    faults = redraw(built, tmp_path, "inv_1", widen)
+    report(f"inv_1 with finger MN.0 and its diffusion {step:+} nm", faults)
+    assert faults == [f"device MN: fingers MN.0 add up to W {650 + step} nm, the schematic gives W 650 nm"]
+
+
+def test_finger_of_unknown_device(built, tmp_path):
+    faults = redraw(built, tmp_path, "inv_1", set_finger("MN.0", "device", "MX"))
+    report("inv_1 with finger MN.0 naming device MX", faults)
+    assert faults == [f"finger MN.0: device MX is not in the schematic {ROOT / 'cells' / 'inv_1.spice'}",
+                      "device MN: no finger draws it (W 650 nm, nfet_01v8)"]
+
+
+def test_gate_length_against_schematic(built, tmp_path):
+    drawing = built.schematics["inv_1"]
+    longer = dataclasses.replace(drawing, devices=[dataclasses.replace(device, l=180) if device.name == "MN" else device
+                                                   for device in drawing.devices])
+    faults = redraw(built, tmp_path, "inv_1", lambda description: None, schematic=longer)
+    report("inv_1 against a schematic with L = 0.18 um for MN", faults)
+    assert len(faults) == 1
+    assert faults[0].startswith("device MN: finger MN.0 has a gate [405, ")
+    assert faults[0].endswith("150 nm long, the schematic gives L 180 nm")
+
+
 def test_missing_gds(built):
     faults = check.check(built.out / "layout" / "inv_1.json", built.out / "gds" / "absent.gds", built.table)
     report("inv_1 without a GDS", faults)
     assert faults == [f"{built.out / 'gds' / 'absent.gds'}: no GDS"]
+
+
+def test_missing_description(built, tmp_path):
+    faults = check.check(tmp_path / "inv_1.json", built.out / "gds" / "inv_1.gds", built.table)
+    report("inv_1 without a description", faults)
+    assert faults == [f"{tmp_path / 'inv_1.json'}: no layout description"]
+
+
+def test_garbled_gds(built, tmp_path):
+    path = tmp_path / "inv_1.gds"
+    path.write_bytes((built.out / "gds" / "inv_1.gds").read_bytes()[:1000])
+    faults = check.check(built.out / "layout" / "inv_1.json", path, built.table)
+    report("inv_1 with a cut-off GDS", faults)
+    assert len(faults) == 1 and faults[0].startswith(f"{path}: not readable as GDS")
 
 
 def test_garbled_json(built, tmp_path):
@@ -163,9 +374,10 @@ def test_stale_gds(built, tmp_path):
 
 
 def test_nwell_edge(built, tmp_path):
-    faults = redraw(built, tmp_path, "inv_1", set_edge("nwell", "VPB", 1, 1810))
+    edge = built.shape.nwell_y + 5
+    faults = redraw(built, tmp_path, "inv_1", set_edge("nwell", "VPB", 1, edge))
     report("inv_1 with the n-well edge 5 nm high", faults)
-    assert any(line.startswith("nwell: lower edge at 1810 nm") for line in faults)
+    assert any(line.startswith(f"nwell: lower edge at {edge} nm") for line in faults)
 
 
 def test_areaid_short(built, tmp_path):
@@ -176,17 +388,16 @@ def test_areaid_short(built, tmp_path):
 
 def test_narrow_gate(built, tmp_path):
     def narrow(description):
-        diff = next(s for s in description["shapes"] if s["layer"] == "diff" and s["rect"][1] < 1805)
+        diff = next(s for s in description["shapes"] if s["layer"] == "diff" and s["rect"][1] < built.shape.nwell_y)
         diff["rect"][3] = diff["rect"][1] + 415
     faults = redraw(built, tmp_path, "inv_1", narrow)
-    report("inv_1 with a 0.415 um nMOS gate", faults)
-    assert any("width 415 nm, below the minimum 420 nm" in line for line in faults)
-    assert any(line.startswith("devices: n row gates") for line in faults)
+    report("inv_1 with a 0.415 um nMOS gate under a 0.65 um finger", faults)
+    assert faults == ["devices: n row gates (x, W) [(480, 415)] nm differ from the fingers [(480, 650)] nm"]
 
 
 def test_split_diffusion(built, tmp_path):
     def split(description):
-        diff = next(s for s in description["shapes"] if s["layer"] == "diff" and s["rect"][1] < 1805)
+        diff = next(s for s in description["shapes"] if s["layer"] == "diff" and s["rect"][1] < built.shape.nwell_y)
         x0, _, x1, y1 = diff["rect"]
         diff["rect"][3] = 600
         description["shapes"].append({"layer": "diff", "rect": [x0, 600, x1, y1]})
@@ -195,11 +406,16 @@ def test_split_diffusion(built, tmp_path):
     assert faults == []
 
 
-def test_missing_rule(built):
-    table = rules.Rules({key: rule for key, rule in built.table.table.items() if key != "gate_width_min"}, RULES)
-    faults = check.check(built.out / "layout" / "inv_1.json", built.out / "gds" / "inv_1.gds", table)
-    report("inv_1 against a rule table without gate_width_min", faults)
-    assert faults == ["devices: the check stopped: KeyError('gate_width_min')"]
+@pytest.mark.parametrize("name, rule, expected", [
+    ("inv_1", "gate_width_min", "template: the rule table derives no template: KeyError('gate_width_min')"),
+    ("tap_1", "implant_diff_enclosure", "implants: the check stopped: KeyError('implant_diff_enclosure')"),
+])
+def test_missing_rule(built, name, rule, expected):
+    table = rules.Rules({key: entry for key, entry in built.table.table.items() if key != rule}, RULES)
+    faults = check.check(built.out / "layout" / f"{name}.json", built.out / "gds" / f"{name}.gds", table,
+                         spec=built.specs[name], schematic=built.schematics[name])
+    report(f"{name} against a rule table without {rule}", faults)
+    assert faults == [expected]
 
 
 def test_command(built, tmp_path, monkeypatch, capsys):

@@ -4,15 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from epilay import library, netlist, rules
+from epilay import library, netlist, rules, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlist"
-WN_MAX = 740
-WP_MAX = 1110
 
 RULES = rules.load(ROOT / "rules" / "sky130.yaml")
 SPECS = library.load(CASES / "library.yaml")
+
+# row limits of the derived template
+SHAPE = template.derive(RULES)
+WN_MAX, WP_MAX, WN_LVT_MAX = SHAPE.wn_max, SHAPE.wp_max, SHAPE.wn_lvt_max
 
 # file read, cell, where the error is reported, part of the message
 REJECTED = [
@@ -50,8 +52,26 @@ REJECTED = [
 ]
 
 
-def read(name, cell, search=()):
-    return netlist.read(CASES / name, SPECS[cell], RULES, WN_MAX, WP_MAX, search)
+def read(name, cell, search=(), folder=CASES):
+    return netlist.read(folder / name, SPECS[cell], RULES, WN_MAX, WP_MAX, search, wn_lvt_max=WN_LVT_MAX)
+
+
+def um(nm: int) -> str:
+    return f"{nm / 1000:g}"
+
+
+def pass_cell(folder: Path, widths: dict) -> str:
+    """A pass_1 schematic with the given W of MN and of its lvt pass device MPASS."""
+    name = f"pass_{widths['MN']}_{widths['MPASS']}.spice"
+    (folder / name).write_text(
+        "* fold window at the template's row limits\n"
+        "\n"
+        ".subckt pass_1 A S VGND VNB VPB VPWR Y\n"
+        f"XMPASS n1 S A VNB sky130_fd_pr__nfet_01v8_lvt w={um(widths['MPASS'])} l=0.15\n"
+        f"XMN Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w={um(widths['MN'])} l=0.15\n"
+        "XMP Y n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+        ".ends pass_1\n")
+    return name
 
 
 @pytest.mark.parametrize("name, cell, where, message", REJECTED, ids=[case[0] for case in REJECTED])
@@ -115,10 +135,33 @@ def test_include():
     assert schematic.devices[0].where.endswith("lib/inv_core.spice:4")
 
 
+@pytest.mark.parametrize("kind, device, line", [("nMOS", "MN", 5), ("lvt nMOS", "MPASS", 4)])
+def test_fold_window_limits(tmp_path, kind, device, line):
+    limits = {"MN": WN_MAX, "MPASS": WN_LVT_MAX}
+    row = limits[device]
+
+    # accept the row limit itself
+    schematic = read(pass_cell(tmp_path, limits), "pass_1", folder=tmp_path)
+    accepted = {part.name: part.w for part in schematic.devices}
+
+    # refuse one grid step more, which is still narrower than two minimum fingers
+    wider = row + RULES.nm("grid")
+    name = pass_cell(tmp_path, {**limits, device: wider})
+    with pytest.raises(netlist.NetlistError) as caught:
+        read(name, "pass_1", folder=tmp_path)
+    text = str(caught.value)
+    print(f"{kind} row {um(row)} um: {device} W = {accepted[device]} nm accepted; "
+          f"{text.replace(f'{tmp_path}/', '')}")
+    assert accepted == {"MPASS": WN_LVT_MAX, "MN": WN_MAX, "MP": 1000}
+    assert text.startswith(f"{tmp_path / name}:{line}: {device}: W = {um(wider)} um cannot fold, "
+                           f"it is wider than the {kind} row ({um(row)} um)")
+
+
 @pytest.mark.parametrize("cell", ["inv_1", "tap_1"])
 def test_real_cells(cell):
     specs = library.load(ROOT / "cells" / "library.yaml")
-    schematic = netlist.read(ROOT / "cells" / f"{cell}.spice", specs[cell], RULES, WN_MAX, WP_MAX)
+    schematic = netlist.read(ROOT / "cells" / f"{cell}.spice", specs[cell], RULES, WN_MAX, WP_MAX,
+                             wn_lvt_max=WN_LVT_MAX)
     print(f"cells/{cell}.spice: ports {' '.join(schematic.ports)}, "
           f"devices {[(device.name, device.model, device.w) for device in schematic.devices]}")
     assert schematic.ports == list(specs[cell].port_names)
