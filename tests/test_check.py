@@ -436,3 +436,17 @@ def test_command(built, tmp_path, monkeypatch, capsys):
     print(f"epilay check on the build: exit {passed}, {shown}; on a broken inv_1: exit {failed}, {shown_broken[-1]}")
     assert passed == 0 and shown == ["epilay check: inv_1: pass", "epilay check: tap_1: pass"]
     assert failed == 1 and shown_broken[-1] == "epilay check: inv_1: FAIL"
+
+
+@pytest.mark.parametrize("command", ["build", "check"])
+def test_empty_cell_list_fails(tmp_path, monkeypatch, capsys, command):
+    # a project whose schematic folder matches no cell of the library
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "rules").mkdir()
+    (tmp_path / "cells" / "library.yaml").write_text((ROOT / "cells" / "library.yaml").read_text())
+    (tmp_path / "rules" / "sky130.yaml").write_text((ROOT / "rules" / "sky130.yaml").read_text())
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    assert cli.main([command]) == 1
+    printed = capsys.readouterr().err
+    assert "no cell selected" in printed
+    print(f"epilay {command} with no schematic: {printed.strip()}")
