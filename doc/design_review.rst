@@ -304,11 +304,12 @@ generator works. They are kept with the same columns.
    * - C2 Strips that cannot align
      - The Euler ordering placed each row as one unbroken strip, so two
        strips whose gate orders differ share a gate column only where they
-       agree. In the XOR two of six gates shared a column, and the cell took
-       ten columns with a crowded band.
+       agree. In a static XOR with its own input inverters two of six gates
+       shared a column, and the cell took ten columns with a crowded band.
      - a legal netlist fails to build or grows
      - The alignment may leave one empty column inside a strip, across which
-       the diffusion runs on. The XOR cases now share four gate columns.
+       the diffusion runs on. The same XOR now shares four gate columns, and
+       the case xor2_1 five of its six.
      - ``tests/test_euler.py`` (every ordering test holds strips to their
        rows and columns), ``tests/test_place.py``
        (``test_inner_column_keeps_a_strip_whole``), and sign-off lvs in

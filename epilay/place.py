@@ -409,7 +409,7 @@ def assign(template: Template, placement: Placement, limit: int | None = None,
         return cache[key]
 
     def penalty(blocked, lost, run_net):
-        """Nets that lose their last crossing column, and the cost of sending them over met1."""
+        """Nets that lose their last crossing column with this option."""
         newly = set()
         for net, columns in crossings.items():
             if net in lost or net == run_net:
