@@ -418,20 +418,25 @@ def assign(template: Template, placement: Placement, limit: int | None = None,
                 newly.add(net)
         return newly
 
+    # States leave the queue cheapest first, so the first few of each kind to leave are the cheapest.
     counter = itertools.count()
-    queue = [(0, 0, next(counter), (), frozenset(), frozenset())]
-    kept: dict[tuple, int] = {}
+    queue = [(0, 0, next(counter), (), frozenset(), frozenset(), None)]
+    expanded: dict[tuple, int] = {}
     found: list[list[Option]] = []
     expansions, deepest, bound = 0, 0, False
     while queue and len(found) < choices:
-        if expansions >= limit:
-            bound = True
-            break
-        cost, depth, _, chosen, blocked, lost = heapq.heappop(queue)
+        cost, depth, _, chosen, blocked, lost, state = heapq.heappop(queue)
         depth = -depth
         if depth == len(runs):
             found.append([runs[index][2][option] for index, option in enumerate(chosen)])
             continue
+        if state is not None:
+            if expanded.get(state, 0) >= KEPT_PER_STATE:
+                continue
+            expanded[state] = expanded.get(state, 0) + 1
+        if expansions >= limit:
+            bound = True
+            break
         expansions += 1
         deepest = max(deepest, depth)
         net, members, options = runs[depth]
@@ -445,11 +450,9 @@ def assign(template: Template, placement: Placement, limit: int | None = None,
             step = option.cost + COST_MET1_CROSSING * len(newly)
             now_lost = lost | newly
             open_columns = set().union(*(crossings[n] for n in crossings if n not in now_lost))
-            state = (depth + 1, chosen[-1:] + (index,), now_blocked & open_columns, now_lost)
-            if kept.get(state, 0) >= KEPT_PER_STATE:
-                continue
-            kept[state] = kept.get(state, 0) + 1
-            heapq.heappush(queue, (cost + step, -(depth + 1), next(counter), chosen + (index,), now_blocked, now_lost))
+            following = (depth + 1, chosen[-1:] + (index,), now_blocked & open_columns, now_lost)
+            heapq.heappush(queue, (cost + step, -(depth + 1), next(counter), chosen + (index,), now_blocked, now_lost,
+                                   following))
     stuck = None if found or bound else runs[min(deepest, len(runs) - 1)][1]
     return Search(found, expansions, bound, stuck)
 
