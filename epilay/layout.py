@@ -116,7 +116,8 @@ def build(spec, schematic, template: Template) -> dict:
             raise LayoutError(f"{spec.name}: {first.failure}")
 
         # grow by one empty column next to the run that could not be contacted, or from the middle
-        for boundary in boundaries(first.placement, first.search.stuck if first.search else None)[:GROW_TRIES]:
+        tried = boundaries(first.placement, first.search.stuck if first.search else None)[:GROW_TRIES]
+        for boundary in tried:
             wider = attempt(spec, template, place.place_rows(spec.name, spec.cls, schematic, template, ports,
                                                              gap=boundary, ordered=ordered), signals)
             if wider.routed is not None:
@@ -124,7 +125,7 @@ def build(spec, schematic, template: Template) -> dict:
                 break
         else:
             raise LayoutError(f"{spec.name}: {first.failure}; one more column did not help "
-                              f"(tried after gate columns {boundaries(first.placement, None)[:GROW_TRIES]})")
+                              f"(tried after gate columns {tried})")
 
     placement = result.placement
     shapes = result.shapes + rails(placement.width) + wells(template, placement.width, spec.cls) + result.routed.shapes
