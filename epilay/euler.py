@@ -13,6 +13,7 @@ THRESHOLDS = ("std", "lvt")
 # search limits
 ARRANGEMENTS = 300
 PAIRS = 1200
+EXTRA_TRAILS = 2
 
 
 class EulerError(Exception):
@@ -439,8 +440,8 @@ def _search(top, bottom):
         if best is start:
             break
 
-    _, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom = best
-    return arrangement_top, columns_top, arrangement_bottom, columns_bottom
+    score, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom = best
+    return score, arrangement_top, columns_top, arrangement_bottom, columns_bottom
 
 
 def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
@@ -457,18 +458,38 @@ def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
             group = [finger for finger in ordered if finger.row == row and finger.vt == vt]
             covers[row] += trails(group)
 
-    # list arrangements, ranking gates by their place in the other row
+    # Start from the fewest trails. A shared gate that cannot line up with them is worth a
+    # diffusion break, so allow a few more trails while that buys a matched column.
     row_fingers = {row: [finger for finger in ordered if finger.row == row] for row in ROWS}
+    gates = {row: [finger.gate for finger in row_fingers[row]] for row in ROWS}
+    shared = sum(min(gates["n"].count(gate), gates["p"].count(gate)) for gate in set(gates["n"]))
+    best = None
+    for extra in range(EXTRA_TRAILS + 1):
+        need = {row: len(covers[row]) + extra for row in ROWS}
+        score, top, columns_top, bottom, columns_bottom = _pair(row_fingers, covers, need)
+        matched = len(set(columns_top) & set(columns_bottom))
+        if best is None or score > best[0]:
+            best = (score, top, columns_top, bottom, columns_bottom)
+        if matched == shared:
+            break
+
+    _, arrangement_top, columns_top, arrangement_bottom, columns_bottom = best
+    strips = _strips("n", arrangement_bottom, columns_bottom) + _strips("p", arrangement_top, columns_top)
+    return strips, max(columns_top + columns_bottom)
+
+
+def _pair(row_fingers, covers, need):
+    # list arrangements, ranking gates by their place in the other row
     candidates = {}
     for row, other in zip(ROWS, reversed(ROWS)):
-        candidates[row] = _arrangements(row_fingers[row], len(covers[row]), _rank(covers[other]))
+        candidates[row] = _arrangements(row_fingers[row], need[row], _rank(covers[other]))
 
     # Let the row with fewer arrangements lead, and list the other row again in the gate order of
     # the leader's first arrangement, so that the two lists start with arrangements that line up.
     leader, follower = sorted(ROWS, key=lambda row: (len(candidates[row]), row))
     if candidates[leader][0] and len(candidates[follower]) > 1:
         rank = _rank(trail for _, trail in candidates[leader][0])
-        candidates[follower] = _arrangements(row_fingers[follower], len(covers[follower]), rank)
+        candidates[follower] = _arrangements(row_fingers[follower], need[follower], rank)
 
     # Keep one of each mirror pair in the longer list, because a mirrored cell scores the same.
     # This holds only while the shorter list is complete and so holds every mirror image too.
@@ -481,6 +502,4 @@ def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
                 kept.append(arrangement)
         candidates[follower] = kept
 
-    arrangement_top, columns_top, arrangement_bottom, columns_bottom = _search(candidates["p"], candidates["n"])
-    strips = _strips("n", arrangement_bottom, columns_bottom) + _strips("p", arrangement_top, columns_top)
-    return strips, max(columns_top + columns_bottom)
+    return _search(candidates["p"], candidates["n"])

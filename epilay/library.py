@@ -233,3 +233,59 @@ def _passes(where: str, raw) -> tuple[str, ...]:
     if doubled:
         raise LibraryError(f"{where}: pass devices listed twice: {', '.join(doubled)}")
     return tuple(raw)
+
+
+def evaluate(expression: str, values: dict[str, bool]) -> bool:
+    """Value of a function string, with ! before &, & before ^ and ^ before |."""
+    tokens = [match.group(1) or match.group(2) or match.group(3)
+              for match in TOKEN.finditer(expression) if match.group(0).strip()]
+    index = 0
+
+    def take(*accepted):
+        nonlocal index
+        if index < len(tokens) and tokens[index] in accepted:
+            index += 1
+            return True
+        return False
+
+    def factor():
+        nonlocal index
+        if take("!"):
+            return not factor()
+        if take("("):
+            value = either()
+            if not take(")"):
+                raise LibraryError(f"unbalanced parentheses in {expression!r}")
+            return value
+        if index >= len(tokens):
+            raise LibraryError(f"operand missing in {expression!r}")
+        token = tokens[index]
+        index += 1
+        if token in ("0", "1"):
+            return token == "1"
+        if token not in values:
+            raise LibraryError(f"{expression!r} names {token}, which has no value")
+        return bool(values[token])
+
+    def both():
+        value = factor()
+        while take("&"):
+            value = factor() and value
+        return value
+
+    def differ():
+        value = both()
+        while take("^"):
+            value = both() != value
+        return value
+
+    def either():
+        value = differ()
+        while take("|"):
+            value = differ() or value
+        return value
+
+    result = either()
+    if index != len(tokens):
+        raise LibraryError(f"stray {tokens[index]!r} in {expression!r}")
+    return result

@@ -21,6 +21,7 @@ KIT_MODEL_PREFIX = "sky130_fd_pr__"
 # SPICE scale suffixes as powers of ten
 SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?")
+REFERENCE = re.compile(r"\{\s*([a-z_][a-z0-9_]*)\s*\}|'\s*([a-z_][a-z0-9_]*)\s*'|([a-z_][a-z0-9_]*)")
 
 # instance parameters that multiply a device
 MULTIPLIERS = ("m", "mult", "nf")
@@ -79,7 +80,7 @@ class _Instance:
     name: str
     nodes: list[str]
     model: str
-    params: dict[str, Decimal]
+    params: dict[str, str]
     where: str
 
 
@@ -89,6 +90,7 @@ class _Subckt:
     ports: list[str]
     instances: list[_Instance]
     where: str
+    params: dict[str, Decimal] = dataclasses.field(default_factory=dict)
 
 
 def _fail(where: str, message: str) -> NoReturn:
@@ -206,15 +208,30 @@ class _Reader:
     def _header(self, card: _Card, tokens: list[str]) -> _Subckt:
         if len(tokens) < 2:
             _fail(card.where, ".subckt without a name")
-        name, ports = tokens[1], tokens[2:]
-        for port in ports:
-            if "=" in port:
-                _fail(card.where, f".subckt {name}: parameters ({port}) are not supported")
+        name, rest = tokens[1], tokens[2:]
+
+        # split ports from default parameters
+        ports, params = [], {}
+        for token in rest:
+            if token.lower() == "params:" and not params:
+                continue
+            if "=" not in token:
+                if params:
+                    _fail(card.where, f".subckt {name}: port {token} after the parameters")
+                ports.append(token)
+                continue
+            key, _, value = token.partition("=")
+            key = key.lower()
+            if not key or not value or "=" in value:
+                _fail(card.where, f".subckt {name}: garbled parameter {token}")
+            if key in params:
+                _fail(card.where, f".subckt {name}: parameter {key} given twice")
+            params[key] = self._number(card.where, name, key, value)
         lowered = [port.lower() for port in ports]
         doubled = sorted({port for port in ports if lowered.count(port.lower()) > 1})
         if doubled:
             _fail(card.where, f".subckt {name} lists ports twice: {' '.join(doubled)}")
-        return _Subckt(name, ports, [], card.where)
+        return _Subckt(name, ports, [], card.where, params)
 
     def _define(self, subckt: _Subckt) -> None:
         key = subckt.name.lower()
@@ -233,7 +250,7 @@ class _Reader:
 
         # split nodes, model and parameters
         positional = []
-        params: dict[str, Decimal] = {}
+        params: dict[str, str] = {}
         for token in tokens[1:]:
             if "=" in token:
                 key, _, value = token.partition("=")
@@ -242,7 +259,7 @@ class _Reader:
                 key = key.lower()
                 if key in params:
                     _fail(card.where, f"{name}: parameter {key} given twice")
-                params[key] = self._number(card.where, name, key, value)
+                params[key] = value
             elif params:
                 _fail(card.where, f"{name}: stray text {token} after the parameters")
             else:
@@ -261,8 +278,10 @@ class _Reader:
             _fail(where, f"{name}: {key}={text} is not a number")
         return Decimal(match.group(1)).scaleb(SUFFIXES.get(match.group(2) or "", 0))
 
-    def flatten(self, subckt: _Subckt, prefix: str, ports: dict[str, str], stack: set[str]) -> None:
+    def flatten(self, subckt: _Subckt, prefix: str, ports: dict[str, str], stack: set[str],
+                scope: dict[str, Decimal] | None = None) -> None:
         local: dict[str, str] = {}
+        scope = dict(subckt.params) if scope is None else scope
 
         def net(node: str) -> str:
             key = node.lower()
@@ -276,10 +295,11 @@ class _Reader:
                 _fail(instance.where, f"{instance.name} appears twice in .subckt {subckt.name}")
             seen.add(instance.name.lower())
             nodes = [net(node) for node in instance.nodes]
+            values = {key: self._value(instance, key, text, scope) for key, text in instance.params.items()}
 
             # add a kit device
             if instance.model.lower() in MODELS:
-                self.devices.append(self._device(instance, prefix, nodes))
+                self.devices.append(self._device(instance, prefix, nodes, values))
                 continue
 
             # expand a subcircuit
@@ -289,10 +309,25 @@ class _Reader:
             if len(nodes) != len(child.ports):
                 _fail(instance.where, f"{instance.name} connects {len(nodes)} nodes, "
                                       f"but {child.name} has {len(child.ports)} ports")
-            if instance.params:
-                _fail(instance.where, f"{instance.name}: parameters on a subcircuit instance are not supported")
+            unknown = sorted(set(values) - set(child.params))
+            if unknown:
+                _fail(instance.where, f"{instance.name}: {child.name} has no parameter {', '.join(unknown)}")
             mapping = {port.lower(): node for port, node in zip(child.ports, nodes)}
-            self.flatten(child, f"{prefix}{instance.name}.", mapping, stack | {child.name.lower()})
+            self.flatten(child, f"{prefix}{instance.name}.", mapping, stack | {child.name.lower()},
+                         {**child.params, **values})
+
+    def _value(self, instance: _Instance, key: str, text: str, scope: dict[str, Decimal]) -> Decimal:
+        """A number, or a bare reference to a parameter of the enclosing subcircuit."""
+        lowered = text.lower()
+        if NUMBER.fullmatch(lowered):
+            return self._number(instance.where, instance.name, key, text)
+        reference = REFERENCE.fullmatch(lowered)
+        if reference is None:
+            _fail(instance.where, f"{instance.name}: {key}={text} is not a number")
+        name = next(group for group in reference.groups() if group)
+        if name not in scope:
+            _fail(instance.where, f"{instance.name}: {key}={text} names no parameter of the subcircuit")
+        return scope[name]
 
     def _find(self, instance: _Instance) -> _Subckt:
         key = instance.model.lower()
@@ -313,7 +348,7 @@ class _Reader:
                                   f"only {', '.join(MODELS)}")
         _fail(instance.where, f"{instance.name}: unknown subcircuit {instance.model}")
 
-    def _device(self, instance: _Instance, prefix: str, nodes: list[str]) -> Device:
+    def _device(self, instance: _Instance, prefix: str, nodes: list[str], params: dict[str, Decimal]) -> Device:
         where = instance.where
         if len(instance.name) < 2:
             _fail(where, f"device {instance.name} needs a name after its X")
@@ -323,14 +358,14 @@ class _Reader:
 
         # check parameters
         for key in MULTIPLIERS:
-            if key in instance.params and instance.params[key] != 1:
-                _fail(where, f"{name}: {key}={instance.params[key]} is not supported, "
+            if key in params and params[key] != 1:
+                _fail(where, f"{name}: {key}={params[key]} is not supported, "
                              f"give the total W on one device")
         for key in ("w", "l"):
-            if key not in instance.params:
+            if key not in params:
                 _fail(where, f"{name}: no {key}")
-        w = self._size(where, name, "W", instance.params["w"])
-        l = self._size(where, name, "L", instance.params["l"])
+        w = self._size(where, name, "W", params["w"])
+        l = self._size(where, name, "L", params["l"])
 
         # check sizes
         if w < self.w_min:
