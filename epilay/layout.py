@@ -84,6 +84,10 @@ def tap_shapes(template: Template, width: int) -> list[Shape]:
 # inserted columns tried before a cell is given up
 GROW_TRIES = 4
 
+# Once a choice routes, this many further contact and pin choices are routed too, and the one
+# that leaves the most met1 to the block router is kept.
+MET1_TRIES = 4
+
 
 @dataclasses.dataclass
 class Attempt:
@@ -166,6 +170,7 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
     grid = route.Grid(template, placement.columns, RAILS)
     gate_nets = set(placement.gate_nets.values())
     failures = []
+    first_routed = 0
     for options in search.assignments:
         contacts = [option.contact for option in options]
         contact_shapes, lines = [], dict(placement.poly_lines)
@@ -195,11 +200,25 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
                 failures.append(str(error))
                 continue
             routed.shapes = patches + routed.shapes
-            result.contacts, result.routed = contacts, routed
-            result.shapes = base + contact_shapes + list(lines.values())
+            if result.routed is None or met1_use(routed) < met1_use(result.routed):
+                result.contacts, result.routed = contacts, routed
+                result.shapes = base + contact_shapes + list(lines.values())
+            if result.tried >= first_routed + MET1_TRIES:
+                return result
+            if first_routed == 0:
+                first_routed = result.tried
+        if result.routed is not None and result.tried >= first_routed + MET1_TRIES:
             return result
+    if result.routed is not None:
+        return result
     result.failure = f"no poly contact assignment routes ({failures[-1]})"
     return result
+
+
+def met1_use(routed: route.Routed) -> tuple[int, int]:
+    """Tracks that in-cell met1 touches, then its area, fewer first."""
+    area = sum((shape.x1 - shape.x0) * (shape.y1 - shape.y0) for shape in routed.shapes if shape.layer == "met1")
+    return len(routed.met1_tracks), area
 
 
 def describe(spec, template, width, columns, strips, stacks, contacts, shapes, pins, routed, search=None) -> dict:

@@ -18,7 +18,7 @@ HISTORY_STEP = 2000
 PIN_SETS = 2
 
 # path costs per step
-COST = {"li1_x": 480, "li1_y": 370, "met1_x": 960, "met1_y": 740, "via": 900}
+COST = {"li1_x": 480, "li1_y": 370, "met1_x": 2000, "met1_y": 5000, "via": 2500}
 
 SIGNAL_TRACKS = range(1, 8)
 

@@ -16,7 +16,6 @@ NAMES = list(library.load(LIBRARY))
 # Cases the generator cannot build yet. Each stays in the set and must still fail as listed, so that
 # the list is true; the reason is what the build printed.
 MISSES = {
-    "nand3_2": "routing: the folded stack repeats N1 and N2 on both sides of Y, and their li1 is walled in",
     "nand4_2": "routing: the folded stack repeats its inner nets on both sides of Y",
     "xor2_1": "contacts and routing: AN sits between two gates in both rows, and with one more column AN or BN "
               "is walled in",

@@ -2,6 +2,7 @@
 
 import pytest
 
+from epilay import euler
 from epilay.euler import EulerError, Finger, Strip, order, trails
 
 
@@ -219,8 +220,20 @@ def test_bad_input():
         order([finger("M1", "n", "A", "Y", "VGND"), finger("M1", "n", "B", "Y", "VGND")])
 
 
-def test_strip_runs_on_over_an_empty_column():
-    print("euler: static XOR rows share four gate columns by leaving an empty column inside a strip")
+XOR = [
+    finger("MNA", "n", "A", "An", "VGND"), finger("MPA", "p", "A", "An", "VPWR"),
+    finger("MNB", "n", "B", "Bn", "VGND"), finger("MPB", "p", "B", "Bn", "VPWR"),
+    finger("MN1", "n", "A", "X", "n1"), finger("MN2", "n", "B", "n1", "VGND"),
+    finger("MN3", "n", "An", "X", "n2"), finger("MN4", "n", "Bn", "n2", "VGND"),
+    finger("MP1", "p", "A", "p1", "VPWR"), finger("MP2", "p", "Bn", "X", "p1"),
+    finger("MP3", "p", "An", "p2", "VPWR"), finger("MP4", "p", "B", "X", "p2"),
+]
+
+
+def test_strip_runs_on_over_an_empty_column(monkeypatch):
+    print("euler: with the fewest trails only, static XOR rows share four gate columns by leaving "
+          "an empty column inside a strip")
+    monkeypatch.setattr(euler, "EXTRA_TRAILS", 0)
     fingers = [
         finger("MNA", "n", "A", "An", "VGND"), finger("MPA", "p", "A", "An", "VPWR"),
         finger("MNB", "n", "B", "Bn", "VGND"), finger("MPB", "p", "B", "Bn", "VPWR"),
@@ -233,3 +246,12 @@ def test_strip_runs_on_over_an_empty_column():
     check_layout(fingers, strips, columns)
     assert aligned(strips) == 4
     assert any(strip.columns != list(range(strip.start, strip.start + len(strip.fingers))) for strip in strips)
+
+
+def test_extra_trail_lines_up_every_gate():
+    strips, columns = order(XOR)
+    check_layout(XOR, strips, columns)
+    counts = {row: sum(1 for strip in strips if strip.row == row) for row in ("n", "p")}
+    print(f"euler: static XOR with extra trails allowed: {aligned(strips)} of 6 gates aligned, "
+          f"{columns} gate columns, strips per row {counts}")
+    assert aligned(strips) == 6
