@@ -7,7 +7,7 @@ EPILAY := $(PY) -m epilay.cli
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-.PHONY: all venv cells views test signoff cases check clean
+.PHONY: all venv cells views test levels signoff cases check clean
 
 all: cells
 
@@ -31,6 +31,10 @@ views: cells
 test: venv
 	$(STAGE) unit-tests $(PY) -m pytest
 
+# level check of every drawn cell with pass devices, at schematic level
+levels: venv
+	$(STAGE) levels $(PY) -m epilay.levels
+
 signoff: cells
 	$(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml
 
@@ -41,6 +45,7 @@ cases: cells
 check:
 	$(STAGE) set-up $(MAKE) --no-print-directory venv
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory levels
 	$(MAKE) --no-print-directory cells
 	@status=0; $(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml || status=$$?; \
 	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$status

@@ -8,9 +8,10 @@ operation, limits and mode changes, and budgets. The findings are set out in
 failing case, its severity, its fix and the test or run that covers it.
 
 Only the first part of the plan is built so far. It consists of the generator
-skeleton with the cells inv_1 and tap_1, the rule table and its reader, the
-netlist reader, folding, Euler ordering, and the template with its check. A
-finding whose fix lies in a later part has no test yet. Its row names the entry
+with the cells inv_1, gdi_and2_1 and tap_1, the rule table and its reader, the
+netlist reader, folding, Euler ordering, the template with its check, and the
+level check of restored pass nodes at tt and ss. A finding whose fix lies in a
+later part has no test yet. Its row names the entry
 in ``signoff/pending`` that stays open until that part is built, and you can
 see the open entries at the end of a ``make check`` run.
 
@@ -45,11 +46,13 @@ Findings
        one empty column at a threshold change. The lvtn rules are taken from
        Magic's deck. lvtn is drawn over each lvt strip with lvtn.4b around
        every gate.
-     - ``tests/test_euler.py`` (``test_mixed_threshold``),
-       ``tests/test_place.py`` (``test_lvt_finger_gets_lvtn_and_a_break`` and
-       ``test_one_threshold_row_has_no_break``), the template check's lvtn
-       tests in ``tests/test_check.py``, and sign-off drc and lvs on the
-       case pass_1 in ``make cases``.
+     - ``tests/test_euler.py`` (``test_mixed_threshold`` and
+       ``test_threshold_change_takes_a_break_and_an_empty_column``),
+       ``tests/test_place.py`` (``test_lvt_finger_gets_lvtn_and_a_break``,
+       ``test_one_threshold_row_has_no_break`` and
+       ``test_gdi_and2_1_lvt_pass_device_stands_apart``), the template check's
+       lvtn tests in ``tests/test_check.py``, and sign-off drc, abutment and
+       lvs on gdi_and2_1 in ``make check``.
    * - R3 Tap implants
      - Full-width logic implants put psdm on the n-tap of tap_1, so VPB is
        not tied (Magic diff/tap.11 and nwell.4) and LVS fails.
@@ -86,9 +89,13 @@ Findings
      - Pass paths are nMOS only (the F2 form), with lvt devices where needed,
        a restoring inverter skewed low and a pMOS keeper. The level study must
        show a margin of 100 mV at every corner the library carries.
-     - Nothing yet, because no GDI cell exists. The studies wait under
-       ``brief:study:level`` and ``brief:study:level_full``, and the swing
-       rows under ``epilay:spec:swing_*``.
+     - Partly. gdi_and2_1 has nMOS-only pass paths, an lvt pass device, a
+       keeper and a low-skewed output inverter, and ``make levels`` shows at
+       least 299 mV of margin at tt and at ss from -40 to 125 C
+       (``tests/test_levels.py`` holds the check's arithmetic, its worst
+       picks and its comparison with the plan's study). The sections ff, sf
+       and fs wait under ``brief:study:level_full``, and the swing rows under
+       ``epilay:spec:swing_*``.
    * - R7 Folding window
      - An nMOS of W = 0.80 um needs two fingers of 0.40 um, below the 0.42 um
        minimum. Three equal fingers of 1.55 um leave the 5 nm grid.
@@ -154,10 +161,11 @@ Notes
 R2 lvtn spacing
 ~~~~~~~~~~~~~~~
 
-No library cell has an lvt device yet. The case pass_1, an lvt pass device
-with a restoring inverter and a keeper, carries lvtn and is taken through
-sign-off drc (the KLayout deck and Magic's full rules) and lvs by
-``make cases``. Magic's lvtn.3a holds lvt gates 0.36 um from standard gates;
+gdi_and2_1 is the first library cell with an lvt device, the failing case of
+the finding itself. Its nMOS row holds the lvt pass device in a strip of its
+own, with no standard finger in either neighbouring column, and the cell
+passes sign-off drc (the KLayout deck and Magic's full rules), abutment and
+lvs. The case pass_1 is taken through the same checks by ``make cases``. Magic's lvtn.3a holds lvt gates 0.36 um from standard gates;
 the empty column puts them 0.81 um apart. The lvt finger starts 0.37 um above
 the cell edge, so that its lvtn stays 0.19 um, half of lvtn.2, inside the
 cell (finding C5 below).
@@ -352,3 +360,66 @@ The plan grows a cell only where no assignment satisfies the four
 consequences. The generator also grows one whose assignments all exist but
 none of the first few routes, because a net that cannot cross the band is the
 first consequence broken. The build prints which of the two happened.
+
+gdi_and2_1 findings
+-------------------
+
+Bringing the first GDI cell through the generator and sign-off showed four
+more departures from the plan's details. Each changes how the generator or
+the circuits work, and each is kept with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1 Fewest trails cannot line up
+     - In gdi_and2_1 the pMOS row is one trail that starts with B and ends
+       with the output inverter, three columns apart, while the standard
+       nMOS trail holds the same two gates side by side. With the fewest
+       trails only, the gate net Y stood in two columns, no contact
+       assignment existed, and the cell grew to 7 sites.
+     - a cell grows or fails to build
+     - The ordering starts from the fewest trails and allows up to two more
+       per row while an extra diffusion break lines up a shared gate. The
+       alignment score still puts matched gates before columns. gdi_and2_1
+       takes 6 sites with A, B and Y each in one column.
+     - ``tests/test_place.py``
+       (``test_gdi_and2_1_rows_take_the_fewest_trails_and_line_up_shared_gates``),
+       ``tests/test_euler.py`` (``test_extra_trail_lines_up_every_gate``,
+       and ``test_strip_runs_on_over_an_empty_column`` with the extra trails
+       turned off).
+   * - G2 In-cell met1
+     - The router priced a met1 step at twice an li1 step, so gdi_and2_1 ran
+       Y and X on vertical met1 across all seven free tracks, which closes
+       the cell to a block router's horizontal met1.
+     - the routed block loses access and tracks
+     - met1 steps cost more (a vertical step 5000, a horizontal one 2000,
+       a via 2500, against 370 and 480 on li1). Once a contact and pin choice
+       routes, up to four more are routed and the one whose met1 touches the
+       fewest tracks, then covers the least area, is kept. gdi_and2_1 now
+       touches four tracks.
+     - The ``met1_tracks`` entry of each layout description, and the
+       routed block once it exists (``epilay:routed``).
+   * - G3 Keeper length
+     - The plan's level study used a keeper of 0.42 by 1.0 um. The template
+       draws only L = 0.15 um, and a keeper that short is stronger.
+     - the pass path loses against the keeper
+     - The pass device and the nMOS that drives its far side are 0.65 um,
+       the widest lvt finger. ``make levels`` shows Y pulled to 0.26 V or
+       less against a keeper held on.
+     - ``make levels``, which fails when the drawn circuit misses.
+   * - G4 Sizes of the GDI cell
+     - One basic GDI cell of fixed sizes cannot serve both the level study
+       at 0.42 um and gdi_and2_1 with a 0.65 um pass device.
+     - a schematic cannot use the shared cell
+     - ``cells/gdi_cell.spice`` takes the widths as subcircuit parameters,
+       with an lvt and a standard flavour, and the netlist reader evaluates
+       parameters and bare references when it flattens. Sign-off lvs reads
+       the same file and matches gdi_and2_1.
+     - ``tests/test_netlist.py`` (the parameter tests) and sign-off lvs on
+       gdi_and2_1.

@@ -255,3 +255,25 @@ def test_extra_trail_lines_up_every_gate():
     print(f"euler: static XOR with extra trails allowed: {aligned(strips)} of 6 gates aligned, "
           f"{columns} gate columns, strips per row {counts}")
     assert aligned(strips) == 6
+
+
+def test_threshold_change_takes_a_break_and_an_empty_column():
+    chain = [finger("MN1", "n", "A", "n1", "VGND"), finger("MN2", "n", "B", "Y", "n1"),
+             finger("MP1", "p", "A", "Y", "VPWR"), finger("MP2", "p", "B", "Y", "VPWR")]
+
+    # one threshold: one strip per row, gates side by side
+    strips, _ = order(chain)
+    lower = [strip for strip in strips if strip.row == "n"]
+    assert len(lower) == 1
+    standard = [lower[0].column(index) for index in range(len(lower[0].fingers))]
+
+    # the same row with MN2 as an lvt pass device
+    mixed = [chain[0], finger("MN2", "n", "B", "Y", "n1", vt="lvt")] + chain[2:]
+    strips, columns = order(mixed)
+    check_layout(mixed, strips, columns)
+    lower = [strip for strip in strips if strip.row == "n"]
+    where = {strip.fingers[0].vt: strip.column(0) for strip in lower}
+    print(f"euler: n row columns {standard} with one threshold, {where} with an lvt finger")
+    assert standard[1] - standard[0] == 1
+    assert len(lower) == 2 and all(len({finger.vt for finger in strip.fingers}) == 1 for strip in lower)
+    assert abs(where["lvt"] - where["std"]) >= 2

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from epilay import cli, layout, library, netlist, place, rules, template
+from epilay import cli, euler, layout, library, netlist, place, rules, template
 from epilay.geometry import Shape, gap
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,3 +163,63 @@ def test_one_threshold_row_has_no_break(setting):
         assert columns == list(range(columns[0], columns[0] + len(columns)))
     assert not any(s["layer"] == "lvtn" for s in description["shapes"])
     print("inv_4: both rows contiguous, no lvtn")
+
+
+def real_cell(name):
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    shape = template.derive(table)
+    spec = library.load(ROOT / "cells" / "library.yaml")[name]
+    schematic = netlist.read(ROOT / "cells" / f"{name}.spice", spec, table, shape.wn_max, shape.wp_max,
+                             search=[ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max)
+    return spec, schematic, shape
+
+
+def fewest_trails(fingers) -> int:
+    """Trails that cover a graph: half its odd nets, at least one, summed over its parts."""
+    parts: list[set] = []
+    degree: dict[str, int] = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            degree[net] = degree.get(net, 0) + 1
+        joined = [part for part in parts if {finger.drain, finger.source} & part]
+        merged = {finger.drain, finger.source}.union(*joined)
+        parts = [part for part in parts if part not in joined] + [merged]
+    return sum(max(1, sum(degree[net] % 2 for net in part) // 2) for part in parts)
+
+
+def test_gdi_and2_1_rows_take_the_fewest_trails_and_line_up_shared_gates():
+    spec, schematic, shape = real_cell("gdi_and2_1")
+    fingers = place.fold_all(schematic, shape)
+
+    # fewest trails per row and threshold type
+    counts = {}
+    for row in "np":
+        for vt in ("std", "lvt"):
+            group = [finger for finger in fingers if finger.row == row and finger.vt == vt]
+            if group:
+                counts[(row, vt)] = (len(euler.trails(group)), fewest_trails(group))
+    print(f"gdi_and2_1: trails against the fewest, per row and type: {counts}")
+    assert all(found == fewest for found, fewest in counts.values())
+    assert counts == {("n", "std"): (1, 1), ("n", "lvt"): (1, 1), ("p", "std"): (1, 1)}
+
+    # every gate net of both rows stands in one column
+    strips, _ = euler.order(fingers)
+    columns: dict[str, set] = {}
+    for strip in strips:
+        for index, finger in enumerate(strip.fingers):
+            columns.setdefault(finger.gate, set()).add(strip.column(index))
+    shared = {finger.gate for finger in fingers if finger.row == "n"} & {finger.gate for finger in fingers
+                                                                         if finger.row == "p"}
+    print(f"gdi_and2_1: gate columns {columns}, shared gates {sorted(shared)}")
+    assert shared == {"A", "B", "Y"}
+    assert all(len(columns[gate]) == 1 for gate in shared)
+
+
+def test_gdi_and2_1_lvt_pass_device_stands_apart():
+    spec, schematic, shape = real_cell("gdi_and2_1")
+    description = layout.build(spec, schematic, shape)
+    lower = {finger["column"]: finger for finger in description["fingers"] if finger["row"] == "n"}
+    passes = [column for column, finger in lower.items() if finger["vt"] == "lvt"]
+    print(f"gdi_and2_1: n row {[(column, lower[column]['vt']) for column in sorted(lower)]}")
+    assert [lower[column]["device"] for column in passes] == ["XG.MN"]
+    assert passes[0] - 1 not in lower and passes[0] + 1 not in lower

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from epilay import rules, route, template
+from epilay import cli, rules, route, template
 from epilay.geometry import gap, rect
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,3 +100,52 @@ def test_pins_of_two_nets_keep_their_pads_apart():
     with pytest.raises(route.RouteError, match="pin Q has no track crossing"):
         route.pin_sets(grid, fixed, ["P", "Q"], set())
     print("two pins on neighbouring tracks of one column are refused")
+
+
+def test_iteration_bound_names_the_net(monkeypatch):
+    tpl = shape()
+    grid = route.Grid(tpl, 3, {})
+    fixed = [pad("N", 0, 3, grid), pad("N", 3, 3, grid), pad("M", 1, 5, grid), pad("M", 2, 5, grid)]
+
+    # N routes alone but never beside M, so every attempt of the whole cell fails on N
+    together = {"flag": False}
+    real_route_nets, real_connect = route.route_nets, route.connect
+
+    def route_nets(grid, base, order, history=None):
+        together["flag"] = len(order) > 1
+        return real_route_nets(grid, base, order, history)
+
+    def connect(grid, board, net, tree, targets, history=None):
+        if net == "N" and together["flag"]:
+            return None
+        return real_connect(grid, board, net, tree, targets, history)
+
+    monkeypatch.setattr(route, "route_nets", route_nets)
+    monkeypatch.setattr(route, "connect", connect)
+    monkeypatch.setattr(route, "ROUTE_ITERATIONS", 3)
+    with pytest.raises(route.RouteError, match="net N could not be routed within 3 attempts"):
+        route.route(tpl, 3, fixed, ["M", "N"], {}, {})
+    print("a net that fails in every attempt is named with the bound")
+
+
+def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
+    # leave stale views where the build writes
+    stale = [tmp_path / "layout" / "gdi_and2_1.json", tmp_path / "gds" / "gdi_and2_1.gds",
+             tmp_path / "lef" / "gdi_and2_1.lef"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+
+    # Y can never be joined
+    real_connect = route.connect
+
+    def connect(grid, board, net, tree, targets, history=None):
+        return None if net == "Y" else real_connect(grid, board, net, tree, targets, history)
+
+    monkeypatch.setattr(route, "connect", connect)
+    status = cli.main(["--out", str(tmp_path), "build", "gdi_and2_1"])
+    error = capsys.readouterr().err
+    print(f"gdi_and2_1 with Y unroutable: exit {status}, {error.strip()[:160]}")
+    assert status == 1
+    assert "gdi_and2_1: FAILED" in error and "net Y" in error
+    assert not any(path.exists() for path in stale)

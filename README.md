@@ -9,7 +9,8 @@ You need Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and the tools Magic, Ne
 | command | what it does |
 | --- | --- |
 | `make` | sets up `.venv` on first use and builds every cell that has a schematic into `build/` |
-| `make check` | runs the unit tests, builds the cells, holds them to the template (`epilay check`), runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
+| `make check` | runs the unit tests and the level check, builds the cells, holds them to the template (`epilay check`), runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
+| `make levels` | runs the level check of every drawn cell with pass devices in ngspice and writes `build/levels/NAME.txt` |
 | `make views` | copies the built layout descriptions and LEF files into `layout/` and `lef/` for commit |
 | `make cases` | builds the layout cases of `tests/cases/layout` into `build/cases/` and runs `signoff run --only drc,lvs,lef,abutment,original` on them in a scratch configuration (outside CI) |
 
@@ -20,6 +21,12 @@ A failed cell build removes that cell's old views from `build/`, so nothing stal
 The project needs the `signoff` command, which judges every view: DRC in the KLayout deck and Magic's full rules, abutment, LVS with Magic and Netgen, extraction, LEF, originality against the kit, and later the models and the routed block. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. That file also lists every cell, study and fault of the plan that is not built yet, under keys that start with `brief:`.
 
 `signoff/epilay.limits.toml` is the specification's locked file and is never edited here.
+
+## GDI cells
+
+`cells/gdi_cell.spice` holds the basic GDI cell with the ports G, P, N and OUT and its bodies on VNB and VPB, as `gdi_cell` (standard pass nMOS) and `gdi_cell_lvt` (nfet_01v8_lvt). A schematic includes the file and sets the widths `wp` and `wn` in um on the instance (`XG A VPWR BN Y VNB VPB gdi_cell_lvt wn=0.65`). The reader names the flattened devices after the instance (`XG.MN`), and the pass devices are listed under those names in `cells/library.yaml`.
+
+`make levels` checks each restored pass node at schematic level: the degraded high level, the switching point of its restoring inverter and their margin, which must be 100 mV or more, the level to which the pass path pulls the node against its keeper, and the settled outputs at every input vector. It runs at tt (25 C, 1.80 V) and at ss (-40, 25 and 125 C, 1.60 V), with nfet_01v8 and nfet_01v8_lvt as the pass device, and fails when a point of the drawn circuit misses. `doc/circuits.rst` explains the figures and gives each cell's table.
 
 ## Adding a cell
 
@@ -46,9 +53,13 @@ You can build cells from another library file and folder with `epilay --library 
 
 Every gate is contacted between the rows, on li1 track 3 or 4. A gate with a free side (the cell edge, an empty column, or a neighbour that does not reach the band at that height) takes its contact in the contact column beside it, with a poly strap. Any other gate takes its contact on the gate line itself, and a short li1 bridge joins it to the contact column on one side. Such a contact closes both flanking columns to li1 at its height, so the two gates beside it cannot have one, and a net that crosses the band there goes over on met1. Diffusion contacts are packed away from the band and grown only towards the outer tracks, so that they clear a contact beside them.
 
-The search takes the gate runs from left to right and lists assignments in order of cost: a gate-line contact, the upper track and an upright li1 pad each cost more, and so does a net that loses its last column in which both rows contact it. It is bounded by a count of states (`CONTACT_SEARCH` in `epilay/place.py`). Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router makes the places that a failed net needs dearer for the next attempt, and fails with the net named when its attempts run out.
+The search takes the gate runs from left to right and lists assignments in order of cost: a gate-line contact, the upper track and an upright li1 pad each cost more, and so does a net that loses its last column in which both rows contact it. It is bounded by a count of states (`CONTACT_SEARCH` in `epilay/place.py`). Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router makes the places that a failed net needs dearer for the next attempt, and fails with the net named when its attempts run out. It prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes, up to four more (`MET1_TRIES` in `epilay/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
 
 When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted, and the build prints where and why. The column goes inside a strip where it must, and the diffusion runs on across it. The build prints, for each cell, the states the search used, the contact and pin choices it tried and the routing attempts. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
+
+### Ordering
+
+Each row is covered by the fewest Euler trails per threshold type first. Where a gate that both rows share cannot stand in one column with those trails, up to two more trails per row are tried (`EXTRA_TRAILS` in `epilay/euler.py`), each costing a diffusion break, and the order with the most shared gates in one column is kept, then the one with the fewest columns.
 
 ### Threshold types
 
