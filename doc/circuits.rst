@@ -77,9 +77,10 @@ device, it reports these figures.
        every input vector that must take the node low. The highest level is
        shown, and it must lie below the switching point.
    * - settled outputs
-     - Transient of the whole cell through every input vector, in Gray order
-       and back, 20 ns each, so that each vector is entered from two
-       neighbours. The worst level of each output at each vector is shown.
+     - Transient of the whole cell through every input vector, round the
+       Gray cycle and back, 20 ns each, so that each vector is entered from
+       both of its neighbours. The worst level of each output at each vector
+       is shown.
 
 The command writes ``build/levels/NAME.txt`` and fails when a point of the
 drawn circuit misses. Points of the other pass device that miss are printed

@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -124,9 +125,9 @@ def vector_name(vector: dict[str, bool]) -> str:
 
 
 def sequence(inputs: tuple[str, ...]) -> list[dict[str, bool]]:
-    """Every vector in Gray order and back, so that each is entered from two neighbours."""
+    """Every vector round the Gray cycle and back, so that each is entered from both neighbours."""
     gray = [index ^ (index >> 1) for index in range(1 << len(inputs))]
-    order = gray + gray[::-1]
+    order = gray + [gray[0]] + gray[::-1]
     width = len(inputs)
     return [{name: bool(code >> (width - 1 - place) & 1) for place, name in enumerate(inputs)}
             for code in order]
@@ -326,7 +327,9 @@ def parse(text: str, keys: list[str]) -> dict[str, float]:
         try:
             number_value = float(value)
         except ValueError:
-            raise LevelError(f"line {number}: {key} at {temp} C is not a number: {value!r}") from None
+            number_value = math.nan
+        if not math.isfinite(number_value):
+            raise LevelError(f"line {number}: {key} at {temp} C is not a number: {value!r}")
         name = f"{temp} {key}"
         if name not in keys:
             raise LevelError(f"line {number}: result {name!r} was not asked for")

@@ -21,7 +21,7 @@ KIT_MODEL_PREFIX = "sky130_fd_pr__"
 # SPICE scale suffixes as powers of ten
 SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?")
-REFERENCE = re.compile(r"\{\s*([a-z_][a-z0-9_]*)\s*\}|'\s*([a-z_][a-z0-9_]*)\s*'|([a-z_][a-z0-9_]*)")
+REFERENCE = re.compile(r"\{([a-z_][a-z0-9_]*)\}|'([a-z_][a-z0-9_]*)'|([a-z_][a-z0-9_]*)")
 
 # instance parameters that multiply a device
 MULTIPLIERS = ("m", "mult", "nf")

@@ -49,6 +49,9 @@ REJECTED = [
     ("recursive.spice", "inv_1", "recursive.spice:4", "loop contains itself"),
     ("include_missing.spice", "inv_1", "include_missing.spice:2", "no such file"),
     ("include_garbled.spice", "inv_1", "lib/garbled_core.spice:4", "w=0.65um is not a number"),
+    ("param_unknown.spice", "hier_1", "param_unknown.spice:9", "X1: gdi_sized has no parameter wl"),
+    ("param_undefined.spice", "hier_1", "param_undefined.spice:5", "XMN: w={wx} names no parameter"),
+    ("param_garbled.spice", "hier_1", "param_garbled.spice:3", ".subckt gdi_sized: garbled parameter wp==0.42"),
 ]
 
 
@@ -171,3 +174,25 @@ def test_real_cells(cell):
         assert not schematic.devices[1].is_lvt and schematic.devices[1].is_p
     else:
         assert schematic.devices == []
+
+
+@pytest.mark.parametrize("name, widths", [
+    ("param_default.spice", {"X1.MP": 420, "X1.MN": 650}),
+    ("param_override.spice", {"X1.MP": 420, "X1.MN": 740, "X2.MP": 420, "X2.MN": 650}),
+])
+def test_subcircuit_parameters(name, widths):
+    schematic = read(name, "hier_1")
+    found = {device.name: device.w for device in schematic.devices}
+    print(f"{name}: widths {found}")
+    assert found == widths
+
+
+def test_real_gdi_and2_1():
+    specs = library.load(ROOT / "cells" / "library.yaml")
+    schematic = netlist.read(ROOT / "cells" / "gdi_and2_1.spice", specs["gdi_and2_1"], RULES, WN_MAX, WP_MAX,
+                             search=[ROOT / "cells"], wn_lvt_max=WN_LVT_MAX)
+    devices = {device.name: device for device in schematic.devices}
+    print(f"cells/gdi_and2_1.spice: {[(device.name, device.model, device.w) for device in schematic.devices]}")
+    assert len(schematic.devices) == 7
+    assert (devices["XG.MN"].model, devices["XG.MN"].w) == ("nfet_01v8_lvt", 650)
+    assert (devices["XG.MP"].model, devices["XG.MP"].w) == ("pfet_01v8", 420)
