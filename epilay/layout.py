@@ -203,12 +203,10 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
             if result.routed is None or met1_use(routed) < met1_use(result.routed):
                 result.contacts, result.routed = contacts, routed
                 result.shapes = base + contact_shapes + list(lines.values())
-            if result.tried >= first_routed + MET1_TRIES:
-                return result
             if first_routed == 0:
                 first_routed = result.tried
-        if result.routed is not None and result.tried >= first_routed + MET1_TRIES:
-            return result
+            if result.tried >= first_routed + MET1_TRIES:
+                return result
     if result.routed is not None:
         return result
     result.failure = f"no poly contact assignment routes ({failures[-1]})"

@@ -211,12 +211,18 @@ class _Deck:
         return nets
 
 
+def model_path() -> Path:
+    if not os.environ.get("PDK_ROOT"):
+        raise LevelError("PDK_ROOT is not set, so the kit's models cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / MODEL_FILE
+
+
 def build_deck(schematic, spec, found, section: str, temps: list[int], vdd: float,
                models=PASS_MODELS) -> tuple[str, list[str]]:
     deck = _Deck(schematic, spec, found, vdd)
     lines = deck.lines
     lines += [f"* level check of {spec.name} at {section}",
-              f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/{MODEL_FILE} {section}",
+              f".lib {model_path()} {section}",
               f".temp {temps[0]}",
               f"VDD vdd 0 {vdd}"]
     op_echo, dc_runs, tran_echo = [], [], []
@@ -396,7 +402,7 @@ def _run(folder: Path, deck: str) -> str:
 def check(schematic, spec, points=POINTS, out: Path = ROOT / "build" / "levels", jobs: int | None = None,
           models=PASS_MODELS) -> list[Row]:
     found = stages(schematic, spec)
-    model_file = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODEL_FILE
+    model_file = model_path()
     if not model_file.is_file():
         raise LevelError(f"no model file {model_file}")
 

@@ -171,3 +171,17 @@ def test_degraded_levels_against_study(tmp_path):
     assert set(degraded) == set(STUDY)
     for model, level in STUDY.items():
         assert abs(degraded[model] - level) <= STUDY_TOLERANCE, model
+
+
+def test_no_kit_fails(monkeypatch, tmp_path):
+    spec = CELLS["gdi_and2_1"]
+    schematic = read(ROOT / "cells" / "gdi_and2_1.spice", spec)
+
+    # no PDK_ROOT at all, then one that holds no models
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(levels.LevelError, match="PDK_ROOT is not set"):
+        levels.check(schematic, spec, out=tmp_path, jobs=1)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(levels.LevelError, match="no model file"):
+        levels.check(schematic, spec, out=tmp_path, jobs=1)
+    print("level check without a kit fails before ngspice runs")
