@@ -173,14 +173,11 @@ def stages(schematic: netlist.Schematic, spec: library.CellSpec) -> list[Stage]:
 
 
 class _Deck:
-    def __init__(self, schematic, spec, found, point_vdd):
+    def __init__(self, schematic, found):
         self.schematic = schematic
-        self.spec = spec
         self.stages = found
-        self.vdd = point_vdd
         self.lines: list[str] = []
         self.keys: list[str] = []
-        self.probes: list[tuple[str, str]] = []
 
     @staticmethod
     def safe(text: str) -> str:
@@ -219,7 +216,7 @@ def model_path() -> Path:
 
 def build_deck(schematic, spec, found, section: str, temps: list[int], vdd: float,
                models=PASS_MODELS) -> tuple[str, list[str]]:
-    deck = _Deck(schematic, spec, found, vdd)
+    deck = _Deck(schematic, found)
     lines = deck.lines
     lines += [f"* level check of {spec.name} at {section}",
               f".lib {model_path()} {section}",
@@ -431,7 +428,7 @@ def check(schematic, spec, points=POINTS, out: Path = ROOT / "build" / "levels",
     result = []
     for point in points:
         values = values_by_section[(point.section, point.vdd)]
-        result += [row for row in rows(values, spec, found, [point], models)]
+        result += rows(values, spec, found, [point], models)
     return result
 
 

@@ -234,16 +234,8 @@ def test_strip_runs_on_over_an_empty_column(monkeypatch):
     print("euler: with the fewest trails only, static XOR rows share four gate columns by leaving "
           "an empty column inside a strip")
     monkeypatch.setattr(euler, "EXTRA_TRAILS", 0)
-    fingers = [
-        finger("MNA", "n", "A", "An", "VGND"), finger("MPA", "p", "A", "An", "VPWR"),
-        finger("MNB", "n", "B", "Bn", "VGND"), finger("MPB", "p", "B", "Bn", "VPWR"),
-        finger("MN1", "n", "A", "X", "n1"), finger("MN2", "n", "B", "n1", "VGND"),
-        finger("MN3", "n", "An", "X", "n2"), finger("MN4", "n", "Bn", "n2", "VGND"),
-        finger("MP1", "p", "A", "p1", "VPWR"), finger("MP2", "p", "Bn", "X", "p1"),
-        finger("MP3", "p", "An", "p2", "VPWR"), finger("MP4", "p", "B", "X", "p2"),
-    ]
-    strips, columns = order(fingers)
-    check_layout(fingers, strips, columns)
+    strips, columns = order(XOR)
+    check_layout(XOR, strips, columns)
     assert aligned(strips) == 4
     assert any(strip.columns != list(range(strip.start, strip.start + len(strip.fingers))) for strip in strips)
 
