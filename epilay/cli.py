@@ -81,11 +81,10 @@ def summary(description: dict) -> str:
     if search:
         text += (f", contact search {search['states']} states"
                  f"{' (stopped at its bound)' if search['bound_reached'] else ''}, "
-                 f"{search['tried']} contact and pin choice(s) tried")
-        if search["grown"]:
-            grown = search["grown"]
+                 f"{layout.effort_text(search['effort'])}")
+        for grown in search["grown"] or ():
             text += f", grown by one column after gate column {grown['after_gate']} because {grown['reason']}"
-    return text + f", routed in {description['routing']['iterations']} attempt(s)"
+    return text
 
 
 def check(arguments) -> int:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -10,10 +11,26 @@ import networkx as nx
 ROWS = ("n", "p")
 THRESHOLDS = ("std", "lvt")
 
-# search limits
+# search limits, by count
 ARRANGEMENTS = 300
 PAIRS = 1200
 EXTRA_TRAILS = 2
+
+# Alignments are dynamic programmes over (top finger, bottom finger) pairs. The pairs of rows that
+# one search scores are bounded so that all their alignments together fill at most this many
+# cells, and never fewer than PAIRS_LEAST pairs.
+ALIGN_CELLS = 60000
+PAIRS_LEAST = 12
+
+# routing costs of an order, in half columns of wire: a gate net that falls apart into one more
+# run of columns, and a net contacted in both rows with no column where both rows contact it
+COST_GATE_RUN = 4
+COST_NO_CROSSING = 2
+
+# A gate run of one column between gates of other nets has no room for a poly contact beside it,
+# and two such runs side by side cannot both take one on the gate line: a column or more must be
+# added at placement. Each such run costs this much.
+COST_CROWDED = 8
 
 
 class EulerError(Exception):
@@ -189,12 +206,13 @@ def _arrangements(fingers, need, rank):
         left_over = [(index, finger) for index, finger in enumerate(ordered) if mask >> index & 1]
         moves = []
 
-        # extend the open strip
+        # extend the open strip, with the last finger's gate first, so that a gate net stays together
         if strips:
             vt, trail = strips[-1]
             end = trail[-1][2]
+            last = trail[-1][0].gate
             tried = set()
-            for index, finger in left_over:
+            for index, finger in sorted(left_over, key=lambda item: item[1].gate != last):
                 if finger.vt != vt or end not in (finger.drain, finger.source):
                     continue
                 far = finger.source if finger.drain == end else finger.drain
@@ -341,7 +359,64 @@ def _align(top: _Flat, bottom: _Flat):
             columns_top.append(column)
         if place_bottom:
             columns_bottom.append(column)
-    return best, columns_top, columns_bottom
+
+    # unpack the goals: matched columns, columns, boundaries where both rows show one net
+    matches = len(set(columns_top) & set(columns_bottom))
+    columns = len(steps)
+    return (matches, columns, best - matches * match_weight + columns * weight), columns_top, columns_bottom
+
+
+def crowded(strips) -> int:
+    """Gate runs of one column whose neighbouring columns both hold gates of other nets in both
+    rows, whose gate lines then cross the whole contact band."""
+    owner: dict[int, dict[str, str]] = {}
+    for strip in strips:
+        for index, finger in enumerate(strip.fingers):
+            owner.setdefault(strip.column(index), {})[strip.row] = finger.gate
+    count = 0
+    for column, gates in owner.items():
+        net = next(iter(gates.values()))
+
+        def walls(side):
+            other = owner.get(side, {})
+            return len(other) == 2 and net not in other.values()
+        count += walls(column - 1) and walls(column + 1)
+    return count
+
+
+def routing_cost(strips, rails=()) -> int:
+    """Wiring that an order causes, in half columns.
+
+    Each net's places (its gate columns and the diffusion boundaries it stands at) span some width,
+    which its wire must cover; a gate net in several runs of columns takes a poly contact and a
+    wire per run, and one between gates of other nets has little room for it; a net contacted in
+    both rows crosses the contact band, straight only where both rows contact it in one column.
+    Rail nets drop to their rails where they stand and count nothing.
+    """
+    places: dict[str, list[int]] = {}
+    gate_columns: dict[str, set[int]] = {}
+    contacted: dict[str, dict[str, set[int]]] = {}
+    for strip in strips:
+        for index, finger in enumerate(strip.fingers):
+            column = strip.column(index)
+            places.setdefault(finger.gate, []).append(2 * column)
+            gate_columns.setdefault(finger.gate, set()).add(column)
+        for position, net in enumerate(strip.nets):
+            x = 2 * strip.column(position - 1) + 1 if position else 2 * strip.column(0) - 1
+            places.setdefault(net, []).append(x)
+            contacted.setdefault(net, {}).setdefault(strip.row, set()).add(x)
+    cost = 0
+    for net, spots in places.items():
+        if net not in rails:
+            cost += max(spots) - min(spots)
+    for columns in gate_columns.values():
+        runs = sum(1 for column in columns if column - 1 not in columns)
+        cost += COST_GATE_RUN * (runs - 1)
+    cost += COST_CROWDED * crowded(strips)
+    for net, rows in contacted.items():
+        if net not in rails and len(rows) == 2 and not rows["n"] & rows["p"]:
+            cost += COST_NO_CROSSING
+    return cost
 
 
 def _strips(row, arrangement, columns):
@@ -389,43 +464,55 @@ def _neighbours(arrangement):
     return result
 
 
-def _search(top, bottom):
+def _search(top, bottom, rails=()):
+    """The best pair of arrangements: most matched gate columns, fewest columns (with those that
+    crowded gate runs will add), least routing cost, most boundaries where both rows show one net,
+    in that order."""
     top = [(_key(arrangement), arrangement) for arrangement in top]
     bottom = [(_key(arrangement), arrangement) for arrangement in bottom]
     flats = {}
     scored = set()
     best = None
 
+    # bound the pairs by the cells their alignments fill
+    cells = (sum(len(trail) for _, trail in top[0][1]) + 1) * (sum(len(trail) for _, trail in bottom[0][1]) + 1)
+    budget = max(PAIRS_LEAST, min(PAIRS, ALIGN_CELLS // cells))
+
     def visit(entry_top, entry_bottom):
         nonlocal best
         keys = (entry_top[0], entry_bottom[0])
-        if keys in scored or len(scored) >= PAIRS:
+        if keys in scored or len(scored) >= budget:
             return
         scored.add(keys)
         for key, arrangement in (entry_top, entry_bottom):
             if key not in flats:
                 flats[key] = _flatten(arrangement)
-        score, columns_top, columns_bottom = _align(flats[keys[0]], flats[keys[1]])
-        if best is None or score > best[0]:
-            best = (score, entry_top, columns_top, entry_bottom, columns_bottom)
+        (matches, columns, contacts), columns_top, columns_bottom = _align(flats[keys[0]], flats[keys[1]])
+        strips = _strips("p", entry_top[1], columns_top) + _strips("n", entry_bottom[1], columns_bottom)
+        cost = routing_cost(strips, rails)
+
+        # each two crowded gate runs will take about one more column at placement
+        rank = (matches, -columns - (crowded(strips) + 1) // 2, -cost, contacts)
+        if best is None or rank > best[0]:
+            best = (rank, entry_top, columns_top, entry_bottom, columns_bottom)
 
     def near(entry):
         return [(_key(arrangement), arrangement) for arrangement in _neighbours(entry[1])]
 
     # score every pair, or the leading pairs when they are too many
-    if len(top) * len(bottom) <= PAIRS:
+    if len(top) * len(bottom) <= budget:
         width, height = len(top), len(bottom)
     else:
-        side = math.isqrt(PAIRS // 2)
-        width = min(len(top), max(side, PAIRS // 2 // len(bottom)))
-        height = min(len(bottom), PAIRS // 2 // width)
+        side = max(1, math.isqrt(budget // 2))
+        width = min(len(top), max(side, budget // 2 // len(bottom)))
+        height = min(len(bottom), max(1, budget // 2 // width))
     for entry_top in top[:width]:
         for entry_bottom in bottom[:height]:
             visit(entry_top, entry_bottom)
 
     # Then improve one row at a time while the budget lasts, first by small changes to the best
     # pair, then against the whole list of the other row.
-    while len(scored) < PAIRS:
+    while len(scored) < budget:
         start = best
         for entry in near(best[3]):
             visit(best[1], entry)
@@ -440,11 +527,12 @@ def _search(top, bottom):
         if best is start:
             break
 
-    score, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom = best
-    return score, arrangement_top, columns_top, arrangement_bottom, columns_bottom
+    rank, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom = best
+    return rank, arrangement_top, columns_top, arrangement_bottom, columns_bottom
 
 
-def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
+def order(fingers: list[Finger], rails=()) -> tuple[list[Strip], int]:
+    """Strips of both rows and the column count; rails names the nets that drop to a rail."""
     if not fingers:
         raise EulerError("no fingers to order")
     _check(fingers)
@@ -466,11 +554,10 @@ def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
     best = None
     for extra in range(EXTRA_TRAILS + 1):
         need = {row: len(covers[row]) + extra for row in ROWS}
-        score, top, columns_top, bottom, columns_bottom = _pair(row_fingers, covers, need)
-        matched = len(set(columns_top) & set(columns_bottom))
-        if best is None or score > best[0]:
-            best = (score, top, columns_top, bottom, columns_bottom)
-        if matched == shared:
+        rank, top, columns_top, bottom, columns_bottom = _pair(row_fingers, covers, need, rails)
+        if best is None or rank > best[0]:
+            best = (rank, top, columns_top, bottom, columns_bottom)
+        if rank[0] == shared:
             break
 
     _, arrangement_top, columns_top, arrangement_bottom, columns_bottom = best
@@ -478,7 +565,7 @@ def order(fingers: list[Finger]) -> tuple[list[Strip], int]:
     return strips, max(columns_top + columns_bottom)
 
 
-def _pair(row_fingers, covers, need):
+def _pair(row_fingers, covers, need, rails=()):
     # list arrangements, ranking gates by their place in the other row
     candidates = {}
     for row, other in zip(ROWS, reversed(ROWS)):
@@ -486,20 +573,28 @@ def _pair(row_fingers, covers, need):
 
     # Let the row with fewer arrangements lead, and list the other row again in the gate order of
     # the leader's first arrangement, so that the two lists start with arrangements that line up.
+    # The first list is kept too, interleaved, as its first arrangements may line up just as well.
     leader, follower = sorted(ROWS, key=lambda row: (len(candidates[row]), row))
     if candidates[leader][0] and len(candidates[follower]) > 1:
         rank = _rank(trail for _, trail in candidates[leader][0])
-        candidates[follower] = _arrangements(row_fingers[follower], need[follower], rank)
+        again = _arrangements(row_fingers[follower], need[follower], rank)
+        merged, keys = [], set()
+        for pair in itertools.zip_longest(again, candidates[follower]):
+            for arrangement in pair:
+                if arrangement is not None and _key(arrangement) not in keys:
+                    keys.add(_key(arrangement))
+                    merged.append(arrangement)
+        candidates[follower] = merged
 
     # Keep one of each mirror pair in the longer list, because a mirrored cell scores the same.
-    # This holds only while the shorter list is complete and so holds every mirror image too.
+    # This holds only while the shorter list is complete and so holds every mirror image too. The
+    # one listed first is kept, as it follows the leader's gate order.
     if len(candidates[leader]) < ARRANGEMENTS:
-        present = {_key(arrangement) for arrangement in candidates[follower]}
-        kept = []
+        seen, kept = set(), []
         for arrangement in candidates[follower]:
-            mirror = _key(_mirror(arrangement))
-            if _key(arrangement) <= mirror or mirror not in present:
+            if _key(_mirror(arrangement)) not in seen:
                 kept.append(arrangement)
+            seen.add(_key(arrangement))
         candidates[follower] = kept
 
-    return _search(candidates["p"], candidates["n"])
+    return _search(candidates["p"], candidates["n"], rails)

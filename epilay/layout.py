@@ -81,23 +81,54 @@ def tap_shapes(template: Template, width: int) -> list[Shape]:
     return shapes
 
 
-# inserted columns tried before a cell is given up
+# empty columns that may be added to a cell, one at a time, and the places tried for each
+GROW_COLUMNS = 3
 GROW_TRIES = 4
 
-# Once a choice routes, this many further contact and pin choices are routed too, and the one
-# that leaves the most met1 to the block router is kept.
+# Once a choice routes with in-cell met1, this many further contact and pin choices are routed
+# too, and the one that leaves the most met1 to the block router is kept.
 MET1_TRIES = 4
+
+# Router path searches that one build may start, over all its placements: no further contact and
+# pin choice is routed once they are used up.
+BUILD_SEARCHES = 2500
+
+
+@dataclasses.dataclass
+class Effort:
+    """The work of a build, by count, summed over its placements."""
+    choices: int = 0      # contact and pin choices tried
+    refused: int = 0      # of those, refused by the router's quick test
+    passes: int = 0       # router passes over the nets
+    ripups: int = 0       # nets torn up and routed again
+    searches: int = 0     # router path searches
+
+    def take(self, work: route.Work | None):
+        if work is not None:
+            self.passes += work.passes
+            self.ripups += work.ripups
+            self.searches += work.searches
+
+    def to_json(self) -> dict:
+        return dataclasses.asdict(self)
+
+
+def effort_text(effort: dict) -> str:
+    return (f"{effort['choices']} contact and pin choice(s) ({effort['refused']} refused by the quick test), "
+            f"{effort['passes']} router pass(es), {effort['ripups']} rip-up(s), {effort['searches']} path searches")
 
 
 @dataclasses.dataclass
 class Attempt:
     placement: place.Placement
+    effort: Effort
     search: place.Search | None = None
     contacts: list = dataclasses.field(default_factory=list)
     shapes: list = dataclasses.field(default_factory=list)
     routed: route.Routed | None = None
     tried: int = 0
     failure: str = ""
+    bounded: bool = False     # stopped by the build's bound of path searches
 
 
 def build(spec, schematic, template: Template) -> dict:
@@ -111,48 +142,72 @@ def build(spec, schematic, template: Template) -> dict:
         return describe(spec, template, width, 0, [], [], [], shapes, {}, None)
 
     signals = [port.name for port in spec.ports if port.use == "signal"]
-    ordered = place.order(schematic, template)
-    first = attempt(spec, template, place.place_rows(spec.name, spec.cls, schematic, template, ports, ordered=ordered),
-                    signals)
-    result, grown = first, None
-    if first.routed is None:
-        if first.search is not None and first.search.bound_reached and not first.search.assignments:
-            raise LayoutError(f"{spec.name}: {first.failure}")
+    ordered = place.order(schematic, template, tuple(RAILS))
+    effort = Effort()
 
-        # grow by one empty column next to the run that could not be contacted, or from the middle
-        tried = boundaries(first.placement, first.search.stuck if first.search else None)[:GROW_TRIES]
-        for boundary in tried:
-            wider = attempt(spec, template, place.place_rows(spec.name, spec.cls, schematic, template, ports,
-                                                             gap=boundary, ordered=ordered), signals)
+    def placed(gaps):
+        placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, gaps=gaps, ordered=ordered)
+        return attempt(spec, template, placement, signals, effort)
+
+    # Grow by one empty column at a time, next to the run that could not be contacted or from the
+    # middle, keeping the column that got furthest, up to GROW_COLUMNS columns.
+    result, gaps, grown = placed(()), (), []
+    while result.routed is None:
+        if result.bounded or (result.search is not None and result.search.bound_reached
+                              and not result.search.assignments):
+            raise LayoutError(f"{spec.name}: {result.failure}; {effort_text(effort.to_json())}")
+        if len(gaps) == GROW_COLUMNS:
+            raise LayoutError(f"{spec.name}: {result.failure}; {GROW_COLUMNS} more columns did not help "
+                              f"(added after gate columns {list(gaps)}); {effort_text(effort.to_json())}")
+        stuck = result.search.stuck if result.search else None
+        tried = boundaries(ordered[1], gaps, [place.own_column(gate, gaps) for gate in stuck] if stuck else None)
+        best = None
+        for boundary in tried[:GROW_TRIES]:
+            wider = placed(tuple(sorted(gaps + (boundary,))))
+            if wider.bounded:
+                raise LayoutError(f"{spec.name}: {wider.failure}; {effort_text(effort.to_json())}")
+            if wider.routed is not None or best is None or progress(wider) > progress(best[1]):
+                best = (boundary, wider)
             if wider.routed is not None:
-                result, grown = wider, {"after_gate": boundary, "reason": first.failure}
                 break
-        else:
-            raise LayoutError(f"{spec.name}: {first.failure}; one more column did not help "
-                              f"(tried after gate columns {tried})")
+        if best is None:
+            raise LayoutError(f"{spec.name}: {result.failure}; no place is left for one more column; "
+                              f"{effort_text(effort.to_json())}")
+        grown.append({"after_gate": best[0], "reason": result.failure})
+        gaps = tuple(sorted(gaps + (best[0],)))
+        result = best[1]
 
     placement = result.placement
     shapes = result.shapes + rails(placement.width) + wells(template, placement.width, spec.cls) + result.routed.shapes
     if result.contacts:
         shapes.append(rect("npc", 0, template.npc_band[0], placement.width, template.npc_band[1]))
     search = {"states": result.search.expansions, "bound_reached": result.search.bound_reached,
-              "assignments": len(result.search.assignments), "tried": result.tried, "grown": grown}
+              "assignments": len(result.search.assignments), "tried": result.tried, "grown": grown or None,
+              "effort": effort.to_json()}
     return describe(spec, template, placement.width, placement.columns, placement.strips, placement.stacks,
                     result.contacts, shapes, result.routed.pins, result.routed, search)
 
 
-def boundaries(placement: place.Placement, stuck) -> list[int]:
-    """Gate columns after which an empty column may go, nearest the stuck run first."""
-    inner = list(range(1, placement.columns))
+def boundaries(columns: int, gaps: tuple[int, ...], stuck) -> list[int]:
+    """Gate columns of the order after which one more empty column may go, nearest the stuck run
+    first, or the middle first when no run is stuck; all in the order's own numbering."""
+    inner = [gate for gate in range(1, columns) if gate not in gaps]
     if stuck:
         return sorted(inner, key=lambda gate: (min(abs(gate - stuck[0] + 0.5), abs(gate - stuck[-1] - 0.5)), gate))
-    middle = placement.columns / 2
+    middle = columns / 2
     return sorted(inner, key=lambda gate: (abs(gate - middle), gate))
 
 
-def attempt(spec, template: Template, placement: place.Placement, signals: list[str]) -> Attempt:
+def progress(tried: Attempt) -> tuple:
+    """How far an attempt got: an assignment to route, else the later the run the search stuck at."""
+    stuck = tried.search.stuck if tried.search else None
+    return (bool(tried.search and tried.search.assignments),
+            place.own_column(stuck[0], tried.placement.gaps) if stuck else 0)
+
+
+def attempt(spec, template: Template, placement: place.Placement, signals: list[str], effort: Effort) -> Attempt:
     """Contacts, pins and routes for one placement: the cheapest assignment that routes."""
-    result = Attempt(placement)
+    result = Attempt(placement, effort)
     search = place.assign(template, placement)
     result.search = search
     if not search.assignments:
@@ -190,7 +245,13 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
             failures.append(str(error))
             continue
         for pins in choices:
+            if effort.searches >= BUILD_SEARCHES:
+                result.failure = (f"the build used up its bound of {BUILD_SEARCHES} router path searches"
+                                  + (f" ({failures[-1]})" if failures else ""))
+                result.bounded = True
+                return result
             result.tried += 1
+            effort.choices += 1
             patches = [patch for _, patch in pins.values() if patch is not None]
             keepouts = [route.access_pad(grid, node, port) for port, (node, _) in pins.items()]
             try:
@@ -198,14 +259,17 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
                                      {port: node for port, (node, _) in pins.items()}, RAILS, keepouts, first)
             except route.RouteError as error:
                 failures.append(str(error))
+                effort.take(error.work)
+                effort.refused += error.work is not None and error.work.passes == 0
                 continue
+            effort.take(routed.work)
             routed.shapes = patches + routed.shapes
             if result.routed is None or met1_use(routed) < met1_use(result.routed):
                 result.contacts, result.routed = contacts, routed
                 result.shapes = base + contact_shapes + list(lines.values())
             if first_routed == 0:
                 first_routed = result.tried
-            if result.tried >= first_routed + MET1_TRIES:
+            if not result.routed.met1_tracks or result.tried >= first_routed + MET1_TRIES:
                 return result
     if result.routed is not None:
         return result
@@ -276,8 +340,8 @@ def describe(spec, template, width, columns, strips, stacks, contacts, shapes, p
         "poly_contacts": [{"net": c.net, "gates": list(c.gates), "kind": c.kind, "gate": c.gate, "upright": c.upright,
                            "column": c.column, "track": c.track, "x": c.x, "y": c.y} for c in contacts],
         "wires": [shape.to_json() for shape in routed.shapes] if routed else [],
-        "routing": {"iterations": routed.iterations if routed else 0, "met1_tracks": routed.met1_tracks if routed else [],
-                    "contact_search": search},
+        "routing": {"passes": routed.work.passes if routed else 0, "ripups": routed.work.ripups if routed else 0,
+                    "met1_tracks": routed.met1_tracks if routed else [], "contact_search": search},
         "pins": pin_entries,
         "shapes": [shape.to_json() for shape in unique],
         "labels": labels,

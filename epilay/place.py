@@ -7,7 +7,7 @@ import heapq
 import itertools
 
 from . import euler, fold
-from .geometry import Shape, gap, overlaps, rect, square
+from .geometry import Shape, bounding, gap, overlaps, rect, square
 from .template import Template
 
 # poly contact search, bounded by count
@@ -77,7 +77,7 @@ class Placement:
     gate_nets: dict[int, str]
     poly_lines: dict[int, Shape]
     shapes: list[Shape]
-    gap: int | None = None
+    gaps: tuple[int, ...] = ()
 
     @property
     def sites(self) -> int:
@@ -131,23 +131,34 @@ def fold_all(schematic, template: Template) -> list:
     return fingers
 
 
-def order(schematic, template: Template):
-    """Euler strips of a cell, or none for a cell without devices."""
+def order(schematic, template: Template, rails=()):
+    """Euler strips of a cell, or none for a cell without devices; rails names the nets that drop to a rail."""
     fingers = fold_all(schematic, template)
-    return euler.order(fingers) if fingers else ([], 0)
+    return euler.order(fingers, rails) if fingers else ([], 0)
 
 
-def spread(strips, gap: int | None) -> list:
-    """Strips with each finger's gate column, one column further right past an inserted empty column."""
+def spread(strips, gaps: tuple[int, ...] = ()) -> list:
+    """Strips with each finger's gate column, one column further right past each inserted empty column.
+
+    A gap names the gate column, in the order's own numbering, after which an empty column goes.
+    """
     moved = []
     for strip in strips:
         columns = [strip.column(index) for index in range(len(strip.fingers))]
-        columns = [column + (gap is not None and column > gap) for column in columns]
+        columns = [column + sum(1 for gap in gaps if column > gap) for column in columns]
         moved.append(dataclasses.replace(strip, start=columns[0], columns=columns))
     return moved
 
 
-def place_rows(name: str, cls: str, schematic, template: Template, ports: list[str], gap: int | None = None,
+def own_column(column: int, gaps: tuple[int, ...]) -> int:
+    """The order's own number of a gate column of a spread placement."""
+    for own in range(column, 0, -1):
+        if own + sum(1 for gap in gaps if own > gap) == column:
+            return own
+    raise PlaceError(f"column {column} is an inserted empty column")
+
+
+def place_rows(name: str, cls: str, schematic, template: Template, ports: list[str], gaps: tuple[int, ...] = (),
                ordered=None) -> Placement:
     r = template.rules.nm
     strips, columns = ordered if ordered is not None else order(schematic, template)
@@ -155,10 +166,9 @@ def place_rows(name: str, cls: str, schematic, template: Template, ports: list[s
         width = template.site
         return Placement(name, cls, template, 0, width, [], [], {}, {}, [])
 
-    # insert the empty column
-    strips = spread(strips, gap)
-    if gap is not None:
-        columns += 1
+    # insert the empty columns
+    strips = spread(strips, gaps)
+    columns += len(gaps)
     width = template.width(columns)
     shapes: list[Shape] = []
     stacks: list[Stack] = []
@@ -243,7 +253,7 @@ def place_rows(name: str, cls: str, schematic, template: Template, ports: list[s
         x1 = template.gate_x(strip.column(len(strip.fingers) - 1)) + half_poly + enclosure
         shapes.append(rect("lvtn", x0, min(s[0] for s in spans) - enclosure, x1, max(s[1] for s in spans) + enclosure))
 
-    return Placement(name, cls, template, columns, width, strips, stacks, gate_nets, poly_lines, shapes, gap)
+    return Placement(name, cls, template, columns, width, strips, stacks, gate_nets, poly_lines, shapes, gaps)
 
 
 def diffusion_end(template: Template) -> int:
@@ -386,9 +396,12 @@ def assign(template: Template, placement: Placement, limit: int | None = None,
            choices: int | None = None) -> Search:
     """Contact assignments in order of cost: one option per gate run, all clear of each other.
 
-    Runs are taken left to right. Options of runs more than two apart cannot meet, so a state is
-    known by its depth, its last two options and the crossing columns still open, and only the
-    cheapest few states of each kind are expanded.
+    Runs are taken left to right. Options of runs more than two apart cannot meet, so what a
+    partial assignment leaves for the runs still to come is known by the options of the next two
+    runs that its last two choices forbid, the crossing columns still open and the nets that lost
+    theirs. That is the state. Choices that leave the same state are alike for the rest of the
+    search, so only the cheapest few of each state are expanded; in a long run, every contact far
+    from its ends leaves the same state.
     """
     limit = CONTACT_SEARCH if limit is None else limit
     choices = CONTACT_CHOICES if choices is None else choices
@@ -399,33 +412,51 @@ def assign(template: Template, placement: Placement, limit: int | None = None,
     crossings = crossing_columns(placement)
     watched = set().union(*crossings.values()) if crossings else set()
 
-    # pairwise clearance, computed once
+    # pairwise clearance and what each option forbids, computed once
     cache: dict[tuple, bool] = {}
+    forbidden: dict[tuple, frozenset] = {}
+
+    # options whose shapes lie farther apart than the widest spacing always fit
+    reach = max(template.rules.nm(name) for name in ("poly_space", "li_space", "licon_space"))
+    boxes = {(i, a): bounding(option.shapes) if option.shapes else None
+             for i, (_, _, options) in enumerate(runs) for a, option in enumerate(options)}
 
     def fits(i, a, j, b):
         key = (i, a, j, b)
         if key not in cache:
-            cache[key] = mutually_clear(template, runs[i][2][a], runs[j][2][b])
+            first, second = boxes[(i, a)], boxes[(j, b)]
+            if first is None or second is None or gap(first, second) >= reach:
+                cache[key] = True
+            else:
+                cache[key] = mutually_clear(template, runs[i][2][a], runs[j][2][b])
         return cache[key]
+
+    def forbids(i, a, j):
+        """Options of run j that option a of run i rules out."""
+        key = (i, a, j)
+        if key not in forbidden:
+            forbidden[key] = frozenset(b for b in range(len(runs[j][2])) if not fits(i, a, j, b)) \
+                if j < len(runs) else frozenset()
+        return forbidden[key]
+
+    penalties: dict[tuple, frozenset] = {}
 
     def penalty(blocked, lost, run_net):
         """Nets that lose their last crossing column with this option."""
-        newly = set()
-        for net, columns in crossings.items():
-            if net in lost or net == run_net:
-                continue
-            if columns <= blocked:
-                newly.add(net)
-        return newly
+        key = (blocked, lost, run_net)
+        if key not in penalties:
+            penalties[key] = frozenset(net for net, columns in crossings.items()
+                                       if net not in lost and net != run_net and columns <= blocked)
+        return penalties[key]
 
     # States leave the queue cheapest first, so the first few of each kind to leave are the cheapest.
     counter = itertools.count()
-    queue = [(0, 0, next(counter), (), frozenset(), frozenset(), None)]
+    queue = [(0, 0, next(counter), (), frozenset(), frozenset(), frozenset(), None)]
     expanded: dict[tuple, int] = {}
     found: list[list[Option]] = []
     expansions, deepest, bound = 0, 0, False
     while queue and len(found) < choices:
-        cost, depth, _, chosen, blocked, lost, state = heapq.heappop(queue)
+        cost, depth, _, chosen, blocked, lost, ruled_out, state = heapq.heappop(queue)
         depth = -depth
         if depth == len(runs):
             found.append([runs[index][2][option] for index, option in enumerate(chosen)])
@@ -441,18 +472,19 @@ def assign(template: Template, placement: Placement, limit: int | None = None,
         deepest = max(deepest, depth)
         net, members, options = runs[depth]
         for index, option in enumerate(options):
-            if depth >= 1 and not fits(depth - 1, chosen[-1], depth, index):
-                continue
-            if depth >= 2 and not fits(depth - 2, chosen[-2], depth, index):
+            if index in ruled_out:
                 continue
             now_blocked = blocked | (option.blocks & watched)
             newly = penalty(now_blocked, lost, net)
             step = option.cost + COST_MET1_CROSSING * len(newly)
             now_lost = lost | newly
-            open_columns = set().union(*(crossings[n] for n in crossings if n not in now_lost))
-            following = (depth + 1, chosen[-1:] + (index,), now_blocked & open_columns, now_lost)
-            heapq.heappush(queue, (cost + step, -(depth + 1), next(counter), chosen + (index,), now_blocked, now_lost,
-                                   following))
+            open_columns = frozenset().union(*(crossings[n] for n in crossings if n not in now_lost))
+            after = depth + 1
+            next_out = (forbids(depth - 1, chosen[-1], after) if depth >= 1 else frozenset()) | forbids(depth, index, after)
+            later_out = forbids(depth, index, after + 1)
+            following = (after, next_out, later_out, now_blocked & open_columns, now_lost)
+            heapq.heappush(queue, (cost + step, -after, next(counter), chosen + (index,), now_blocked, now_lost,
+                                   next_out, following))
     stuck = None if found or bound else runs[min(deepest, len(runs) - 1)][1]
     return Search(found, expansions, bound, stuck)
 

@@ -8,11 +8,21 @@ import heapq
 from .geometry import Shape, covered, gap, overlaps, rect, touches
 from .template import HEIGHT, Template
 
-# attempts of the whole cell, each with a new net order
-ROUTE_ITERATIONS = 12
+# Passes over the nets, by count. Every net is routed in the first pass; a step whose shapes come
+# too close to another net's wires is allowed there, at a cost. After each pass the nets that came
+# too close are torn up and routed again in the next, with that cost doubled and the places where
+# they met dearer for good (their history), until no two nets meet.
+ROUTER_PASSES = 10
 
-# cost added to a grid place that a failed net needs
-HISTORY_STEP = 2000
+# A run also ends once this many passes in a row have not brought the count of steps that come too
+# close below its least so far.
+STALLED_PASSES = 3
+
+# cost of a step that comes too close to another net's wires, per net met, in the first pass
+PRESENT_STEP = 10000
+
+# cost added for good to a grid place where two nets met
+HISTORY_STEP = 3000
 
 # pin sets tried for each contact assignment
 PIN_SETS = 2
@@ -20,18 +30,31 @@ PIN_SETS = 2
 # path costs per step
 COST = {"li1_x": 480, "li1_y": 370, "met1_x": 2000, "met1_y": 5000, "via": 2500}
 
+# side of the square bins that the board sorts its shapes into, two sites
+BIN = 960
+
 SIGNAL_TRACKS = range(1, 8)
 
 
 class RouteError(Exception):
-    pass
+    def __init__(self, message: str, work: "Work | None" = None):
+        super().__init__(message)
+        self.work = work
+
+
+@dataclasses.dataclass
+class Work:
+    """What one routing run did, by count."""
+    passes: int = 0       # passes over the nets: the first, and one more for the nets each pass tore up
+    ripups: int = 0       # nets torn up to let another through
+    searches: int = 0     # path searches, one per join of two parts of a net
 
 
 @dataclasses.dataclass
 class Routed:
     shapes: list[Shape]
     pins: dict[str, tuple[int, int]]
-    iterations: int
+    work: Work
     met1_tracks: list[int]
 
 
@@ -135,43 +158,85 @@ class Grid:
 
 
 class Board:
-    """Committed shapes per layer, with a clearance test.
+    """Committed shapes per layer, sorted into square bins of two sites, with a clearance test.
 
     Keep-outs are areas that are never drawn here, such as the met1 pad by which a router above
     reaches a pin. Every new shape keeps its spacing from them, unless it joins one of its own net.
+    Wires are kept per net, so that a net can be torn up again; fixed shapes stay.
     """
+
+    LAYERS = ("li1", "met1", "mcon")
 
     def __init__(self, grid: Grid, shapes: list[Shape], keepouts: list[Shape] = ()):
         self.grid = grid
-        self.layers: dict[str, list[Shape]] = {"li1": [], "met1": [], "mcon": []}
         self.keepouts = list(keepouts)
+        self.bins: dict[str, dict[tuple[int, int], list[Shape]]] = {layer: {} for layer in self.LAYERS}
+        self.own: dict[tuple[str, str | None], list[Shape]] = {}
+        self.present: set[Shape] = set()
+        self.wires: dict[str, list[Shape]] = {}
+        self.wired: set[Shape] = set()
         for shape in shapes:
-            if shape.layer in self.layers:
-                self.layers[shape.layer].append(shape)
+            if shape.layer in self.bins and shape not in self.present:
+                self._insert(shape)
 
-    def copy(self) -> "Board":
-        board = Board.__new__(Board)
-        board.grid = self.grid
-        board.layers = {layer: list(shapes) for layer, shapes in self.layers.items()}
-        board.keepouts = list(self.keepouts)
-        return board
+    @staticmethod
+    def _cells(x0: int, y0: int, x1: int, y1: int) -> list[tuple[int, int]]:
+        return [(column, row) for column in range(x0 // BIN, max(x0, x1 - 1) // BIN + 1)
+                for row in range(y0 // BIN, max(y0, y1 - 1) // BIN + 1)]
 
-    def clear(self, shapes: list[Shape], context: list[Shape] = ()) -> bool:
-        """Whether new shapes of one net keep their spacing; a same-net shape they join is no obstacle.
+    def _insert(self, shape: Shape):
+        self.present.add(shape)
+        self.own.setdefault((shape.layer, shape.net), []).append(shape)
+        bins = self.bins[shape.layer]
+        for cell in self._cells(*shape.rect):
+            bins.setdefault(cell, []).append(shape)
+
+    def _delete(self, shape: Shape):
+        self.present.discard(shape)
+        self.own[(shape.layer, shape.net)].remove(shape)
+        bins = self.bins[shape.layer]
+        for cell in self._cells(*shape.rect):
+            bins[cell].remove(shape)
+
+    def near(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> list[Shape]:
+        """Shapes of a layer that overlap the box, in the order they were committed per bin."""
+        bins = self.bins[layer]
+        first_column, last_column = x0 // BIN, max(x0, x1 - 1) // BIN
+        first_row, last_row = y0 // BIN, max(y0, y1 - 1) // BIN
+        if first_column == last_column and first_row == last_row:
+            return [other for other in bins.get((first_column, first_row), ())
+                    if other.x0 < x1 and other.x1 > x0 and other.y0 < y1 and other.y1 > y0]
+        found: dict[int, Shape] = {}
+        for column in range(first_column, last_column + 1):
+            for row in range(first_row, last_row + 1):
+                for other in bins.get((column, row), ()):
+                    if other.x0 < x1 and other.x1 > x0 and other.y0 < y1 and other.y1 > y0:
+                        found[id(other)] = other
+        return list(found.values())
+
+    def shapes(self, layer: str, net: str | None = None) -> list[Shape]:
+        """Every shape of a layer, or of one net on it."""
+        if net is not None:
+            return list(self.own.get((layer, net), ()))
+        return [shape for (own_layer, _), shapes in self.own.items() if own_layer == layer for shape in shapes]
+
+    def conflicts(self, shapes: list[Shape], context: list[Shape] = (), first: bool = True) -> list[Shape | None]:
+        """Committed shapes or keep-outs that new shapes of one net come too close to; a same-net
+        shape they join is no obstacle. A keep-out is given as None.
 
         Context holds shapes of the same path that are not committed yet, such as the step before.
         """
+        found: list[Shape | None] = []
         for shape in shapes:
             layer, net = shape.layer, shape.net
             space = self.grid.space[layer]
 
             # only shapes within the spacing box can be too close
             x0, y0, x1, y1 = shape.x0 - space, shape.y0 - space, shape.x1 + space, shape.y1 + space
-            near = [other for other in self.layers[layer]
-                    if other.x0 < x1 and other.x1 > x0 and other.y0 < y1 and other.y1 > y0]
+            near = self.near(layer, x0, y0, x1, y1)
 
-            # a shape inside one of its own net's adds nothing
-            if any(other.net == net and inside(shape, other) for other in near):
+            # a shape inside another of its own net's adds nothing; a committed shape is not its own cover
+            if any(other.net == net and other != shape and inside(shape, other) for other in near):
                 continue
             for keepout in self.keepouts:
                 if keepout.layer != layer or not (keepout.x0 < x1 and keepout.x1 > x0 and keepout.y0 < y1
@@ -180,7 +245,9 @@ class Board:
                 if keepout.net == net and joins(shape, keepout):
                     continue
                 if gap(shape, keepout) < space:
-                    return False
+                    found.append(None)
+                    if first:
+                        return found
             own = None
             for other in near:
                 if other.net == net:
@@ -192,18 +259,44 @@ class Board:
                             continue
                         # two pieces of one net may lie close where the net itself fills the space between them
                         if own is None:
-                            own = [piece for piece in self.layers[layer] if piece.net == net]
+                            own = self.shapes(layer, net)
                             own += [new for new in list(shapes) + list(context) if new.layer == layer]
                         if covered(between(shape, other), own):
                             continue
                 if gap(shape, other) < space:
-                    return False
-        return True
+                    found.append(other)
+                    if first:
+                        return found
+        return found
+
+    def clear(self, shapes: list[Shape], context: list[Shape] = ()) -> bool:
+        """Whether new shapes of one net keep their spacing."""
+        return not self.conflicts(shapes, context)
 
     def add(self, shapes: list[Shape]):
+        """Commit shapes of one net as its wires."""
         for shape in shapes:
-            if shape.rect not in {other.rect for other in self.layers[shape.layer] if other.net == shape.net}:
-                self.layers[shape.layer].append(shape)
+            if shape not in self.present:
+                self._insert(shape)
+                self.wires.setdefault(shape.net, []).append(shape)
+                self.wired.add(shape)
+
+    def tear_up(self, net: str):
+        """Remove a net's wires; its fixed shapes stay."""
+        for shape in self.wires.pop(net, []):
+            self._delete(shape)
+            self.wired.discard(shape)
+
+    def met(self, shapes: list[Shape], context: list[Shape] = ()) -> set[str] | None:
+        """Other nets whose wires new shapes of one net come too close to, or None when a fixed
+        shape or a keep-out is too close, which no tear-up can clear."""
+        nets: set[str] | None = set()
+        for other in self.conflicts(shapes, context, first=False):
+            if other is None or other not in self.wired:
+                nets = None
+                break
+            nets.add(other.net)
+        return nets
 
 
 def between(a: Shape, b: Shape) -> tuple[int, int, int, int]:
@@ -227,7 +320,7 @@ def joins(a: Shape, b: Shape) -> bool:
 
 def groups_of(grid: Grid, board: Board, net: str) -> list[set]:
     """Nodes already joined by the net's fixed li1, as connected groups."""
-    own = [shape for shape in board.layers["li1"] if shape.net == net]
+    own = board.shapes("li1", net)
     pieces: list[list[Shape]] = []
     for shape in own:
         joined = [piece for piece in pieces if any(touches(shape, other) or overlaps(shape, other) for other in piece)]
@@ -255,15 +348,29 @@ def groups_of(grid: Grid, board: Board, net: str) -> list[set]:
     return [group for group in groups if group]
 
 
-def connect(grid: Grid, board: Board, net: str, tree: set, targets: set, history: dict | None = None):
-    """Cheapest path from the tree to any target node, or None."""
-    queue = [(0, index, node) for index, node in enumerate(sorted(tree))]
+def connect(grid: Grid, board: Board, net: str, tree: set, targets: set, history: dict | None = None,
+            present: int = 0):
+    """Cheapest path from the tree to any target node, or None.
+
+    With no present cost, other nets' wires are obstacles; with one, a step may come too close to
+    them at that cost for each net it meets. Fixed shapes and keep-outs are always obstacles.
+    """
+    # A*: no path to the targets' bounding box is cheaper than its li1 steps
+    low_column, high_column = min(node[1] for node in targets), max(node[1] for node in targets)
+    low_track, high_track = min(node[2] for node in targets), max(node[2] for node in targets)
+
+    def ahead(node):
+        column, track = node[1], node[2]
+        return (COST["li1_x"] * max(low_column - column, column - high_column, 0)
+                + COST["li1_y"] * max(low_track - track, track - high_track, 0))
+
+    queue = [(ahead(node), 0, index, node) for index, node in enumerate(sorted(tree))]
     heapq.heapify(queue)
     best = {node: 0 for node in tree}
     back = {}
     counter = len(queue)
     while queue:
-        cost, _, node = heapq.heappop(queue)
+        _, cost, _, node = heapq.heappop(queue)
         if cost > best.get(node, float("inf")):
             continue
         if node in targets:
@@ -278,71 +385,119 @@ def connect(grid: Grid, board: Board, net: str, tree: set, targets: set, history
             if step >= best.get(following, float("inf")):
                 continue
             context = grid.edge_shapes(back[node][0], node, back[node][1], net) if node in back else []
-            if not board.clear(grid.edge_shapes(node, following, kind, net), context):
+            shapes = grid.edge_shapes(node, following, kind, net)
+            if present:
+                met = board.met(shapes, context)
+                if met is None:
+                    continue
+                step += present * len(met)
+                if step >= best.get(following, float("inf")):
+                    continue
+            elif not board.clear(shapes, context):
                 continue
             best[following] = step
             back[following] = (node, kind)
             counter += 1
-            heapq.heappush(queue, (step, counter, following))
+            heapq.heappush(queue, (step + ahead(following), step, counter, following))
     return None
 
 
-def route_nets(grid: Grid, base: Board, order: list[str], history: dict | None = None):
-    board = base.copy()
-    used: dict[str, set] = {}
-    for net in order:
-        groups = groups_of(grid, board, net)
-        if len(groups) < 2:
-            used[net] = set().union(*groups) if groups else set()
-            continue
-        tree, rest = set(groups[0]), [set(group) for group in groups[1:]]
-        while rest:
-            path = connect(grid, board, net, tree, set().union(*rest), history)
-            if path is None:
-                return None, net, used
-            for a, b, kind in path:
-                board.add(grid.edge_shapes(a, b, kind, net))
-                tree |= {a, b}
-            reached = [group for group in rest if group & tree]
-            for group in reached:
-                tree |= group
-                rest.remove(group)
-        used[net] = tree
-    return board, None, used
+def route_net(grid: Grid, board: Board, net: str, groups: list[set], history: dict, work: Work, present: int = 0):
+    """Join the groups of one net on the board and commit its wires.
+
+    Returns the steps of its paths, each as its two nodes and its shapes, and the grid nodes the
+    net uses; or None, with the board as it was, when the net cannot be joined.
+    """
+    if len(groups) < 2:
+        return [], set().union(*groups) if groups else set()
+    tree, rest = set(groups[0]), [set(group) for group in groups[1:]]
+    steps: list[tuple] = []
+    while rest:
+        work.searches += 1
+        path = connect(grid, board, net, tree, set().union(*rest), history, present)
+        if path is None:
+            board.tear_up(net)
+            return None
+        for a, b, kind in path:
+            shapes = grid.edge_shapes(a, b, kind, net)
+            board.add(shapes)
+            steps.append((a, b, shapes))
+            tree |= {a, b}
+        reached = [group for group in rest if group & tree]
+        for group in reached:
+            tree |= group
+            rest.remove(group)
+    return steps, tree
 
 
 def route(template: Template, columns: int, fixed: list[Shape], nets: list[str], pins: dict[str, tuple[int, int]],
           rails: dict[str, str], keepouts: list[Shape] = (), first: list[str] = ()) -> Routed:
-    """Join every net; pins are given as (column, track) nodes that fixed li1 of their net covers."""
+    """Join every net; pins are given as (column, track) nodes that fixed li1 of their net covers.
+
+    First each net is routed alone on the fixed shapes, which fails fast, with the net named, when
+    a net cannot be joined at all. Then the nets are routed in passes, as ROUTER_PASSES says, until
+    no two nets come too close.
+    """
     grid = Grid(template, columns, rails)
-    base = Board(grid, fixed, keepouts)
+    board = Board(grid, fixed, keepouts)
+    work = Work()
 
     # power first, then the nets whose band crossing is reserved, then the smaller nets
     def extent(net):
         own = [shape for shape in fixed if shape.net == net and shape.layer == "li1"]
         return (net not in rails, net not in first, max((s.x1 for s in own), default=0) - min((s.x0 for s in own), default=0))
 
-    # On a failure, route the failed net alone and make the places it needs dearer for every net,
-    # so that the next attempt leaves them free; the failed net then goes first.
     order = sorted(nets, key=lambda net: (*extent(net), net))
-    history: dict[tuple[int, int], int] = {}
-    for iteration in range(1, ROUTE_ITERATIONS + 1):
-        board, failed, used = route_nets(grid, base, order, history)
-        if board is not None:
-            break
-        alone, _, needed = route_nets(grid, base, [failed], history)
-        if alone is None:
-            raise RouteError(f"net {failed} cannot be routed even alone")
-        for node in needed[failed]:
-            history[node[1:]] = history.get(node[1:], 0) + HISTORY_STEP
-        order = [failed] + [net for net in order if net != failed]
-    else:
-        raise RouteError(f"net {failed} could not be routed within {ROUTE_ITERATIONS} attempts")
+    groups = {net: groups_of(grid, board, net) for net in order}
 
-    wires = [shape for layer in board.layers.values() for shape in layer if shape not in fixed]
-    tracks = sorted({grid.y(node[2]) for nodes in used.values() for node in nodes if node[0] == "met1"})
+    # the quick test: every net alone
+    history: dict[tuple[int, int], int] = {}
+    for net in order:
+        if route_net(grid, board, net, groups[net], history, work) is None:
+            raise RouteError(f"net {net} cannot be joined, even alone", work)
+        board.tear_up(net)
+
+    paths: dict[str, tuple] = {}
+    pending = list(order)
+    least, stalled = None, 0
+    for number in range(1, ROUTER_PASSES + 1):
+        work.passes = number
+        for net in pending:
+            routed = route_net(grid, board, net, groups[net], history, work, PRESENT_STEP << (number - 1))
+            if routed is None:
+                raise RouteError(f"net {net} cannot be joined beside the fixed shapes", work)
+            paths[net] = routed
+
+        # nets that came too close to another, and the places where they met
+        clashing: set[str] = set()
+        count = 0
+        for net in order:
+            steps = paths[net][0]
+            for index, (a, b, shapes) in enumerate(steps):
+                met = board.met(shapes, steps[index - 1][2] if index else [])
+                if met:
+                    count += 1
+                    clashing |= met | {net}
+                    for node in (a, b):
+                        history[node[1:]] = history.get(node[1:], 0) + HISTORY_STEP
+        if not clashing:
+            break
+        pending = [net for net in order if net in clashing]
+        if number == ROUTER_PASSES:
+            raise RouteError(f"nets {', '.join(pending)} still come too close after {ROUTER_PASSES} router passes",
+                             work)
+        least, stalled = (count, 0) if least is None or count < least else (least, stalled + 1)
+        if stalled == STALLED_PASSES:
+            raise RouteError(f"nets {', '.join(pending)} still come too close after {number} router passes, "
+                             f"the last {STALLED_PASSES} without fewer clashes than {least}", work)
+        for net in pending:
+            board.tear_up(net)
+            work.ripups += 1
+
+    wires = [shape for shapes in board.wires.values() for shape in shapes]
+    tracks = sorted({grid.y(node[2]) for _, used in paths.values() for node in used if node[0] == "met1"})
     located = {net: (grid.x(column), grid.y(track)) for net, (column, track) in pins.items()}
-    return Routed(wires, located, iteration, tracks)
+    return Routed(wires, located, work, tracks)
 
 
 def access_pad(grid: Grid, node: tuple[int, int], net: str) -> Shape:
@@ -354,8 +509,8 @@ def access_pad(grid: Grid, node: tuple[int, int], net: str) -> Shape:
 def pin_candidates(grid: Grid, fixed: list[Shape], net: str) -> list[tuple[tuple[int, int], Shape | None]]:
     """Track crossings that the net's fixed li1 reaches, each with the li1 patch it still needs."""
     board = Board(grid, fixed)
-    own = [shape for shape in board.layers["li1"] if shape.net == net]
-    others_met1 = [shape for shape in board.layers["met1"] if shape.net != net]
+    own = board.shapes("li1", net)
+    others_met1 = [shape for shape in board.shapes("met1") if shape.net != net]
     found = []
     for column in range(grid.columns + 1):
         for track in SIGNAL_TRACKS:

@@ -16,10 +16,8 @@ NAMES = list(library.load(LIBRARY))
 # Cases the generator cannot build yet. Each stays in the set and must still fail as listed, so that
 # the list is true; the reason is what the build printed.
 MISSES = {
-    "nand4_2": "routing: the folded stack repeats its inner nets on both sides of Y",
-    "xor2_1": "contacts and routing: AN sits between two gates in both rows, and with one more column AN or BN "
-              "is walled in",
-    "mux2_1": "routing: the transmission gates cross A0 and A1 between the rows, which walls in MN or M",
+    "fa_mirror_1": "routing: SUM and COUT cross the contact band on met1 beside closed li1 columns, and six nets "
+                   "cross the middle of the cell; the router ends every choice with nets still too close",
 }
 
 

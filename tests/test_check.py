@@ -166,9 +166,12 @@ def test_rail_narrow(built, tmp_path, net, index, value):
 
 
 def test_pin_off_crossing(built, tmp_path):
+    moved = []
+
     def move(description):
         pin = next(p for p in description["pins"] if p["name"] == "A")
         pin["crossing"][0] += 5
+        moved.append(pin["crossing"][0])
         square = shape(description, "li1.pin", "A")["rect"]
         square[0] += 5
         square[2] += 5
@@ -176,7 +179,7 @@ def test_pin_off_crossing(built, tmp_path):
         label["x"] += 5
     faults = redraw(built, tmp_path, "inv_1", move)
     report("inv_1 with pin A 5 nm off its crossing", faults)
-    assert any(line.startswith("pin A: crossing x 245 nm") for line in faults)
+    assert any(line.startswith(f"pin A: crossing x {moved[0]} nm") for line in faults)
 
 
 def test_pin_removed(built, tmp_path):

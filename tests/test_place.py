@@ -57,7 +57,7 @@ def test_no_assignment_grows_by_one_column(setting, capsys, tmp_path):
     # B, C and D of a five-input NAND sit between gates of other nets in both rows
     description = generate(setting, "nand5_1")
     grown = description["routing"]["contact_search"]["grown"]
-    assert grown is not None and "no poly contact assignment exists" in grown["reason"]
+    assert grown is not None and len(grown) == 1 and "no poly contact assignment exists" in grown[0]["reason"]
     assert description["columns"] == 6
     assert {gate for contact in description["poly_contacts"] for gate in contact["gates"]} == \
         {finger["column"] for finger in description["fingers"]}
@@ -73,7 +73,8 @@ def test_no_assignment_grows_by_one_column(setting, capsys, tmp_path):
 def test_inner_column_keeps_a_strip_whole(setting):
     # the empty column goes inside the nMOS stack, whose diffusion runs on across it
     description = generate(setting, "nand5_1")
-    after = description["routing"]["contact_search"]["grown"]["after_gate"]
+    (grown,) = description["routing"]["contact_search"]["grown"]
+    after = grown["after_gate"]
     lower = sorted(finger["column"] for finger in description["fingers"] if finger["row"] == "n")
     assert after + 1 not in lower and after in lower and after + 2 in lower
     print(f"nand5_1: nMOS gates in columns {lower}, the strip spans column {after + 1}")
@@ -118,7 +119,7 @@ def test_bound_reached_after_an_assignment_is_kept(setting, monkeypatch):
     for limit in range(1, 200):
         monkeypatch.setattr(place, "CONTACT_SEARCH", limit)
         try:
-            description = generate(setting, "nand4_1")
+            description = generate(setting, "nand3_1")
         except layout.LayoutError as error:
             assert f"bound of {limit} states" in str(error)
             continue
@@ -126,7 +127,7 @@ def test_bound_reached_after_an_assignment_is_kept(setting, monkeypatch):
     search = description["routing"]["contact_search"]
     assert search["bound_reached"] and search["states"] == limit and search["assignments"] >= 1
     assert "stopped at its bound" in cli.summary(description)
-    print(f"nand4_1 with a bound of {limit} states: {cli.summary(description)}")
+    print(f"nand3_1 with a bound of {limit} states: {cli.summary(description)}")
 
 
 def test_lvt_finger_gets_lvtn_and_a_break(setting):

@@ -27,7 +27,8 @@ def test_two_pads_join_on_li1():
     layers = {s.layer for s in routed.shapes}
     assert layers == {"li1"}
     assert routed.pins["N"] == (grid.x(0), tpl.track_y(3))
-    print(f"two pads joined on li1 in {routed.iterations} attempt(s), pin at {routed.pins['N']}")
+    assert (routed.work.passes, routed.work.ripups) == (1, 0)
+    print(f"two pads joined on li1 in {routed.work.passes} pass, pin at {routed.pins['N']}")
 
 
 def test_walled_net_is_reported_by_name():
@@ -37,9 +38,13 @@ def test_walled_net_is_reported_by_name():
     # a wall of another net across every track on both layers in column 2
     x = grid.x(2)
     fixed += [rect("li1", x - 85, 0, x + 85, 3330, "WALL"), rect("met1", x - 115, 300, x + 115, 3030, "WALL")]
-    with pytest.raises(route.RouteError, match="net N cannot be routed"):
+    with pytest.raises(route.RouteError, match="net N cannot be joined, even alone") as caught:
         route.route(tpl, 4, fixed, ["N", "WALL"], {}, {})
-    print("a walled net fails with its name")
+
+    # the quick test stops it before any pass, after one search per net at most
+    work = caught.value.work
+    assert work.passes == 0 and work.searches <= 2
+    print(f"a walled net fails with its name after {work.searches} searches and no pass")
 
 
 def test_blocked_li1_goes_over_met1():
@@ -102,30 +107,38 @@ def test_pins_of_two_nets_keep_their_pads_apart():
     print("two pins on neighbouring tracks of one column are refused")
 
 
-def test_iteration_bound_names_the_net(monkeypatch):
+def crossing(grid):
+    """N runs along track 4 and M up column 2, so that their straight paths cross."""
+    return [pad("N", 0, 4, grid), pad("N", 4, 4, grid), pad("M", 2, 1, grid), pad("M", 2, 7, grid)]
+
+
+def test_crossing_nets_take_a_second_pass(monkeypatch):
+    # meeting costs less than a detour over met1 in the first pass, so the nets cross there and part later
+    monkeypatch.setattr(route, "PRESENT_STEP", 1000)
     tpl = shape()
-    grid = route.Grid(tpl, 3, {})
-    fixed = [pad("N", 0, 3, grid), pad("N", 3, 3, grid), pad("M", 1, 5, grid), pad("M", 2, 5, grid)]
+    grid = route.Grid(tpl, 4, {})
+    routed = route.route(tpl, 4, crossing(grid), ["M", "N"], {}, {})
+    work = routed.work
+    print(f"two crossing nets: {work.passes} passes, {work.ripups} rip-ups, {work.searches} searches, "
+          f"met1 tracks {routed.met1_tracks}")
 
-    # N routes alone but never beside M, so every attempt of the whole cell fails on N
-    together = {"flag": False}
-    real_route_nets, real_connect = route.route_nets, route.connect
+    # one of them goes over on met1, and the first pass left them too close
+    assert routed.met1_tracks
+    assert work.passes >= 2 and work.ripups >= 1
+    board = route.Board(grid, crossing(grid))
+    for net in ("M", "N"):
+        assert board.clear([shape for shape in routed.shapes if shape.net == net])
 
-    def route_nets(grid, base, order, history=None):
-        together["flag"] = len(order) > 1
-        return real_route_nets(grid, base, order, history)
 
-    def connect(grid, board, net, tree, targets, history=None):
-        if net == "N" and together["flag"]:
-            return None
-        return real_connect(grid, board, net, tree, targets, history)
-
-    monkeypatch.setattr(route, "route_nets", route_nets)
-    monkeypatch.setattr(route, "connect", connect)
-    monkeypatch.setattr(route, "ROUTE_ITERATIONS", 3)
-    with pytest.raises(route.RouteError, match="net N could not be routed within 3 attempts"):
-        route.route(tpl, 3, fixed, ["M", "N"], {}, {})
-    print("a net that fails in every attempt is named with the bound")
+def test_pass_bound_names_the_nets(monkeypatch):
+    tpl = shape()
+    grid = route.Grid(tpl, 4, {})
+    monkeypatch.setattr(route, "PRESENT_STEP", 1)
+    monkeypatch.setattr(route, "ROUTER_PASSES", 1)
+    with pytest.raises(route.RouteError, match="nets M, N still come too close after 1 router passes") as caught:
+        route.route(tpl, 4, crossing(grid), ["M", "N"], {}, {})
+    assert caught.value.work.passes == 1
+    print(f"crossing nets with one pass allowed: {caught.value}")
 
 
 def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
@@ -139,8 +152,8 @@ def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path
     # Y can never be joined
     real_connect = route.connect
 
-    def connect(grid, board, net, tree, targets, history=None):
-        return None if net == "Y" else real_connect(grid, board, net, tree, targets, history)
+    def connect(grid, board, net, *rest):
+        return None if net == "Y" else real_connect(grid, board, net, *rest)
 
     monkeypatch.setattr(route, "connect", connect)
     status = cli.main(["--out", str(tmp_path), "build", "gdi_and2_1"])
@@ -149,3 +162,38 @@ def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path
     assert status == 1
     assert "gdi_and2_1: FAILED" in error and "net Y" in error
     assert not any(path.exists() for path in stale)
+
+
+def test_pass_bound_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
+    # with nets free to overlap in the first pass and no second pass, gdi_and2_1 cannot be routed
+    stale = [tmp_path / "layout" / "gdi_and2_1.json", tmp_path / "gds" / "gdi_and2_1.gds",
+             tmp_path / "lef" / "gdi_and2_1.lef"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+    monkeypatch.setattr(route, "PRESENT_STEP", 1)
+    monkeypatch.setattr(route, "ROUTER_PASSES", 1)
+    status = cli.main(["--out", str(tmp_path), "build", "gdi_and2_1"])
+    error = capsys.readouterr().err
+    print(f"gdi_and2_1 with one pass and no cost for meeting: exit {status}, {error.strip()[:240]}")
+    assert status == 1
+    assert "still come too close after 1 router passes" in error
+    assert not any(path.exists() for path in stale)
+
+
+@pytest.mark.parametrize("stalled, routes", [(4, False), (5, True)])
+def test_stalled_passes_end_the_run(monkeypatch, stalled, routes):
+    # with meeting cheap at first, the crossing nets meet at the same count of steps for four passes
+    # after the first and part in the sixth
+    monkeypatch.setattr(route, "PRESENT_STEP", 100)
+    monkeypatch.setattr(route, "STALLED_PASSES", stalled)
+    tpl = shape()
+    grid = route.Grid(tpl, 4, {})
+    if routes:
+        routed = route.route(tpl, 4, crossing(grid), ["M", "N"], {}, {})
+        assert routed.work.passes == 6
+        print(f"{stalled} stalled passes allowed: routed in {routed.work.passes} passes")
+        return
+    with pytest.raises(route.RouteError, match=f"after 5 router passes, the last {stalled} without fewer") as caught:
+        route.route(tpl, 4, crossing(grid), ["M", "N"], {}, {})
+    print(f"{stalled} stalled passes allowed: {caught.value}")

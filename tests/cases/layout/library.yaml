@@ -274,3 +274,145 @@ cells:
     drive: 1
     kit: sky130_fd_sc_hd__inv_1
     pass: [MPASS]
+
+  # chains of mixed drive and cells of several large stages
+  # widths that fold into unequal fingers; the kit's buf_4 stands nearest
+  buf_odd_5:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A"}
+    drive: 4
+    kit: sky130_fd_sc_hd__buf_4
+    pass: []
+  buf_8:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A"}
+    drive: 8
+    kit: sky130_fd_sc_hd__buf_8
+    pass: []
+  # the kit has no three-stage inverter of drive 10, so inv_12 stands nearest
+  inv_3_10:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!A"}
+    drive: 10
+    kit: sky130_fd_sc_hd__inv_12
+    pass: []
+  buf_1_2_4_12:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A"}
+    drive: 12
+    kit: sky130_fd_sc_hd__buf_12
+    pass: []
+  buf_16:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A"}
+    drive: 16
+    kit: sky130_fd_sc_hd__buf_16
+    pass: []
+  # the kit has no three-stage inverter, so inv_16 stands nearest
+  inv_2_6_16:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!A"}
+    drive: 16
+    kit: sky130_fd_sc_hd__inv_16
+    pass: []
+  buf_1_3_8_16:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A"}
+    drive: 16
+    kit: sky130_fd_sc_hd__buf_16
+    pass: []
+  and2_4:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A&B"}
+    drive: 4
+    kit: sky130_fd_sc_hd__and2_4
+    pass: []
+  # two inverters in one cell; the kit has none, so inv_8 stands nearest for each
+  inv2_8:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+      - {name: Z, direction: output, use: signal}
+    functions: {Y: "!A", Z: "!B"}
+    drive: 8
+    kit: sky130_fd_sc_hd__inv_8
+    pass: []
+  fa_mirror_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: CIN, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: COUT, direction: output, use: signal}
+      - {name: SUM, direction: output, use: signal}
+    functions: {COUT: "(A&B)|(CIN&(A|B))", SUM: "A^B^CIN"}
+    drive: 1
+    kit: sky130_fd_sc_hd__fa_1
+    pass: []
