@@ -193,7 +193,9 @@ def boundaries(columns: int, gaps: tuple[int, ...], stuck) -> list[int]:
     first, or the middle first when no run is stuck; all in the order's own numbering."""
     inner = [gate for gate in range(1, columns) if gate not in gaps]
     if stuck:
-        return sorted(inner, key=lambda gate: (min(abs(gate - stuck[0] + 0.5), abs(gate - stuck[-1] - 0.5)), gate))
+        # the empty column after gate g stands at g + 0.5
+        return sorted(inner, key=lambda gate: (0 if stuck[0] <= gate < stuck[-1] else
+                                               min(abs(gate + 0.5 - stuck[0]), abs(gate + 0.5 - stuck[-1])), gate))
     middle = columns / 2
     return sorted(inner, key=lambda gate: (abs(gate - middle), gate))
 

@@ -8,10 +8,11 @@ import heapq
 from .geometry import Shape, covered, gap, overlaps, rect, touches
 from .template import HEIGHT, Template
 
-# Passes over the nets, by count. Every net is routed in the first pass; a step whose shapes come
-# too close to another net's wires is allowed there, at a cost. After each pass the nets that came
-# too close are torn up and routed again in the next, with that cost doubled and the places where
-# they met dearer for good (their history), until no two nets meet.
+# Passes over the nets, by count. Every net is routed in the first pass, clear of the others where
+# it can be; where it cannot, a step whose shapes come too close to another net's wires is allowed,
+# at a cost. After each pass the nets that came too close are torn up and routed again in the next,
+# with that cost doubled and the places where they met dearer for good (their history), until no
+# two nets meet.
 ROUTER_PASSES = 10
 
 # A run also ends once this many passes in a row have not brought the count of steps that come too
@@ -19,7 +20,7 @@ ROUTER_PASSES = 10
 STALLED_PASSES = 3
 
 # cost of a step that comes too close to another net's wires, per net met, in the first pass
-PRESENT_STEP = 10000
+PRESENT_STEP = 5000
 
 # cost added for good to a grid place where two nets met
 HISTORY_STEP = 3000
@@ -405,8 +406,10 @@ def connect(grid: Grid, board: Board, net: str, tree: set, targets: set, history
 def route_net(grid: Grid, board: Board, net: str, groups: list[set], history: dict, work: Work, present: int = 0):
     """Join the groups of one net on the board and commit its wires.
 
-    Returns the steps of its paths, each as its two nodes and its shapes, and the grid nodes the
-    net uses; or None, with the board as it was, when the net cannot be joined.
+    Each join takes a path clear of the other nets where one exists; only where none does, and a
+    present cost is given, may it come too close to them at that cost. Returns the steps of its
+    paths, each as its two nodes and its shapes, and the grid nodes the net uses; or None, with the
+    board as it was, when the net cannot be joined.
     """
     if len(groups) < 2:
         return [], set().union(*groups) if groups else set()
@@ -414,7 +417,11 @@ def route_net(grid: Grid, board: Board, net: str, groups: list[set], history: di
     steps: list[tuple] = []
     while rest:
         work.searches += 1
-        path = connect(grid, board, net, tree, set().union(*rest), history, present)
+        targets = set().union(*rest)
+        path = connect(grid, board, net, tree, targets, history)
+        if path is None and present:
+            work.searches += 1
+            path = connect(grid, board, net, tree, targets, history, present)
         if path is None:
             board.tear_up(net)
             return None
@@ -436,7 +443,7 @@ def route(template: Template, columns: int, fixed: list[Shape], nets: list[str],
 
     First each net is routed alone on the fixed shapes, which fails fast, with the net named, when
     a net cannot be joined at all. Then the nets are routed in passes, as ROUTER_PASSES says, until
-    no two nets come too close.
+    no two nets come too close, or until STALLED_PASSES passes in a row bring no fewer clashes.
     """
     grid = Grid(template, columns, rails)
     board = Board(grid, fixed, keepouts)

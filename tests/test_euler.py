@@ -269,3 +269,92 @@ def test_threshold_change_takes_a_break_and_an_empty_column():
     assert standard[1] - standard[0] == 1
     assert len(lower) == 2 and all(len({finger.vt for finger in strip.fingers}) == 1 for strip in lower)
     assert abs(where["lvt"] - where["std"]) >= 2
+
+
+def chain_fingers():
+    """The folded fingers of four inverters of drives 1, 2, 4 and 12 in a chain, as the folding makes
+    them: the last stage has ten nMOS and twelve pMOS fingers on its one gate net N3."""
+    fingers = []
+    for stage, (gate, out, n_count, p_count) in enumerate(
+            (("A", "N1", 1, 1), ("N1", "N2", 2, 2), ("N2", "N3", 4, 4), ("N3", "X", 10, 12))):
+        fingers += [finger(f"MN{stage}.{index}", "n", gate, out, "VGND") for index in range(n_count)]
+        fingers += [finger(f"MP{stage}.{index}", "p", gate, out, "VPWR") for index in range(p_count)]
+    return fingers
+
+
+def runs_of(strips, net):
+    columns = {strip.column(index) for strip in strips for index, item in enumerate(strip.fingers) if item.gate == net}
+    return sum(1 for column in columns if column - 1 not in columns)
+
+
+def test_chain_keeps_each_gate_net_in_one_run():
+    fingers = chain_fingers()
+    strips, columns = order(fingers, ("VGND", "VPWR"))
+    check_layout(fingers, strips, columns)
+    runs = {net: runs_of(strips, net) for net in ("A", "N1", "N2", "N3")}
+    print(f"euler: chain of drives 1, 2, 4 and 12 in {columns} columns, runs of columns per gate net {runs}")
+    assert runs == {"A": 1, "N1": 1, "N2": 1, "N3": 1}
+    assert columns == 19 and aligned(strips) == 17
+
+
+# NOR-like rows of two fingers: the nMOS row shows Y at both ends
+LOWER = [finger("MNA", "n", "A", "Y", "VGND"), finger("MNB", "n", "B", "VGND", "Y")]
+UPPER = [finger("MPA", "p", "A", "VPWR", "Y"), finger("MPB", "p", "B", "Y", "VPWR")]
+
+
+def arrangement(trail):
+    return (("std", trail),)
+
+
+# the pMOS row with VPWR at its ends, Y in the middle, or with Y at its ends, VPWR in the middle
+MIDDLE = arrangement([(UPPER[0], "VPWR", "Y"), (UPPER[1], "Y", "VPWR")])
+ENDS = arrangement([(UPPER[0], "Y", "VPWR"), (UPPER[1], "VPWR", "Y")])
+BOTTOM = arrangement([(LOWER[0], "Y", "VGND"), (LOWER[1], "VGND", "Y")])
+
+
+def test_routing_cost_by_hand():
+    # Y stands at half columns 1 and 5 in the nMOS row and at 3 (MIDDLE) or 1 and 5 (ENDS) in the
+    # pMOS row: a span of 4 either way, and with MIDDLE no column where both rows contact Y (2 more);
+    # A and B each stand in one column, one run; the rails count nothing
+    for top, expected in ((MIDDLE, 4 + euler.COST_NO_CROSSING), (ENDS, 4)):
+        strips = euler._strips("p", top, [1, 2]) + euler._strips("n", BOTTOM, [1, 2])
+        assert euler.routing_cost(strips, ("VGND", "VPWR")) == expected
+    print(f"euler: routing cost {4 + euler.COST_NO_CROSSING} with Y inside the pMOS row, 4 with Y at its ends")
+
+    # a gate net in two runs costs one run more; without the rails named, their spans count
+    split = [Strip("n", "std", 1, [finger("M1", "n", "A", "Y", "VGND"), finger("M2", "n", "B", "VGND", "Z"),
+                                   finger("M3", "n", "A", "Z", "W")], ["Y", "VGND", "Z", "W"])]
+    # places: A at 2 and 6, B at 4, Y at 1, VGND at 3, Z at 5, W at 7: A spans 4, the rest 0
+    assert euler.routing_cost(split, ("VGND",)) == 4 + euler.COST_GATE_RUN
+    assert euler.routing_cost(split) == 4 + euler.COST_GATE_RUN
+    print(f"euler: a gate net split in two runs over 4 half columns costs {4 + euler.COST_GATE_RUN}")
+
+
+@pytest.mark.parametrize("first", ["MIDDLE", "ENDS"])
+def test_cheaper_routing_order_is_kept(first):
+    # both pMOS orders line up A and B with the nMOS row in two columns; only their routing differs
+    tops = [MIDDLE, ENDS] if first == "MIDDLE" else [ENDS, MIDDLE]
+    rank, top, columns_top, bottom, columns_bottom = euler._search(tops, [BOTTOM], ("VGND", "VPWR"))
+    kept = "ENDS" if euler._key(top) == euler._key(ENDS) else "MIDDLE"
+    print(f"euler: pMOS orders given {first} first: kept {kept}, rank {rank}")
+    assert euler._key(top) == euler._key(ENDS)
+    assert rank[:3] == (2, -2, -4)
+
+
+def test_crowded_counts_walls_in_both_rows():
+    def strips(upper, lower):
+        result = []
+        for row, gates in (("p", upper), ("n", lower)):
+            for column, gate in enumerate(gates, start=1):
+                if gate != "-":
+                    result.append(Strip(row, "std", column, [finger(f"M{row}{column}", row, gate, "x", "y")], ["x", "y"]))
+        return result
+
+    # B between A and C, both in both rows, has no room; with C in the pMOS row only, it has
+    assert euler.crowded(strips("ABC", "ABC")) == 1
+    assert euler.crowded(strips("ABC", "AB-")) == 0
+    # a run of two columns is never crowded, nor is a column at the end of the cell
+    assert euler.crowded(strips("ABBC", "ABBC")) == 0
+    assert euler.crowded(strips("AB", "AB")) == 0
+    print("euler: a one-column run between gates of other nets in both rows is crowded; "
+          "a neighbour in one row, a longer run or the cell edge leaves room")

@@ -80,3 +80,43 @@ def test_failed_build_leaves_no_view(tmp_path, monkeypatch):
     left = [path.name for path in (project / "build").rglob("inv_1*")]
     assert left == []
     print("a failed build removes inv_1's old views and writes none")
+
+
+# The work two fixed cells take, by count, as the build prints it. Nothing is timed; a change that
+# multiplies the work shows here. A change that moves these counts is judged by the sizes and the
+# sign-off of the layout cases (make cases) before the figures here are set again.
+WORK = {
+    "gdi_and2_1": (["--out"], "6 sites, 7 fingers, contact search 15 states, 8 contact and pin choice(s) "
+                   "(0 refused by the quick test), 33 router pass(es), 50 rip-up(s), 292 path searches"),
+    "buf_1_2_4_12": (["--library", "tests/cases/layout/library.yaml", "--schematics", "tests/cases/layout", "--out"],
+                     "20 sites, 36 fingers, contact search 185 states, 5 contact and pin choice(s) "
+                     "(0 refused by the quick test), 5 router pass(es), 0 rip-up(s), 370 path searches"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(WORK))
+def test_work_counts_of_two_cells(name, tmp_path, capsys):
+    from epilay import cli
+
+    options, expected = WORK[name]
+    assert cli.main(options + [str(tmp_path), "build", name]) == 0
+    printed = capsys.readouterr().out.strip()
+    counts = printed.removeprefix(f"epilay: {name}: ").rsplit(", ", 1)[0]
+    print(f"{name}: {counts}")
+    assert counts == expected
+
+
+@pytest.mark.parametrize("bound, builds", [(0, False), (1, True)])
+def test_build_search_bound(monkeypatch, tmp_path, capsys, bound, builds):
+    from epilay import cli
+
+    # inv_1 routes at its first contact and pin choice; the bound is looked at before each choice
+    monkeypatch.setattr(layout, "BUILD_SEARCHES", bound)
+    status = cli.main(["--out", str(tmp_path), "build", "inv_1"])
+    printed = capsys.readouterr()
+    print(f"inv_1 with a bound of {bound} path searches: exit {status}, "
+          f"{(printed.err or printed.out).strip()[:200]}")
+    assert status == (0 if builds else 1)
+    if not builds:
+        assert f"used up its bound of {bound} router path searches" in printed.err
+        assert not any(tmp_path.rglob("inv_1*"))

@@ -224,3 +224,42 @@ def test_gdi_and2_1_lvt_pass_device_stands_apart():
     print(f"gdi_and2_1: n row {[(column, lower[column]['vt']) for column in sorted(lower)]}")
     assert [lower[column]["device"] for column in passes] == ["XG.MN"]
     assert passes[0] - 1 not in lower and passes[0] + 1 not in lower
+
+
+def test_spread_takes_several_gaps():
+    strip = euler.Strip("n", "std", 1, [euler.Finger(f"M{index}", f"M{index}", "n", "std", "A", "x", "y", 420)
+                                        for index in range(5)], ["x", "y", "x", "y", "x", "y"])
+    (moved,) = place.spread([strip], (1, 3))
+    assert moved.columns == [1, 3, 4, 6, 7]
+    assert [place.own_column(column, (1, 3)) for column in moved.columns] == [1, 2, 3, 4, 5]
+    for empty in (2, 5):
+        with pytest.raises(place.PlaceError, match=f"column {empty} is an inserted empty column"):
+            place.own_column(empty, (1, 3))
+    print(f"five gates with empty columns after gates 1 and 3 stand in columns {moved.columns}")
+
+
+def test_boundaries_skip_columns_already_added():
+    # inside the stuck run (gates 4 and 5) first, then beside it on either side, then further out;
+    # never after a gate that already has an empty column
+    assert layout.boundaries(8, (), (4, 5))[:5] == [4, 3, 5, 2, 6]
+    assert layout.boundaries(8, (4,), (4, 5))[:4] == [3, 5, 2, 6]
+    assert layout.boundaries(8, (), (6,))[:3] == [5, 6, 4]
+    # with no stuck run, from the middle
+    assert layout.boundaries(8, (), None)[:3] == [4, 3, 5]
+    print("one more column goes nearest the stuck run, or the middle, and not where one already went")
+
+
+def test_alike_contacts_merge_into_one_state(setting, monkeypatch):
+    _, shape, _ = setting
+    # thirty contacts of a long run, none near the other runs, leave the same state for the rest
+    far = [option(index % 3, "P", (5000 + 400 * index, 0, 5170 + 400 * index, 170)) for index in range(30)]
+    runs = [("P", (1,), far), ("Q", (2,), [option(0, "Q"), option(1, "Q")]), ("R", (3,), [option(0, "R")])]
+    monkeypatch.setattr(place, "contact_options", lambda template, placement: runs)
+    monkeypatch.setattr(place, "crossing_columns", lambda placement: {})
+    search = place.assign(shape, None)
+    costs = [sum(item.cost for item in found) for found in search.assignments]
+    print(f"30 x 2 x 1 options: {search.expansions} states expanded, {len(search.assignments)} assignments, "
+          f"costs {costs}")
+    # the start, then KEPT_PER_STATE expansions of each later state, whose cheapest choices are kept
+    assert search.expansions == 1 + 2 * place.KEPT_PER_STATE
+    assert costs == [0] * place.KEPT_PER_STATE

@@ -112,8 +112,22 @@ def crossing(grid):
     return [pad("N", 0, 4, grid), pad("N", 4, 4, grid), pad("M", 2, 1, grid), pad("M", 2, 7, grid)]
 
 
+def no_clear_path_for(monkeypatch, name=None):
+    """The net, or every net, finds no path clear of the others, as in a crowded cell, and must
+    meet them."""
+    real = route.connect
+
+    def connect(grid, board, net, tree, targets, history=None, present=0):
+        if name in (None, net) and not present and any(other != net for other in board.wires):
+            return None
+        return real(grid, board, net, tree, targets, history, present)
+
+    monkeypatch.setattr(route, "connect", connect)
+
+
 def test_crossing_nets_take_a_second_pass(monkeypatch):
-    # meeting costs less than a detour over met1 in the first pass, so the nets cross there and part later
+    # meeting costs less than a detour over met1 in the first pass, so N crosses M there
+    no_clear_path_for(monkeypatch, "N")
     monkeypatch.setattr(route, "PRESENT_STEP", 1000)
     tpl = shape()
     grid = route.Grid(tpl, 4, {})
@@ -122,19 +136,20 @@ def test_crossing_nets_take_a_second_pass(monkeypatch):
     print(f"two crossing nets: {work.passes} passes, {work.ripups} rip-ups, {work.searches} searches, "
           f"met1 tracks {routed.met1_tracks}")
 
-    # one of them goes over on met1, and the first pass left them too close
+    # N goes over on met1 in a later pass, clear of M
     assert routed.met1_tracks
-    assert work.passes >= 2 and work.ripups >= 1
+    assert work.passes >= 2 and work.ripups >= 2
     board = route.Board(grid, crossing(grid))
     for net in ("M", "N"):
         assert board.clear([shape for shape in routed.shapes if shape.net == net])
 
 
 def test_pass_bound_names_the_nets(monkeypatch):
-    tpl = shape()
-    grid = route.Grid(tpl, 4, {})
+    no_clear_path_for(monkeypatch, "N")
     monkeypatch.setattr(route, "PRESENT_STEP", 1)
     monkeypatch.setattr(route, "ROUTER_PASSES", 1)
+    tpl = shape()
+    grid = route.Grid(tpl, 4, {})
     with pytest.raises(route.RouteError, match="nets M, N still come too close after 1 router passes") as caught:
         route.route(tpl, 4, crossing(grid), ["M", "N"], {}, {})
     assert caught.value.work.passes == 1
@@ -165,17 +180,18 @@ def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path
 
 
 def test_pass_bound_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
-    # with nets free to overlap in the first pass and no second pass, gdi_and2_1 cannot be routed
+    # no net finds a path clear of the others, meeting is all but free, and there is no second pass
     stale = [tmp_path / "layout" / "gdi_and2_1.json", tmp_path / "gds" / "gdi_and2_1.gds",
              tmp_path / "lef" / "gdi_and2_1.lef"]
     for path in stale:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale\n")
+    no_clear_path_for(monkeypatch)
     monkeypatch.setattr(route, "PRESENT_STEP", 1)
     monkeypatch.setattr(route, "ROUTER_PASSES", 1)
     status = cli.main(["--out", str(tmp_path), "build", "gdi_and2_1"])
     error = capsys.readouterr().err
-    print(f"gdi_and2_1 with one pass and no cost for meeting: exit {status}, {error.strip()[:240]}")
+    print(f"gdi_and2_1 with one pass and nets free to meet: exit {status}, {error.strip()[:240]}")
     assert status == 1
     assert "still come too close after 1 router passes" in error
     assert not any(path.exists() for path in stale)
@@ -185,6 +201,7 @@ def test_pass_bound_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, ca
 def test_stalled_passes_end_the_run(monkeypatch, stalled, routes):
     # with meeting cheap at first, the crossing nets meet at the same count of steps for four passes
     # after the first and part in the sixth
+    no_clear_path_for(monkeypatch, "N")
     monkeypatch.setattr(route, "PRESENT_STEP", 100)
     monkeypatch.setattr(route, "STALLED_PASSES", stalled)
     tpl = shape()
