@@ -79,6 +79,8 @@ def summary(description: dict) -> str:
     text = f"{description['template']['sites']} sites, {len(description['fingers'])} fingers"
     search = description["routing"].get("contact_search")
     if search:
+        if search.get("orders", 1) > 1:
+            text += f", order {search['order']} of {search['orders']} kept"
         text += (f", contact search {search['states']} states"
                  f"{' (stopped at its bound)' if search['bound_reached'] else ''}, "
                  f"{layout.effort_text(search['effort'])}")

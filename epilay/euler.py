@@ -473,6 +473,7 @@ def _search(top, bottom, rails=()):
     flats = {}
     scored = set()
     best = None
+    ranked = []
 
     # bound the pairs by the cells their alignments fill
     cells = (sum(len(trail) for _, trail in top[0][1]) + 1) * (sum(len(trail) for _, trail in bottom[0][1]) + 1)
@@ -493,6 +494,7 @@ def _search(top, bottom, rails=()):
 
         # each two crowded gate runs will take about one more column at placement
         rank = (matches, -columns - (crowded(strips) + 1) // 2, -cost, contacts)
+        ranked.append((rank, len(ranked), entry_top, columns_top, entry_bottom, columns_bottom))
         if best is None or rank > best[0]:
             best = (rank, entry_top, columns_top, entry_bottom, columns_bottom)
 
@@ -527,12 +529,22 @@ def _search(top, bottom, rails=()):
         if best is start:
             break
 
-    rank, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom = best
-    return rank, arrangement_top, columns_top, arrangement_bottom, columns_bottom
+    # the best first, then the others by rank, in the order they were scored where ranks tie
+    ranked.sort(key=lambda item: (tuple(-value for value in item[0]), item[1]))
+    return [(rank, arrangement_top, columns_top, arrangement_bottom, columns_bottom)
+            for rank, _, (_, arrangement_top), columns_top, (_, arrangement_bottom), columns_bottom in ranked]
 
 
 def order(fingers: list[Finger], rails=()) -> tuple[list[Strip], int]:
     """Strips of both rows and the column count; rails names the nets that drop to a rail."""
+    return orders(fingers, rails, 1)[0]
+
+
+def orders(fingers: list[Finger], rails=(), count: int = 1) -> list[tuple[list[Strip], int]]:
+    """The best orders, up to count of them, best first: strips of both rows and the column count.
+
+    An order and its mirror image are one order.
+    """
     if not fingers:
         raise EulerError("no fingers to order")
     _check(fingers)
@@ -551,18 +563,41 @@ def order(fingers: list[Finger], rails=()) -> tuple[list[Strip], int]:
     row_fingers = {row: [finger for finger in ordered if finger.row == row] for row in ROWS}
     gates = {row: [finger.gate for finger in row_fingers[row]] for row in ROWS}
     shared = sum(min(gates["n"].count(gate), gates["p"].count(gate)) for gate in set(gates["n"]))
-    best = None
+    ranked = []
     for extra in range(EXTRA_TRAILS + 1):
         need = {row: len(covers[row]) + extra for row in ROWS}
-        rank, top, columns_top, bottom, columns_bottom = _pair(row_fingers, covers, need, rails)
-        if best is None or rank > best[0]:
-            best = (rank, top, columns_top, bottom, columns_bottom)
-        if rank[0] == shared:
+        found = _pair(row_fingers, covers, need, rails)
+        ranked += [(item, extra, index) for index, item in enumerate(found)]
+        if found[0][0][0] == shared:
             break
 
-    _, arrangement_top, columns_top, arrangement_bottom, columns_bottom = best
-    strips = _strips("n", arrangement_bottom, columns_bottom) + _strips("p", arrangement_top, columns_top)
-    return strips, max(columns_top + columns_bottom)
+    # best rank first; a tie goes to fewer trails, then to the order scored first
+    ranked.sort(key=lambda entry: (tuple(-value for value in entry[0][0]), entry[1], entry[2]))
+    result, seen = [], set()
+    for (_, top, columns_top, bottom, columns_bottom), _, _ in ranked:
+        strips = _strips("n", bottom, columns_bottom) + _strips("p", top, columns_top)
+        width = max(columns_top + columns_bottom)
+        drawn = _drawing(strips, width)
+        if drawn in seen:
+            continue
+        seen |= {drawn, _drawing(strips, width, mirrored=True)}
+        result.append((strips, width))
+        if len(result) == count:
+            break
+    return result
+
+
+def _drawing(strips, width, mirrored=False):
+    """What an order puts in each column of each row: the finger's gate and its two nets."""
+    cells = {}
+    for strip in strips:
+        for index, finger in enumerate(strip.fingers):
+            column = strip.column(index)
+            left, right = strip.nets[index], strip.nets[index + 1]
+            if mirrored:
+                column, left, right = width + 1 - column, right, left
+            cells[(strip.row, strip.vt, column)] = (finger.gate, left, right)
+    return tuple(sorted(cells.items()))
 
 
 def _pair(row_fingers, covers, need, rails=()):

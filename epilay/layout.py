@@ -81,6 +81,14 @@ def tap_shapes(template: Template, width: int) -> list[Shape]:
     return shapes
 
 
+# Cells of up to ORDER_FINGERS fingers are also placed from their next best orders, up to
+# ORDER_TRIES orders in all, as the ordering's estimate of wiring does not foresee the met1 that
+# routing takes. Each further order is placed once, ungrown, and routed within ORDER_SEARCHES path
+# searches. Larger cells take the best order only.
+ORDER_TRIES = 4
+ORDER_FINGERS = 24
+ORDER_SEARCHES = 200
+
 # empty columns that may be added to a cell, one at a time, and the places tried for each
 GROW_COLUMNS = 3
 GROW_TRIES = 4
@@ -102,6 +110,10 @@ class Effort:
     passes: int = 0       # router passes over the nets
     ripups: int = 0       # nets torn up and routed again
     searches: int = 0     # router path searches
+
+    def add(self, other: "Effort"):
+        for field in dataclasses.fields(self):
+            setattr(self, field.name, getattr(self, field.name) + getattr(other, field.name))
 
     def take(self, work: route.Work | None):
         if work is not None:
@@ -142,9 +154,42 @@ def build(spec, schematic, template: Template) -> dict:
         return describe(spec, template, width, 0, [], [], [], shapes, {}, None)
 
     signals = [port.name for port in spec.ports if port.use == "signal"]
-    ordered = place.order(schematic, template, tuple(RAILS))
-    effort = Effort()
+    tries = ORDER_TRIES if len(place.fold_all(schematic, template)) <= ORDER_FINGERS else 1
+    candidates = place.orders(schematic, template, tuple(RAILS), tries)
 
+    # The best order is built, grown where it must be. Each further one is placed once, ungrown,
+    # while the layout so far has in-cell met1, and is kept if it takes fewer sites, then fewer
+    # met1 tracks, then less met1.
+    effort = Effort()
+    result, grown = grow(spec, template, schematic, ports, signals, candidates[0], effort)
+    best = ((result.placement.width, *met1_use(result.routed)), 1, result, grown)
+    for number, ordered in enumerate(candidates[1:], start=2):
+        if not best[2].routed.met1_tracks:
+            break
+        own = Effort()
+        placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, ordered=ordered)
+        other = attempt(spec, template, placement, signals, own, ORDER_SEARCHES)
+        effort.add(own)
+        if other.routed is not None:
+            key = (other.placement.width, *met1_use(other.routed))
+            if key < best[0]:
+                best = (key, number, other, [])
+
+    _, number, result, grown = best
+    placement = result.placement
+    shapes = result.shapes + rails(placement.width) + wells(template, placement.width, spec.cls) + result.routed.shapes
+    if result.contacts:
+        shapes.append(rect("npc", 0, template.npc_band[0], placement.width, template.npc_band[1]))
+    search = {"states": result.search.expansions, "bound_reached": result.search.bound_reached,
+              "assignments": len(result.search.assignments), "tried": result.tried, "grown": grown or None,
+              "order": number, "orders": len(candidates), "effort": effort.to_json()}
+    return describe(spec, template, placement.width, placement.columns, placement.strips, placement.stacks,
+                    result.contacts, shapes, result.routed.pins, result.routed, search)
+
+
+def grow(spec, template: Template, schematic, ports, signals, ordered, effort: Effort):
+    """Place and route one order, grown by empty columns where it must be; the routed attempt and
+    where it grew."""
     def placed(gaps):
         placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, gaps=gaps, ordered=ordered)
         return attempt(spec, template, placement, signals, effort)
@@ -176,16 +221,7 @@ def build(spec, schematic, template: Template) -> dict:
         grown.append({"after_gate": best[0], "reason": result.failure})
         gaps = tuple(sorted(gaps + (best[0],)))
         result = best[1]
-
-    placement = result.placement
-    shapes = result.shapes + rails(placement.width) + wells(template, placement.width, spec.cls) + result.routed.shapes
-    if result.contacts:
-        shapes.append(rect("npc", 0, template.npc_band[0], placement.width, template.npc_band[1]))
-    search = {"states": result.search.expansions, "bound_reached": result.search.bound_reached,
-              "assignments": len(result.search.assignments), "tried": result.tried, "grown": grown or None,
-              "effort": effort.to_json()}
-    return describe(spec, template, placement.width, placement.columns, placement.strips, placement.stacks,
-                    result.contacts, shapes, result.routed.pins, result.routed, search)
+    return result, grown
 
 
 def boundaries(columns: int, gaps: tuple[int, ...], stuck) -> list[int]:
@@ -207,8 +243,11 @@ def progress(tried: Attempt) -> tuple:
             place.own_column(stuck[0], tried.placement.gaps) if stuck else 0)
 
 
-def attempt(spec, template: Template, placement: place.Placement, signals: list[str], effort: Effort) -> Attempt:
-    """Contacts, pins and routes for one placement: the cheapest assignment that routes."""
+def attempt(spec, template: Template, placement: place.Placement, signals: list[str], effort: Effort,
+            bound: int | None = None) -> Attempt:
+    """Contacts, pins and routes for one placement: the cheapest assignment that routes, within a
+    bound of path searches (BUILD_SEARCHES unless given)."""
+    bound = BUILD_SEARCHES if bound is None else bound
     result = Attempt(placement, effort)
     search = place.assign(template, placement)
     result.search = search
@@ -247,8 +286,8 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
             failures.append(str(error))
             continue
         for pins in choices:
-            if effort.searches >= BUILD_SEARCHES:
-                result.failure = (f"the build used up its bound of {BUILD_SEARCHES} router path searches"
+            if effort.searches >= bound:
+                result.failure = (f"the build used up its bound of {bound} router path searches"
                                   + (f" ({failures[-1]})" if failures else ""))
                 result.bounded = True
                 return result

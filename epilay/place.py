@@ -133,8 +133,14 @@ def fold_all(schematic, template: Template) -> list:
 
 def order(schematic, template: Template, rails=()):
     """Euler strips of a cell, or none for a cell without devices; rails names the nets that drop to a rail."""
+    return orders(schematic, template, rails, 1)[0]
+
+
+def orders(schematic, template: Template, rails=(), count: int = 1) -> list:
+    """Up to count of the best Euler orders of a cell, best first; one empty order for a cell
+    without devices."""
     fingers = fold_all(schematic, template)
-    return euler.order(fingers, rails) if fingers else ([], 0)
+    return euler.orders(fingers, rails, count) if fingers else [([], 0)]
 
 
 def spread(strips, gaps: tuple[int, ...] = ()) -> list:

@@ -334,7 +334,7 @@ def test_routing_cost_by_hand():
 def test_cheaper_routing_order_is_kept(first):
     # both pMOS orders line up A and B with the nMOS row in two columns; only their routing differs
     tops = [MIDDLE, ENDS] if first == "MIDDLE" else [ENDS, MIDDLE]
-    rank, top, columns_top, bottom, columns_bottom = euler._search(tops, [BOTTOM], ("VGND", "VPWR"))
+    rank, top, columns_top, bottom, columns_bottom = euler._search(tops, [BOTTOM], ("VGND", "VPWR"))[0]
     kept = "ENDS" if euler._key(top) == euler._key(ENDS) else "MIDDLE"
     print(f"euler: pMOS orders given {first} first: kept {kept}, rank {rank}")
     assert euler._key(top) == euler._key(ENDS)
@@ -358,3 +358,18 @@ def test_crowded_counts_walls_in_both_rows():
     assert euler.crowded(strips("AB", "AB")) == 0
     print("euler: a one-column run between gates of other nets in both rows is crowded; "
           "a neighbour in one row, a longer run or the cell edge leaves room")
+
+
+def test_orders_are_distinct_and_best_first():
+    found = euler.orders(XOR, (), 4)
+    strips, columns = order(XOR)
+    assert euler._drawing(*found[0]) == euler._drawing(strips, columns)
+    drawings = [euler._drawing(*item) for item in found]
+    mirrors = [euler._drawing(*item, mirrored=True) for item in found]
+    for index, drawing in enumerate(drawings):
+        assert drawing not in drawings[:index] and drawing not in mirrors[:index]
+    for item in found:
+        check_layout(XOR, *item)
+    print(f"euler: static XOR gives {len(found)} distinct orders, the first the one order() takes; "
+          f"columns {[item[1] for item in found]}")
+    assert len(found) == 4
