@@ -9,8 +9,8 @@ failing case, its severity, its fix and the test or run that covers it.
 
 Only the first part of the plan is built so far. It consists of the generator
 with the cells inv_1, gdi_and2_1 and tap_1, the rule table and its reader, the
-netlist reader, folding, Euler ordering, the template with its check, and the
-level check of restored pass nodes at tt and ss. A finding whose fix lies in a
+netlist reader, folding, Euler ordering, the negotiated router, the template
+with its check, and the level check of restored pass nodes at tt and ss. A finding whose fix lies in a
 later part has no test yet. Its row names the entry
 in ``signoff/pending`` that stays open until that part is built, and you can
 see the open entries at the end of a ``make check`` run.
@@ -339,7 +339,8 @@ generator works. They are kept with the same columns.
        XOR's input A took li1 track 5 across six columns and walled in AN.
      - a legal netlist fails to route
      - After a failure the failed net is routed alone, and the grid places
-       it needs cost more for every net in the next attempt.
+       it needs cost more for every net in the next attempt. This fix is
+       replaced by the negotiated router of S3 below.
      - ``tests/test_route.py`` (``test_walled_net_is_reported_by_name``) and
        ``tests/test_cases.py``. The cases that still fail in routing are
        listed there.
@@ -401,8 +402,9 @@ the circuits work, and each is kept with the same columns.
      - met1 steps cost more (a vertical step 5000, a horizontal one 2000,
        a via 2500, against 370 and 480 on li1). Once a contact and pin choice
        routes, up to four more are routed and the one whose met1 touches the
-       fewest tracks, then covers the least area, is kept. gdi_and2_1 now
-       touches four tracks.
+       fewest tracks, then covers the least area, is kept. gdi_and2_1
+       touched four tracks with the first router and touches five since S3
+       and S6 below.
      - The ``met1_tracks`` entry of each layout description, and the
        routed block once it exists (``epilay:routed``).
    * - G3 Keeper length
@@ -423,3 +425,124 @@ the circuits work, and each is kept with the same columns.
        the same file and matches gdi_and2_1.
      - ``tests/test_netlist.py`` (the parameter tests) and sign-off lvs on
        gdi_and2_1.
+
+Ordering and routing at scale findings
+--------------------------------------
+
+Building inverter and buffer chains of mixed drive from 14 to 53 fingers, a
+NAND whose fingers interleave before a large inverter, two large inverters in
+one cell and a 28-transistor mirror full adder showed six more failures. They
+came from failed or slow builds of these cases and of the earlier ones, and
+each fix changes how the generator works. They are kept with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 Gate nets split by the order
+     - The ordering ranked orders by matched gates, columns and shared
+       boundaries only, so among equal orders it kept one that split a large
+       stage's gate net: in buf_1_2_4_12 the ten and twelve N3 fingers stood
+       in two runs with N1 and N2 between them, and in inv2_8 B stood in three
+       runs. A split gate net takes a contact and a wire per run, over the
+       others.
+     - a cell grows or fails to route
+     - A strip grows with the last finger's gate first. Orders are then
+       ranked by routing cost after columns: each net's span, one cost per
+       extra run of a gate net, and a net contacted in both rows with no
+       common column. Of each mirror pair the order listed first is kept,
+       and the row listed again in the leader's gate order keeps its first
+       list too, so that the grouped order is scored at all.
+     - ``tests/test_euler.py`` (``test_chain_keeps_each_gate_net_in_one_run``,
+       ``test_routing_cost_by_hand`` and
+       ``test_cheaper_routing_order_is_kept`` with the two orders given
+       both ways), and the layout cases in ``make cases``.
+   * - S2 Crowded gates
+     - A gate of one column between gates of other nets in both rows has no
+       poly contact beside it, and two side by side cannot both take one on
+       the gate line. The mirror adder's order has six such gates in a row,
+       and one more column did not help.
+     - a cell fails to build
+     - The ordering counts one more column for every two crowded gates. The
+       cell may grow by up to three columns, one at a time, each next to the
+       run the contact search stuck at, keeping the one that got furthest.
+       The place of a column is measured from both ends of the stuck run; it
+       had been measured one column to the right of the run's end.
+     - ``tests/test_euler.py`` (``test_crowded_counts_walls_in_both_rows``),
+       ``tests/test_place.py`` (``test_spread_takes_several_gaps`` and
+       ``test_boundaries_skip_columns_already_added``).
+   * - S3 The router repeated whole attempts
+     - After a failed net the router routed every net again, up to twelve
+       times per contact and pin choice, and an unroutable choice cost all
+       twelve. nand4_2, xor2_1 and mux2_1 failed in routing at every size
+       tried.
+     - a legal netlist fails to route, and failing builds are slow
+     - Each net is first routed alone, a quick test that names a net that
+       cannot be joined at all. Then the nets are routed in passes: each
+       net takes a path clear of the others where one exists, and may come
+       too close to them at a cost where none does; the nets that came too
+       close are torn up and routed again, with that cost doubled and the
+       places where they met dearer for good. A run ends after ten passes,
+       or after three that bring no fewer clashes. nand4_2, xor2_1 and
+       mux2_1 now build and pass sign-off.
+     - ``tests/test_route.py`` (the walled net, the crossing nets that part
+       in a later pass, the pass bound, stalled passes just past and within
+       the bound, and a build that reaches the bound and leaves no view), and
+       ``tests/test_cases.py``.
+   * - S4 The contact search on long runs
+     - A state of the contact search held the option indices of its last
+       two runs, so each of the 124 contacts of a 16-gate run was a state of
+       its own. In buf_1_3_8_16 every full assignment cost a lost crossing,
+       all the partial ones that cost nothing came first, and the search
+       stopped at its bound of 20000 states with none.
+     - a cell fails to build
+     - A state holds what the last two choices rule out in the next two
+       runs instead, so choices that leave the same state merge, and two
+       options whose bounding boxes are further apart than the widest
+       spacing are taken to fit without a test. The chain needs 361 states.
+     - ``tests/test_place.py`` (``test_alike_contacts_merge_into_one_state``
+       and the bound tests), and ``tests/test_layout.py``
+       (``test_work_counts_of_two_cells``).
+   * - S5 Work that follows failures
+     - Build time followed the contact choices that failed to route, not
+       the finger count, and the clearance test looked at every shape of a
+       layer. Built with the generator as it was before these fixes, and2_4
+       (20 fingers) took 7.7 s and fa_mirror_1 (28 fingers) 18 s to fail,
+       while buf_16 (38 fingers) took 2.8 s.
+     - slow builds and a slow CI
+     - A build stops once it has started 2500 router path searches
+       (``BUILD_SEARCHES``). The board sorts its shapes into bins of two
+       sites, and paths are A* searches towards the bounding box of their
+       targets. The build prints its work by count.
+     - ``tests/test_layout.py`` (``test_work_counts_of_two_cells`` for
+       gdi_and2_1 and buf_1_2_4_12, and ``test_build_search_bound`` at a
+       bound of 0, which fails, and 1, which builds).
+   * - S6 In-cell met1 after S3
+     - With the negotiated router gdi_and2_1 took met1 on all seven tracks
+       in its best order, against four with the first router.
+     - the routed block loses access and tracks
+     - A cell of up to 24 fingers is also placed from its next three
+       orders, once each, ungrown and within 200 path searches, and the
+       layout with the fewest sites, then met1 tracks, then met1 area is
+       kept. gdi_and2_1 touches five tracks. This is not back at four, and
+       the routed block will show whether it matters.
+     - ``tests/test_euler.py`` (``test_orders_are_distinct_and_best_first``),
+       ``tests/test_layout.py`` (``test_work_counts_of_two_cells``, which
+       prints the order kept), and the ``met1_tracks`` entry of each layout
+       description.
+
+The mirror full adder fa_mirror_1 stays a listed miss in
+``tests/test_cases.py``. Its order puts six nets across the middle of the
+cell, and the poly contacts of the gates beside SUM and COUT close their
+columns to li1, so both outputs cross the band on met1 from row to row. Those
+met1 walls block the horizontal met1 that the other nets need. Every contact
+and pin choice that the build tries ends with nets still too close, at 16
+sites and with up to three more columns, until the bound of path searches
+stops it. The GDI full adders of the library are smaller, but they are
+the next test of this router.
+

@@ -53,13 +53,23 @@ You can build cells from another library file and folder with `epilay --library 
 
 Every gate is contacted between the rows, on li1 track 3 or 4. A gate with a free side (the cell edge, an empty column, or a neighbour that does not reach the band at that height) takes its contact in the contact column beside it, with a poly strap. Any other gate takes its contact on the gate line itself, and a short li1 bridge joins it to the contact column on one side. Such a contact closes both flanking columns to li1 at its height, so the two gates beside it cannot have one, and a net that crosses the band there goes over on met1. Diffusion contacts are packed away from the band and grown only towards the outer tracks, so that they clear a contact beside them.
 
-The search takes the gate runs from left to right and lists assignments in order of cost: a gate-line contact, the upper track and an upright li1 pad each cost more, and so does a net that loses its last column in which both rows contact it. It is bounded by a count of states (`CONTACT_SEARCH` in `epilay/place.py`). Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router makes the places that a failed net needs dearer for the next attempt, and fails with the net named when its attempts run out. It prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes, up to four more (`MET1_TRIES` in `epilay/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
+The search takes the gate runs from left to right and lists assignments in order of cost: a gate-line contact, the upper track and an upright li1 pad each cost more, and so does a net that loses its last column in which both rows contact it. What a partial assignment leaves for the runs still to come is known by the options of the next two runs that its last two choices rule out, the crossing columns still open and the nets that lost theirs; choices that leave the same state are alike for the rest of the search, and only the cheapest two of each state go on. In a long run every contact far from its ends leaves the same state: in the `make cases` run of this change the 53-finger chain buf_1_3_8_16 needed 361 states, where the search had stopped at its bound of 20000 with none before. The search is bounded by a count of states (`CONTACT_SEARCH` in `epilay/place.py`).
 
-When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted, and the build prints where and why. The column goes inside a strip where it must, and the diffusion runs on across it. The build prints, for each cell, the states the search used, the contact and pin choices it tried and the routing attempts. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
+Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router (`epilay/route.py`) first routes each net alone on the fixed shapes, a quick test that fails at once, with the net named, when a net cannot be joined at all. Then it routes the nets in passes. In the first pass each net takes a path clear of the nets before it where one exists; where none does, it may come too close to their wires at a cost per step. After each pass the nets that came too close are torn up and routed again in the next pass, with that cost doubled and the grid places where they met dearer for good. A routing run ends when no two nets meet, after `ROUTER_PASSES` passes, or once `STALLED_PASSES` passes in a row bring no fewer clashes. Paths are A* searches over the grid, with the board's shapes sorted into bins so that a clearance test looks only at its neighbourhood.
+
+The router prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes with in-cell met1, up to four more (`MET1_TRIES` in `epilay/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
+
+When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted or from the middle, and the build prints where and why. It grows one column at a time, up to three (`GROW_COLUMNS`), keeping at each step the column that got furthest. The column goes inside a strip where it must, and the diffusion runs on across it. A build stops once it has started `BUILD_SEARCHES` router path searches, and says so.
+
+Each build prints, for each cell, the order it kept, the states the contact search used, the contact and pin choices it tried (and how many the quick test refused), the router passes, the nets torn up and the path searches. All of these are counts, and a test holds two fixed cells to theirs, so that a change that multiplies the work shows. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
 
 ### Ordering
 
-Each row is covered by the fewest Euler trails per threshold type first. Where a gate that both rows share cannot stand in one column with those trails, up to two more trails per row are tried (`EXTRA_TRAILS` in `epilay/euler.py`), each costing a diffusion break, and the order with the most shared gates in one column is kept, then the one with the fewest columns.
+Each row is covered by the fewest Euler trails per threshold type first. Where a gate that both rows share cannot stand in one column with those trails, up to two more trails per row are tried (`EXTRA_TRAILS` in `epilay/euler.py`), each costing a diffusion break. A strip grows with the last finger's gate first, so that the fingers of one gate net stay together where the cover allows.
+
+Orders are ranked by the most shared gates in one column, then the fewest columns, then the least routing cost, then the most boundaries where both rows show one net. The column count adds one for every two crowded gates: a gate of one column whose neighbours both hold gates of other nets in both rows has no room for a poly contact beside it, and placement will have to add a column. The routing cost, in half columns, is the span of each net's places (its gate columns and the diffusion boundaries it stands at), a poly contact and wire for each run of columns a gate net falls into beyond the first, a crowded gate, and a net contacted in both rows with no column where both rows contact it; nets that drop to a rail count nothing. The search scores pairs of row arrangements within a count of alignment cells (`ALIGN_CELLS`), so a large cell scores fewer pairs.
+
+A cell of up to 24 fingers is also placed from its next three orders, once each and ungrown, with a small bound of path searches, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee the met1 that routing takes.
 
 ### Threshold types
 
@@ -67,4 +77,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
