@@ -47,12 +47,16 @@ def test_walled_net_is_reported_by_name():
     print(f"a walled net fails with its name after {work.searches} searches and no pass")
 
 
+def walled(grid):
+    """N at both ends of track 4, with an li1 wall of another net up column 2."""
+    x = grid.x(2)
+    return [pad("N", 0, 4, grid), pad("N", 4, 4, grid), rect("li1", x - 85, 0, x + 85, 3330, "WALL")]
+
+
 def test_blocked_li1_goes_over_met1():
     tpl = shape()
     grid = route.Grid(tpl, 4, {})
-    fixed = [pad("N", 0, 4, grid), pad("N", 4, 4, grid)]
-    x = grid.x(2)
-    fixed.append(rect("li1", x - 85, 0, x + 85, 3330, "WALL"))
+    fixed = walled(grid)
     routed = route.route(tpl, 4, fixed, ["N", "WALL"], {}, {})
     assert any(s.layer == "met1" and s.net == "N" for s in routed.shapes)
     assert any(s.layer == "mcon" and s.net == "N" for s in routed.shapes)
@@ -72,9 +76,7 @@ def test_rail_net_drops_to_its_rail():
 def test_met1_keeps_clear_of_an_access_pad():
     tpl = shape()
     grid = route.Grid(tpl, 4, {})
-    fixed = [pad("N", 0, 4, grid), pad("N", 4, 4, grid)]
-    x = grid.x(2)
-    fixed.append(rect("li1", x - 85, 0, x + 85, 3330, "WALL"))
+    fixed = walled(grid)
 
     # without a pin, N crosses the wall on met1 along track 4; a pin of P at (2, 4) closes that way
     free = route.route(tpl, 4, fixed, ["N", "WALL"], {}, {})
