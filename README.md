@@ -59,7 +59,7 @@ Pins are then fixed on li1 track crossings of their nets before routing, and the
 
 The router prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes with in-cell met1, up to four more (`MET1_TRIES` in `epilay/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
 
-When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted or from the middle, and the build prints where and why. It grows one column at a time, up to three (`GROW_COLUMNS`), keeping at each step the column that got furthest. The column goes inside a strip where it must, and the diffusion runs on across it. A build stops once it has started `BUILD_SEARCHES` router path searches, and says so.
+When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted or from the middle, and the build prints where and why. It grows one column at a time, up to three (`GROW_COLUMNS`), keeping at each step the column that got furthest. The column goes inside a strip where it must, and the diffusion runs on across it. A build tries no further contact and pin choice once it has used `BUILD_SEARCHES` router path searches, and says so.
 
 Each build prints, for each cell, the order it kept, the states the contact search used, the contact and pin choices it tried (and how many the quick test refused), the router passes, the nets torn up and the path searches. All of these are counts, and a test holds two fixed cells to theirs, so that a change that multiplies the work shows. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
 
