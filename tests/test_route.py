@@ -158,13 +158,17 @@ def test_pass_bound_names_the_nets(monkeypatch):
     print(f"crossing nets with one pass allowed: {caught.value}")
 
 
-def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
-    # leave stale views where the build writes
-    stale = [tmp_path / "layout" / "gdi_and2_1.json", tmp_path / "gds" / "gdi_and2_1.gds",
-             tmp_path / "lef" / "gdi_and2_1.lef"]
+def stale_views(folder):
+    """Stale views of gdi_and2_1 where the build writes, to be removed by a failed build."""
+    stale = [folder / "layout" / "gdi_and2_1.json", folder / "gds" / "gdi_and2_1.gds", folder / "lef" / "gdi_and2_1.lef"]
     for path in stale:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale\n")
+    return stale
+
+
+def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
+    stale = stale_views(tmp_path)
 
     # Y can never be joined
     real_connect = route.connect
@@ -183,11 +187,7 @@ def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path
 
 def test_pass_bound_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
     # no net finds a path clear of the others, meeting is all but free, and there is no second pass
-    stale = [tmp_path / "layout" / "gdi_and2_1.json", tmp_path / "gds" / "gdi_and2_1.gds",
-             tmp_path / "lef" / "gdi_and2_1.lef"]
-    for path in stale:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("stale\n")
+    stale = stale_views(tmp_path)
     no_clear_path_for(monkeypatch)
     monkeypatch.setattr(route, "PRESENT_STEP", 1)
     monkeypatch.setattr(route, "ROUTER_PASSES", 1)
