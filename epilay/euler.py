@@ -558,21 +558,25 @@ def orders(fingers: list[Finger], rails=(), count: int = 1) -> list[tuple[list[S
             group = [finger for finger in ordered if finger.row == row and finger.vt == vt]
             covers[row] += trails(group)
 
-    # Start from the fewest trails. A shared gate that cannot line up with them is worth a
-    # diffusion break, so allow a few more trails while that buys a matched column.
+    # Start from the fewest trails, and allow a few more: a diffusion break may line up a shared
+    # gate, or keep a net's places together where one long trail would scatter them, as in a
+    # folded series stack.
     row_fingers = {row: [finger for finger in ordered if finger.row == row] for row in ROWS}
-    gates = {row: [finger.gate for finger in row_fingers[row]] for row in ROWS}
-    shared = sum(min(gates["n"].count(gate), gates["p"].count(gate)) for gate in set(gates["n"]))
     ranked = []
     for extra in range(EXTRA_TRAILS + 1):
         need = {row: len(covers[row]) + extra for row in ROWS}
         found = _pair(row_fingers, covers, need, rails)
         ranked += [(item, extra, index) for index, item in enumerate(found)]
-        if found[0][0][0] == shared:
-            break
 
-    # best rank first; a tie goes to fewer trails, then to the order scored first
+    # Best rank first; a tie goes to fewer trails, then to the order scored first. The best order
+    # of each count of trails comes before the rest, as the rank's estimate of the columns that
+    # crowded gates will add may be wrong either way.
     ranked.sort(key=lambda entry: (tuple(-value for value in entry[0][0]), entry[1], entry[2]))
+    leaders = {}
+    for entry in ranked:
+        leaders.setdefault(entry[1], entry)
+    ranked = [entry for entry in ranked if leaders[entry[1]] is entry] + [
+        entry for entry in ranked if leaders[entry[1]] is not entry]
     result, seen = [], set()
     for (_, top, columns_top, bottom, columns_bottom), _, _ in ranked:
         strips = _strips("n", bottom, columns_bottom) + _strips("p", top, columns_top)

@@ -21,6 +21,10 @@ class LayoutError(Exception):
     pass
 
 
+class SearchBoundError(LayoutError):
+    """The build used up its bound of router path searches."""
+
+
 def rails(width: int) -> list[Shape]:
     half = RAIL_WIDTH // 2
     return [rect("met1", 0, -half, width, half, "VGND"), rect("met1", 0, HEIGHT - half, width, HEIGHT + half, "VPWR")]
@@ -82,12 +86,11 @@ def tap_shapes(template: Template, width: int) -> list[Shape]:
 
 
 # Cells of up to ORDER_FINGERS fingers are also placed from their next best orders, up to
-# ORDER_TRIES orders in all, as the ordering's estimate of wiring does not foresee the met1 that
-# routing takes. Each further order is placed once, ungrown, and routed within ORDER_SEARCHES path
-# searches. Larger cells take the best order only.
+# ORDER_TRIES orders in all, as the ordering's estimate of wiring does not foresee all that routing
+# takes. Each further order is placed once, ungrown, and the layout with the fewest sites, then
+# the fewest met1 tracks, is kept. Larger cells take the best order only.
 ORDER_TRIES = 4
-ORDER_FINGERS = 24
-ORDER_SEARCHES = 200
+ORDER_FINGERS = 32
 
 # empty columns that may be added to a cell, one at a time, and the places tried for each
 GROW_COLUMNS = 3
@@ -97,9 +100,24 @@ GROW_TRIES = 4
 # too, and the one that leaves the most met1 to the block router is kept.
 MET1_TRIES = 4
 
-# Router path searches that one build may start, over all its placements: no further contact and
-# pin choice is routed once they are used up.
-BUILD_SEARCHES = 2500
+# Router path searches that one build may start, over all its placements, by the cell's size:
+# SEARCHES_PER_FINGER for each finger, and never fewer than BUILD_SEARCHES_LEAST. No further
+# contact and pin choice is routed once they are used up, and the build fails with the nets that
+# still came too close.
+SEARCHES_PER_FINGER = 100
+BUILD_SEARCHES_LEAST = 2500
+
+# Each placement may use a share of that bound: the best order's first placement a half, each
+# further order's an eighth and each grown one a quarter. A placement that uses its share up
+# without a route is congested, and the cell grows where its clashes were.
+FIRST_SHARE = 2
+ORDER_SHARE = 8
+GROW_SHARE = 4
+
+
+def search_bound(fingers: int) -> int:
+    """Router path searches that a build of a cell of this many fingers may start."""
+    return max(BUILD_SEARCHES_LEAST, SEARCHES_PER_FINGER * fingers)
 
 
 @dataclasses.dataclass
@@ -140,7 +158,9 @@ class Attempt:
     routed: route.Routed | None = None
     tried: int = 0
     failure: str = ""
-    bounded: bool = False     # stopped by the build's bound of path searches
+    exhausted: bool = False   # stopped by the build's bound of path searches
+    clashes: int | None = None                  # fewest clashing steps left by a routed choice
+    congestion: dict = dataclasses.field(default_factory=dict)   # clashing steps per grid column, summed
 
 
 def build(spec, schematic, template: Template) -> dict:
@@ -154,26 +174,68 @@ def build(spec, schematic, template: Template) -> dict:
         return describe(spec, template, width, 0, [], [], [], shapes, {}, None)
 
     signals = [port.name for port in spec.ports if port.use == "signal"]
-    tries = ORDER_TRIES if len(place.fold_all(schematic, template)) <= ORDER_FINGERS else 1
+    fingers = len(place.fold_all(schematic, template))
+    bound = search_bound(fingers)
+    tries = ORDER_TRIES if fingers <= ORDER_FINGERS else 1
     candidates = place.orders(schematic, template, tuple(RAILS), tries)
-
-    # The best order is built, grown where it must be. Each further one is placed once, ungrown,
-    # while the layout so far has in-cell met1, and is kept if it takes fewer sites, then fewer
-    # met1 tracks, then less met1.
     effort = Effort()
-    result, grown = grow(spec, template, schematic, ports, signals, candidates[0], effort)
-    best = ((result.placement.width, *met1_use(result.routed)), 1, result, grown)
-    for number, ordered in enumerate(candidates[1:], start=2):
-        if not best[2].routed.met1_tracks:
+
+    def placed(number: int, gaps: tuple[int, ...], share: int) -> Attempt:
+        placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, gaps=gaps,
+                                     ordered=candidates[number - 1])
+        return attempt(spec, template, placement, signals, effort, min(bound, effort.searches + bound // share),
+                       bound)
+
+    def exhausted(tried: Attempt) -> LayoutError:
+        return SearchBoundError(f"{spec.name}: {tried.failure}; {effort_text(effort.to_json())}")
+
+    # Each order is placed once, ungrown, the best first: the layout with the fewest sites, then
+    # the fewest met1 tracks, then the least met1, is kept. Further orders are placed while the
+    # layout so far has in-cell met1, or while one of them has fewer columns.
+    first = placed(1, (), FIRST_SHARE)
+    if first.exhausted:
+        raise exhausted(first)
+    tried = [(1, first)]
+    best = ((first.placement.width, *met1_use(first.routed)), 1, first, []) if first.routed else None
+    for number in range(2, len(candidates) + 1):
+        if best is not None and not best[2].routed.met1_tracks and all(
+                columns >= best[2].placement.columns for _, columns in candidates[number - 1:]):
             break
-        own = Effort()
-        placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, ordered=ordered)
-        other = attempt(spec, template, placement, signals, own, ORDER_SEARCHES)
-        effort.add(own)
+        other = placed(number, (), ORDER_SHARE)
+        if other.exhausted and best is None:
+            raise exhausted(other)
+        if other.exhausted:
+            break
+        tried.append((number, other))
         if other.routed is not None:
             key = (other.placement.width, *met1_use(other.routed))
-            if key < best[0]:
+            if best is None or key < best[0]:
                 best = (key, number, other, [])
+
+    # Orders that did not route as they stand grow, the best first, each by no more columns than
+    # keep it narrower than the layout so far. With no layout yet, the best order's failure is told.
+    failure = None
+    for number, unrouted in tried:
+        if unrouted.routed is not None:
+            continue
+        room = GROW_COLUMNS
+        if best is not None:
+            room = min(room, best[2].placement.columns - unrouted.placement.columns - 1)
+        if room <= 0:
+            continue
+        try:
+            result, grown = grow(spec, candidates[number - 1], unrouted,
+                                 lambda gaps, number=number: placed(number, gaps, GROW_SHARE), exhausted, room)
+        except SearchBoundError:
+            if best is None:
+                raise
+            break
+        except LayoutError as error:
+            failure = failure or error
+            continue
+        best = (None, number, result, grown)
+    if best is None:
+        raise failure
 
     _, number, result, grown = best
     placement = result.placement
@@ -182,35 +244,37 @@ def build(spec, schematic, template: Template) -> dict:
         shapes.append(rect("npc", 0, template.npc_band[0], placement.width, template.npc_band[1]))
     search = {"states": result.search.expansions, "bound_reached": result.search.bound_reached,
               "assignments": len(result.search.assignments), "tried": result.tried, "grown": grown or None,
-              "order": number, "orders": len(candidates), "effort": effort.to_json()}
+              "order": number, "orders": len(candidates), "bound": bound, "effort": effort.to_json()}
     return describe(spec, template, placement.width, placement.columns, placement.strips, placement.stacks,
                     result.contacts, shapes, result.routed.pins, result.routed, search)
 
 
-def grow(spec, template: Template, schematic, ports, signals, ordered, effort: Effort):
-    """Place and route one order, grown by empty columns where it must be; the routed attempt and
-    where it grew."""
-    def placed(gaps):
-        placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, gaps=gaps, ordered=ordered)
-        return attempt(spec, template, placement, signals, effort)
+def grow(spec, ordered, result: Attempt, placed, exhausted, room: int = GROW_COLUMNS):
+    """Grow an order that did not route by empty columns, one at a time, up to room of them; the
+    routed attempt and where it grew.
 
-    # Grow by one empty column at a time, next to the run that could not be contacted or from the
-    # middle, keeping the column that got furthest, up to GROW_COLUMNS columns.
-    result, gaps, grown = placed(()), (), []
+    The column goes next to the run that could not be contacted, or, where contacts were found
+    but the nets still came too close, where the router's clashes were thickest. Of GROW_TRIES
+    places, the one that got furthest is kept. Running out of the build's path searches ends it.
+    """
+    effort = result.effort
+    gaps, grown = (), []
     while result.routed is None:
-        if result.bounded or (result.search is not None and result.search.bound_reached
-                              and not result.search.assignments):
+        if result.search is not None and result.search.bound_reached and not result.search.assignments:
             raise LayoutError(f"{spec.name}: {result.failure}; {effort_text(effort.to_json())}")
-        if len(gaps) == GROW_COLUMNS:
-            raise LayoutError(f"{spec.name}: {result.failure}; {GROW_COLUMNS} more columns did not help "
+        if len(gaps) == room:
+            raise LayoutError(f"{spec.name}: {result.failure}; {room} more column(s) did not help "
                               f"(added after gate columns {list(gaps)}); {effort_text(effort.to_json())}")
-        stuck = result.search.stuck if result.search else None
-        tried = boundaries(ordered[1], gaps, [place.own_column(gate, gaps) for gate in stuck] if stuck else None)
+        if result.search is not None and result.search.assignments:
+            tried = congested(ordered[1], gaps, result.congestion)
+        else:
+            stuck = result.search.stuck if result.search else None
+            tried = boundaries(ordered[1], gaps, [place.own_column(gate, gaps) for gate in stuck] if stuck else None)
         best = None
         for boundary in tried[:GROW_TRIES]:
             wider = placed(tuple(sorted(gaps + (boundary,))))
-            if wider.bounded:
-                raise LayoutError(f"{spec.name}: {wider.failure}; {effort_text(effort.to_json())}")
+            if wider.exhausted:
+                raise exhausted(wider)
             if wider.routed is not None or best is None or progress(wider) > progress(best[1]):
                 best = (boundary, wider)
             if wider.routed is not None:
@@ -236,18 +300,43 @@ def boundaries(columns: int, gaps: tuple[int, ...], stuck) -> list[int]:
     return sorted(inner, key=lambda gate: (abs(gate - middle), gate))
 
 
+def congested(columns: int, gaps: tuple[int, ...], congestion: dict[int, int]) -> list[int]:
+    """Gate columns of the order after which one more empty column may go, where the router's
+    clashes were thickest first, then from the middle; all in the order's own numbering.
+
+    Congestion counts clashing steps per contact column of the placement as it stands, whose
+    contact column k lies right of its gate column k; a new column after the order's gate g
+    widens the contact column right of g.
+    """
+    score: dict[int, int] = {}
+    for column, count in congestion.items():
+        gate = max((own for own in range(columns + 1) if own + sum(1 for gap in gaps if own > gap) <= column),
+                   default=0)
+        gate = min(max(gate, 1), columns - 1)
+        score[gate] = score.get(gate, 0) + count
+    inner = [gate for gate in range(1, columns) if gate not in gaps]
+    middle = columns / 2
+    return sorted(inner, key=lambda gate: (-score.get(gate, 0), abs(gate - middle), gate))
+
+
 def progress(tried: Attempt) -> tuple:
-    """How far an attempt got: an assignment to route, else the later the run the search stuck at."""
+    """How far an attempt got: a route; else contacts that routed with the fewest clashes; else
+    the later the run the contact search stuck at."""
+    if tried.routed is not None:
+        return (2, 0)
+    if tried.search is not None and tried.search.assignments:
+        return (1, -tried.clashes if tried.clashes is not None else -(1 << 30))
     stuck = tried.search.stuck if tried.search else None
-    return (bool(tried.search and tried.search.assignments),
-            place.own_column(stuck[0], tried.placement.gaps) if stuck else 0)
+    return (0, place.own_column(stuck[0], tried.placement.gaps) if stuck else 0)
 
 
 def attempt(spec, template: Template, placement: place.Placement, signals: list[str], effort: Effort,
-            bound: int | None = None) -> Attempt:
-    """Contacts, pins and routes for one placement: the cheapest assignment that routes, within a
-    bound of path searches (BUILD_SEARCHES unless given)."""
-    bound = BUILD_SEARCHES if bound is None else bound
+            bound: int, build_bound: int | None = None) -> Attempt:
+    """Contacts, pins and routes for one placement: the cheapest assignment that routes. No
+    further choice is routed once the build's path searches reach bound, which is the build's own
+    bound (build_bound, the same unless given) or this placement's share of it."""
+    build_bound = bound if build_bound is None else build_bound
+    share = bound - effort.searches
     result = Attempt(placement, effort)
     search = place.assign(template, placement)
     result.search = search
@@ -287,9 +376,12 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
             continue
         for pins in choices:
             if effort.searches >= bound:
-                result.failure = (f"the build used up its bound of {bound} router path searches"
-                                  + (f" ({failures[-1]})" if failures else ""))
-                result.bounded = True
+                if result.routed is not None:
+                    return result
+                result.exhausted = effort.searches >= build_bound
+                what = (f"the build used up its bound of {build_bound}" if result.exhausted else
+                        f"the placement used up its share of {share}")
+                result.failure = f"{what} router path searches" + (f" ({failures[-1]})" if failures else "")
                 return result
             result.tried += 1
             effort.choices += 1
@@ -302,6 +394,10 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
                 failures.append(str(error))
                 effort.take(error.work)
                 effort.refused += error.work is not None and error.work.passes == 0
+                if error.clashes is not None:
+                    result.clashes = error.clashes if result.clashes is None else min(result.clashes, error.clashes)
+                    for column, count in error.congestion.items():
+                        result.congestion[column] = result.congestion.get(column, 0) + count
                 continue
             effort.take(routed.work)
             routed.shapes = patches + routed.shapes

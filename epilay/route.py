@@ -38,9 +38,15 @@ SIGNAL_TRACKS = range(1, 8)
 
 
 class RouteError(Exception):
-    def __init__(self, message: str, work: "Work | None" = None):
+    """A net that cannot be joined, or nets that still come too close. For the latter, congestion
+    counts the clashing steps of the last pass at each grid column they touch."""
+
+    def __init__(self, message: str, work: "Work | None" = None, congestion: dict[int, int] | None = None,
+                 clashes: int | None = None):
         super().__init__(message)
         self.work = work
+        self.congestion = congestion or {}
+        self.clashes = clashes      # clashing steps of the last pass; None when no pass ran to its end
 
 
 @dataclasses.dataclass
@@ -478,6 +484,7 @@ def route(template: Template, columns: int, fixed: list[Shape], nets: list[str],
         # nets that came too close to another, and the places where they met
         clashing: set[str] = set()
         count = 0
+        congestion: dict[int, int] = {}
         for net in order:
             steps = paths[net][0]
             for index, (a, b, shapes) in enumerate(steps):
@@ -487,16 +494,18 @@ def route(template: Template, columns: int, fixed: list[Shape], nets: list[str],
                     clashing |= met | {net}
                     for node in (a, b):
                         history[node[1:]] = history.get(node[1:], 0) + HISTORY_STEP
+                        congestion[node[1]] = congestion.get(node[1], 0) + 1
         if not clashing:
             break
         pending = [net for net in order if net in clashing]
         if number == ROUTER_PASSES:
             raise RouteError(f"nets {', '.join(pending)} still come too close after {ROUTER_PASSES} router passes",
-                             work)
+                             work, congestion, count)
         least, stalled = (count, 0) if least is None or count < least else (least, stalled + 1)
         if stalled == STALLED_PASSES:
             raise RouteError(f"nets {', '.join(pending)} still come too close after {number} router passes, "
-                             f"the last {STALLED_PASSES} without fewer clashes than {least}", work)
+                             f"the last {STALLED_PASSES} without fewer clashes than {least}", work, congestion,
+                             count)
         for net in pending:
             board.tear_up(net)
             work.ripups += 1

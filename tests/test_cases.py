@@ -14,10 +14,15 @@ LIBRARY = CASES / "library.yaml"
 NAMES = list(library.load(LIBRARY))
 
 # Cases the generator cannot build yet. Each stays in the set and must still fail as listed, so that
-# the list is true; the reason is what the build printed.
+# the list is true; the reason sums up what the build printed.
 MISSES = {
-    "fa_mirror_1": "routing: SUM and COUT cross the contact band on met1 beside closed li1 columns, and six nets "
-                   "cross the middle of the cell; the router ends every choice with nets still too close",
+    "fa_mirror_1": "routing: the three inputs reach gates all over the cell and CON and SN cross it too; every "
+                   "order and every grown placement ends its choices with nets still too close, and the build "
+                   "stops at its bound of path searches",
+    "xor2_swap_1": "routing: AN and B still come too close on every contact choice, grown or not, until the "
+                   "build's bound of path searches",
+    "xor3_swap_1": "routing: the order interleaves the two stages, so that both stages' input nets cross the "
+                   "cell; every choice ends with nets still too close, grown or not, until the build's bound",
 }
 
 

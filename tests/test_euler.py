@@ -27,6 +27,14 @@ def columns_of(strips):
     return used
 
 
+def fewest_trails(fingers):
+    """The best order of the fewest strips: the rank may put an order with a further break first,
+    and the layout keeps whichever takes fewer sites, so each count of strips leads with its best."""
+    found = euler.orders(fingers, (), euler.EXTRA_TRAILS + 1)
+    least = min(len(strips) for strips, _ in found)
+    return next((strips, columns) for strips, columns in found if len(strips) == least)
+
+
 def check_layout(fingers, strips, columns):
     # every finger once, in its own row and type
     placed = [item for strip in strips for item in strip.fingers]
@@ -104,7 +112,7 @@ def test_trail_order():
         upper = [finger(f"MP{gate}", "p", gate, nets[index], nets[index + 1]) for index, gate in enumerate(gates)]
         results = []
         for lower in (long + short, short + long):
-            strips, columns = order(upper + lower)
+            strips, columns = fewest_trails(upper + lower)
             check_layout(upper + lower, strips, columns)
             used = columns_of(strips)
             place = {(row, item.gate): column for (row, column), item in used.items()}
@@ -147,7 +155,7 @@ def test_nand6():
     gates = ["A", "B", "C", "D", "E", "F"]
     fingers = [finger(f"MN{gate}", "n", gate, nets[index], nets[index + 1]) for index, gate in enumerate(gates)]
     fingers += [finger(f"MP{gate}", "p", gate, "Y", "VPWR") for gate in reversed(gates)]
-    strips, columns = order(fingers)
+    strips, columns = fewest_trails(fingers)
     check_layout(fingers, strips, columns)
     assert (columns, aligned(strips)) == (6, 6)
 
@@ -373,3 +381,29 @@ def test_orders_are_distinct_and_best_first():
     print(f"euler: static XOR gives {len(found)} distinct orders, the first the one order() takes; "
           f"columns {[item[1] for item in found]}")
     assert len(found) == 4
+
+
+def folded_nor4():
+    """A NOR4 of drive 2: four parallel nMOS and a four-high pMOS stack, each device in two fingers."""
+    nets = ["VPWR", "P1", "P2", "P3", "Y"]
+    fingers = []
+    for index, gate in enumerate("ABCD"):
+        for half in range(2):
+            fingers.append(finger(f"MN{gate}.{half}", "n", gate, "Y", "VGND"))
+            fingers.append(finger(f"MP{gate}.{half}", "p", gate, nets[index + 1], nets[index]))
+    return fingers
+
+
+def test_folded_stack_takes_a_break_that_keeps_its_inner_nets_together():
+    # One pMOS trail through all eight fingers nests the inner nets P1 to P3 around Y; two
+    # trails keep them shorter, for one column more, and rank first on their routing cost.
+    fingers = folded_nor4()
+    strips, columns = order(fingers, ("VGND", "VPWR"))
+    check_layout(fingers, strips, columns)
+    single, single_columns = fewest_trails(fingers)
+    rails = ("VGND", "VPWR")
+    print(f"euler: folded NOR4 in {columns} columns, routing cost {euler.routing_cost(strips, rails)}; "
+          f"one pMOS trail: {single_columns} columns, routing cost {euler.routing_cost(single, rails)}")
+    assert columns == single_columns + 1
+    assert len([strip for strip in strips if strip.row == "p"]) == 2
+    assert euler.routing_cost(strips, rails) < euler.routing_cost(single, rails)

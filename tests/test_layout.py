@@ -86,8 +86,8 @@ def test_failed_build_leaves_no_view(tmp_path, monkeypatch):
 # multiplies the work shows here. A change that moves these counts is judged by the sizes and the
 # sign-off of the layout cases (make cases) before the figures here are set again.
 WORK = {
-    "gdi_and2_1": (["--out"], "6 sites, 7 fingers, order 3 of 4 kept, contact search 17 states, 23 contact and "
-                   "pin choice(s) (0 refused by the quick test), 89 router pass(es), 136 rip-up(s), 841 path searches"),
+    "gdi_and2_1": (["--out"], "6 sites, 7 fingers, order 4 of 4 kept, contact search 17 states, 19 contact and "
+                   "pin choice(s) (0 refused by the quick test), 66 router pass(es), 97 rip-up(s), 634 path searches"),
     "buf_1_2_4_12": (["--library", "tests/cases/layout/library.yaml", "--schematics", "tests/cases/layout", "--out"],
                      "20 sites, 36 fingers, contact search 185 states, 5 contact and pin choice(s) "
                      "(0 refused by the quick test), 5 router pass(es), 0 rip-up(s), 370 path searches"),
@@ -106,17 +106,101 @@ def test_work_counts_of_two_cells(name, tmp_path, capsys):
     assert counts == expected
 
 
-@pytest.mark.parametrize("bound, builds", [(0, False), (1, True)])
-def test_build_search_bound(monkeypatch, tmp_path, capsys, bound, builds):
+@pytest.mark.parametrize("per_finger, builds", [(0, False), (1, True)])
+def test_build_search_bound(monkeypatch, tmp_path, capsys, per_finger, builds):
     from epilay import cli
 
-    # inv_1 routes at its first contact and pin choice; the bound is looked at before each choice
-    monkeypatch.setattr(layout, "BUILD_SEARCHES", bound)
+    # inv_1 has two fingers and routes at its first contact and pin choice; its first placement
+    # may use half of the build's bound, which is looked at before each choice
+    monkeypatch.setattr(layout, "BUILD_SEARCHES_LEAST", 0)
+    monkeypatch.setattr(layout, "SEARCHES_PER_FINGER", per_finger)
     status = cli.main(["--out", str(tmp_path), "build", "inv_1"])
     printed = capsys.readouterr()
-    print(f"inv_1 with a bound of {bound} path searches: exit {status}, "
+    print(f"inv_1 with {per_finger} path search(es) a finger: exit {status}, "
           f"{(printed.err or printed.out).strip()[:200]}")
     assert status == (0 if builds else 1)
     if not builds:
-        assert f"used up its bound of {bound} router path searches" in printed.err
+        assert "used up its bound of 0 router path searches" in printed.err
         assert not any(tmp_path.rglob("inv_1*"))
+
+
+@pytest.mark.parametrize("fingers, bound", [(24, 2500), (25, 2500), (26, 2600), (53, 5300)])
+def test_search_bound_scales_with_the_fingers(fingers, bound):
+    assert layout.search_bound(fingers) == bound
+    print(f"{fingers} fingers: a bound of {layout.search_bound(fingers)} router path searches")
+
+
+def first_placement(setting, name):
+    from epilay import place
+
+    table, shape, cells = setting
+    schematic = netlist.read(ROOT / "cells" / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max)
+    ordered = place.orders(schematic, shape, tuple(layout.RAILS), 1)[0]
+    spec = cells[name]
+    placement = place.place_rows(name, spec.cls, schematic, shape, list(spec.port_names), ordered=ordered)
+    return spec, shape, placement, [port.name for port in spec.ports if port.use == "signal"]
+
+
+def test_placement_bound_is_looked_at_before_each_choice(setting, monkeypatch):
+    from epilay import route
+
+    # gdi_and2_1's best order, ungrown, routes only after some contact and pin choices fail
+    spec, shape, placement, signals = first_placement(setting, "gdi_and2_1")
+    before = []
+    real = route.route
+
+    def counted(*arguments, **options):
+        start = effort.searches
+        routed = real(*arguments, **options)
+        before.append(start)
+        return routed
+
+    monkeypatch.setattr(route, "route", counted)
+    effort = layout.Effort()
+    layout.attempt(spec, shape, placement, signals, effort, 10 ** 6)
+    needed = before[0]
+    assert needed > 0
+    monkeypatch.setattr(route, "route", real)
+
+    # with the searches of the failed choices as its bound it stops, naming the nets that clashed
+    short = layout.attempt(spec, shape, placement, signals, layout.Effort(), needed)
+    assert short.routed is None and short.exhausted
+    assert f"used up its bound of {needed} router path searches" in short.failure
+    assert "still come too close" in short.failure
+    # one search more lets the next choice run, and it routes
+    enough = layout.attempt(spec, shape, placement, signals, layout.Effort(), needed + 1)
+    assert enough.routed is not None
+    print(f"gdi_and2_1: {needed} searches stop it ({short.failure[:120]}), {needed + 1} route it")
+
+
+@pytest.mark.parametrize("thick", [2, 5])
+def test_growth_goes_where_the_clashes_were(thick):
+    # two contact columns with unequal clashes, in both places: the thicker one is widened first
+    thin = 7 - thick
+    order = layout.congested(8, (), {thick: 9, thin: 3})
+    assert order[:2] == [thick, thin]
+    # with a column already added after gate 3, contact column 6 lies right of the order's gate 5
+    assert layout.congested(8, (3,), {6: 4})[0] == 5
+    # no clashes at all: from the middle
+    assert layout.congested(8, (), {})[0] == 4
+    print(f"clashes at columns {thick} (9) and {thin} (3): grown after gate {order[0]} first")
+
+
+@pytest.mark.parametrize("fewer", [0, 1])
+def test_growth_keeps_the_placement_with_fewer_clashes(fewer):
+    from epilay import place
+
+    def tried(clashes):
+        attempt = layout.Attempt(placement=None, effort=layout.Effort(), clashes=clashes)
+        attempt.search = place.Search([["an assignment"]], 1, False, None)
+        return attempt
+
+    pair = [tried(12), tried(12)]
+    pair[fewer].clashes = 4
+    best = max(pair, key=layout.progress)
+    assert best is pair[fewer]
+    # contacts that route at all beat a contact search that found none
+    stuck = layout.Attempt(placement=None, effort=layout.Effort())
+    stuck.search = place.Search([], 10, False, None)
+    assert layout.progress(pair[1 - fewer]) > layout.progress(stuck)
+    print(f"of 4 and 12 clashes (the 4 listed {'second' if fewer else 'first'}), the 4 is kept")

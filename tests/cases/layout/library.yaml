@@ -416,3 +416,100 @@ cells:
     drive: 1
     kit: sky130_fd_sc_hd__fa_1
     pass: []
+
+  # dense cells
+  xor2_pairs_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor2_1
+    pass: []
+
+  xor3_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B^C"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor3_1
+    pass: []
+
+  nor4_2:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: D, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A|B|C|D)"}
+    drive: 2
+    kit: sky130_fd_sc_hd__nor4_2
+    pass: []
+
+  aoi22_2:
+    class: logic
+    ports:
+      - {name: A1, direction: input, use: signal}
+      - {name: A2, direction: input, use: signal}
+      - {name: B1, direction: input, use: signal}
+      - {name: B2, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!((A1&A2)|(B1&B2))"}
+    drive: 2
+    kit: sky130_fd_sc_hd__a22oi_2
+    pass: []
+
+  xor2_swap_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor2_1
+    pass: []
+
+  xor3_swap_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B^C"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor3_1
+    pass: []

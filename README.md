@@ -59,17 +59,19 @@ Pins are then fixed on li1 track crossings of their nets before routing, and the
 
 The router prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes with in-cell met1, up to four more (`MET1_TRIES` in `epilay/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
 
-When no assignment exists, or none of the first few routes, the cell grows by one empty gate column, next to the run that could not be contacted or from the middle, and the build prints where and why. It grows one column at a time, up to three (`GROW_COLUMNS`), keeping at each step the column that got furthest. The column goes inside a strip where it must, and the diffusion runs on across it. A build tries no further contact and pin choice once it has used `BUILD_SEARCHES` router path searches, and says so.
+When no order routes as it stands, the best order grows by one empty gate column, and the build prints where and why. Where no contact assignment exists, the column goes next to the run that could not be contacted. Where assignments exist but every one routed ends with nets too close, the router's clashes of the last pass are counted per grid column, and the column goes where they were thickest, else from the middle. The cell grows one column at a time, up to three (`GROW_COLUMNS`), keeping at each step the placement that got furthest: one that routes, else the one with the fewest clashes, else the one whose contact search stuck furthest to the right. The column goes inside a strip where it must, and the diffusion runs on across it. An order that did not route while a wider one did grows too, by no more columns than keep it narrower.
+
+A build's router path searches are bounded by the cell's size: 100 for each finger (`SEARCHES_PER_FINGER`), and never fewer than 2500 (`BUILD_SEARCHES_LEAST`). The best order's first placement may use half of that bound, each further order an eighth and each grown placement a quarter. A placement that uses its share up without a route counts as congested and may grow. Once the build's own bound is used up, no further contact and pin choice is routed, and the build fails with the bound and the nets that still came too close.
 
 Each build prints, for each cell, the order it kept, the states the contact search used, the contact and pin choices it tried (and how many the quick test refused), the router passes, the nets torn up and the path searches. All of these are counts, and a test holds two fixed cells to theirs, so that a change that multiplies the work shows. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
 
 ### Ordering
 
-Each row is covered by the fewest Euler trails per threshold type first. Where a gate that both rows share cannot stand in one column with those trails, up to two more trails per row are tried (`EXTRA_TRAILS` in `epilay/euler.py`), each costing a diffusion break. A strip grows with the last finger's gate first, so that the fingers of one gate net stay together where the cover allows.
+Each row is covered by the fewest Euler trails per threshold type, and also by up to two more trails per row (`EXTRA_TRAILS` in `epilay/euler.py`), each costing a diffusion break. A break may line up a gate that both rows share, or keep a net's places together where one long trail would scatter them: a four-high pMOS stack folded into two fingers a device, in one trail, nests its three inner nets around the output, and two trails keep them short for one column more. A strip grows with the last finger's gate first, so that the fingers of one gate net stay together where the cover allows.
 
 Orders are ranked by the most shared gates in one column, then the fewest columns, then the least routing cost, then the most boundaries where both rows show one net. The column count adds one for every two crowded gates: a gate of one column whose neighbours both hold gates of other nets in both rows has no room for a poly contact beside it, and placement will have to add a column. The routing cost, in half columns, is the span of each net's places (its gate columns and the diffusion boundaries it stands at), a poly contact and wire for each run of columns a gate net falls into beyond the first, a crowded gate, and a net contacted in both rows with no column where both rows contact it; nets that drop to a rail count nothing. The search scores pairs of row arrangements within a count of alignment cells (`ALIGN_CELLS`), so a large cell scores fewer pairs.
 
-A cell of up to 24 fingers is also placed from its next three orders, once each and ungrown, with a small bound of path searches, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee the met1 that routing takes.
+The best order of each count of trails comes first in the list, before the rest by rank, because the estimate of the columns that crowded gates add may be wrong either way. A cell of up to 32 fingers is placed from its first four orders, each once and ungrown, while the layout so far has in-cell met1 or one of the orders left has fewer columns, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee all that routing takes.
 
 ### Threshold types
 
@@ -77,4 +79,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (two XOR2 whose pull-up and pull-down are each two separate series pairs, two three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
