@@ -516,7 +516,8 @@ each fix changes how the generator works. They are kept with the same columns.
        while buf_16 (38 fingers) took 2.8 s.
      - slow builds and a slow CI
      - A build stops once it has started 2500 router path searches
-       (``BUILD_SEARCHES``). The board sorts its shapes into bins of two
+       (``BUILD_SEARCHES``; replaced by a bound that scales with the
+       fingers, finding D3). The board sorts its shapes into bins of two
        sites, and paths are A* searches towards the bounding box of their
        targets. The build prints its work by count.
      - ``tests/test_layout.py`` (``test_work_counts_of_two_cells`` for
@@ -530,7 +531,8 @@ each fix changes how the generator works. They are kept with the same columns.
        orders, once each, ungrown and within 200 path searches, and the
        layout with the fewest sites, then met1 tracks, then met1 area is
        kept. gdi_and2_1 touches five tracks. This is not back at four, and
-       the routed block will show whether it matters.
+       the routed block will show whether it matters. (Widened by finding
+       D2: up to 32 fingers, and each order placed before any grows.)
      - ``tests/test_euler.py`` (``test_orders_are_distinct_and_best_first``),
        ``tests/test_layout.py`` (``test_work_counts_of_two_cells``, which
        prints the order kept), and the ``met1_tracks`` entry of each layout
@@ -545,4 +547,93 @@ and pin choice that the build tries ends with nets still too close, at 16
 sites and with up to three more columns, until the bound of path searches
 stops it. The GDI full adders of the library are smaller, but they are
 the next test of this router.
+
+Dense cells findings
+--------------------
+
+Static CMOS netlists that the project had not seen were built as a new user
+would: common and compound gates of 2 to 6 inputs, drives 1 to 16, 14 to 53
+fingers. Five classes failed at the bound of path searches: an XOR2 whose
+pull-up and pull-down are each two separate series pairs, a three-input XOR
+of two such stages, a NOR4 of drive 2 with a folded four-high pMOS stack, an
+AOI22 of drive 2 folded in both rows, and the mirror full adder. The fixes
+change how orders are chosen, when a cell grows and how a build is bounded,
+so they are reviewed here like the earlier changes to the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1 One long trail scatters a folded stack
+     - More trails were tried only while a shared gate could not line up.
+       A folded series stack lines up every gate in one trail, but that
+       trail nests the stack's inner nets around the output: in nor4_2 P1,
+       P2 and P3 stood at both ends and in the middle of the pMOS row, and
+       no contact and pin choice routed at 9 sites, nor with one or two
+       columns added anywhere. aoi22_2 failed the same way.
+     - a legal netlist fails to build
+     - Orders of one and two more trails are always scored, and the best
+       of each count of trails leads the list, before the rest by rank. The
+       two-trail order of nor4_2 keeps the inner nets short, and nor4_2 and
+       aoi22_2 build at 10 sites, as many as the kit's nor4_2 and a22oi_2.
+     - ``tests/test_euler.py``
+       (``test_folded_stack_takes_a_break_that_keeps_its_inner_nets_together``;
+       ``test_trail_order`` and ``test_nand6`` now take the best order of
+       the fewest trails), and the layout cases nor4_2 and aoi22_2.
+   * - D2 Only the best order could grow
+     - With more trails scored, the rank, whose estimate of the columns
+       that crowded gates add is too high for small cells, put a broken
+       order first for nand3_1, nand4_1, nand5_1, aoi21_1, oai21_1 and
+       aoi22_1. Built first and kept when it routed, each took one site
+       more than before.
+     - cells grow
+     - Every order in the list (four, for cells of up to 32 fingers) is
+       placed once, ungrown, while the layout so far has in-cell met1 or an
+       order left has fewer columns; the fewest sites win. Orders that did
+       not route grow only by as many columns as keep them narrower than
+       the layout found; with no layout yet the best order grows. Built
+       before and after this change on this machine, none of the 26
+       earlier cases that built takes more sites, nor do xor2_pairs_1 and
+       xor3_1, and nand3_2 takes one fewer.
+     - ``tests/test_layout.py`` (``test_work_counts_of_two_cells``) and the
+       site counts of ``make cases``.
+   * - D3 Growth only for poly contacts, and a fixed bound
+     - A cell grew only when its contact search found no assignment. A
+       placement whose assignments all ended with nets too close failed at
+       once, and the bound of 2500 path searches was the same for 6 and 53
+       fingers.
+     - a congested cell fails where a column would do
+     - The router counts the clashing steps of its last pass per grid
+       column, and a congested placement grows where they were thickest,
+       else from the middle. Of the places tried, the one that routes, else
+       the one with the fewest clashes, is kept. The bound is 100 path
+       searches a finger, never fewer than 2500; the first placement may use
+       a half of it, each further order an eighth and each grown placement
+       a quarter, and a build that uses it up fails with the nets named.
+     - ``tests/test_layout.py`` (``test_build_search_bound`` at 0 and 1
+       search a finger, ``test_search_bound_scales_with_the_fingers``,
+       ``test_placement_bound_is_looked_at_before_each_choice`` just at and
+       one past the searches of gdi_and2_1's failed choices,
+       ``test_growth_goes_where_the_clashes_were`` with the thicker column
+       in both places, ``test_growth_keeps_the_placement_with_fewer_clashes``
+       in both orders).
+
+What is still open. The mirror adder fa_mirror_1 fails as before: its three
+inputs reach gates all over the cell, CON and SN cross it, and every order
+and every grown placement of up to 18 sites ends its choices with nets too
+close. Netlists of the failing classes with their devices in other orders
+were built too; those that still fail are kept as listed misses in
+``tests/test_cases.py``: xor2_swap_1 (the XOR2 of separate pairs) and
+xor3_swap_1 (the three-input XOR with its pull-up pairs the other way
+round). The case xor3_1 builds because its order keeps the two stages apart.
+A larger bound did not help: with 400 path searches a finger, such
+three-input XOR netlists still failed. A longer Euler search found the order
+that keeps the stages apart for one of them, so the order search's budget,
+and an order that sets the stages of a multi-stage cell side by side, are the
+next levers.
 
