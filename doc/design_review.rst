@@ -558,7 +558,7 @@ pull-up and pull-down are each two separate series pairs, a three-input XOR
 of two such stages, a NOR4 of drive 2 with a folded four-high pMOS stack, an
 AOI22 of drive 2 folded in both rows, and the mirror full adder. The fixes
 change how orders are chosen, when a cell grows and how a build is bounded,
-so they are reviewed here like the earlier changes to the architecture.
+so they are set out here in the same columns as the earlier changes to the architecture.
 
 .. list-table::
    :header-rows: 1
