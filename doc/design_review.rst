@@ -623,17 +623,33 @@ so they are set out here in the same columns as the earlier changes to the archi
        in both places, ``test_growth_keeps_the_placement_with_fewer_clashes``
        in both orders).
 
+   * - D4 The order search's bounds
+     - The Euler search lists a bounded number of arrangements per row and
+       scores a bounded number of pairs. For xor2_swap_1, an XOR2 of
+       separate series pairs, none of the four orders it ranked first routed
+       as it stood, and the build's bound ran out before the cell grew.
+     - a legal netlist fails to build
+     - When no order routes as it stands, the orders are searched again with
+       both bounds five times larger (``WIDEN``), and the new orders are
+       placed before any grows. xor2_swap_1 builds from the fifth order, at
+       9 sites, ungrown.
+     - ``tests/test_euler.py``
+       (``test_wider_search_lists_orders_the_usual_one_misses``,
+       ``test_order_key_is_one_for_an_order_and_its_mirror``) and
+       ``tests/test_layout.py``
+       (``test_wider_order_search_builds_what_the_usual_orders_miss``).
+
 What is still open. The mirror adder fa_mirror_1 fails as before: its three
 inputs reach gates all over the cell, CON and SN cross it, and every order
 and every grown placement of up to 18 sites ends its choices with nets too
-close. Netlists of the failing classes with their devices in other orders
-were built too; those that still fail are kept as listed misses in
-``tests/test_cases.py``: xor2_swap_1 (the XOR2 of separate pairs) and
+close; the wider search finds no other order for it. Netlists of the failing
+classes with their devices in other orders were built too; those that still
+fail are kept as listed misses in ``tests/test_cases.py``: xor2_swap_2 (the
+XOR2 of separate pairs with both pull-down pairs the other way round) and
 xor3_swap_1 (the three-input XOR with its pull-up pairs the other way
 round). The case xor3_1 builds because its order keeps the two stages apart.
-A larger bound did not help: with 400 path searches a finger, such
-three-input XOR netlists still failed. A longer Euler search found the order
-that keeps the stages apart for one of them, so the order search's budget,
-and an order that sets the stages of a multi-stage cell side by side, are the
-next levers.
+A larger bound of path searches did not help: with 250 a finger, xor3_swap_1
+and fa_mirror_1 still failed. An order that sets the stages of a multi-stage
+cell side by side, and contact choices that leave each poly contact a way
+out, are the next levers.
 

@@ -155,7 +155,7 @@ def _mirror(arrangement):
     return tuple((vt, _reverse(trail)) for vt, trail in reversed(arrangement))
 
 
-def _arrangements(fingers, need, rank):
+def _arrangements(fingers, need, rank, widen=1):
     if not fingers:
         return [()]
     ordered = sorted(fingers, key=lambda finger: (rank.get(finger.gate, len(rank)), finger.name))
@@ -253,10 +253,11 @@ def _arrangements(fingers, need, rank):
 
     # Take every arrangement if they fit the limit. Otherwise give each branch an equal share of
     # the limit, so that the list holds different first strips instead of variations of the last.
-    grow([], (1 << len(ordered)) - 1, ARRANGEMENTS, False)
-    if len(found) >= ARRANGEMENTS:
+    limit = ARRANGEMENTS * widen
+    grow([], (1 << len(ordered)) - 1, limit, False)
+    if len(found) >= limit:
         found.clear()
-        grow([], (1 << len(ordered)) - 1, ARRANGEMENTS, True)
+        grow([], (1 << len(ordered)) - 1, limit, True)
     return found
 
 
@@ -464,7 +465,7 @@ def _neighbours(arrangement):
     return result
 
 
-def _search(top, bottom, rails=()):
+def _search(top, bottom, rails=(), widen=1):
     """The best pair of arrangements: most matched gate columns, fewest columns (with those that
     crowded gate runs will add), least routing cost, most boundaries where both rows show one net,
     in that order."""
@@ -477,7 +478,7 @@ def _search(top, bottom, rails=()):
 
     # bound the pairs by the cells their alignments fill
     cells = (sum(len(trail) for _, trail in top[0][1]) + 1) * (sum(len(trail) for _, trail in bottom[0][1]) + 1)
-    budget = max(PAIRS_LEAST, min(PAIRS, ALIGN_CELLS // cells))
+    budget = max(PAIRS_LEAST, min(PAIRS * widen, ALIGN_CELLS * widen // cells))
 
     def visit(entry_top, entry_bottom):
         nonlocal best
@@ -540,10 +541,11 @@ def order(fingers: list[Finger], rails=()) -> tuple[list[Strip], int]:
     return orders(fingers, rails, 1)[0]
 
 
-def orders(fingers: list[Finger], rails=(), count: int = 1) -> list[tuple[list[Strip], int]]:
+def orders(fingers: list[Finger], rails=(), count: int = 1, widen: int = 1) -> list[tuple[list[Strip], int]]:
     """The best orders, up to count of them, best first: strips of both rows and the column count.
 
-    An order and its mirror image are one order.
+    An order and its mirror image are one order. Widen multiplies the search's bounds: the
+    arrangements listed per row and the pairs scored.
     """
     if not fingers:
         raise EulerError("no fingers to order")
@@ -565,7 +567,7 @@ def orders(fingers: list[Finger], rails=(), count: int = 1) -> list[tuple[list[S
     ranked = []
     for extra in range(EXTRA_TRAILS + 1):
         need = {row: len(covers[row]) + extra for row in ROWS}
-        found = _pair(row_fingers, covers, need, rails)
+        found = _pair(row_fingers, covers, need, rails, widen)
         ranked += [(item, extra, index) for index, item in enumerate(found)]
 
     # Best rank first; a tie goes to fewer trails, then to the order scored first. The best order
@@ -591,6 +593,11 @@ def orders(fingers: list[Finger], rails=(), count: int = 1) -> list[tuple[list[S
     return result
 
 
+def order_key(strips, width):
+    """One key for an order and its mirror image."""
+    return min(_drawing(strips, width), _drawing(strips, width, mirrored=True))
+
+
 def _drawing(strips, width, mirrored=False):
     """What an order puts in each column of each row: the finger's gate and its two nets."""
     cells = {}
@@ -604,11 +611,11 @@ def _drawing(strips, width, mirrored=False):
     return tuple(sorted(cells.items()))
 
 
-def _pair(row_fingers, covers, need, rails=()):
+def _pair(row_fingers, covers, need, rails=(), widen=1):
     # list arrangements, ranking gates by their place in the other row
     candidates = {}
     for row, other in zip(ROWS, reversed(ROWS)):
-        candidates[row] = _arrangements(row_fingers[row], need[row], _rank(covers[other]))
+        candidates[row] = _arrangements(row_fingers[row], need[row], _rank(covers[other]), widen)
 
     # Let the row with fewer arrangements lead, and list the other row again in the gate order of
     # the leader's first arrangement, so that the two lists start with arrangements that line up.
@@ -616,7 +623,7 @@ def _pair(row_fingers, covers, need, rails=()):
     leader, follower = sorted(ROWS, key=lambda row: (len(candidates[row]), row))
     if candidates[leader][0] and len(candidates[follower]) > 1:
         rank = _rank(trail for _, trail in candidates[leader][0])
-        again = _arrangements(row_fingers[follower], need[follower], rank)
+        again = _arrangements(row_fingers[follower], need[follower], rank, widen)
         merged, keys = [], set()
         for pair in itertools.zip_longest(again, candidates[follower]):
             for arrangement in pair:
@@ -628,7 +635,7 @@ def _pair(row_fingers, covers, need, rails=()):
     # Keep one of each mirror pair in the longer list, because a mirrored cell scores the same.
     # This holds only while the shorter list is complete and so holds every mirror image too. The
     # one listed first is kept, as it follows the leader's gate order.
-    if len(candidates[leader]) < ARRANGEMENTS:
+    if len(candidates[leader]) < ARRANGEMENTS * widen:
         seen, kept = set(), []
         for arrangement in candidates[follower]:
             if _key(_mirror(arrangement)) not in seen:
@@ -636,4 +643,4 @@ def _pair(row_fingers, covers, need, rails=()):
             seen.add(_key(arrangement))
         candidates[follower] = kept
 
-    return _search(candidates["p"], candidates["n"], rails)
+    return _search(candidates["p"], candidates["n"], rails, widen)

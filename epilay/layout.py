@@ -8,7 +8,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import place, route
+from . import euler, place, route
 from .geometry import Shape, rect
 from .template import HEIGHT, RAIL_WIDTH, Template
 
@@ -88,9 +88,12 @@ def tap_shapes(template: Template, width: int) -> list[Shape]:
 # Cells of up to ORDER_FINGERS fingers are also placed from their next best orders, up to
 # ORDER_TRIES orders in all, as the ordering's estimate of wiring does not foresee all that routing
 # takes. Each further order is placed once, ungrown, and the layout with the fewest sites, then
-# the fewest met1 tracks, is kept. Larger cells take the best order only.
+# the fewest met1 tracks, is kept. Larger cells take the best order only. When none of them
+# routes as it stands, the orders are searched again with bounds WIDEN times larger, and the new
+# orders found are placed too before any grows.
 ORDER_TRIES = 4
 ORDER_FINGERS = 32
+WIDEN = 5
 
 # empty columns that may be added to a cell, one at a time, and the places tried for each
 GROW_COLUMNS = 3
@@ -211,6 +214,23 @@ def build(spec, schematic, template: Template) -> dict:
             key = (other.placement.width, *met1_use(other.routed))
             if best is None or key < best[0]:
                 best = (key, number, other, [])
+
+    # none routed as it stands: search the orders again, wider, and place the new ones
+    if best is None:
+        known = {euler.order_key(*ordered) for ordered in candidates}
+        wider = [ordered for ordered in place.orders(schematic, template, tuple(RAILS), tries, WIDEN)
+                 if euler.order_key(*ordered) not in known]
+        for ordered in wider:
+            candidates.append(ordered)
+            number = len(candidates)
+            other = placed(number, (), ORDER_SHARE)
+            if other.exhausted:
+                raise exhausted(other)
+            tried.append((number, other))
+            if other.routed is not None:
+                key = (other.placement.width, *met1_use(other.routed))
+                if best is None or key < best[0]:
+                    best = (key, number, other, [])
 
     # Orders that did not route as they stand grow, the best first, each by no more columns than
     # keep it narrower than the layout so far. With no layout yet, the best order's failure is told.

@@ -136,11 +136,11 @@ def order(schematic, template: Template, rails=()):
     return orders(schematic, template, rails, 1)[0]
 
 
-def orders(schematic, template: Template, rails=(), count: int = 1) -> list:
-    """Up to count of the best Euler orders of a cell, best first; one empty order for a cell
-    without devices."""
+def orders(schematic, template: Template, rails=(), count: int = 1, widen: int = 1) -> list:
+    """Up to count of the best Euler orders of a cell, best first, from a search whose bounds are
+    widen times the usual; one empty order for a cell without devices."""
     fingers = fold_all(schematic, template)
-    return euler.orders(fingers, rails, count) if fingers else [([], 0)]
+    return euler.orders(fingers, rails, count, widen) if fingers else [([], 0)]
 
 
 def spread(strips, gaps: tuple[int, ...] = ()) -> list:

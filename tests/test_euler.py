@@ -407,3 +407,36 @@ def test_folded_stack_takes_a_break_that_keeps_its_inner_nets_together():
     assert columns == single_columns + 1
     assert len([strip for strip in strips if strip.row == "p"]) == 2
     assert euler.routing_cost(strips, rails) < euler.routing_cost(single, rails)
+
+
+def test_order_key_is_one_for_an_order_and_its_mirror():
+    strips, columns = order(XOR, ())
+    mirrored = [Strip(strip.row, strip.vt, 0, list(reversed(strip.fingers)), list(reversed(strip.nets)),
+                      [columns + 1 - strip.column(index) for index in reversed(range(len(strip.fingers)))])
+                for strip in strips]
+    assert euler.order_key(strips, columns) == euler.order_key(mirrored, columns)
+    other = euler.orders(XOR, (), 2)[1]
+    assert euler.order_key(*other) != euler.order_key(strips, columns)
+
+
+def test_wider_search_lists_orders_the_usual_one_misses():
+    # an XOR2 of separate series pairs: bounds five times wider find orders that the usual miss
+    fingers = [
+        finger("MNAN", "n", "A", "AN", "VGND"), finger("MPAN", "p", "A", "AN", "VPWR"),
+        finger("MNBN", "n", "B", "BN", "VGND"), finger("MPBN", "p", "B", "BN", "VPWR"),
+        finger("MN0a", "n", "B", "X", "N0"), finger("MN0b", "n", "A", "N0", "VGND"),
+        finger("MN1a", "n", "BN", "X", "N1"), finger("MN1b", "n", "AN", "N1", "VGND"),
+        finger("MP0a", "p", "B", "X", "P0"), finger("MP0b", "p", "AN", "P0", "VPWR"),
+        finger("MP1a", "p", "A", "X", "P1"), finger("MP1b", "p", "BN", "P1", "VPWR"),
+    ]
+    rails = ("VGND", "VPWR")
+    usual = euler.orders(fingers, rails, 4)
+    assert [euler.order_key(*found) for found in euler.orders(fingers, rails, 4, 1)] == [
+        euler.order_key(*found) for found in usual]
+    known = {euler.order_key(*found) for found in usual}
+    wider = euler.orders(fingers, rails, 4, 5)
+    new = [found for found in wider if euler.order_key(*found) not in known]
+    for strips, columns in wider:
+        check_layout(fingers, strips, columns)
+    print(f"euler: {len(new)} of the wider search's {len(wider)} orders are not in the usual list")
+    assert new

@@ -204,3 +204,17 @@ def test_growth_keeps_the_placement_with_fewer_clashes(fewer):
     stuck.search = place.Search([], 10, False, None)
     assert layout.progress(pair[1 - fewer]) > layout.progress(stuck)
     print(f"of 4 and 12 clashes (the 4 listed {'second' if fewer else 'first'}), the 4 is kept")
+
+
+def test_wider_order_search_builds_what_the_usual_orders_miss():
+    # none of the usual orders of xor2_swap_1 routes as it stands; one of the wider search's does
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    shape = template.derive(table)
+    cells = library.load(CASES / "library.yaml")
+    schematic = netlist.read(CASES / "xor2_swap_1.spice", cells["xor2_swap_1"], table, shape.wn_max, shape.wp_max)
+    description = layout.build(cells["xor2_swap_1"], schematic, shape)
+    search = description["routing"]["contact_search"]
+    print(f"xor2_swap_1: {description['template']['sites']} sites, order {search['order']} of {search['orders']}, "
+          f"grown {search['grown']}")
+    assert search["order"] > layout.ORDER_TRIES
+    assert search["grown"] is None

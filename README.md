@@ -71,7 +71,7 @@ Each row is covered by the fewest Euler trails per threshold type, and also by u
 
 Orders are ranked by the most shared gates in one column, then the fewest columns, then the least routing cost, then the most boundaries where both rows show one net. The column count adds one for every two crowded gates: a gate of one column whose neighbours both hold gates of other nets in both rows has no room for a poly contact beside it, and placement will have to add a column. The routing cost, in half columns, is the span of each net's places (its gate columns and the diffusion boundaries it stands at), a poly contact and wire for each run of columns a gate net falls into beyond the first, a crowded gate, and a net contacted in both rows with no column where both rows contact it; nets that drop to a rail count nothing. The search scores pairs of row arrangements within a count of alignment cells (`ALIGN_CELLS`), so a large cell scores fewer pairs.
 
-The best order of each count of trails comes first in the list, before the rest by rank, because the estimate of the columns that crowded gates add may be wrong either way. A cell of up to 32 fingers is placed from its first four orders, each once and ungrown, while the layout so far has in-cell met1 or one of the orders left has fewer columns, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee all that routing takes.
+The best order of each count of trails comes first in the list, before the rest by rank, because the estimate of the columns that crowded gates add may be wrong either way. A cell of up to 32 fingers is placed from its first four orders, each once and ungrown, while the layout so far has in-cell met1 or one of the orders left has fewer columns, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee all that routing takes. When none of them routes as it stands, the orders are searched again with bounds five times wider (`WIDEN` in `epilay/layout.py`: the arrangements listed per row and the pairs scored), and the new orders found are placed too, before any order grows.
 
 ### Threshold types
 
@@ -79,4 +79,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (two XOR2 whose pull-up and pull-down are each two separate series pairs, two three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, two three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
