@@ -179,7 +179,9 @@ lies 0.07 um from li1 in either flanking contact column at its own track and
 whichever height it takes. Three neighbouring gates that all need gate-line
 contacts therefore have no assignment at any height, and the middle one is
 reached only after one more column; the case nand5_1 shows this. The search
-reports such a cell and grows it instead of failing in routing. The access
+reports such a cell and grows it instead of failing in routing. (Finding D5
+replaces the upright pad by a bar along the track, which lets such gates be
+contacted side by side on alternate tracks; nand5_1 no longer grows.) The access
 pad of a pin is taken as the square of both mcon orientations (0.29 by 0.29
 um), and the template check holds every other net's met1 m1.2 from it.
 
@@ -403,8 +405,8 @@ the circuits work, and each is kept with the same columns.
        a via 2500, against 370 and 480 on li1). Once a contact and pin choice
        routes, up to four more are routed and the one whose met1 touches the
        fewest tracks, then covers the least area, is kept. gdi_and2_1
-       touched four tracks with the first router and touches five since S3
-       and S6 below.
+       touched four tracks with the first router, five after S3 and S6
+       below, and three since D5.
      - The ``met1_tracks`` entry of each layout description, and the
        routed block once it exists (``epilay:routed``).
    * - G3 Keeper length
@@ -472,7 +474,9 @@ each fix changes how the generator works. They are kept with the same columns.
        cell may grow by up to three columns, one at a time, each next to the
        run the contact search stuck at, keeping the one that got furthest.
        The place of a column is measured from both ends of the stuck run; it
-       had been measured one column to the right of the run's end.
+       had been measured one column to the right of the run's end. (The
+       count of crowded gates is replaced by finding D5, which contacts
+       such gates side by side.)
      - ``tests/test_euler.py`` (``test_crowded_counts_walls_in_both_rows``),
        ``tests/test_place.py`` (``test_spread_takes_several_gaps`` and
        ``test_boundaries_skip_columns_already_added``).
@@ -530,9 +534,9 @@ each fix changes how the generator works. They are kept with the same columns.
      - A cell of up to 24 fingers is also placed from its next three
        orders, once each, ungrown and within 200 path searches, and the
        layout with the fewest sites, then met1 tracks, then met1 area is
-       kept. gdi_and2_1 touches five tracks. This is not back at four, and
-       the routed block will show whether it matters. (Widened by finding
-       D2: up to 32 fingers, and each order placed before any grows.)
+       kept. gdi_and2_1 touched five tracks; since finding D5 it touches
+       three. (Widened by finding D2: up to 32 fingers, and each order
+       placed before any grows.)
      - ``tests/test_euler.py`` (``test_orders_are_distinct_and_best_first``),
        ``tests/test_layout.py`` (``test_work_counts_of_two_cells``, which
        prints the order kept), and the ``met1_tracks`` entry of each layout
@@ -580,9 +584,10 @@ so they are set out here in the same columns as the earlier changes to the archi
      - Orders of one and two more trails are always scored, and the best
        of each count of trails leads the list, before the rest by rank. The
        two-trail order of nor4_2 keeps the inner nets short, and nor4_2 and
-       aoi22_2 build at 10 sites, as many as the kit's nor4_2 and a22oi_2.
+       aoi22_2 built at 10 sites, as many as the kit's nor4_2 and a22oi_2
+       (aoi22_2 takes 9 since D5).
      - ``tests/test_euler.py``
-       (``test_folded_stack_takes_a_break_that_keeps_its_inner_nets_together``;
+       (``test_folded_stack_is_listed_with_a_break_that_keeps_its_inner_nets_together``;
        ``test_trail_order`` and ``test_nand6`` now take the best order of
        the fewest trails), and the layout cases nor4_2 and aoi22_2.
    * - D2 Only the best order could grow
@@ -611,14 +616,13 @@ so they are set out here in the same columns as the earlier changes to the archi
      - The router counts the clashing steps of its last pass per grid
        column, and a congested placement grows where they were thickest,
        else from the middle. Of the places tried, the one that routes, else
-       the one with the fewest clashes, is kept. The bound is 100 path
-       searches a finger, never fewer than 2500; the first placement may use
-       a half of it, each further order an eighth and each grown placement
-       a quarter, and a build that uses it up fails with the nets named.
-     - ``tests/test_layout.py`` (``test_build_search_bound`` at 0 and 1
-       search a finger, ``test_search_bound_scales_with_the_fingers``,
+       the one with the fewest clashes, is kept. The bound scales with the
+       fingers, and each placement may use a share of it (numbers in D6);
+       a build that uses it up fails with the nets named.
+     - ``tests/test_layout.py`` (``test_build_search_bound`` at 1 and 2
+       searches a finger, ``test_search_bound_scales_with_the_fingers``,
        ``test_placement_bound_is_looked_at_before_each_choice`` just at and
-       one past the searches of gdi_and2_1's failed choices,
+       one past the searches of maj3_1's failed choices,
        ``test_growth_goes_where_the_clashes_were`` with the thicker column
        in both places, ``test_growth_keeps_the_placement_with_fewer_clashes``
        in both orders).
@@ -631,25 +635,62 @@ so they are set out here in the same columns as the earlier changes to the archi
      - a legal netlist fails to build
      - When no order routes as it stands, the orders are searched again with
        both bounds five times larger (``WIDEN``), and the new orders are
-       placed before any grows. xor2_swap_1 builds from the fifth order, at
-       9 sites, ungrown.
+       placed before any grows. With the generator of this row xor2_swap_1
+       built from the fifth order, at 9 sites, ungrown; since D5 it builds
+       from the usual orders, and xor3_swap_1 from the wider search's.
      - ``tests/test_euler.py``
        (``test_wider_search_lists_orders_the_usual_one_misses``,
        ``test_order_key_is_one_for_an_order_and_its_mirror``) and
-       ``tests/test_layout.py``
-       (``test_wider_order_search_builds_what_the_usual_orders_miss``).
+       ``tests/test_place.py``
+       (``test_wider_order_search_comes_before_growth``).
+   * - D5 Gate-line contacts closed four tracks
+     - A gate-line contact's li1 was a pad along the gate, 0.33 um tall,
+       with a bridge to one flanking column. The pad came within li.3 of
+       tracks 2 to 5 in both flanking columns, so three gates side by side
+       that all needed one had no assignment at any height (finding R12):
+       the mirror adder's orders had six gates between gates of other nets,
+       and a net that crossed the band beside such a contact went over on
+       met1.
+     - cells grow, and dense cells fail to route
+     - The li1 of a gate-line contact is one bar along its track, which
+       encloses the contact by li.5 on both sides and reaches the contact
+       column on one side. It closes its own track in both flanking columns
+       and leaves the others open, so gates side by side take gate-line
+       contacts on alternate tracks. The upright pad stays an option at a
+       cost. The ordering's count of crowded gates, which estimated the
+       columns such gates would add, is removed from the rank and from the
+       routing cost. nand5_1 builds in 6 sites without growing (7 before),
+       and sign-off drc passes on every case built (``make cases``).
+     - ``tests/test_place.py``
+       (``test_gate_line_bar_keeps_the_next_tracks_open``, with the bar and
+       the upright pad,
+       ``test_walled_gates_side_by_side_take_gate_line_contacts_on_alternate_tracks``;
+       ``test_no_assignment_grows_by_one_column`` and
+       ``test_inner_column_keeps_a_strip_whole`` now take away the gate-line
+       contacts to reach the growth they test), and ``make cases``.
+   * - D6 Growth tried few places, and the first placement took half
+     - With a bound of 100 searches a finger, the first placement could use
+       half of it, and growth tried four places ranked by clashes. In the
+       mirror adder the clashes spread over the whole cell, and the one
+       column that lets it route (after its gate 12) ranked twelfth of
+       fourteen.
+     - a cell that one column would route fails
+     - Growth tries up to sixteen places (``GROW_TRIES``), each with a
+       thirty-second of the bound; the first placement may use a quarter of
+       it and each further order a sixteenth; the bound is 450 searches a
+       finger and never fewer than 4000. fa_mirror_1 builds in 17 sites,
+       grown after its gate 12. A failing build takes longer: xor3_swap_2
+       stops at 10800 searches.
+     - ``tests/test_layout.py``
+       (``test_search_bound_scales_with_the_fingers``,
+       ``test_growth_goes_where_the_clashes_were``), and fa_mirror_1 in
+       ``tests/test_cases.py`` and ``make cases``.
 
-What is still open. The mirror adder fa_mirror_1 fails as before: its three
-inputs reach gates all over the cell, CON and SN cross it, and every order
-and every grown placement of up to 18 sites ends its choices with nets too
-close; the wider search finds no other order for it. Netlists of the failing
-classes with their devices in other orders were built too; those that still
-fail are kept as listed misses in ``tests/test_cases.py``: xor2_swap_2 (the
-XOR2 of separate pairs with both pull-down pairs the other way round) and
-xor3_swap_1 (the three-input XOR with its pull-up pairs the other way
-round). The case xor3_1 builds because its order keeps the two stages apart.
-A larger bound of path searches did not help: with 250 a finger, xor3_swap_1
-and fa_mirror_1 still failed. An order that sets the stages of a multi-stage
-cell side by side, and contact choices that leave each poly contact a way
-out, are the next levers.
-
+What is still open. Netlists of the failing classes with their devices in
+other orders were built too; xor2_swap_1, xor2_swap_2 and xor3_swap_1 are kept
+as cases and build. xor3_swap_2 (a three-input XOR with one pull-down pair
+and one pull-up pair of each stage the other way round) stays a listed miss
+in ``tests/test_cases.py``: no order routes as it stands, nor the best one
+grown by a column at any of the eight places that its bound leaves room for.
+An order that sets the stages of a multi-stage cell side by side, and
+contact choices that leave each poly contact a way out, are the next levers.

@@ -27,11 +27,6 @@ PAIRS_LEAST = 12
 COST_GATE_RUN = 4
 COST_NO_CROSSING = 2
 
-# A gate run of one column between gates of other nets has no room for a poly contact beside it,
-# and two such runs side by side cannot both take one on the gate line: a column or more must be
-# added at placement. Each such run costs this much.
-COST_CROWDED = 8
-
 
 class EulerError(Exception):
     pass
@@ -367,31 +362,13 @@ def _align(top: _Flat, bottom: _Flat):
     return (matches, columns, best - matches * match_weight + columns * weight), columns_top, columns_bottom
 
 
-def crowded(strips) -> int:
-    """Gate runs of one column whose neighbouring columns both hold gates of other nets in both
-    rows, whose gate lines then cross the whole contact band."""
-    owner: dict[int, dict[str, str]] = {}
-    for strip in strips:
-        for index, finger in enumerate(strip.fingers):
-            owner.setdefault(strip.column(index), {})[strip.row] = finger.gate
-    count = 0
-    for column, gates in owner.items():
-        net = next(iter(gates.values()))
-
-        def walls(side):
-            other = owner.get(side, {})
-            return len(other) == 2 and net not in other.values()
-        count += walls(column - 1) and walls(column + 1)
-    return count
-
-
 def routing_cost(strips, rails=()) -> int:
     """Wiring that an order causes, in half columns.
 
     Each net's places (its gate columns and the diffusion boundaries it stands at) span some width,
     which its wire must cover; a gate net in several runs of columns takes a poly contact and a
-    wire per run, and one between gates of other nets has little room for it; a net contacted in
-    both rows crosses the contact band, straight only where both rows contact it in one column.
+    wire per run; a net contacted in both rows crosses the contact band, straight only where both
+    rows contact it in one column.
     Rail nets drop to their rails where they stand and count nothing.
     """
     places: dict[str, list[int]] = {}
@@ -413,7 +390,6 @@ def routing_cost(strips, rails=()) -> int:
     for columns in gate_columns.values():
         runs = sum(1 for column in columns if column - 1 not in columns)
         cost += COST_GATE_RUN * (runs - 1)
-    cost += COST_CROWDED * crowded(strips)
     for net, rows in contacted.items():
         if net not in rails and len(rows) == 2 and not rows["n"] & rows["p"]:
             cost += COST_NO_CROSSING
@@ -466,9 +442,8 @@ def _neighbours(arrangement):
 
 
 def _search(top, bottom, rails=(), widen=1):
-    """The best pair of arrangements: most matched gate columns, fewest columns (with those that
-    crowded gate runs will add), least routing cost, most boundaries where both rows show one net,
-    in that order."""
+    """The best pair of arrangements: most matched gate columns, fewest columns, least routing
+    cost, most boundaries where both rows show one net, in that order."""
     top = [(_key(arrangement), arrangement) for arrangement in top]
     bottom = [(_key(arrangement), arrangement) for arrangement in bottom]
     flats = {}
@@ -493,8 +468,7 @@ def _search(top, bottom, rails=(), widen=1):
         strips = _strips("p", entry_top[1], columns_top) + _strips("n", entry_bottom[1], columns_bottom)
         cost = routing_cost(strips, rails)
 
-        # each two crowded gate runs will take about one more column at placement
-        rank = (matches, -columns - (crowded(strips) + 1) // 2, -cost, contacts)
+        rank = (matches, -columns, -cost, contacts)
         ranked.append((rank, len(ranked), entry_top, columns_top, entry_bottom, columns_bottom))
         if best is None or rank > best[0]:
             best = (rank, entry_top, columns_top, entry_bottom, columns_bottom)
@@ -571,8 +545,8 @@ def orders(fingers: list[Finger], rails=(), count: int = 1, widen: int = 1) -> l
         ranked += [(item, extra, index) for index, item in enumerate(found)]
 
     # Best rank first; a tie goes to fewer trails, then to the order scored first. The best order
-    # of each count of trails comes before the rest, as the rank's estimate of the columns that
-    # crowded gates will add may be wrong either way.
+    # of each count of trails comes before the rest, as a break that costs a column may still
+    # save routing that the rank does not foresee.
     ranked.sort(key=lambda entry: (tuple(-value for value in entry[0][0]), entry[1], entry[2]))
     leaders = {}
     for entry in ranked:

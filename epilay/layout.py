@@ -97,7 +97,7 @@ WIDEN = 5
 
 # empty columns that may be added to a cell, one at a time, and the places tried for each
 GROW_COLUMNS = 3
-GROW_TRIES = 4
+GROW_TRIES = 16
 
 # Once a choice routes with in-cell met1, this many further contact and pin choices are routed
 # too, and the one that leaves the most met1 to the block router is kept.
@@ -107,15 +107,15 @@ MET1_TRIES = 4
 # SEARCHES_PER_FINGER for each finger, and never fewer than BUILD_SEARCHES_LEAST. No further
 # contact and pin choice is routed once they are used up, and the build fails with the nets that
 # still came too close.
-SEARCHES_PER_FINGER = 100
-BUILD_SEARCHES_LEAST = 2500
+SEARCHES_PER_FINGER = 450
+BUILD_SEARCHES_LEAST = 4000
 
-# Each placement may use a share of that bound: the best order's first placement a half, each
-# further order's an eighth and each grown one a quarter. A placement that uses its share up
-# without a route is congested, and the cell grows where its clashes were.
-FIRST_SHARE = 2
-ORDER_SHARE = 8
-GROW_SHARE = 4
+# Each placement may use a share of that bound: the best order's first placement a quarter, each
+# further order's a sixteenth and each grown one a thirty-second. A placement that uses its share
+# up without a route counts as congested, and the cell may grow.
+FIRST_SHARE = 4
+ORDER_SHARE = 16
+GROW_SHARE = 32
 
 
 def search_bound(fingers: int) -> int:
@@ -192,6 +192,14 @@ def build(spec, schematic, template: Template) -> dict:
     def exhausted(tried: Attempt) -> LayoutError:
         return SearchBoundError(f"{spec.name}: {tried.failure}; {effort_text(effort.to_json())}")
 
+    def keep(number: int, tried: Attempt, best):
+        """The better of a layout kept so far and a routed attempt: fewer sites, then fewer met1
+        tracks, then less met1."""
+        if tried.routed is None:
+            return best
+        key = (tried.placement.width, *met1_use(tried.routed))
+        return (key, number, tried, []) if best is None or key < best[0] else best
+
     # Each order is placed once, ungrown, the best first: the layout with the fewest sites, then
     # the fewest met1 tracks, then the least met1, is kept. Further orders are placed while the
     # layout so far has in-cell met1, or while one of them has fewer columns.
@@ -199,7 +207,7 @@ def build(spec, schematic, template: Template) -> dict:
     if first.exhausted:
         raise exhausted(first)
     tried = [(1, first)]
-    best = ((first.placement.width, *met1_use(first.routed)), 1, first, []) if first.routed else None
+    best = keep(1, first, None)
     for number in range(2, len(candidates) + 1):
         if best is not None and not best[2].routed.met1_tracks and all(
                 columns >= best[2].placement.columns for _, columns in candidates[number - 1:]):
@@ -210,10 +218,7 @@ def build(spec, schematic, template: Template) -> dict:
         if other.exhausted:
             break
         tried.append((number, other))
-        if other.routed is not None:
-            key = (other.placement.width, *met1_use(other.routed))
-            if best is None or key < best[0]:
-                best = (key, number, other, [])
+        best = keep(number, other, best)
 
     # none routed as it stands: search the orders again, wider, and place the new ones
     if best is None:
@@ -227,10 +232,7 @@ def build(spec, schematic, template: Template) -> dict:
             if other.exhausted:
                 raise exhausted(other)
             tried.append((number, other))
-            if other.routed is not None:
-                key = (other.placement.width, *met1_use(other.routed))
-                if best is None or key < best[0]:
-                    best = (key, number, other, [])
+            best = keep(number, other, best)
 
     # Orders that did not route as they stand grow, the best first, each by no more columns than
     # keep it narrower than the layout so far. With no layout yet, the best order's failure is told.

@@ -44,7 +44,7 @@ class PolyContact:
     track: int
     kind: str = "side"       # side: in a contact column beside its gate; gate: on the gate line itself
     gate: int | None = None  # the gate line that holds a gate-line contact
-    upright: bool = False    # li1 of a side contact along the column instead of along the track
+    upright: bool = False    # li1 pad along the column or gate line instead of along the track
     x: int = 0
     y: int = 0
 
@@ -313,20 +313,26 @@ def contact_shapes(template: Template, placement: Placement, contact: PolyContac
         rect("poly", min(x - pad_x, first - half_poly), y - pad_y, max(x + pad_x, last + half_poly), y + pad_y, net),
     ]
 
-    # li1: across the track for a side contact; along the gate, with a bridge to the grid, for a gate-line one
+    # li1: a pad along the track, or upright along the column or gate; a gate-line contact's pad
+    # also bridges to the grid in its contact column
+    reach = size // 2 + r("li_licon_enclosure_one")
     if contact.kind == "side":
-        reach = size // 2 + r("li_licon_enclosure_one")
         if contact.upright:
             shapes.append(rect("li1", x - size // 2, y - reach, x + size // 2, y + reach, net))
         else:
             shapes.append(rect("li1", x - reach, y - size // 2, x + reach, y + size // 2, net))
     else:
-        li_y = size // 2 + r("li_licon_enclosure_one")
         node = template.column_x(contact.column)
         half = r("li_width") // 2
-        shapes.append(rect("li1", x - size // 2, y - li_y, x + size // 2, y + li_y, net))
-        shapes.append(rect("li1", min(x - size // 2, node - half), y - half, max(x + size // 2, node + half), y + half,
-                           net))
+        if contact.upright:
+            shapes.append(rect("li1", x - size // 2, y - reach, x + size // 2, y + reach, net))
+            shapes.append(rect("li1", min(x - size // 2, node - half), y - half, max(x + size // 2, node + half),
+                               y + half, net))
+        else:
+            # one bar along the track, enclosing the contact by li.5 on both sides, which keeps
+            # the neighbouring tracks of both flanking columns open
+            shapes.append(rect("li1", min(x - reach, node - half), y - half, max(x + reach, node + half), y + half,
+                               net))
     return shapes
 
 
@@ -377,7 +383,9 @@ def contact_options(template: Template, placement: Placement) -> list[tuple[str,
         for gate in members:
             for column in (gate - 1, gate):
                 for track in template.polycon_tracks:
-                    candidates.append(PolyContact(net, members, column, track, kind="gate", gate=gate))
+                    for upright in (False, True):
+                        candidates.append(PolyContact(net, members, column, track, kind="gate", gate=gate,
+                                                      upright=upright))
 
         options = []
         for contact in candidates:

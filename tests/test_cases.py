@@ -16,14 +16,9 @@ NAMES = list(library.load(LIBRARY))
 # Cases the generator cannot build yet. Each stays in the set and must still fail as listed, so that
 # the list is true; the reason sums up what the build printed.
 MISSES = {
-    "fa_mirror_1": "routing: no order routes as it stands (the wider search finds no other), nor the best one "
-                   "grown by a column at any of four places, where every choice still ends with nets too close; "
-                   "the build's bound of path searches runs out at the second column",
-    "xor2_swap_2": "routing: no order routes as it stands, the wider search's neither, and the build's bound of "
-                   "path searches runs out before the cell grows",
-    "xor3_swap_1": "routing: no order routes as it stands, the wider search's neither; the best one grown by up "
-                   "to three columns still ends every choice with nets too close, until the build's bound of "
-                   "path searches",
+    "xor3_swap_2": "routing: no order routes as it stands, the wider search's neither; the best one grown by a "
+                   "column at each of eight places still ends every choice with nets too close, until the "
+                   "build's bound of path searches runs out",
 }
 
 

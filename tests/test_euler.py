@@ -349,25 +349,6 @@ def test_cheaper_routing_order_is_kept(first):
     assert rank[:3] == (2, -2, -4)
 
 
-def test_crowded_counts_walls_in_both_rows():
-    def strips(upper, lower):
-        result = []
-        for row, gates in (("p", upper), ("n", lower)):
-            for column, gate in enumerate(gates, start=1):
-                if gate != "-":
-                    result.append(Strip(row, "std", column, [finger(f"M{row}{column}", row, gate, "x", "y")], ["x", "y"]))
-        return result
-
-    # B between A and C, both in both rows, has no room; with C in the pMOS row only, it has
-    assert euler.crowded(strips("ABC", "ABC")) == 1
-    assert euler.crowded(strips("ABC", "AB-")) == 0
-    # a run of two columns is never crowded, nor is a column at the end of the cell
-    assert euler.crowded(strips("ABBC", "ABBC")) == 0
-    assert euler.crowded(strips("AB", "AB")) == 0
-    print("euler: a one-column run between gates of other nets in both rows is crowded; "
-          "a neighbour in one row, a longer run or the cell edge leaves room")
-
-
 def test_orders_are_distinct_and_best_first():
     found = euler.orders(XOR, (), 4)
     strips, columns = order(XOR)
@@ -394,18 +375,23 @@ def folded_nor4():
     return fingers
 
 
-def test_folded_stack_takes_a_break_that_keeps_its_inner_nets_together():
-    # One pMOS trail through all eight fingers nests the inner nets P1 to P3 around Y; two
-    # trails keep them shorter, for one column more, and rank first on their routing cost.
+def test_folded_stack_is_listed_with_a_break_that_keeps_its_inner_nets_together():
+    # One pMOS trail through all eight fingers nests the inner nets P1 to P3 around Y; two trails
+    # keep them shorter, for one column more. The best order of two trails leads the list beside
+    # the best of one, so that the layout can place both.
     fingers = folded_nor4()
-    strips, columns = order(fingers, ("VGND", "VPWR"))
-    check_layout(fingers, strips, columns)
-    single, single_columns = fewest_trails(fingers)
     rails = ("VGND", "VPWR")
-    print(f"euler: folded NOR4 in {columns} columns, routing cost {euler.routing_cost(strips, rails)}; "
-          f"one pMOS trail: {single_columns} columns, routing cost {euler.routing_cost(single, rails)}")
+    found = euler.orders(fingers, rails, 4)
+    single, single_columns = fewest_trails(fingers)
+    broken = [(strips, columns) for strips, columns in found[:euler.EXTRA_TRAILS + 1]
+              if len([strip for strip in strips if strip.row == "p"]) == 2]
+    assert broken
+    strips, columns = broken[0]
+    check_layout(fingers, strips, columns)
+    print(f"euler: folded NOR4 with two pMOS trails in {columns} columns, routing cost "
+          f"{euler.routing_cost(strips, rails)}; one pMOS trail: {single_columns} columns, routing cost "
+          f"{euler.routing_cost(single, rails)}")
     assert columns == single_columns + 1
-    assert len([strip for strip in strips if strip.row == "p"]) == 2
     assert euler.routing_cost(strips, rails) < euler.routing_cost(single, rails)
 
 

@@ -86,10 +86,10 @@ def test_failed_build_leaves_no_view(tmp_path, monkeypatch):
 # multiplies the work shows here. A change that moves these counts is judged by the sizes and the
 # sign-off of the layout cases (make cases) before the figures here are set again.
 WORK = {
-    "gdi_and2_1": (["--out"], "6 sites, 7 fingers, order 4 of 4 kept, contact search 17 states, 19 contact and "
-                   "pin choice(s) (0 refused by the quick test), 66 router pass(es), 97 rip-up(s), 634 path searches"),
+    "gdi_and2_1": (["--out"], "6 sites, 7 fingers, order 4 of 4 kept, contact search 21 states, 19 contact and "
+                   "pin choice(s) (0 refused by the quick test), 37 router pass(es), 53 rip-up(s), 572 path searches"),
     "buf_1_2_4_12": (["--library", "tests/cases/layout/library.yaml", "--schematics", "tests/cases/layout", "--out"],
-                     "20 sites, 36 fingers, contact search 185 states, 5 contact and pin choice(s) "
+                     "20 sites, 36 fingers, contact search 429 states, 5 contact and pin choice(s) "
                      "(0 refused by the quick test), 5 router pass(es), 0 rip-up(s), 370 path searches"),
 }
 
@@ -106,12 +106,13 @@ def test_work_counts_of_two_cells(name, tmp_path, capsys):
     assert counts == expected
 
 
-@pytest.mark.parametrize("per_finger, builds", [(0, False), (1, True)])
+@pytest.mark.parametrize("per_finger, builds", [(1, False), (2, True)])
 def test_build_search_bound(monkeypatch, tmp_path, capsys, per_finger, builds):
     from epilay import cli
 
     # inv_1 has two fingers and routes at its first contact and pin choice; its first placement
-    # may use half of the build's bound, which is looked at before each choice
+    # may use a quarter of the build's bound, which is looked at before each choice, so a bound of
+    # two searches leaves it none and four leave it one
     monkeypatch.setattr(layout, "BUILD_SEARCHES_LEAST", 0)
     monkeypatch.setattr(layout, "SEARCHES_PER_FINGER", per_finger)
     status = cli.main(["--out", str(tmp_path), "build", "inv_1"])
@@ -120,11 +121,11 @@ def test_build_search_bound(monkeypatch, tmp_path, capsys, per_finger, builds):
           f"{(printed.err or printed.out).strip()[:200]}")
     assert status == (0 if builds else 1)
     if not builds:
-        assert "used up its bound of 0 router path searches" in printed.err
+        assert "used up its share of 0 router path searches" in printed.err
         assert not any(tmp_path.rglob("inv_1*"))
 
 
-@pytest.mark.parametrize("fingers, bound", [(24, 2500), (25, 2500), (26, 2600), (53, 5300)])
+@pytest.mark.parametrize("fingers, bound", [(8, 4000), (9, 4050), (28, 12600), (53, 23850)])
 def test_search_bound_scales_with_the_fingers(fingers, bound):
     assert layout.search_bound(fingers) == bound
     print(f"{fingers} fingers: a bound of {layout.search_bound(fingers)} router path searches")
@@ -133,8 +134,9 @@ def test_search_bound_scales_with_the_fingers(fingers, bound):
 def first_placement(setting, name):
     from epilay import place
 
-    table, shape, cells = setting
-    schematic = netlist.read(ROOT / "cells" / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max)
+    table, shape, _ = setting
+    cells = library.load(CASES / "library.yaml")
+    schematic = netlist.read(CASES / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max)
     ordered = place.orders(schematic, shape, tuple(layout.RAILS), 1)[0]
     spec = cells[name]
     placement = place.place_rows(name, spec.cls, schematic, shape, list(spec.port_names), ordered=ordered)
@@ -144,8 +146,8 @@ def first_placement(setting, name):
 def test_placement_bound_is_looked_at_before_each_choice(setting, monkeypatch):
     from epilay import route
 
-    # gdi_and2_1's best order, ungrown, routes only after some contact and pin choices fail
-    spec, shape, placement, signals = first_placement(setting, "gdi_and2_1")
+    # maj3_1's best order, ungrown, routes only after some contact and pin choices fail
+    spec, shape, placement, signals = first_placement(setting, "maj3_1")
     before = []
     real = route.route
 
@@ -170,7 +172,7 @@ def test_placement_bound_is_looked_at_before_each_choice(setting, monkeypatch):
     # one search more lets the next choice run, and it routes
     enough = layout.attempt(spec, shape, placement, signals, layout.Effort(), needed + 1)
     assert enough.routed is not None
-    print(f"gdi_and2_1: {needed} searches stop it ({short.failure[:120]}), {needed + 1} route it")
+    print(f"maj3_1: {needed} searches stop it ({short.failure[:120]}), {needed + 1} route it")
 
 
 @pytest.mark.parametrize("thick", [2, 5])
@@ -206,15 +208,23 @@ def test_growth_keeps_the_placement_with_fewer_clashes(fewer):
     print(f"of 4 and 12 clashes (the 4 listed {'second' if fewer else 'first'}), the 4 is kept")
 
 
-def test_wider_order_search_builds_what_the_usual_orders_miss():
-    # none of the usual orders of xor2_swap_1 routes as it stands; one of the wider search's does
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_the_order_with_fewer_sites_is_kept(monkeypatch, narrow_first):
+    from epilay import place
+
+    # nand3_1 routes from an order of three columns and from one of four; either listed first
     table = rules.load(ROOT / "rules" / "sky130.yaml")
     shape = template.derive(table)
     cells = library.load(CASES / "library.yaml")
-    schematic = netlist.read(CASES / "xor2_swap_1.spice", cells["xor2_swap_1"], table, shape.wn_max, shape.wp_max)
-    description = layout.build(cells["xor2_swap_1"], schematic, shape)
+    schematic = netlist.read(CASES / "nand3_1.spice", cells["nand3_1"], table, shape.wn_max, shape.wp_max)
+    found = place.orders(schematic, shape, tuple(layout.RAILS), 4)
+    narrow = next(ordered for ordered in found if ordered[1] == 3)
+    wide = next(ordered for ordered in found if ordered[1] == 4)
+    listed = [narrow, wide] if narrow_first else [wide, narrow]
+    monkeypatch.setattr(place, "orders", lambda *arguments, **options: list(listed))
+    description = layout.build(cells["nand3_1"], schematic, shape)
     search = description["routing"]["contact_search"]
-    print(f"xor2_swap_1: {description['template']['sites']} sites, order {search['order']} of {search['orders']}, "
-          f"grown {search['grown']}")
-    assert search["order"] > layout.ORDER_TRIES
-    assert search["grown"] is None
+    print(f"nand3_1 with the {'narrow' if narrow_first else 'wide'} order first: "
+          f"{description['template']['sites']} sites, order {search['order']} of {search['orders']} kept")
+    assert description["template"]["sites"] == 4
+    assert search["order"] == (1 if narrow_first else 2)

@@ -53,12 +53,36 @@ def test_inner_gates_take_gate_line_contacts(setting, name, gate_lines):
           f"{description['template']['sites']} sites")
 
 
-def test_no_assignment_grows_by_one_column(setting, capsys, tmp_path):
-    # B, C and D of a five-input NAND sit between gates of other nets in both rows
+def without_gate_line_contacts(monkeypatch):
+    """Leave every gate only the contacts beside it, so that a gate between gates of other nets in
+    both rows has none, as it had before gate-line contacts."""
+    real = place.contact_options
+
+    def beside_only(template, placement):
+        return [(net, members, [option for option in options if option.contact.kind == "side"])
+                for net, members, options in real(template, placement)]
+
+    monkeypatch.setattr(place, "contact_options", beside_only)
+
+
+def narrowest_order_only(setting, name, monkeypatch):
+    """Give the build only the order of fewest columns, as the orders with breaks route ungrown."""
+    _, shape, _ = setting
+    found = place.orders(schematic_of(setting, name), shape, tuple(layout.RAILS), 4)
+    narrowest = min(found, key=lambda ordered: ordered[1])
+    monkeypatch.setattr(place, "orders", lambda *arguments, **options: [narrowest])
+    return narrowest[1]
+
+
+def test_no_assignment_grows_by_one_column(setting, capsys, tmp_path, monkeypatch):
+    # with contacts beside their gates only, B, C and D of a five-input NAND in one strip a row,
+    # between gates of other nets in both rows, have none
+    columns = narrowest_order_only(setting, "nand5_1", monkeypatch)
+    without_gate_line_contacts(monkeypatch)
     description = generate(setting, "nand5_1")
+    assert description["columns"] > columns
     grown = description["routing"]["contact_search"]["grown"]
-    assert grown is not None and len(grown) == 1 and "no poly contact assignment exists" in grown[0]["reason"]
-    assert description["columns"] == 6
+    assert grown is not None and "no poly contact assignment exists" in grown[0]["reason"]
     assert {gate for contact in description["poly_contacts"] for gate in contact["gates"]} == \
         {finger["column"] for finger in description["fingers"]}
 
@@ -67,14 +91,94 @@ def test_no_assignment_grows_by_one_column(setting, capsys, tmp_path):
                        "--schematics", str(CASES.relative_to(ROOT)), "--out", str(tmp_path), "build", "nand5_1"])
     printed = capsys.readouterr().out
     assert status == 0 and "grown by one column" in printed
-    print(f"nand5_1: 5 gates in {description['columns']} columns; {printed.strip()}")
+    print(f"nand5_1 without gate-line contacts: 5 gates in {description['columns']} columns; {printed.strip()}")
 
 
-def test_inner_column_keeps_a_strip_whole(setting):
-    # the empty column goes inside the nMOS stack, whose diffusion runs on across it
+def test_walled_gates_side_by_side_take_gate_line_contacts_on_alternate_tracks(setting):
+    # B, C and D of a five-input NAND stand between gates of other nets in both rows; their
+    # gate-line contacts, each an li1 bar along its track, alternate tracks and need no more columns
     description = generate(setting, "nand5_1")
-    (grown,) = description["routing"]["contact_search"]["grown"]
-    after = grown["after_gate"]
+    assert description["routing"]["contact_search"]["grown"] is None
+    by_gate = {contact["gate"]: contact for contact in description["poly_contacts"] if contact["kind"] == "gate"}
+    inner = sorted(by_gate)
+    assert len(inner) >= 3
+    tracks = [by_gate[gate]["track"] for gate in inner]
+    assert all(a != b for a, b, left, right in zip(tracks, tracks[1:], inner, inner[1:]) if right == left + 1)
+    print(f"nand5_1: {description['columns']} columns, gate-line contacts on gates {inner}, tracks {tracks}")
+
+
+def test_gate_line_bar_keeps_the_next_tracks_open(setting):
+    # a gate-line contact's li1 along its track encloses the contact by li.5 on both sides; it closes
+    # its own track in both flanking columns, and leaves the tracks next to it open, where the
+    # upright pad closes them
+    table, shape, cells = setting
+    schematic = schematic_of(setting, "nand3_1")
+    ordered = place.orders(schematic, shape, tuple(layout.RAILS), 1)[0]
+    placement = place.place_rows("nand3_1", "logic", schematic, shape, list(cells["nand3_1"].port_names),
+                                 ordered=ordered)
+    gate = sorted(placement.gate_nets)[1]
+    r = table.nm
+    half, space = r("li_width") // 2, r("li_space")
+    for upright in (False, True):
+        contact = place.PolyContact(placement.gate_nets[gate], (gate,), gate, 3, kind="gate", gate=gate,
+                                    upright=upright)
+        li = [shape_ for shape_ in place.contact_shapes(shape, placement, contact) if shape_.layer == "li1"]
+        licon = next(shape_ for shape_ in place.contact_shapes(shape, placement, contact) if shape_.layer == "licon1")
+        nodes = [(shape.column_x(column), shape.track_y(track)) for column in (gate - 1, gate) for track in (2, 4)]
+        apart = min(gap(piece, (x - half, y - half, x + half, y + half)) for piece in li for x, y in nodes)
+        if not upright:
+            assert len(li) == 1
+            (bar,) = li
+            assert bar.y1 - bar.y0 == r("li_width")
+            assert licon.x0 - bar.x0 >= r("li_licon_enclosure_one") and bar.x1 - licon.x1 >= r("li_licon_enclosure_one")
+            assert apart >= space
+        else:
+            assert apart < space
+        print(f"gate-line contact on gate {gate}, {'upright pad' if upright else 'bar along the track'}: "
+              f"{apart:.0f} nm from the flanking columns' tracks 2 and 4")
+
+
+def test_wider_order_search_comes_before_growth(setting, monkeypatch):
+    # The usual search is made to give only the one-strip order of nand5_1, whose inner gates are
+    # left no gate-line contacts and so have no assignment; the wider search gives the usual list,
+    # whose orders with breaks route as they stand, so the cell need not grow.
+    _, shape, _ = setting
+    real = place.orders(schematic_of(setting, "nand5_1"), shape, tuple(layout.RAILS), 4)
+    narrowest = min(real, key=lambda ordered: ordered[1])
+    widened = []
+
+    def listed(schematic, template, rails=(), count=1, widen=1):
+        if widen == 1:
+            return [narrowest]
+        widened.append(widen)
+        return list(real)
+
+    options = place.contact_options
+
+    def beside_only_in_one_strip(template, placement):
+        found = options(template, placement)
+        if placement.columns != narrowest[1]:
+            return found
+        return [(net, members, [option for option in choices if option.contact.kind == "side"])
+                for net, members, choices in found]
+
+    monkeypatch.setattr(place, "orders", listed)
+    monkeypatch.setattr(place, "contact_options", beside_only_in_one_strip)
+    description = generate(setting, "nand5_1")
+    search = description["routing"]["contact_search"]
+    print(f"nand5_1: order {search['order']} of {search['orders']} kept, {description['columns']} columns, "
+          f"grown {search['grown']}, the wider search with bounds {widened} times the usual")
+    assert widened == [layout.WIDEN]
+    assert search["order"] > 1 and search["grown"] is None
+
+
+def test_inner_column_keeps_a_strip_whole(setting, monkeypatch):
+    # the empty column goes inside the nMOS stack, whose diffusion runs on across it
+    narrowest_order_only(setting, "nand5_1", monkeypatch)
+    without_gate_line_contacts(monkeypatch)
+    description = generate(setting, "nand5_1")
+    grown = description["routing"]["contact_search"]["grown"]
+    after = grown[0]["after_gate"]
     lower = sorted(finger["column"] for finger in description["fingers"] if finger["row"] == "n")
     assert after + 1 not in lower and after in lower and after + 2 in lower
     print(f"nand5_1: nMOS gates in columns {lower}, the strip spans column {after + 1}")

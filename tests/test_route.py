@@ -158,9 +158,9 @@ def test_pass_bound_names_the_nets(monkeypatch):
     print(f"crossing nets with one pass allowed: {caught.value}")
 
 
-def stale_views(folder):
-    """Stale views of gdi_and2_1 where the build writes, to be removed by a failed build."""
-    stale = [folder / "layout" / "gdi_and2_1.json", folder / "gds" / "gdi_and2_1.gds", folder / "lef" / "gdi_and2_1.lef"]
+def stale_views(folder, name="gdi_and2_1"):
+    """Stale views of a cell where the build writes, to be removed by a failed build."""
+    stale = [folder / "layout" / f"{name}.json", folder / "gds" / f"{name}.gds", folder / "lef" / f"{name}.lef"]
     for path in stale:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale\n")
@@ -186,14 +186,16 @@ def test_unroutable_net_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path
 
 
 def test_pass_bound_fails_the_build_and_leaves_no_view(monkeypatch, tmp_path, capsys):
-    # no net finds a path clear of the others, meeting is all but free, and there is no second pass
-    stale = stale_views(tmp_path)
+    # no net finds a path clear of the others, meeting is all but free, and there is no second
+    # pass; the layout case xor2_1 has nets that then meet in every placement tried
+    stale = stale_views(tmp_path, "xor2_1")
     no_clear_path_for(monkeypatch)
     monkeypatch.setattr(route, "PRESENT_STEP", 1)
     monkeypatch.setattr(route, "ROUTER_PASSES", 1)
-    status = cli.main(["--out", str(tmp_path), "build", "gdi_and2_1"])
+    status = cli.main(["--library", "tests/cases/layout/library.yaml", "--schematics", "tests/cases/layout",
+                       "--out", str(tmp_path), "build", "xor2_1"])
     error = capsys.readouterr().err
-    print(f"gdi_and2_1 with one pass and nets free to meet: exit {status}, {error.strip()[:240]}")
+    print(f"xor2_1 with one pass and nets free to meet: exit {status}, {error.strip()[:240]}")
     assert status == 1
     assert "still come too close after 1 router passes" in error
     assert not any(path.exists() for path in stale)

@@ -528,3 +528,19 @@ cells:
     drive: 1
     kit: sky130_fd_sc_hd__xor2_1
     pass: []
+
+  xor3_swap_2:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B^C"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor3_1
+    pass: []

@@ -51,7 +51,7 @@ You can build cells from another library file and folder with `epilay --library 
 
 ### Poly contacts
 
-Every gate is contacted between the rows, on li1 track 3 or 4. A gate with a free side (the cell edge, an empty column, or a neighbour that does not reach the band at that height) takes its contact in the contact column beside it, with a poly strap. Any other gate takes its contact on the gate line itself, and a short li1 bridge joins it to the contact column on one side. Such a contact closes both flanking columns to li1 at its height, so the two gates beside it cannot have one, and a net that crosses the band there goes over on met1. Diffusion contacts are packed away from the band and grown only towards the outer tracks, so that they clear a contact beside them.
+Every gate is contacted between the rows, on li1 track 3 or 4. A gate with a free side (the cell edge, an empty column, or a neighbour that does not reach the band at that height) takes its contact in the contact column beside it, with a poly strap. Any other gate takes its contact on the gate line itself, with one li1 bar along its track that encloses the contact by li.5 on both sides and reaches the contact column on one side. Such a contact closes its own track in both flanking columns and leaves the other tracks open, so gates side by side take gate-line contacts on alternate tracks; a net that crosses the band at such a column goes over on met1. An upright li1 pad along the gate is an option too, at a cost, as it closes tracks 2 to 5 of both flanking columns. Diffusion contacts are packed away from the band and grown only towards the outer tracks, so that they clear a contact beside them.
 
 The search takes the gate runs from left to right and lists assignments in order of cost: a gate-line contact, the upper track and an upright li1 pad each cost more, and so does a net that loses its last column in which both rows contact it. What a partial assignment leaves for the runs still to come is known by the options of the next two runs that its last two choices rule out, the crossing columns still open and the nets that lost theirs; choices that leave the same state are alike for the rest of the search, and only the cheapest two of each state go on. In a long run every contact far from its ends leaves the same state: in the `make cases` run of this change the 53-finger chain buf_1_3_8_16 needed 361 states, where the search had stopped at its bound of 20000 with none before. The search is bounded by a count of states (`CONTACT_SEARCH` in `epilay/place.py`).
 
@@ -59,9 +59,9 @@ Pins are then fixed on li1 track crossings of their nets before routing, and the
 
 The router prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes with in-cell met1, up to four more (`MET1_TRIES` in `epilay/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
 
-When no order routes as it stands, the best order grows by one empty gate column, and the build prints where and why. Where no contact assignment exists, the column goes next to the run that could not be contacted. Where assignments exist but every one routed ends with nets too close, the router's clashes of the last pass are counted per grid column, and the column goes where they were thickest, else from the middle. The cell grows one column at a time, up to three (`GROW_COLUMNS`), keeping at each step the placement that got furthest: one that routes, else the one with the fewest clashes, else the one whose contact search stuck furthest to the right. The column goes inside a strip where it must, and the diffusion runs on across it. An order that did not route while a wider one did grows too, by no more columns than keep it narrower.
+When no order routes as it stands, the best order grows by one empty gate column, and the build prints where and why. Where no contact assignment exists, the column goes next to the run that could not be contacted. Where assignments exist but every one routed ends with nets too close, the router's clashes of the last pass are counted per grid column, and the column goes where they were thickest, else from the middle. The cell grows one column at a time, up to three (`GROW_COLUMNS`), trying up to sixteen places for each (`GROW_TRIES`) and keeping the placement that got furthest: one that routes, else the one with the fewest clashes, else the one whose contact search stuck furthest to the right. The column goes inside a strip where it must, and the diffusion runs on across it. An order that did not route while a wider one did grows too, by no more columns than keep it narrower.
 
-A build's router path searches are bounded by the cell's size: 100 for each finger (`SEARCHES_PER_FINGER`), and never fewer than 2500 (`BUILD_SEARCHES_LEAST`). The best order's first placement may use half of that bound, each further order an eighth and each grown placement a quarter. A placement that uses its share up without a route counts as congested and may grow. Once the build's own bound is used up, no further contact and pin choice is routed, and the build fails with the bound and the nets that still came too close.
+A build's router path searches are bounded by the cell's size: 450 for each finger (`SEARCHES_PER_FINGER`), and never fewer than 4000 (`BUILD_SEARCHES_LEAST`). The best order's first placement may use a quarter of that bound, each further order a sixteenth and each grown placement a thirty-second. A placement that uses its share up without a route counts as congested and may grow. Once the build's own bound is used up, no further contact and pin choice is routed, and the build fails with the bound and the nets that still came too close.
 
 Each build prints, for each cell, the order it kept, the states the contact search used, the contact and pin choices it tried (and how many the quick test refused), the router passes, the nets torn up and the path searches. All of these are counts, and a test holds two fixed cells to theirs, so that a change that multiplies the work shows. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
 
@@ -69,9 +69,9 @@ Each build prints, for each cell, the order it kept, the states the contact sear
 
 Each row is covered by the fewest Euler trails per threshold type, and also by up to two more trails per row (`EXTRA_TRAILS` in `epilay/euler.py`), each costing a diffusion break. A break may line up a gate that both rows share, or keep a net's places together where one long trail would scatter them: a four-high pMOS stack folded into two fingers a device, in one trail, nests its three inner nets around the output, and two trails keep them short for one column more. A strip grows with the last finger's gate first, so that the fingers of one gate net stay together where the cover allows.
 
-Orders are ranked by the most shared gates in one column, then the fewest columns, then the least routing cost, then the most boundaries where both rows show one net. The column count adds one for every two crowded gates: a gate of one column whose neighbours both hold gates of other nets in both rows has no room for a poly contact beside it, and placement will have to add a column. The routing cost, in half columns, is the span of each net's places (its gate columns and the diffusion boundaries it stands at), a poly contact and wire for each run of columns a gate net falls into beyond the first, a crowded gate, and a net contacted in both rows with no column where both rows contact it; nets that drop to a rail count nothing. The search scores pairs of row arrangements within a count of alignment cells (`ALIGN_CELLS`), so a large cell scores fewer pairs.
+Orders are ranked by the most shared gates in one column, then the fewest columns, then the least routing cost, then the most boundaries where both rows show one net. The routing cost, in half columns, is the span of each net's places (its gate columns and the diffusion boundaries it stands at), a poly contact and wire for each run of columns a gate net falls into beyond the first, and a net contacted in both rows with no column where both rows contact it; nets that drop to a rail count nothing. The search scores pairs of row arrangements within a count of alignment cells (`ALIGN_CELLS`), so a large cell scores fewer pairs.
 
-The best order of each count of trails comes first in the list, before the rest by rank, because the estimate of the columns that crowded gates add may be wrong either way. A cell of up to 32 fingers is placed from its first four orders, each once and ungrown, while the layout so far has in-cell met1 or one of the orders left has fewer columns, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee all that routing takes. When none of them routes as it stands, the orders are searched again with bounds five times wider (`WIDEN` in `epilay/layout.py`: the arrangements listed per row and the pairs scored), and the new orders found are placed too, before any order grows.
+The best order of each count of trails comes first in the list, before the rest by rank, because a break that costs a column may still save routing that the rank does not foresee. A cell of up to 32 fingers is placed from its first four orders, each once and ungrown, while the layout so far has in-cell met1 or one of the orders left has fewer columns, and the layout with the fewest sites, then the fewest met1 tracks, then the least met1 is kept; the routing cost does not foresee all that routing takes. When none of them routes as it stands, the orders are searched again with bounds five times wider (`WIDEN` in `epilay/layout.py`: the arrangements listed per row and the pairs scored), and the new orders found are placed too, before any order grows.
 
 ### Threshold types
 
@@ -79,4 +79,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, two three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
