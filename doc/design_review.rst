@@ -621,6 +621,8 @@ so they are set out here in the same columns as the earlier changes to the archi
        a build that uses it up fails with the nets named.
      - ``tests/test_layout.py`` (``test_build_search_bound`` at 1 and 2
        searches a finger, ``test_search_bound_scales_with_the_fingers``,
+       ``test_scaled_bound_just_inside_builds_and_just_past_fails_with_the_nets``
+       for maj3_1 at 25 and 26 searches a finger,
        ``test_placement_bound_is_looked_at_before_each_choice`` just at and
        one past the searches of maj3_1's failed choices,
        ``test_growth_goes_where_the_clashes_were`` with the thicker column

@@ -228,3 +228,42 @@ def test_the_order_with_fewer_sites_is_kept(monkeypatch, narrow_first):
           f"{description['template']['sites']} sites, order {search['order']} of {search['orders']} kept")
     assert description["template"]["sites"] == 4
     assert search["order"] == (1 if narrow_first else 2)
+
+
+def test_scaled_bound_just_inside_builds_and_just_past_fails_with_the_nets(setting, monkeypatch, capsys, tmp_path):
+    from epilay import cli, route
+
+    # maj3_1's best order routes only after some contact and pin choices fail; with that order
+    # alone and its first placement allowed the whole bound, the bound's share per finger decides
+    spec, shape, placement, signals = first_placement(setting, "maj3_1")
+    before = []
+    real = route.route
+
+    def counted(*arguments, **options):
+        start = effort.searches
+        routed = real(*arguments, **options)
+        before.append(start)
+        return routed
+
+    monkeypatch.setattr(route, "route", counted)
+    effort = layout.Effort()
+    layout.attempt(spec, shape, placement, signals, effort, 10 ** 6)
+    monkeypatch.setattr(route, "route", real)
+    needed = before[0]
+    fingers = len([finger for strip in placement.strips for finger in strip.fingers])
+
+    monkeypatch.setattr(layout, "BUILD_SEARCHES_LEAST", 0)
+    monkeypatch.setattr(layout, "ORDER_TRIES", 1)
+    monkeypatch.setattr(layout, "FIRST_SHARE", 1)
+    past, inside = needed // fingers, -(-(needed + 1) // fingers)
+    for per_finger, builds in ((past, False), (inside, True)):
+        monkeypatch.setattr(layout, "SEARCHES_PER_FINGER", per_finger)
+        status = cli.main(["--library", "tests/cases/layout/library.yaml", "--schematics", "tests/cases/layout",
+                           "--out", str(tmp_path), "build", "maj3_1"])
+        printed = capsys.readouterr()
+        print(f"maj3_1, {fingers} fingers, {per_finger} searches a finger (bound {per_finger * fingers}, "
+              f"{needed} before the choice that routes): exit {status}, {(printed.err or printed.out).strip()[:160]}")
+        assert status == (0 if builds else 1)
+        if not builds:
+            assert f"used up its bound of {per_finger * fingers} router path searches (nets " in printed.err
+            assert "still come too close" in printed.err
