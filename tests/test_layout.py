@@ -143,12 +143,12 @@ def first_placement(setting, name):
     return spec, shape, placement, [port.name for port in spec.ports if port.use == "signal"]
 
 
-def test_placement_bound_is_looked_at_before_each_choice(setting, monkeypatch):
+def searches_before_the_first_route(spec, shape, placement, signals):
+    """Router path searches that a placement's failed contact and pin choices take before the first
+    choice that routes."""
     from epilay import route
 
-    # maj3_1's best order, ungrown, routes only after some contact and pin choices fail
-    spec, shape, placement, signals = first_placement(setting, "maj3_1")
-    before = []
+    effort, before = layout.Effort(), []
     real = route.route
 
     def counted(*arguments, **options):
@@ -157,12 +157,19 @@ def test_placement_bound_is_looked_at_before_each_choice(setting, monkeypatch):
         before.append(start)
         return routed
 
-    monkeypatch.setattr(route, "route", counted)
-    effort = layout.Effort()
-    layout.attempt(spec, shape, placement, signals, effort, 10 ** 6)
-    needed = before[0]
+    route.route = counted
+    try:
+        layout.attempt(spec, shape, placement, signals, effort, 10 ** 6)
+    finally:
+        route.route = real
+    return before[0]
+
+
+def test_placement_bound_is_looked_at_before_each_choice(setting):
+    # maj3_1's best order, ungrown, routes only after some contact and pin choices fail
+    spec, shape, placement, signals = first_placement(setting, "maj3_1")
+    needed = searches_before_the_first_route(spec, shape, placement, signals)
     assert needed > 0
-    monkeypatch.setattr(route, "route", real)
 
     # with the searches of the failed choices as its bound it stops, naming the nets that clashed
     short = layout.attempt(spec, shape, placement, signals, layout.Effort(), needed)
@@ -231,25 +238,12 @@ def test_the_order_with_fewer_sites_is_kept(monkeypatch, narrow_first):
 
 
 def test_scaled_bound_just_inside_builds_and_just_past_fails_with_the_nets(setting, monkeypatch, capsys, tmp_path):
-    from epilay import cli, route
+    from epilay import cli
 
     # maj3_1's best order routes only after some contact and pin choices fail; with that order
     # alone and its first placement allowed the whole bound, the bound's share per finger decides
     spec, shape, placement, signals = first_placement(setting, "maj3_1")
-    before = []
-    real = route.route
-
-    def counted(*arguments, **options):
-        start = effort.searches
-        routed = real(*arguments, **options)
-        before.append(start)
-        return routed
-
-    monkeypatch.setattr(route, "route", counted)
-    effort = layout.Effort()
-    layout.attempt(spec, shape, placement, signals, effort, 10 ** 6)
-    monkeypatch.setattr(route, "route", real)
-    needed = before[0]
+    needed = searches_before_the_first_route(spec, shape, placement, signals)
     fingers = len([finger for strip in placement.strips for finger in strip.fingers])
 
     monkeypatch.setattr(layout, "BUILD_SEARCHES_LEAST", 0)
