@@ -7,7 +7,7 @@ EPILAY := $(PY) -m epilay.cli
 SIGNOFF ?= signoff
 STAGE := scripts/stage
 
-.PHONY: all venv cells views test levels signoff cases check clean
+.PHONY: all venv cells views test levels truth signoff cases check clean
 
 all: cells
 
@@ -31,9 +31,13 @@ views: cells
 test: venv
 	$(STAGE) unit-tests $(PY) -m pytest
 
-# level check of every drawn cell with pass devices, at schematic level
+# level study of the basic GDI cell and level check of every drawn cell with pass devices
 levels: venv
 	$(STAGE) levels $(PY) -m epilay.levels
+
+# EAFA truth table against the paper's Table 2 and the library's SUM
+truth: venv
+	$(STAGE) truth $(PY) -m epilay.truth
 
 signoff: cells
 	$(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml
@@ -45,6 +49,7 @@ cases: cells
 check:
 	$(STAGE) set-up $(MAKE) --no-print-directory venv
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory truth
 	$(MAKE) --no-print-directory levels
 	$(MAKE) --no-print-directory cells
 	@status=0; $(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml || status=$$?; \

@@ -26,12 +26,32 @@ PASS_MODELS = ("nfet_01v8", "nfet_01v8_lvt")
 LOAD = "1G"
 SLOT_NS = 20
 EDGE_NS = 0.1
-SWEEP_STEP = 0.001
-# the switching point read back by an operating point must agree with the sweep to this
+TRAN_STEP_NS = 1
+# an inverter driven at its switching point must give the same level back within this
 AGREE_V = 0.005
 MODEL_FILE = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 LINE = re.compile(r"^LEVEL (\S+) (\S+) (\S+)$")
+
+# kit sections with their supply, and the sections the library carries
+SECTIONS = {"tt": 1.80, "ss": 1.60, "ff": 1.95, "sf": 1.60, "fs": 1.60}
+TEMPERATURES = (-40, 25, 125)
+CARRIED = ("tt", "ss", "ff", "fs")
+
+# The basic GDI cell of the paper's Table 1: what its N, P and G terminals take, and the
+# function at OUT. Inputs are A, B and C; "0" and "1" are the rails.
+FUNCTIONS = {
+    "F1": ("0", "B", "A", "!A&B"),
+    "F2": ("B", "1", "A", "!A|B"),
+    "OR": ("1", "B", "A", "A|B"),
+    "AND": ("B", "0", "A", "A&B"),
+    "MUX": ("C", "B", "A", "(!A&B)|(A&C)"),
+    "NOT": ("0", "1", "A", "!A"),
+}
+# widths in nm of the study's GDI devices and of its restoring inverter, which is the one
+# drawn in the library's cells
+STUDY_GDI = (420, 420)
+STUDY_RESTORE = (650, 420)
 
 
 class LevelError(Exception):
@@ -48,9 +68,12 @@ class Point:
     def name(self) -> str:
         return f"{self.section} {self.temp} C {self.vdd:.2f} V"
 
+    @property
+    def carried(self) -> bool:
+        return self.section in CARRIED
 
-# the F2 check: typical at 25 C, slow over the temperature range
-POINTS = (Point("tt", 25, 1.80), Point("ss", -40, 1.60), Point("ss", 25, 1.60), Point("ss", 125, 1.60))
+
+POINTS = tuple(Point(section, temp, vdd) for section, vdd in SECTIONS.items() for temp in TEMPERATURES)
 
 
 @dataclasses.dataclass
@@ -58,8 +81,15 @@ class Stage:
     node: str
     passes: list[netlist.Device]
     restore: list[netlist.Device]
-    output: str
+    restored: str            # the restoring inverter's output, which gates the keeper
+    output: str              # the cell output that follows the node
+    inverted: bool           # the output is the node's complement
     keeper: netlist.Device
+
+    def high(self, spec, vector: dict[str, bool]) -> bool:
+        """Whether the node is meant to be high at this input vector."""
+        value = library.evaluate(spec.functions[self.output], vector)
+        return not value if self.inverted else value
 
 
 @dataclasses.dataclass
@@ -96,8 +126,41 @@ class Row:
         return self.margin_ok and self.pull_ok and not self.wrong_outputs
 
 
-def margin_uv(degraded: float, switching: float) -> int:
-    return round(degraded * 1e6) - round(switching * 1e6)
+@dataclasses.dataclass
+class StudyRow:
+    """One function of the basic GDI cell at one point: its worst high and low levels against the
+    switching point of the library's restoring inverter."""
+    point: Point
+    function: str
+    model: str
+    high: float
+    low: float
+    switching: float
+
+    @property
+    def margin_high_uv(self) -> int:
+        return margin_uv(self.high, self.switching)
+
+    @property
+    def margin_low_uv(self) -> int:
+        return margin_uv(self.switching, self.low)
+
+    @property
+    def margin_uv(self) -> int:
+        return min(self.margin_high_uv, self.margin_low_uv)
+
+    @property
+    def best_uv(self) -> int:
+        """Half the window between the two levels, the most that any switching point could leave."""
+        return margin_uv(self.high, self.low) // 2
+
+    @property
+    def ok(self) -> bool:
+        return self.margin_uv >= MARGIN_MIN_UV
+
+
+def margin_uv(upper: float, lower: float) -> int:
+    return round(upper * 1e6) - round(lower * 1e6)
 
 
 def worst_low(values: dict[str, float]) -> tuple[str, float]:
@@ -114,6 +177,13 @@ def worst_high(values: dict[str, float]) -> tuple[str, float]:
         raise LevelError("no value to pick the highest from")
     key = max(values, key=lambda name: (values[name], -list(values).index(name)))
     return key, values[key]
+
+
+def worst(result: list) -> Row | StudyRow:
+    """The row with the least margin, the first on a tie."""
+    if not result:
+        raise LevelError("no row to pick the worst from")
+    return min(enumerate(result), key=lambda item: (item[1].margin_uv, item[0]))[1]
 
 
 def vectors(inputs: tuple[str, ...]) -> list[dict[str, bool]]:
@@ -133,6 +203,18 @@ def sequence(inputs: tuple[str, ...]) -> list[dict[str, bool]]:
             for code in order]
 
 
+def _inverter(devices, node, leave=()):
+    """The static inverter gated by node, apart from the devices in leave: its devices and its
+    output, or None."""
+    gated = [part for part in devices if part.gate == node and part not in leave]
+    pulls = [part for part in gated if not part.is_p and "VGND" in (part.drain, part.source)]
+    ups = [part for part in gated if part.is_p and "VPWR" in (part.drain, part.source)]
+    outputs = {part.drain if part.source in ("VGND", "VPWR") else part.source for part in pulls + ups}
+    if pulls and ups and len(outputs) == 1:
+        return pulls + ups, outputs.pop()
+    return None
+
+
 def stages(schematic: netlist.Schematic, spec: library.CellSpec) -> list[Stage]:
     """Each pass node with its restoring inverter and keeper."""
     devices = schematic.devices
@@ -143,69 +225,38 @@ def stages(schematic: netlist.Schematic, spec: library.CellSpec) -> list[Stage]:
         # the node is the terminal that gates a restoring inverter
         candidates = []
         for node in (device.drain, device.source):
-            gated = [part for part in devices if part.gate == node]
-            pulls = [part for part in gated if not part.is_p and "VGND" in (part.drain, part.source)]
-            ups = [part for part in gated if part.is_p and "VPWR" in (part.drain, part.source)]
-            outputs = {part.drain if part.source in ("VGND", "VPWR") else part.source for part in pulls + ups}
-            if pulls and ups and len(outputs) == 1:
-                candidates.append((node, pulls + ups, outputs.pop()))
+            inverter = _inverter(devices, node)
+            if inverter is not None:
+                candidates.append((node, *inverter))
         if len(candidates) != 1:
             raise LevelError(f"{spec.name}: pass device {name} has {len(candidates)} terminals that gate "
                              f"a restoring inverter, one is needed")
-        node, restore, output = candidates[0]
+        node, restore, restored = candidates[0]
         if node in found:
             found[node].passes.append(device)
             continue
 
         # the keeper pulls the node up from the inverter's output
-        keepers = [part for part in devices if part.is_p and part.gate == output
+        keepers = [part for part in devices if part.is_p and part.gate == restored
                    and node in (part.drain, part.source) and "VPWR" in (part.drain, part.source)]
         if len(keepers) != 1:
             raise LevelError(f"{spec.name}: pass node {node} has {len(keepers)} pMOS keepers gated by "
-                             f"{output}, one is needed")
-        if output not in spec.outputs:
-            raise LevelError(f"{spec.name}: the restoring inverter of {node} drives {output}, "
-                             f"which is no output, so its intended level is not known")
-        found[node] = Stage(node, [device], restore, output, keepers[0])
+                             f"{restored}, one is needed")
+
+        # the output is the restoring inverter's, or that of one output stage after it
+        if restored in spec.outputs:
+            output, inverted = restored, True
+        else:
+            stage = _inverter(devices, restored, leave=keepers)
+            if stage is None or stage[1] not in spec.outputs:
+                raise LevelError(f"{spec.name}: the restoring inverter of {node} drives {restored}, "
+                                 f"which is no output and drives no output stage, so its intended level "
+                                 f"is not known")
+            output, inverted = stage[1], False
+        found[node] = Stage(node, [device], restore, restored, output, inverted, keepers[0])
     if not found:
         raise LevelError(f"{spec.name}: library.yaml lists no pass device")
     return list(found.values())
-
-
-class _Deck:
-    def __init__(self, schematic, found):
-        self.schematic = schematic
-        self.stages = found
-        self.lines: list[str] = []
-        self.keys: list[str] = []
-
-    @staticmethod
-    def safe(text: str) -> str:
-        return re.sub(r"[^A-Za-z0-9_]", "_", text)
-
-    def device(self, part, prefix, nets, model=None):
-        nodes = [nets(getattr(part, terminal)) for terminal in ("drain", "gate", "source", "body")]
-        self.lines.append(f"X{prefix}_{self.safe(part.name)} {' '.join(nodes)} {KIT}{model or part.model} "
-                          f"w={part.w / 1000:g} l={part.l / 1000:g}")
-
-    def cell(self, prefix, inputs, model, keeper_gate=None):
-        """A flat copy of the cell with its pass devices of one model."""
-        def nets(net):
-            if net in ("VPWR", "VPB"):
-                return "vdd"
-            if net in ("VGND", "VNB"):
-                return "0"
-            if net in inputs:
-                return inputs[net]
-            return f"{prefix}_{self.safe(net)}"
-
-        passes = {part.name for stage in self.stages for part in stage.passes}
-        keepers = {stage.keeper.name for stage in self.stages}
-        for part in self.schematic.devices:
-            if keeper_gate is not None and part.name in keepers:
-                part = dataclasses.replace(part, gate="VGND")
-            self.device(part, prefix, nets, model if part.name in passes else None)
-        return nets
 
 
 def model_path() -> Path:
@@ -214,62 +265,154 @@ def model_path() -> Path:
     return Path(os.environ["PDK_ROOT"]) / MODEL_FILE
 
 
-def build_deck(schematic, spec, found, section: str, temps: list[int], vdd: float,
-               models=PASS_MODELS) -> tuple[str, list[str]]:
-    deck = _Deck(schematic, found)
-    lines = deck.lines
-    lines += [f"* level check of {spec.name} at {section}",
-              f".lib {model_path()} {section}",
-              f".temp {temps[0]}",
-              f"VDD vdd 0 {vdd}"]
-    op_echo, dc_runs, tran_echo = [], [], []
-    inputs = spec.inputs
+def model_sections(path: Path) -> set[str]:
+    """The sections that a model library file defines."""
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise LevelError(f"no model file {path}") from None
+    return {match.group(1).lower() for match in re.finditer(r"^\s*\.lib\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def safe(text: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)
+
+
+class Deck:
+    """One ngspice deck for one kit section: every circuit, with its operating points, switching
+    points and transients at each temperature."""
+
+    def __init__(self, section: str, vdd: float, models: Path):
+        self.section, self.vdd = section, vdd
+        self.lines = [f"* level check at {section}", f".lib {models} {section}", f"VDD vdd 0 {vdd}"]
+        self.tran_lines = [f"* settled outputs at {section}", f".lib {models} {section}", f"VDD vdd 0 {vdd}"]
+        self.op: list[tuple[str, str]] = []
+        self.switching: list[tuple[str, str, str]] = []   # key, shorted node, readback output
+        self.tran: list[tuple[str, str, float]] = []
+        self.length_ns = 0
+
+    def device(self, part, prefix, nets, model=None, lines=None):
+        nodes = [nets(getattr(part, terminal)) for terminal in ("drain", "gate", "source", "body")]
+        (self.lines if lines is None else lines).append(f"X{prefix}_{safe(part.name)} {' '.join(nodes)} {KIT}{model or part.model} "
+                          f"w={part.w / 1000:g} l={part.l / 1000:g}")
+
+    def inverter(self, parts, prefix, node, output):
+        for part in parts:
+            self.device(part, prefix, lambda net: (
+                output if net not in (part.gate, "VPWR", "VPB", "VGND", "VNB") else
+                node if net == part.gate else "vdd" if net in ("VPWR", "VPB") else "0"))
+
+    def switching_point(self, key: str, parts, tag: str):
+        """The inverter's switching point from a copy with its input tied to its output, read back
+        by a second copy driven at that level."""
+        self.inverter(parts, f"sw_{tag}", f"sw_{tag}", f"sw_{tag}")
+        self.lines.append(f"Vrb_{tag} rb_{tag} 0 0")
+        self.inverter(parts, f"rb_{tag}", f"rb_{tag}", f"rbo_{tag}")
+        self.switching.append((key, f"sw_{tag}", tag))
+
+    def render(self, temps: list[int]) -> tuple[str, list[str]]:
+        """The deck of operating points, and its keys."""
+        lines, keys = list(self.lines), []
+        lines.append(".control")
+        for temp in temps:
+            lines.append(f"option temp={temp}")
+            for _, _, tag in self.switching:
+                lines.append(f"alter Vrb_{tag} dc = 0")
+            lines.append("op")
+            for key, vector in self.op:
+                lines.append(f'echo "LEVEL {temp} {key} $&{vector}"')
+                keys.append(f"{temp} {key}")
+            for key, node, tag in self.switching:
+                lines.append(f'echo "LEVEL {temp} {key}.switching $&v({node})"')
+                lines.append(f"let vm_{tag} = v({node})")
+                keys.append(f"{temp} {key}.switching")
+            for _, _, tag in self.switching:
+                lines.append(f"alter Vrb_{tag} dc = $&vm_{tag}")
+            lines.append("op")
+            for key, _, tag in self.switching:
+                lines.append(f'echo "LEVEL {temp} {key}.readback $&v(rbo_{tag})"')
+                keys.append(f"{temp} {key}.readback")
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines), keys
+
+    def render_tran(self, temps: list[int]) -> tuple[str, list[str]]:
+        """The deck of settled outputs, apart so that the transient carries only its own copies,
+        and its keys. Gear integration keeps the settled levels free of trapezoidal ringing at the
+        coarse step."""
+        lines, keys = list(self.tran_lines), []
+        lines += [".control", "option method=gear"]
+        for temp in temps:
+            lines.append(f"option temp={temp}")
+            lines.append(f"tran {TRAN_STEP_NS}n {self.length_ns}n")
+            for number, (key, vector, at) in enumerate(self.tran):
+                lines.append(f"meas tran o{number} find {vector} at={at}n")
+                lines.append(f'echo "LEVEL {temp} {key} $&o{number}"')
+                keys.append(f"{temp} {key}")
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines), keys
+
+
+def _cell_nets(prefix, inputs):
+    def nets(net):
+        if net in ("VPWR", "VPB"):
+            return "vdd"
+        if net in ("VGND", "VNB"):
+            return "0"
+        if net in inputs:
+            return inputs[net]
+        return f"{prefix}_{safe(net)}"
+    return nets
+
+
+def add_cell(deck: Deck, schematic, spec, found, models=PASS_MODELS):
+    """A drawn cell's pass levels, switching points, pulls against the keeper and settled outputs."""
+    name = spec.name
+    passes = {part.name for stage in found for part in stage.passes}
+    keepers = {stage.keeper.name for stage in found}
+
+    def copy(prefix, inputs, model, keeper_on=False, lines=None):
+        nets = _cell_nets(prefix, inputs)
+        for part in schematic.devices:
+            if keeper_on and part.name in keepers:
+                part = dataclasses.replace(part, gate="VGND")
+            deck.device(part, prefix, nets, model if part.name in passes else None, lines)
+        return nets
 
     for index, stage in enumerate(found):
-        tag = f"s{index}"
+        tag = f"{safe(name)}_s{index}"
 
         # degraded high: each pass device alone, gate and far side at VDD, a 1 GOhm load
         for model in models:
             for part in stage.passes:
-                node = f"d_{tag}_{model}_{deck.safe(part.name)}"
-                lines.append(f"Xd_{node} {node} vdd vdd 0 {KIT}{model} w={part.w / 1000:g} l={part.l / 1000:g}")
-                lines.append(f"Rd_{node} {node} 0 {LOAD}")
-                for load in stage.restore:
-                    deck.device(load, f"dl_{node}", lambda net, node=node: (
-                        node if net == stage.node else "vdd" if net in ("VPWR", "VPB")
-                        else "0" if net in ("VGND", "VNB") else f"dl_{node}_out"))
-                key = f"degraded.{model}.{index}.{part.name}"
-                op_echo.append((key, f"v({node})"))
+                node = f"d_{tag}_{model}_{safe(part.name)}"
+                deck.lines.append(f"Xd_{node} {node} vdd vdd 0 {KIT}{model} w={part.w / 1000:g} l={part.l / 1000:g}")
+                deck.lines.append(f"Rd_{node} {node} 0 {LOAD}")
+                deck.inverter(stage.restore, f"dl_{node}", node, f"dl_{node}_out")
+                deck.op.append((f"{name}/degraded.{model}.{index}.{part.name}", f"v({node})"))
 
-        # switching point of the restoring inverter
-        lines.append(f"Vsw_{tag} sw_{tag} 0 0")
-        for part in stage.restore:
-            deck.device(part, f"sw_{tag}", lambda net, tag=tag: (
-                f"sw_{tag}" if net == stage.node else "vdd" if net in ("VPWR", "VPB")
-                else "0" if net in ("VGND", "VNB") else f"swo_{tag}"))
-        dc_runs.append((tag, index))
+        deck.switching_point(f"{name}/{index}", stage.restore, tag)
 
         # pull-down against the keeper, which is held on, where the node should be low
-        expression = spec.functions[stage.output]
         for model in models:
-            for vector in vectors(inputs):
-                if not library.evaluate(expression, vector):
+            for vector in vectors(spec.inputs):
+                if stage.high(spec, vector):
                     continue
-                name = vector_name(vector)
-                prefix = f"p_{tag}_{model}_{name}"
-                sources = {pin: ("vdd" if value else "0") for pin, value in vector.items()}
-                nets = deck.cell(prefix, sources, model, keeper_gate=True)
-                op_echo.append((f"pull.{model}.{index}.{name}", f"v({nets(stage.node)})"))
+                vname = vector_name(vector)
+                prefix = f"p_{tag}_{model}_{vname}"
+                nets = copy(prefix, {pin: ("vdd" if value else "0") for pin, value in vector.items()}, model,
+                            keeper_on=True)
+                deck.op.append((f"{name}/pull.{model}.{index}.{vname}", f"v({nets(stage.node)})"))
 
     # settled outputs over every vector, entered from both neighbours
-    order = sequence(inputs)
+    order = sequence(spec.inputs)
+    deck.length_ns = max(deck.length_ns, len(order) * SLOT_NS)
     for model in models:
-        prefix = f"t_{model}"
+        prefix = f"t_{safe(name)}_{model}"
         sources = {}
-        for pin in inputs:
+        for pin in spec.inputs:
             points, level = [], None
             for slot, vector in enumerate(order):
-                value = vdd if vector[pin] else 0.0
+                value = deck.vdd if vector[pin] else 0.0
                 start = slot * SLOT_NS
                 if level is None:
                     points.append(f"0 {value}")
@@ -277,41 +420,54 @@ def build_deck(schematic, spec, found, section: str, temps: list[int], vdd: floa
                     points.append(f"{start}n {level}")
                     points.append(f"{start + EDGE_NS}n {value}")
                 level = value
-            node = f"in_{model}_{pin}"
-            lines.append(f"V{node} {node} 0 pwl({' '.join(points)})")
+            node = f"in_{safe(name)}_{model}_{pin}"
+            deck.tran_lines.append(f"V{node} {node} 0 pwl({' '.join(points)})")
             sources[pin] = node
-        nets = deck.cell(prefix, sources, model)
+        nets = copy(prefix, sources, model, lines=deck.tran_lines)
         for output in spec.outputs:
-            lines.append(f"C_{prefix}_{output} {nets(output)} 0 1f")
+            deck.tran_lines.append(f"C_{prefix}_{output} {nets(output)} 0 1f")
             for slot, vector in enumerate(order):
-                key = f"output.{model}.{output}.{slot}.{vector_name(vector)}"
-                tran_echo.append((key, f"v({nets(output)})", (slot + 1) * SLOT_NS - 1))
+                key = f"{name}/output.{model}.{output}.{slot}.{vector_name(vector)}"
+                deck.tran.append((key, f"v({nets(output)})", (slot + 1) * SLOT_NS - 1))
 
-    # analyses at each temperature
-    lines.append(".control")
-    for temp in temps:
-        lines.append(f"option temp={temp}")
-        lines.append("op")
-        for key, vector in op_echo:
-            lines.append(f'echo "LEVEL {temp} {key} $&{vector}"')
-            deck.keys.append(f"{temp} {key}")
-        for tag, index in dc_runs:
-            lines.append(f"dc Vsw_{tag} 0 {vdd} {SWEEP_STEP}")
-            lines.append(f"meas dc vm_{tag} find v(sw_{tag}) when v(swo_{tag})=v(sw_{tag})")
-            lines.append(f'echo "LEVEL {temp} switching.{index} $&vm_{tag}"')
-            lines.append(f"alter Vsw_{tag} dc = $&vm_{tag}")
-            lines.append("op")
-            lines.append(f'echo "LEVEL {temp} readback.{index} $&v(swo_{tag})"')
-            lines.append(f"alter Vsw_{tag} dc = 0")
-            deck.keys += [f"{temp} switching.{index}", f"{temp} readback.{index}"]
-        if tran_echo:
-            lines.append(f"tran 0.05n {len(order) * SLOT_NS}n")
-            for number, (key, vector, at) in enumerate(tran_echo):
-                lines.append(f"meas tran o{number} find {vector} at={at}n")
-                lines.append(f'echo "LEVEL {temp} {key} $&o{number}"')
-                deck.keys.append(f"{temp} {key}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), deck.keys
+
+def _device(name, model, drain, gate, source, body, width):
+    return netlist.Device(name, model, drain, gate, source, body, width, 150, "study")
+
+
+def study_inverter() -> list[netlist.Device]:
+    wn, wp = STUDY_RESTORE
+    return [_device("RN", "nfet_01v8", "OUT", "IN", "VGND", "VNB", wn),
+            _device("RP", "pfet_01v8", "OUT", "IN", "VPWR", "VPB", wp)]
+
+
+def add_study(deck: Deck, models=PASS_MODELS):
+    """The basic GDI cell in each function of Table 1, at every input vector, loaded by the
+    library's restoring inverter and 1 GOhm to the rail opposite its intended level."""
+    restore = study_inverter()
+    deck.switching_point("study", restore, "study")
+    wp, wn = STUDY_GDI
+    for function, (n_side, p_side, gate, expression) in FUNCTIONS.items():
+        inputs = sorted({pin for pin in (n_side, p_side, gate) if pin not in ("0", "1")})
+        for model in models:
+            for vector in vectors(tuple(inputs)):
+                tag = f"g_{function}_{model}_{vector_name(vector)}"
+
+                def level(pin, vector=vector):
+                    if pin in ("0", "1"):
+                        return "vdd" if pin == "1" else "0"
+                    return "vdd" if vector[pin] else "0"
+
+                out = f"{tag}_out"
+                deck.lines.append(f"X{tag}_p {out} {level(gate)} {level(p_side)} vdd {KIT}pfet_01v8 "
+                                  f"w={wp / 1000:g} l=0.15")
+                deck.lines.append(f"X{tag}_n {out} {level(gate)} {level(n_side)} 0 {KIT}{model} "
+                                  f"w={wn / 1000:g} l=0.15")
+                # the load pulls against the level that the cell should bring
+                high = library.evaluate(expression, vector)
+                deck.lines.append(f"R{tag} {out} {'0' if high else 'vdd'} {LOAD}")
+                deck.inverter(restore, f"{tag}_r", out, f"{tag}_rout")
+                deck.op.append((f"study/{function}.{model}.{vector_name(vector)}", f"v({out})"))
 
 
 def parse(text: str, keys: list[str]) -> dict[str, float]:
@@ -345,19 +501,25 @@ def parse(text: str, keys: list[str]) -> dict[str, float]:
     return values
 
 
+def switching(values: dict[str, float], point: Point, key: str) -> float:
+    """A switching point, which its readback must confirm."""
+    level = values[f"{point.temp} {key}.switching"]
+    readback = values[f"{point.temp} {key}.readback"]
+    if abs(readback - level) > AGREE_V:
+        raise LevelError(f"{key} at {point.name}: the inverter gives {readback:.4f} V when driven at "
+                         f"its switching point {level:.4f} V")
+    return level
+
+
 def rows(values: dict[str, float], spec, found, points: list[Point], models=PASS_MODELS) -> list[Row]:
     result = []
+    name = spec.name
     drawn = {part.name: part.model for stage in found for part in stage.passes}
     order = sequence(spec.inputs)
     for point in points:
-        prefix = f"{point.temp} "
+        prefix = f"{point.temp} {name}/"
         for index, stage in enumerate(found):
-            # each readback must sit on the sweep's crossing
-            switching = values[f"{prefix}switching.{index}"]
-            readback = values[f"{prefix}readback.{index}"]
-            if abs(readback - switching) > AGREE_V:
-                raise LevelError(f"{spec.name} at {point.name}: the inverter's output is {readback:.4f} V "
-                                 f"at its switching point {switching:.4f} V from the sweep")
+            level = switching(values, point, f"{name}/{index}")
             for model in models:
                 _, degraded = worst_low({part.name: values[f"{prefix}degraded.{model}.{index}.{part.name}"]
                                          for part in stage.passes})
@@ -367,15 +529,32 @@ def rows(values: dict[str, float], spec, found, points: list[Point], models=PASS
                 outputs, expected = {}, {}
                 for output in spec.outputs:
                     for slot, vector in enumerate(order):
-                        name = vector_name(vector)
-                        level = values[f"{prefix}output.{model}.{output}.{slot}.{name}"]
+                        vname = vector_name(vector)
+                        measured = values[f"{prefix}output.{model}.{output}.{slot}.{vname}"]
                         high = library.evaluate(spec.functions[output], vector)
-                        key = (output, name)
+                        key = (output, vname)
                         if key in outputs:
-                            level = min(level, outputs[key]) if high else max(level, outputs[key])
-                        outputs[key], expected[key] = level, high
+                            measured = min(measured, outputs[key]) if high else max(measured, outputs[key])
+                        outputs[key], expected[key] = measured, high
                 result.append(Row(point, model, all(drawn[part.name] == model for part in stage.passes),
-                                  stage.node, degraded, switching, pull, outputs, expected))
+                                  stage.node, degraded, level, pull, outputs, expected))
+    return result
+
+
+def study_rows(values: dict[str, float], points: list[Point], models=PASS_MODELS) -> list[StudyRow]:
+    result = []
+    for point in points:
+        level = switching(values, point, "study")
+        for function, (n_side, p_side, gate, expression) in FUNCTIONS.items():
+            inputs = tuple(sorted({pin for pin in (n_side, p_side, gate) if pin not in ("0", "1")}))
+            for model in models:
+                highs, lows = {}, {}
+                for vector in vectors(inputs):
+                    measured = values[f"{point.temp} study/{function}.{model}.{vector_name(vector)}"]
+                    (highs if library.evaluate(expression, vector) else lows)[vector_name(vector)] = measured
+                _, high = worst_low(highs)
+                _, low = worst_high(lows)
+                result.append(StudyRow(point, function, model, high, low, level))
     return result
 
 
@@ -396,40 +575,78 @@ def _run(folder: Path, deck: str) -> str:
     return text
 
 
-def check(schematic, spec, points=POINTS, out: Path = ROOT / "build" / "levels", jobs: int | None = None,
-          models=PASS_MODELS) -> list[Row]:
-    found = stages(schematic, spec)
+@dataclasses.dataclass
+class Result:
+    cells: dict[str, list[Row]]
+    study: list[StudyRow]
+
+
+def run(cells: list, points=POINTS, out: Path = ROOT / "build" / "levels", jobs: int | None = None,
+        models=PASS_MODELS, study: bool = True) -> Result:
+    """Run cells, each a (schematic, spec) pair, and the study of the basic GDI cell, with one
+    ngspice process for each kit section and the temperatures inside it."""
+    found = {spec.name: stages(schematic, spec) for schematic, spec in cells}
     model_file = model_path()
-    if not model_file.is_file():
-        raise LevelError(f"no model file {model_file}")
+    sections = model_sections(model_file)
+    missing = sorted({point.section for point in points} - sections)
+    if missing:
+        raise LevelError(f"{model_file} has no section {', '.join(missing)}")
 
-    # one ngspice process per section, temperatures inside it
-    sections: dict[tuple[str, float], list[int]] = {}
+    # one deck per section
+    by_section: dict[tuple[str, float], list[int]] = {}
     for point in points:
-        sections.setdefault((point.section, point.vdd), []).append(point.temp)
+        by_section.setdefault((point.section, point.vdd), []).append(point.temp)
     tasks = {}
-    for (section, vdd), temps in sections.items():
-        deck, keys = build_deck(schematic, spec, found, section, temps, vdd, models)
-        tasks[(section, vdd)] = (out / spec.name / f"{section}_{vdd:.2f}", deck, keys)
+    for (section, vdd), temps in by_section.items():
+        deck = Deck(section, vdd, model_file)
+        for schematic, spec in cells:
+            add_cell(deck, schematic, spec, found[spec.name], models)
+        if study:
+            add_study(deck, models)
+        folder = out / f"{section}_{vdd:.2f}"
+        tasks[(section, vdd, "op")] = (folder / "op", *deck.render(temps))
+        if deck.tran:
+            tasks[(section, vdd, "tran")] = (folder / "tran", *deck.render_tran(temps))
 
-    values_by_section = {}
+    values_by_section: dict[tuple[str, float], dict[str, float]] = {}
     workers = jobs or os.cpu_count() or 1
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, max_tasks_per_child=1) as pool:
-        futures = {pool.submit(_run, folder, deck): key for key, (folder, deck, _) in tasks.items()}
+        futures = {pool.submit(_run, folder, text): key for key, (folder, text, _) in tasks.items()}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             key = futures[future]
             folder, _, keys = tasks[key]
             try:
-                values_by_section[key] = parse(future.result(), keys)
+                values_by_section.setdefault(key[:2], {}).update(parse(future.result(), keys))
             except LevelError as error:
-                raise LevelError(f"{spec.name} at {key[0]}: {error} (log in {folder})") from None
-            print(f"levels: {spec.name}: {key[0]} done, {done} of {len(tasks)}", flush=True)
+                raise LevelError(f"{key[0]}: {error} (deck and log in {folder})") from None
+            print(f"levels: {key[0]} at {key[1]:.2f} V, {'operating points' if key[2] == 'op' else 'transient'} "
+                  f"done, {done} of {len(tasks)}", flush=True)
 
-    result = []
+    result = Result({spec.name: [] for _, spec in cells}, [])
     for point in points:
         values = values_by_section[(point.section, point.vdd)]
-        result += rows(values, spec, found, [point], models)
+        for schematic, spec in cells:
+            result.cells[spec.name] += rows(values, spec, found[spec.name], [point], models)
+        if study:
+            result.study += study_rows(values, [point], models)
     return result
+
+
+def check(schematic, spec, points=POINTS, out: Path = ROOT / "build" / "levels", jobs: int | None = None,
+          models=PASS_MODELS) -> list[Row]:
+    """One cell alone, without the study."""
+    return run([(schematic, spec)], points, out, jobs, models, study=False).cells[spec.name]
+
+
+def failing(result: list[Row]) -> list[Row]:
+    """Points of the drawn circuit that miss where the library is carried."""
+    return [row for row in result if row.drawn and row.point.carried and not row.ok]
+
+
+def _verdict(misses: list[str], point: Point) -> str:
+    if not misses:
+        return "pass"
+    return ("MISS: " if point.carried else "miss, not carried: ") + ", ".join(misses)
 
 
 def table(spec, result: list[Row]) -> str:
@@ -444,11 +661,17 @@ def table(spec, result: list[Row]) -> str:
             misses.append("keeper wins")
         if row.wrong_outputs:
             misses.append("output")
-        verdict = "pass" if not misses else "MISS: " + ", ".join(misses)
         device = row.model + (" (drawn)" if row.drawn else "")
         body.append((row.point.name, device, row.stage, f"{row.degraded:.3f}", f"{row.switching:.3f}",
-                     f"{row.margin_uv / 1000:.0f}", f"{row.pull:.3f}", verdict))
+                     f"{row.margin_uv / 1000:.0f}", f"{row.pull:.3f}", _verdict(misses, row.point)))
     lines += _aligned(header, body)
+
+    # worst drawn point
+    drawn = [row for row in result if row.drawn and row.point.carried]
+    if drawn:
+        low = worst(drawn)
+        lines += ["", f"Worst margin of the drawn circuit where carried: {low.margin_uv / 1000:.0f} mV at "
+                      f"{low.point.name} (node {low.stage})"]
 
     # settled outputs
     lines += ["", f"Settled outputs of {spec.name}, mV (inputs {' '.join(spec.inputs)})", ""]
@@ -462,6 +685,42 @@ def table(spec, result: list[Row]) -> str:
             cells.append(f"{row.outputs[key] * 1000:.0f}{mark}")
         body.append((row.point.name, row.model) + tuple(cells))
     lines += _aligned(header, body)
+    return "\n".join(lines) + "\n"
+
+
+def study_table(result: list[StudyRow]) -> str:
+    wn, wp = STUDY_RESTORE
+    lines = [f"Level study of the basic GDI cell (Wp {STUDY_GDI[0] / 1000:g} um, Wn {STUDY_GDI[1] / 1000:g} um), "
+             f"restored by an inverter of Wn {wn / 1000:g} um and Wp {wp / 1000:g} um",
+             "The kit's section fs is slow nMOS and fast pMOS, sf fast nMOS and slow pMOS.", ""]
+    header = ("point", "function", "pass nMOS", "high V", "low V", "switching V", "margin high mV",
+              "margin low mV", "best mV", "verdict")
+    body = []
+    for row in result:
+        misses = []
+        if row.margin_high_uv < MARGIN_MIN_UV:
+            misses.append("high")
+        if row.margin_low_uv < MARGIN_MIN_UV:
+            misses.append("low")
+        if row.best_uv < MARGIN_MIN_UV:
+            misses.append("no inverter")
+        body.append((row.point.name, row.function, row.model, f"{row.high:.3f}", f"{row.low:.3f}",
+                     f"{row.switching:.3f}", f"{row.margin_high_uv / 1000:.0f}", f"{row.margin_low_uv / 1000:.0f}",
+                     f"{row.best_uv / 1000:.0f}", "pass" if not misses else "MISS: " + ", ".join(misses)))
+    lines += _aligned(header, body)
+
+    # worst point of each function and device
+    lines += ["", "Worst point of each function", ""]
+    body = []
+    for function in FUNCTIONS:
+        for model in PASS_MODELS:
+            picked = [row for row in result if row.function == function and row.model == model]
+            if not picked:
+                continue
+            low = worst(picked)
+            body.append((function, model, low.point.name, f"{low.margin_uv / 1000:.0f}", f"{low.best_uv / 1000:.0f}",
+                         f"{sum(not row.ok for row in picked)} of {len(picked)}"))
+    lines += _aligned(("function", "pass nMOS", "worst point", "margin mV", "best mV", "points missed"), body)
     return "\n".join(lines) + "\n"
 
 
@@ -493,30 +752,37 @@ def main(argv=None) -> int:
         print("levels: no cell with pass devices and a schematic", file=sys.stderr)
         return 1
 
-    failed = False
-    for name in names:
-        try:
+    # read every cell, then run them together
+    out = ROOT / arguments.out
+    try:
+        cells = []
+        for name in names:
             if name not in specs:
                 raise LevelError(f"{name}: not in {arguments.library}")
             spec = specs[name]
-            schematic = netlist.read(folder / f"{name}.spice", spec, table_rules, shape.wn_max, shape.wp_max,
-                                     search=[folder, ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max)
-            result = check(schematic, spec, out=ROOT / arguments.out, jobs=arguments.jobs)
-        except (LevelError, netlist.NetlistError, library.LibraryError) as error:
-            print(f"levels: {name}: FAILED: {error}", file=sys.stderr)
-            failed = True
-            continue
-        text = table(spec, result)
-        report = ROOT / arguments.out / f"{name}.txt"
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(text)
+            cells.append((netlist.read(folder / f"{name}.spice", spec, table_rules, shape.wn_max, shape.wp_max,
+                                       search=[folder, ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max), spec))
+        result = run(cells, out=out, jobs=arguments.jobs)
+    except (LevelError, netlist.NetlistError, library.LibraryError) as error:
+        print(f"levels: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    # study of the basic cell
+    text = study_table(result.study)
+    (out / "study.txt").write_text(text)
+    print(text)
+
+    failed = False
+    for _, spec in cells:
+        text = table(spec, result.cells[spec.name])
+        (out / f"{spec.name}.txt").write_text(text)
         print(text)
-        misses = [row for row in result if row.drawn and not row.ok]
+        misses = failing(result.cells[spec.name])
         if misses:
-            print(f"levels: {name}: {len(misses)} point(s) of the drawn circuit miss", file=sys.stderr)
+            print(f"levels: {spec.name}: {len(misses)} carried point(s) of the drawn circuit miss", file=sys.stderr)
             failed = True
         else:
-            print(f"levels: {name}: every point of the drawn circuit passes")
+            print(f"levels: {spec.name}: every carried point of the drawn circuit passes")
     return 1 if failed else 0
 
 

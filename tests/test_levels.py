@@ -16,8 +16,10 @@ CELLS = library.load(ROOT / "cells" / "library.yaml")
 SPECS = library.load(CASES / "library.yaml")
 POINT = levels.Point("ss", -40, 1.60)
 
-# DC levels of a 0.42 um pass nMOS at ss, -40 C and 1.60 V from the earlier level study
+# DC levels of a 0.42 um pass nMOS at ss, -40 C and 1.60 V from the plan's level study, and the
+# low that a 0.42 um pMOS passes there
 STUDY = {"nfet_01v8": 0.87, "nfet_01v8_lvt": 0.98}
+STUDY_PMOS_LOW = 0.72
 STUDY_TOLERANCE = 0.015
 
 # keys and results of a small ngspice log
@@ -144,18 +146,133 @@ def test_stages_need_a_keeper():
     assert "gdi_and2_nokeeper_1: pass node Y has 0 pMOS keepers gated by X, one is needed" in str(caught.value)
 
 
-def test_deck_keys_read_back():
-    spec = CELLS["gdi_and2_1"]
-    schematic = read(ROOT / "cells" / "gdi_and2_1.spice", spec)
+@pytest.mark.parametrize("name, node, restored, output, inverted", [
+    ("gdi_mux2_1", "M", "MN", "X", False),
+    ("gdi_eafa_1", "M", "SUM", "SUM", True),
+])
+def test_stages_through_an_output_stage(name, node, restored, output, inverted):
+    spec = CELLS[name]
+    schematic = read(ROOT / "cells" / f"{name}.spice", spec)
     found = levels.stages(schematic, spec)
-    _, keys = levels.build_deck(schematic, spec, found, "ss", [-40, 125], 1.60)
+    print(f"{name}: {[(stage.node, stage.restored, stage.output, stage.inverted) for stage in found]}")
+    assert [(stage.node, stage.restored, stage.output, stage.inverted) for stage in found] == [
+        (node, restored, output, inverted)]
+    assert sorted(part.name for part in found[0].passes) == sorted(spec.passes)
+
+    # the node is high where the output says so, through the output stage or not
+    vector = {pin: True for pin in spec.inputs}
+    assert found[0].high(spec, vector) is (library.evaluate(spec.functions[output], vector) != inverted)
+
+
+def test_deck_keys_read_back():
+    decks = levels.Deck("ss", 1.60, Path("models.lib"))
+    for name in ("gdi_and2_1", "gdi_mux2_1"):
+        spec = CELLS[name]
+        schematic = read(ROOT / "cells" / f"{name}.spice", spec)
+        levels.add_cell(decks, schematic, spec, levels.stages(schematic, spec))
+    levels.add_study(decks)
 
     # echo one level per key as ngspice would
-    text = "\n".join(f"LEVEL {key} {index / 1000:e}" for index, key in enumerate(keys))
-    values = levels.parse(text, keys)
-    print(f"gdi_and2_1 at ss, -40 and 125 C: {len(keys)} keys, {len(set(keys))} distinct, {len(values)} read back")
-    assert len(set(keys)) == len(keys)
-    assert list(values) == keys
+    for text, keys in (decks.render([-40, 125]), decks.render_tran([-40, 125])):
+        log = "\n".join(f"LEVEL {key} {index / 1000:e}" for index, key in enumerate(keys))
+        values = levels.parse(log, keys)
+        print(f"deck of {len(text.splitlines())} lines: {len(keys)} keys, {len(set(keys))} distinct, "
+              f"{len(values)} read back")
+        assert len(set(keys)) == len(keys)
+        assert list(values) == keys
+
+    # the study asks for every vector of every function with both pass devices
+    study = [key for key in decks.render([25])[1] if " study/" in key and "switching" not in key
+             and "readback" not in key]
+    inputs = {name: len({pin for pin in terminals[:3] if pin not in ("0", "1")})
+              for name, terminals in levels.FUNCTIONS.items()}
+    assert len(study) == sum(2 ** count for count in inputs.values()) * len(levels.PASS_MODELS)
+
+
+def study_row(high, low, switching=0.705761):
+    return levels.StudyRow(POINT, "MUX", "nfet_01v8_lvt", high, low, switching)
+
+
+@pytest.mark.parametrize("high, low, margin, passes", [
+    (0.805761, 0.205761, 100000, True),
+    (0.805760, 0.205761, 99999, False),
+    (1.205761, 0.605761, 100000, True),
+    (1.205761, 0.605762, 99999, False),
+])
+def test_study_margin_limit(high, low, margin, passes):
+    row = study_row(high, low)
+    print(f"high {high:.6f} V, low {low:.6f} V about 0.705761 V: {row.margin_high_uv} and "
+          f"{row.margin_low_uv} uV, margin {row.margin_uv}, ok {row.ok}")
+    assert row.margin_uv == margin
+    assert row.ok is passes
+
+
+def test_study_margin_by_hand():
+    # a MUX node at ss -40 C: 0.980 V high, 0.720 V low, switching at 0.706 V
+    row = study_row(0.980, 0.720, 0.706)
+    print(f"margin high {row.margin_high_uv}, low {row.margin_low_uv}, best {row.best_uv} uV")
+    assert (row.margin_high_uv, row.margin_low_uv, row.margin_uv, row.best_uv) == (274000, -14000, -14000, 130000)
+
+
+def test_worst_row_in_either_order():
+    rows = [study_row(0.95, 0.20), study_row(1.20, 0.62), study_row(0.85, 0.30)]
+    margins = [row.margin_uv for row in rows]
+    picks = [levels.worst(rows), levels.worst(rows[::-1])]
+    print(f"margins {margins}: worst {[pick.margin_uv for pick in picks]}")
+    assert picks[0] is rows[1] and picks[1] is rows[1]
+
+    # the first of two equal rows, and none from an empty list
+    twins = [study_row(0.90, 0.20), study_row(0.90, 0.20)]
+    assert levels.worst(twins) is twins[0]
+    assert levels.worst(twins[::-1]) is twins[1]
+    with pytest.raises(levels.LevelError):
+        levels.worst([])
+
+
+def test_missing_model_section(monkeypatch, tmp_path):
+    spec = CELLS["gdi_and2_1"]
+    schematic = read(ROOT / "cells" / "gdi_and2_1.spice", spec)
+
+    # a model file with a tt section only
+    models = tmp_path / "kit" / levels.MODEL_FILE
+    models.parent.mkdir(parents=True)
+    models.write_text("* models\n.lib tt\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with pytest.raises(levels.LevelError) as caught:
+        levels.run([(schematic, spec)], points=[levels.Point("fs", -40, 1.60)], out=tmp_path / "run", jobs=1)
+    print(f"fs from a tt-only model file: {caught.value}")
+    assert "has no section fs" in str(caught.value)
+
+
+def test_missing_section_fails_in_ngspice(tmp_path):
+    # ngspice itself stops on a section that the file lacks
+    deck = levels.Deck("absent", 1.60, levels.model_path())
+    deck.lines.append("R1 vdd 0 1k")
+    deck.op.append(("probe", "v(vdd)"))
+    text, _ = deck.render([25])
+    with pytest.raises(levels.LevelError) as caught:
+        levels._run(tmp_path / "absent", text)
+    print(f"section absent: {caught.value}")
+    assert "ngspice exited with" in str(caught.value)
+
+
+def test_switching_point_against_sweep(tmp_path):
+    # the tied inverter's level against the crossing of a DC sweep in 1 mV steps
+    deck = levels.Deck("ss", 1.60, levels.model_path())
+    restore = levels.study_inverter()
+    deck.switching_point("study", restore, "study")
+    deck.lines.append("Vsweep sweep 0 0")
+    deck.inverter(restore, "sweep", "sweep", "sweep_out")
+    text, keys = deck.render([-40])
+    sweep = ["dc Vsweep 0 1.6 0.001", "meas dc crossing find v(sweep) when v(sweep_out)=v(sweep)",
+             'echo "SWEEP $&crossing"']
+    text = text.replace(".endc", "\n".join(sweep) + "\n.endc")
+    log = levels._run(tmp_path, text)
+    values = levels.parse(log, keys)
+    tied = levels.switching(values, POINT, "study")
+    swept = float(next(line.split()[1] for line in log.splitlines() if line.startswith("SWEEP")))
+    print(f"ss -40 C: tied {tied:.4f} V, swept {swept:.4f} V")
+    assert abs(tied - swept) <= 0.002
 
 
 def test_degraded_levels_against_study(tmp_path):
@@ -165,12 +282,20 @@ def test_degraded_levels_against_study(tmp_path):
     assert widths["XG.MN"] == 420
 
     # run ngspice, which must be there along with the kit models
-    result = levels.check(schematic, spec, points=[POINT], out=tmp_path, jobs=1)
-    degraded = {row.model: row.degraded for row in result}
+    result = levels.run([(schematic, spec)], points=[POINT], out=tmp_path, jobs=2)
+    degraded = {row.model: row.degraded for row in result.cells[spec.name]}
     print(f"gdi_and2_narrow_1 at {POINT.name}: degraded {degraded}, study {STUDY}")
     assert set(degraded) == set(STUDY)
     for model, level in STUDY.items():
         assert abs(degraded[model] - level) <= STUDY_TOLERANCE, model
+
+    # the basic cell's F2 high and AND low, passed by a 0.42 um nMOS and pMOS
+    study = {(row.function, row.model): row for row in result.study}
+    lows = {model: study[("AND", model)].low for model in STUDY}
+    print(f"basic cell: F2 high {[study[('F2', model)].high for model in STUDY]}, AND low {lows}")
+    for model, level in STUDY.items():
+        assert abs(study[("F2", model)].high - level) <= STUDY_TOLERANCE, model
+        assert abs(lows[model] - STUDY_PMOS_LOW) <= STUDY_TOLERANCE, model
 
 
 def test_no_kit_fails(monkeypatch, tmp_path):
