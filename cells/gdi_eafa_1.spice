@@ -8,8 +8,8 @@ XDN1 D CIN DS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XDN2 DS B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * NOR of B and CIN
-XOP1 OS B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XOP2 O CIN OS VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XOP1 OS B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XOP2 O CIN OS VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XON1 O B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XON2 O CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 

@@ -30,15 +30,18 @@ and sets the widths on the instance:
 
 The netlist reader flattens the instance. Its devices are named after the
 instance (``XG.MP`` and ``XG.MN``), and those are the names that
-``cells/library.yaml`` lists as pass devices.
+``cells/library.yaml`` lists as pass devices. A device placed directly in a
+schematic is named without the X of its card, so ``XP1`` is listed as ``P1``.
 
 Level check
 -----------
 
-``make levels`` runs the level check on every drawn cell that has pass
-devices. It reads the cell's schematic, finds each pass node with its
-restoring inverter and keeper, and runs ngspice at the points below. It uses
-one process per kit section, with the temperatures inside it.
+``make levels`` checks every drawn cell that has pass devices, and it runs the
+study of the basic GDI cell described in the next section. For each cell it
+reads the schematic and finds each pass node with its restoring inverter and
+keeper. It then builds two ngspice decks for each kit section, one of
+operating points and one transient, with the three temperatures run inside
+each deck. Every deck runs in its own ngspice process, several at once.
 
 .. list-table::
    :header-rows: 1
@@ -46,15 +49,37 @@ one process per kit section, with the temperatures inside it.
    * - Section
      - VDD
      - Temperatures
+     - Carried by the library
    * - tt
      - 1.80 V
-     - 25 C
+     - -40, 25 and 125 C
+     - yes
    * - ss
      - 1.60 V
      - -40, 25 and 125 C
+     - yes
+   * - ff
+     - 1.95 V
+     - -40, 25 and 125 C
+     - yes
+   * - sf
+     - 1.60 V
+     - -40, 25 and 125 C
+     - no
+   * - fs
+     - 1.60 V
+     - -40, 25 and 125 C
+     - yes
+
+Note that the kit's section named fs is slow nMOS and fast pMOS, and sf is
+fast nMOS and slow pMOS. This is the opposite of the usual reading, in which
+the first letter stands for the nMOS. The switching point of the restoring
+inverter shows it. Among the three sections at 1.60 V it is lowest at sf and
+highest at fs, at 0.607 V for sf, 0.706 V for ss and 0.822 V for fs at -40 C
+in the run of ``make levels`` at commit 68d4857.
 
 For each point, and both for nfet_01v8 and for nfet_01v8_lvt as the pass
-device, it reports these figures.
+device, the check reports these figures.
 
 .. list-table::
    :header-rows: 1
@@ -64,31 +89,347 @@ device, it reports these figures.
    * - degraded V
      - Operating point of the pass device alone at its drawn width, with gate
        and far side at VDD and the node loaded by the restoring inverter and
-       1 GOhm. The keeper and the GDI pMOS are left out, so their leakage does
-       not lift the figure.
+       1 GOhm to ground. The keeper and any pMOS on the node are left out, so
+       their leakage does not lift the figure. Where a node has more than one
+       pass device, the lowest level is shown.
    * - switching V
-     - Input of the restoring inverter where its output equals its input,
-       from a DC sweep in 1 mV steps. An operating point at that input must
-       give the same output within 5 mV, or the run fails.
+     - Level of a copy of the restoring inverter with its input tied to its
+       output (an operating point). A second copy, driven at that level, must
+       give the same level within 5 mV, or the run fails. A unit test holds
+       the level within 2 mV of the crossing of a DC sweep in 1 mV steps at
+       ss, -40 C.
    * - margin mV
      - Degraded level less switching point. A point passes at 100 mV or more.
    * - pulled to V
-     - Operating point of the whole cell, with the keeper held fully on, at
-       every input vector that must take the node low. The highest level is
-       shown, and it must lie below the switching point.
+     - Operating point of the whole cell, with the keeper's gate on VGND so
+       that it is fully on, at every input vector that must take the node low.
+       The highest level is shown, and it must lie below the switching point.
    * - settled outputs
      - Transient of the whole cell through every input vector, round the
-       Gray cycle and back, 20 ns each, so that each vector is entered from
-       both of its neighbours. The worst level of each output at each vector
-       is shown.
+       Gray cycle and back, 20 ns each with edges of 0.1 ns, so that each
+       vector is entered from both of its neighbours. Each output is loaded by
+       1 fF and read 1 ns before its vector ends. The worst level of each
+       output at each vector is shown, and it must lie on the correct side of
+       VDD/2.
 
-The command writes ``build/levels/NAME.txt`` and fails when a point of the
-drawn circuit misses. Points of the other pass device that miss are printed
-as misses and do not fail the run. ``make check`` runs it before the cells
-are built.
+The inputs of the cell are driven from ideal sources at the rails. The
+transient deck holds only its own copies of the cells and uses Gear
+integration at a step of 1 ns. At so coarse a step the trapezoidal method
+rings, and the ringing would show in the settled levels.
 
-The sections ff, sf and fs are not in this check. They come with the full
-level study, which is still open in ``signoff/pending``.
+The degraded level and the switching point depend only on the width of the
+pass device and on the restoring inverter. Every drawn cell has pass devices
+of 0.65 um and the same restoring inverter (Wn 0.65, Wp 0.42 um), so the
+cell pages below show the same figures in those columns. The pull against the
+keeper and the settled outputs are the cell's own.
+
+The command writes ``build/levels/study.txt`` and ``build/levels/NAME.txt``
+for each cell, and it keeps the decks and ngspice logs in one folder per
+section under ``build/levels``. It fails when a point of the drawn circuit
+misses at a section that the library carries, whether on its margin, on a
+keeper that wins against the pull-down, or on an output. The sf section is
+run and shown, and misses there are marked "not carried" and do not fail the
+run. Points of the other pass device that miss are marked as misses and do
+not fail it either. ``make check`` runs the command before the cells are
+built.
+
+Study of the basic GDI cell
+---------------------------
+
+The study sets the basic GDI cell of the paper's Table 1, in each of its six
+functions, against the library's restoring inverter at the same 15 points as
+the level check. The cell has Wp = Wn = 0.42 um, and its nMOS is run both as
+nfet_01v8 and as nfet_01v8_lvt. Its output is loaded by the restoring inverter
+(Wn 0.65, Wp 0.42 um) and by 1 GOhm towards the rail opposite the level that
+the input vector should give. In the table, 0 and 1 are VGND and VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - N
+     - P
+     - G
+     - OUT
+   * - F1
+     - 0
+     - B
+     - A
+     - ``!A & B``
+   * - F2
+     - B
+     - 1
+     - A
+     - ``!A | B``
+   * - OR
+     - 1
+     - B
+     - A
+     - ``A | B``
+   * - AND
+     - B
+     - 0
+     - A
+     - ``A & B``
+   * - MUX
+     - C
+     - B
+     - A
+     - ``(!A & B) | (A & C)``
+   * - NOT
+     - 0
+     - 1
+     - A
+     - ``!A``
+
+Each figure comes from operating points at every input vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - high V
+     - The lowest level among the vectors that should give a 1.
+   * - low V
+     - The highest level among the vectors that should give a 0.
+   * - switching V
+     - Switching point of the restoring inverter, found as in the level
+       check.
+   * - margin high mV, margin low mV
+     - High level less switching point, and switching point less low level.
+       The margin of a point is the smaller of the two, and the point passes
+       at 100 mV or more.
+   * - best mV
+     - Half the window between the high and the low level. It is the most
+       margin that any switching point could leave at that point, and the
+       report marks "no inverter" where it is below 100 mV.
+
+The worst point of each function over the 15 points is shown below. It was
+made by ``make levels`` at commit 68d4857, and ``build/levels/study.txt``
+holds every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Pass nMOS
+     - Worst point
+     - Margin mV
+     - Best mV
+     - Points missed
+   * - F1
+     - nfet_01v8
+     - sf, -40 C, 1.60 V
+     - -173
+     - 410
+     - 3 of 15
+   * - F1
+     - nfet_01v8_lvt
+     - sf, -40 C, 1.60 V
+     - -173
+     - 410
+     - 3 of 15
+   * - F2
+     - nfet_01v8
+     - fs, -40 C, 1.60 V
+     - 22
+     - 422
+     - 2 of 15
+   * - F2
+     - nfet_01v8_lvt
+     - fs, -40 C, 1.60 V
+     - 127
+     - 475
+     - 0 of 15
+   * - OR
+     - nfet_01v8
+     - sf, -40 C, 1.60 V
+     - -173
+     - 129
+     - 5 of 15
+   * - OR
+     - nfet_01v8_lvt
+     - sf, -40 C, 1.60 V
+     - -173
+     - 184
+     - 3 of 15
+   * - AND
+     - nfet_01v8
+     - sf, -40 C, 1.60 V
+     - -173
+     - 129
+     - 5 of 15
+   * - AND
+     - nfet_01v8_lvt
+     - sf, -40 C, 1.60 V
+     - -173
+     - 184
+     - 3 of 15
+   * - MUX
+     - nfet_01v8
+     - sf, -40 C, 1.60 V
+     - -173
+     - 129
+     - 5 of 15
+   * - MUX
+     - nfet_01v8_lvt
+     - sf, -40 C, 1.60 V
+     - -173
+     - 184
+     - 3 of 15
+   * - NOT
+     - nfet_01v8
+     - sf, -40 C, 1.60 V
+     - 607
+     - 800
+     - 0 of 15
+   * - NOT
+     - nfet_01v8_lvt
+     - sf, -40 C, 1.60 V
+     - 607
+     - 800
+     - 0 of 15
+
+F1, OR, AND and MUX pass a 0 through the pMOS, which stops about a threshold
+above ground. F2 takes its 0 through the nMOS, in full, and its 1 either from
+VPWR through the pMOS or through the nMOS, so its node is degraded on the high
+side only. The rows below,
+from the same report, show F2 beside AND at the three points that decide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Function
+     - Pass nMOS
+     - High V
+     - Low V
+     - Switching V
+     - Margin high mV
+     - Margin low mV
+     - Best mV
+   * - ss, -40 C, 1.60 V
+     - F2
+     - nfet_01v8
+     - 0.872
+     - 0.000
+     - 0.706
+     - 166
+     - 706
+     - 436
+   * - ss, -40 C, 1.60 V
+     - F2
+     - nfet_01v8_lvt
+     - 0.980
+     - 0.000
+     - 0.706
+     - 275
+     - 706
+     - 490
+   * - ss, -40 C, 1.60 V
+     - AND
+     - nfet_01v8
+     - 0.872
+     - 0.720
+     - 0.706
+     - 166
+     - -14
+     - 76
+   * - ss, -40 C, 1.60 V
+     - AND
+     - nfet_01v8_lvt
+     - 0.980
+     - 0.720
+     - 0.706
+     - 275
+     - -14
+     - 130
+   * - sf, -40 C, 1.60 V
+     - F2
+     - nfet_01v8
+     - 1.039
+     - 0.000
+     - 0.607
+     - 432
+     - 607
+     - 519
+   * - sf, -40 C, 1.60 V
+     - F2
+     - nfet_01v8_lvt
+     - 1.149
+     - 0.000
+     - 0.607
+     - 542
+     - 607
+     - 574
+   * - sf, -40 C, 1.60 V
+     - AND
+     - nfet_01v8
+     - 1.039
+     - 0.780
+     - 0.607
+     - 432
+     - -173
+     - 129
+   * - sf, -40 C, 1.60 V
+     - AND
+     - nfet_01v8_lvt
+     - 1.149
+     - 0.780
+     - 0.607
+     - 542
+     - -173
+     - 184
+   * - fs, -40 C, 1.60 V
+     - F2
+     - nfet_01v8
+     - 0.844
+     - 0.000
+     - 0.822
+     - 22
+     - 822
+     - 422
+   * - fs, -40 C, 1.60 V
+     - F2
+     - nfet_01v8_lvt
+     - 0.950
+     - 0.000
+     - 0.822
+     - 127
+     - 822
+     - 475
+   * - fs, -40 C, 1.60 V
+     - AND
+     - nfet_01v8
+     - 0.844
+     - 0.511
+     - 0.822
+     - 22
+     - 311
+     - 167
+   * - fs, -40 C, 1.60 V
+     - AND
+     - nfet_01v8_lvt
+     - 0.950
+     - 0.511
+     - 0.822
+     - 127
+     - 311
+     - 219
+
+The low level that the pMOS passes is 0.720 V at ss, -40 C and 0.780 V at
+sf, -40 C. Both lie above the switching points of 0.706 and 0.607 V, so the
+restoring inverter reads them as a 1. At ss, -40 C with a standard nMOS the
+AND's window is so narrow (best 76 mV) that no switching point could leave
+100 mV. The F2 node has only the degraded high level, and its worst point is
+fs, -40 C, where a standard nMOS leaves 22 mV and an lvt nMOS 127 mV.
+
+The paper's AND, OR and MUX therefore appear in this study only. Their misses
+at the skewed sections are the reason for the forms that the library draws.
+The library passes through the nMOS only, and always with an lvt pass
+device. gdi_and2_1 uses the F2 form, and gdi_mux2_1 and gdi_eafa_1 use a pair
+of nMOS pass devices, whose node is likewise degraded on the high side only.
 
 gdi_and2_1
 ----------
@@ -160,18 +501,17 @@ Changes from the paper's AND
    * - Change
      - Reason
    * - P on VPWR instead of 0
-     - The paper's AND passes its 0 through the pMOS, which stops at a
-       threshold above ground (0.72 V at ss, -40 C and 1.60 V in the plan's
-       study) and leaves the node degraded on both sides. On VPWR the pMOS
-       only pulls up, and fully (rule 2).
+     - The paper's AND passes its 0 through the pMOS, which stops about a
+       threshold above ground. In the study above that low level is 0.720 V
+       at ss, -40 C and 0.780 V at sf, -40 C, above the switching point in
+       both cases. On VPWR the pMOS only pulls up, and fully (rule 2).
    * - N from an inverter on B
      - With P on VPWR the cell gives !A | N, so N must be !B for the node to
        be the complement of A & B.
    * - nfet_01v8_lvt as the pass device
-     - The level check below shows that a standard device also passes at tt
-       and ss, with 69 mV less margin at ss, -40 C. The plan's study found a
-       standard device 17 to 23 mV short at fs, -40 C and 1.60 V, where an lvt
-       device passes a 1 to 0.950 V. fs is a corner the library will carry.
+     - At fs, -40 C and 1.60 V a standard device of the drawn width leaves a
+       margin of 85 mV, a miss, and the lvt device leaves 169 mV (level check
+       below). fs is a section that the library carries.
    * - Output inverter skewed low (Wn 0.65, Wp 0.42 um)
      - The output is a static CMOS stage from the rails (rule 1), and its
        switching point lies low, below the degraded high level (rule 3). The
@@ -184,77 +524,70 @@ Changes from the paper's AND
      - The template draws only L = 0.15 um, so the keeper cannot be the long
        device of the plan's study (0.42 by 1.0 um). The two nMOS in series
        must win against a keeper of 0.42 by 0.15 um, and they are made as
-       wide as an lvt finger may be. They pull Y to 0.26 V or less at every
-       point of the check, against a switching point of 0.70 V or more.
+       wide as an lvt finger may be. They pull Y to 0.397 V or less at every
+       point of the check, at least 457 mV below the switching point.
 
 Level check
 ~~~~~~~~~~~
 
-Made by ``make levels`` (``build/levels/gdi_and2_1.txt``). The drawn circuit
-has the lvt pass device.
+The table was made by ``make levels`` at commit 68d4857. The drawn circuit has
+the lvt pass device. In every section the margin is smallest at -40 C, so the
+table shows the rows at -40 C, and ``build/levels/gdi_and2_1.txt`` holds all
+15 points.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - Pass device
-     - Degraded V
      - Switching V
-     - Margin mV
-     - Pulled to V
-   * - tt, 25 C, 1.80 V
-     - nfet_01v8
-     - 1.233
-     - 0.803
-     - 430
-     - 0.233
-   * - tt, 25 C, 1.80 V
-     - nfet_01v8_lvt (drawn)
-     - 1.348
-     - 0.803
-     - 545
-     - 0.214
+     - Degraded V, nfet_01v8
+     - Margin mV, nfet_01v8
+     - Degraded V, nfet_01v8_lvt (drawn)
+     - Margin mV, nfet_01v8_lvt (drawn)
+     - Pulled to V (drawn)
+   * - tt, -40 C, 1.80 V
+     - 0.792
+     - 1.159
+     - 367
+     - 1.258
+     - 466
+     - 0.157
    * - ss, -40 C, 1.60 V
-     - nfet_01v8
+     - 0.706
      - 0.936
-     - 0.706
      - 230
-     - 0.118
-   * - ss, -40 C, 1.60 V
-     - nfet_01v8_lvt (drawn)
      - 1.005
-     - 0.706
      - 299
      - 0.108
-   * - ss, 25 C, 1.60 V
-     - nfet_01v8
-     - 1.010
-     - 0.730
-     - 280
-     - 0.173
-   * - ss, 25 C, 1.60 V
-     - nfet_01v8_lvt (drawn)
-     - 1.092
-     - 0.730
-     - 362
-     - 0.159
-   * - ss, 125 C, 1.60 V
-     - nfet_01v8
-     - 1.119
-     - 0.757
-     - 361
-     - 0.279
-   * - ss, 125 C, 1.60 V
-     - nfet_01v8_lvt (drawn)
-     - 1.222
-     - 0.757
-     - 464
-     - 0.256
+   * - ff, -40 C, 1.95 V
+     - 0.833
+     - 1.348
+     - 515
+     - 1.474
+     - 640
+     - 0.202
+   * - sf, -40 C, 1.60 V (not carried)
+     - 0.607
+     - 1.047
+     - 440
+     - 1.149
+     - 543
+     - 0.073
+   * - fs, -40 C, 1.60 V
+     - 0.822
+     - 0.907
+     - 85 (miss)
+     - 0.992
+     - 169
+     - 0.190
 
-Every point passes with either device. The worst margin of the drawn circuit
-is 299 mV, at ss, -40 C and 1.60 V. The output settles at 0 mV for the vectors
-00, 01 and 10 and at VDD for 11, at every point and with either device (to
-the millivolt of the report).
+Every point of the drawn circuit passes, and its worst margin is 169 mV at
+fs, -40 C and 1.60 V. A standard pass device passes at the other 14 points
+and misses at that one. The pull against the keeper is weakest at 125 C, and
+its highest level is 0.397 V at fs, 125 C, against a switching point of
+0.854 V. The output settles at 0 mV for the vectors 00, 01 and 10 and at VDD
+for 11, at every point and with either device (to the millivolt of the
+report).
 
 Count and area
 ~~~~~~~~~~~~~~
@@ -282,6 +615,550 @@ Count and area
 The five devices beyond the paper's two are the input inverter, the keeper
 and the output inverter. The device count is read from
 ``cells/gdi_and2_1.spice``. The area is the ``gdi_and2_1.area_um2`` figure of
-``signoff run signoff/epilay.toml``. The cell takes five gate columns, because
-the lvt finger stands in its own strip with an empty column on each side in
-the nMOS row (Magic's lvtn.3a and lvtn.3b).
+``signoff run signoff/epilay.toml`` at commit 68d4857, and in that run the
+cell passed the drc, abutment, lvs, pex, lef, original and rebuilt checks. The
+cell takes five gate columns, because the lvt finger stands in its own strip with an empty
+column on each side in the nMOS row (Magic's lvtn.3a and lvtn.3b).
+
+gdi_mux2_1
+----------
+
+gdi_mux2_1 gives X = S ? A1 : A0. It is set here beside the paper's GDI MUX
+(Figure 3), which is the basic cell of Table 1 in the row N = C, P = B, G = A.
+With G = S, P = A0 and N = A1 that cell gives the same function with its two
+devices, and it needs no select inverter, because one gate drives both
+devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Gate
+     - Drain, source
+     - Part
+   * - SP
+     - pfet_01v8
+     - 0.42
+     - S
+     - SN, VPWR
+     - select inverter
+   * - SN
+     - nfet_01v8
+     - 0.42
+     - S
+     - SN, VGND
+     - select inverter
+   * - P1
+     - nfet_01v8_lvt
+     - 0.65
+     - S
+     - M, A1
+     - pass device
+   * - P0
+     - nfet_01v8_lvt
+     - 0.65
+     - SN
+     - M, A0
+     - pass device
+   * - K
+     - pfet_01v8
+     - 0.42
+     - MN
+     - M, VPWR
+     - keeper
+   * - RP
+     - pfet_01v8
+     - 0.42
+     - M
+     - MN, VPWR
+     - restoring inverter
+   * - RN
+     - nfet_01v8
+     - 0.65
+     - M
+     - MN, VGND
+     - restoring inverter
+   * - OP
+     - pfet_01v8
+     - 1.0
+     - MN
+     - X, VPWR
+     - output stage
+   * - ON
+     - nfet_01v8
+     - 0.65
+     - MN
+     - X, VGND
+     - output stage
+
+Every device has L = 0.15 um. The pass pair gives M = S ? A1 : A0, degraded
+high only. The restoring inverter gives MN = !M, and the output stage turns it
+back into X.
+
+Note that A0 and A1 reach the diffusion of the pass devices, not a gate. The
+cell that drives them therefore pulls M low against the keeper through the
+pass device, while the level check drives them from ideal sources.
+
+Changes from the paper's MUX
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - A0 passed by an nMOS on the complement of S instead of the pMOS
+     - The paper's MUX passes A0 through the pMOS, whose low level stops about
+       a threshold above ground. In the study the MUX's low level is 0.780 V
+       at sf, -40 C, above the switching point of 0.607 V. With two nMOS the
+       node is degraded high only (rule 2).
+   * - Select inverter on S
+     - The nMOS on A0 needs the complement of S. The inverter adds two
+       devices.
+   * - nfet_01v8_lvt as the pass devices
+     - At fs, -40 C and 1.60 V a standard device of the drawn width leaves a
+       margin of 85 mV, a miss, and the lvt device leaves 169 mV (level check
+       below).
+   * - Restoring inverter skewed low (Wn 0.65, Wp 0.42 um) with a pMOS keeper
+       from MN to M
+     - The inverter's switching point lies below the degraded high level of M
+       (rule 3). The keeper lifts M to VPWR once MN has fallen, so that the
+       inverter's pMOS is off and no current crosses it.
+   * - Output stage (Wn 0.65, Wp 1.0 um)
+     - The restoring inverter's output is the complement of the selected
+       input, so a second stage turns it back, and X is driven by a static
+       stage from the rails (rule 1). Its widths are those of the output stage
+       of sky130_fd_sc_hd__mux2_1.
+
+Level check
+~~~~~~~~~~~
+
+The table was made by ``make levels`` at commit 68d4857, in the same form as
+for gdi_and2_1. ``build/levels/gdi_mux2_1.txt`` holds all 15 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switching V
+     - Degraded V, nfet_01v8
+     - Margin mV, nfet_01v8
+     - Degraded V, nfet_01v8_lvt (drawn)
+     - Margin mV, nfet_01v8_lvt (drawn)
+     - Pulled to V (drawn)
+   * - tt, -40 C, 1.80 V
+     - 0.792
+     - 1.159
+     - 367
+     - 1.258
+     - 466
+     - 0.073
+   * - ss, -40 C, 1.60 V
+     - 0.706
+     - 0.936
+     - 230
+     - 1.005
+     - 299
+     - 0.049
+   * - ff, -40 C, 1.95 V
+     - 0.833
+     - 1.348
+     - 515
+     - 1.474
+     - 640
+     - 0.095
+   * - sf, -40 C, 1.60 V (not carried)
+     - 0.607
+     - 1.047
+     - 440
+     - 1.149
+     - 543
+     - 0.034
+   * - fs, -40 C, 1.60 V
+     - 0.822
+     - 0.907
+     - 85 (miss)
+     - 0.992
+     - 169
+     - 0.083
+
+Every point of the drawn circuit passes, and its worst margin is 169 mV at
+fs, -40 C and 1.60 V. With the drawn devices the highest pull against the
+keeper is 0.171 V at ff, 125 C, and M stays at least 573 mV below the
+switching point at every point.
+X settles at 0 mV or at VDD as S ? A1 : A0 requires, at every vector and
+point and with either device.
+
+Count and area
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Sites
+     - Area (um2)
+   * - gdi_mux2_1
+     - 9
+     - 8 of 0.48 um
+     - 12.79
+   * - the paper's GDI MUX (Table 1, Figure 3)
+     - 2
+     - none
+     - none
+   * - sky130_fd_sc_hd__mux2_1
+     - 12
+     - 9 of 0.46 um
+     - 11.26
+
+The seven devices beyond the paper's two are the select inverter, the keeper,
+the restoring inverter and the output stage. The device counts are read from
+``cells/gdi_mux2_1.spice`` and from the kit's SPICE netlist of mux2_1. The
+area is the ``gdi_mux2_1.area_um2`` figure of ``signoff run
+signoff/epilay.toml`` at commit 68d4857, and in that run the cell passed the
+drc, abutment, lvs, pex, lef, original and rebuilt checks. It has three devices
+fewer than the kit's mux2_1 and takes 1.53 um2 more, because each of its sites
+covers 1.60 um2 against the kit's 1.25 um2.
+
+gdi_eafa_1
+----------
+
+gdi_eafa_1 gives the sum of the paper's EAFA, SUM = A ? (B & CIN) : (B | CIN).
+The EAFA's carry out is A itself, so the cell has no COUT pin, and a block
+takes the carry from the A net. The cell is set here beside the paper's EAFA
+Design 1 (Figure 5, 10 transistors), in which a GDI AND and a GDI OR of B and
+CIN are made full swing and selected by a GDI MUX on A.
+
+In gdi_eafa_1 a static NAND and a static NOR of B and CIN are selected by A
+through a pair of nMOS pass devices, on A and on its complement, into the
+node M. M is restored by an inverter skewed low with a pMOS keeper, and the
+output of that inverter is SUM itself. The branches therefore carry the
+complements of the AND and the OR, and no output stage is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Gate
+     - Drain, source
+     - Part
+   * - DP1
+     - pfet_01v8
+     - 0.42
+     - B
+     - D, VPWR
+     - NAND
+   * - DP2
+     - pfet_01v8
+     - 0.42
+     - CIN
+     - D, VPWR
+     - NAND
+   * - DN1
+     - nfet_01v8
+     - 0.65
+     - CIN
+     - D, DS
+     - NAND
+   * - DN2
+     - nfet_01v8
+     - 0.65
+     - B
+     - DS, VGND
+     - NAND
+   * - OP1
+     - pfet_01v8
+     - 0.84
+     - B
+     - OS, VPWR
+     - NOR
+   * - OP2
+     - pfet_01v8
+     - 0.84
+     - CIN
+     - O, OS
+     - NOR
+   * - ON1
+     - nfet_01v8
+     - 0.42
+     - B
+     - O, VGND
+     - NOR
+   * - ON2
+     - nfet_01v8
+     - 0.42
+     - CIN
+     - O, VGND
+     - NOR
+   * - AP
+     - pfet_01v8
+     - 0.42
+     - A
+     - AN, VPWR
+     - inverter on A
+   * - AN
+     - nfet_01v8
+     - 0.42
+     - A
+     - AN, VGND
+     - inverter on A
+   * - PD
+     - nfet_01v8_lvt
+     - 0.65
+     - A
+     - M, D
+     - pass device
+   * - PO
+     - nfet_01v8_lvt
+     - 0.65
+     - AN
+     - M, O
+     - pass device
+   * - K
+     - pfet_01v8
+     - 0.42
+     - SUM
+     - M, VPWR
+     - keeper
+   * - RP
+     - pfet_01v8
+     - 0.42
+     - M
+     - SUM, VPWR
+     - restoring inverter
+   * - RN
+     - nfet_01v8
+     - 0.65
+     - M
+     - SUM, VGND
+     - restoring inverter
+
+Every device has L = 0.15 um. The pass pair gives M = A ? !(B & CIN) :
+!(B | CIN), degraded high only, and the restoring inverter gives SUM = !M.
+
+The NAND's series stack has CIN next to the node D and B next to ground. With
+B on top, the generator did not route the cell within its bound of path
+searches. The order does not change the function, and in the level check the
+stack conducts only with both gates high, where the order makes no
+difference.
+
+Changes from the paper's EAFA Design 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Static NAND and NOR instead of the GDI AND and OR
+     - A GDI gate in front of the select pair would put two pass stages in
+       series (rule 4). Restoring each GDI node does not help either, because
+       a restored F2 node gives only products of the form G & !N, so the AND
+       and the OR cannot both reach M in the polarity it needs without
+       further stages. The static gates drive their nodes from the rails, so
+       one pass stage lies between them and the restoring inverter.
+   * - nMOS pass pair on A and its complement instead of the GDI MUX
+     - The GDI MUX passes one input through the pMOS, whose low level is
+       0.780 V at sf, -40 C in the study, above the switching point of
+       0.607 V. With two nMOS the node is degraded high only (rule 2). The
+       inverter on A adds two devices.
+   * - nfet_01v8_lvt as the pass devices
+     - At fs, -40 C and 1.60 V a standard device of the drawn width leaves a
+       margin of 85 mV, a miss, and the lvt device leaves 169 mV (level check
+       below).
+   * - Restoring inverter skewed low (Wn 0.65, Wp 0.42 um) with a pMOS keeper
+       from SUM to M
+     - The inverter's switching point lies below the degraded high level of M
+       (rule 3), and its output is a static stage from the rails that drives
+       SUM directly (rule 1).
+
+Level check
+~~~~~~~~~~~
+
+The table was made by ``make levels`` at commit 68d4857, in the same form as
+for gdi_and2_1. ``build/levels/gdi_eafa_1.txt`` holds all 15 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switching V
+     - Degraded V, nfet_01v8
+     - Margin mV, nfet_01v8
+     - Degraded V, nfet_01v8_lvt (drawn)
+     - Margin mV, nfet_01v8_lvt (drawn)
+     - Pulled to V (drawn)
+   * - tt, -40 C, 1.80 V
+     - 0.792
+     - 1.159
+     - 367
+     - 1.258
+     - 466
+     - 0.246
+   * - ss, -40 C, 1.60 V
+     - 0.706
+     - 0.936
+     - 230
+     - 1.005
+     - 299
+     - 0.172
+   * - ff, -40 C, 1.95 V
+     - 0.833
+     - 1.348
+     - 515
+     - 1.474
+     - 640
+     - 0.312
+   * - sf, -40 C, 1.60 V (not carried)
+     - 0.607
+     - 1.047
+     - 440
+     - 1.149
+     - 543
+     - 0.113
+   * - fs, -40 C, 1.60 V
+     - 0.822
+     - 0.907
+     - 85 (miss)
+     - 0.992
+     - 169
+     - 0.313
+
+Every point of the drawn circuit passes, and its worst margin is 169 mV at
+fs, -40 C and 1.60 V. The pull against the keeper has the least room of the
+three cells. At fs, 125 C the drawn circuit takes M to 0.697 V, 157 mV below
+the switching point of 0.854 V, and a standard pass device would take it to
+0.848 V, only 6 mV below. SUM settles at 0 mV for the vectors 000, 100, 101
+and 110 and at VDD for 001, 010, 011 and 111 (inputs A, B, CIN), at every
+point and with either device.
+
+Truth table
+~~~~~~~~~~~
+
+The paper's Table 3 gives the EAFA sum with an overbar on one of its two A
+terms, and the project's text copy of the paper has lost the bar. With the bar
+on the first A, SUM = (!A & (B | CIN)) | (A & B & CIN), which agrees with the
+paper's Table 2. With the bar on the second A the sum differs from Table 2 in
+four rows, as a unit test shows. ``make truth`` recomputes the table below
+from the expression, checks it row by row against Table 2, and checks the SUM
+function of gdi_eafa_1 in ``cells/library.yaml`` against it. At commit
+68d4857 all eight rows agreed with Table 2, and so did the library's function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - CIN
+     - Exact COUT
+     - Exact S
+     - EAFA COUT
+     - EAFA S
+     - ED
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - -1
+   * - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - +1
+   * - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+
+The error distance (ED) is the EAFA's value 2 COUT + S less the exact one.
+Two rows are in error: A B CIN = 011 with ED -1 and 100 with ED +1.
+
+Count and area
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outputs
+     - Devices
+     - Sites
+     - Area (um2)
+   * - gdi_eafa_1
+     - SUM
+     - 15
+     - 11 of 0.48 um
+     - 17.58
+   * - the paper's EAFA Design 1 (Figure 5)
+     - SUM and CARRY (the A net)
+     - 10
+     - none
+     - none
+   * - sky130_fd_sc_hd__fa_1
+     - SUM and COUT
+     - 28
+     - 16 of 0.46 um
+     - 20.02
+
+Note that this compares a cell that gives only the sum with a full adder,
+whose COUT takes devices of its own. The device counts are read from
+``cells/gdi_eafa_1.spice`` and from the kit's SPICE netlist of fa_1, and the
+paper's count is the one given with its Figure 5. The area is the
+``gdi_eafa_1.area_um2`` figure of ``signoff run signoff/epilay.toml`` at
+commit 68d4857, and in that run the cell passed the drc, abutment, lvs, pex,
+lef, original and rebuilt checks.

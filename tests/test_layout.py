@@ -261,3 +261,25 @@ def test_scaled_bound_just_inside_builds_and_just_past_fails_with_the_nets(setti
         if not builds:
             assert f"used up its bound of {per_finger * fingers} router path searches (nets " in printed.err
             assert "still come too close" in printed.err
+
+
+def test_three_fingers_beside_an_unfolded_device_keep_gate_columns_aligned(setting):
+    table, shape, _ = setting
+    cells = library.load(CASES / "library.yaml")
+    schematic = netlist.read(CASES / "nand2_fold_1.spice", cells["nand2_fold_1"], table, shape.wn_max, shape.wp_max)
+    description = layout.build(cells["nand2_fold_1"], schematic, shape)
+    fingers = description["fingers"]
+
+    # A folds into three fingers in each row, B stays whole
+    widths = {(row, gate): sorted(f["width"] for f in fingers if f["row"] == row and f["gate"] == gate)
+              for row in "np" for gate in "AB"}
+    print(f"nand2_fold_1 finger widths: {widths}")
+    assert widths == {("n", "A"): [650] * 3, ("n", "B"): [650], ("p", "A"): [1000] * 3, ("p", "B"): [1000]}
+
+    # every gate column holds one gate net in both rows
+    columns = {}
+    for finger in fingers:
+        columns.setdefault(finger["column"], {})[finger["row"]] = finger["gate"]
+    print(f"nand2_fold_1 gate columns: {dict(sorted(columns.items()))}")
+    assert all(len(rows) == 2 and rows["n"] == rows["p"] for rows in columns.values())
+    assert sorted(rows["n"] for rows in columns.values()) == ["A", "A", "A", "B"]

@@ -45,6 +45,21 @@ cells:
     pass: []
 
   # series stacks
+  nand2_fold_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: Y, direction: output, use: signal}
+    functions: {Y: "!(A&B)"}
+    drive: 3
+    kit: sky130_fd_sc_hd__nand2_4
+    pass: []
+
   nand3_1:
     class: logic
     ports:
