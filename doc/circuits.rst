@@ -76,7 +76,7 @@ fast nMOS and slow pMOS. This is the opposite of the usual reading, in which
 the first letter stands for the nMOS. The switching point of the restoring
 inverter shows it. Among the three sections at 1.60 V it is lowest at sf and
 highest at fs, at 0.607 V for sf, 0.706 V for ss and 0.822 V for fs at -40 C
-in the run of ``make levels`` at commit 68d4857.
+in the run of ``make levels`` at commit 3dabd48.
 
 For each point, and both for nfet_01v8 and for nfet_01v8_lvt as the pass
 device, the check reports these figures.
@@ -206,7 +206,7 @@ Each figure comes from operating points at every input vector.
        report marks "no inverter" where it is below 100 mV.
 
 The worst point of each function over the 15 points is shown below. It was
-made by ``make levels`` at commit 68d4857, and ``build/levels/study.txt``
+made by ``make levels`` at commit 3dabd48, and ``build/levels/study.txt``
 holds every row.
 
 .. list-table::
@@ -530,7 +530,7 @@ Changes from the paper's AND
 Level check
 ~~~~~~~~~~~
 
-The table was made by ``make levels`` at commit 68d4857. The drawn circuit has
+The table was made by ``make levels`` at commit 3dabd48. The drawn circuit has
 the lvt pass device. In every section the margin is smallest at -40 C, so the
 table shows the rows at -40 C, and ``build/levels/gdi_and2_1.txt`` holds all
 15 points.
@@ -615,7 +615,7 @@ Count and area
 The five devices beyond the paper's two are the input inverter, the keeper
 and the output inverter. The device count is read from
 ``cells/gdi_and2_1.spice``. The area is the ``gdi_and2_1.area_um2`` figure of
-``signoff run signoff/epilay.toml`` at commit 68d4857, and in that run the
+``signoff run signoff/epilay.toml`` at commit 3dabd48, and in that run the
 cell passed the drc, abutment, lvs, pex, lef, original and rebuilt checks. The
 cell takes five gate columns, because the lvt finger stands in its own strip with an empty
 column on each side in the nMOS row (Magic's lvtn.3a and lvtn.3b).
@@ -735,7 +735,7 @@ Changes from the paper's MUX
 Level check
 ~~~~~~~~~~~
 
-The table was made by ``make levels`` at commit 68d4857, in the same form as
+The table was made by ``make levels`` at commit 3dabd48, in the same form as
 for gdi_and2_1. ``build/levels/gdi_mux2_1.txt`` holds all 15 points.
 
 .. list-table::
@@ -818,7 +818,7 @@ The seven devices beyond the paper's two are the select inverter, the keeper,
 the restoring inverter and the output stage. The device counts are read from
 ``cells/gdi_mux2_1.spice`` and from the kit's SPICE netlist of mux2_1. The
 area is the ``gdi_mux2_1.area_um2`` figure of ``signoff run
-signoff/epilay.toml`` at commit 68d4857, and in that run the cell passed the
+signoff/epilay.toml`` at commit 3dabd48, and in that run the cell passed the
 drc, abutment, lvs, pex, lef, original and rebuilt checks. It has three devices
 fewer than the kit's mux2_1 and takes 1.53 um2 more, because each of its sites
 covers 1.60 um2 against the kit's 1.25 um2.
@@ -873,13 +873,13 @@ complements of the AND and the OR, and no output stage is needed.
      - NAND
    * - OP1
      - pfet_01v8
-     - 0.84
+     - 0.65
      - B
      - OS, VPWR
      - NOR
    * - OP2
      - pfet_01v8
-     - 0.84
+     - 0.65
      - CIN
      - O, OS
      - NOR
@@ -941,11 +941,13 @@ complements of the AND and the OR, and no output stage is needed.
 Every device has L = 0.15 um. The pass pair gives M = A ? !(B & CIN) :
 !(B | CIN), degraded high only, and the restoring inverter gives SUM = !M.
 
-The NAND's series stack has CIN next to the node D and B next to ground. With
-B on top, the generator did not route the cell within its bound of path
-searches. The order does not change the function, and in the level check the
-stack conducts only with both gates high, where the order makes no
-difference.
+The NAND's series stack has CIN next to the node D and B next to ground, and
+the NOR's series pMOS are 0.65 um wide. With B on top of the NAND stack and
+NOR pMOS of 0.84 um, the generator did not route the cell within its bound of
+path searches. With CIN on top and NOR pMOS of 0.84 um the cell built, but
+not with the fold-contact fault of sign-off planted, so the fault could not
+be judged. Neither choice changes the function, and the level check gave the
+same report for 0.84 and 0.65 um.
 
 Changes from the paper's EAFA Design 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -980,7 +982,7 @@ Changes from the paper's EAFA Design 1
 Level check
 ~~~~~~~~~~~
 
-The table was made by ``make levels`` at commit 68d4857, in the same form as
+The table was made by ``make levels`` at commit 3dabd48, in the same form as
 for gdi_and2_1. ``build/levels/gdi_eafa_1.txt`` holds all 15 points.
 
 .. list-table::
@@ -1047,7 +1049,7 @@ paper's Table 2. With the bar on the second A the sum differs from Table 2 in
 four rows, as a unit test shows. ``make truth`` recomputes the table below
 from the expression, checks it row by row against Table 2, and checks the SUM
 function of gdi_eafa_1 in ``cells/library.yaml`` against it. At commit
-68d4857 all eight rows agreed with Table 2, and so did the library's function.
+3dabd48 all eight rows agreed with Table 2, and so did the library's function.
 
 .. list-table::
    :header-rows: 1
@@ -1160,5 +1162,5 @@ whose COUT takes devices of its own. The device counts are read from
 ``cells/gdi_eafa_1.spice`` and from the kit's SPICE netlist of fa_1, and the
 paper's count is the one given with its Figure 5. The area is the
 ``gdi_eafa_1.area_um2`` figure of ``signoff run signoff/epilay.toml`` at
-commit 68d4857, and in that run the cell passed the drc, abutment, lvs, pex,
+commit 3dabd48, and in that run the cell passed the drc, abutment, lvs, pex,
 lef, original and rebuilt checks.

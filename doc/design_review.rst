@@ -7,10 +7,12 @@ operation, limits and mode changes, and budgets. The findings are set out in
 *Design review of the architecture*. This page keeps each finding with its
 failing case, its severity, its fix and the test or run that covers it.
 
-Only the first part of the plan is built so far. It consists of the generator
-with the cells inv_1, gdi_and2_1 and tap_1, the rule table and its reader, the
-netlist reader, folding, Euler ordering, the negotiated router, the template
-with its check, and the level check of restored pass nodes at tt and ss. A finding whose fix lies in a
+Only the first two parts of the plan are built so far. They consist of the
+generator with the cells inv_1, gdi_and2_1, gdi_mux2_1, gdi_eafa_1 and tap_1,
+the rule table and its reader, the netlist reader, folding, Euler ordering,
+the negotiated router, the template with its check, the level study and check
+of restored pass nodes over the five kit sections, the EAFA truth table, and
+the fold-contact and Euler-merge faults. A finding whose fix lies in a
 later part has no test yet. Its row names the entry
 in ``signoff/pending`` that stays open until that part is built, and you can
 see the open entries at the end of a ``make check`` run.
@@ -89,13 +91,16 @@ Findings
      - Pass paths are nMOS only (the F2 form), with lvt devices where needed,
        a restoring inverter skewed low and a pMOS keeper. The level study must
        show a margin of 100 mV at every corner the library carries.
-     - Partly. gdi_and2_1 has nMOS-only pass paths, an lvt pass device, a
-       keeper and a low-skewed output inverter, and ``make levels`` shows at
-       least 299 mV of margin at tt and at ss from -40 to 125 C
-       (``tests/test_levels.py`` holds the check's arithmetic, its worst
-       picks and its comparison with the plan's study). The sections ff, sf
-       and fs wait under ``brief:study:level_full``, and the swing rows under
-       ``epilay:spec:swing_*``.
+     - Partly. ``make levels`` runs the basic GDI cell's six functions and
+       every drawn cell with pass devices at tt, ss, ff, sf and fs, at -40, 25
+       and 125 C, with nfet_01v8 and nfet_01v8_lvt. It shows the paper's AND,
+       OR and MUX short at sf (pMOS-passed low of 0.780 V against 0.607 V) and
+       the standard F2 device short at fs (22 mV), and gdi_and2_1, gdi_mux2_1
+       and gdi_eafa_1 at 169 mV or more wherever the library is carried, at
+       commit 3dabd48. ``tests/test_levels.py`` holds the margins on both
+       sides, the worst picks in either order, a missing model section, the
+       switching point against a DC sweep and the levels against the plan's
+       study. The swing rows wait under ``epilay:spec:swing_*``.
    * - R7 Folding window
      - An nMOS of W = 0.80 um needs two fingers of 0.40 um, below the 0.42 um
        minimum. Three equal fingers of 1.55 um leave the 5 nm grid.
@@ -103,8 +108,11 @@ Findings
      - The netlist reader rejects a W between the row maximum and 0.84 um with
        file and line. Fingers are near-equal, on the grid, and add up to W.
      - ``tests/test_fold.py`` (``test_three_fingers``, ``test_window_width``,
-       ``test_two_minimum_fingers``) and ``tests/test_netlist.py``
-       (``test_rejected[w_080.spice]``).
+       ``test_two_minimum_fingers``), ``tests/test_netlist.py``
+       (``test_rejected[w_080.spice]``), and ``tests/test_layout.py``
+       (``test_three_fingers_beside_an_unfolded_device_keep_gate_columns_aligned``,
+       the layout case nand2_fold_1). The fold-contact fault of sign-off
+       shows that lvs catches a shared strip left without its contact.
    * - R8 Zero-valued rules
      - ct.4 (li1 over mcon) is 0 um, and the reader rejected it as
        non-positive.
@@ -124,8 +132,12 @@ Findings
      - blocks SIGNOFF PASS for good
      - The goals are removed from the locked limits, and area is reported
        against the kit.
-     - Partly. The locked limits hold no area goal. The area rows of the
-       datasheets wait under ``brief:views:datasheets``.
+     - Partly. The locked limits hold no area goal. gdi_mux2_1 takes 8 sites
+       (12.79 um2, 9 devices) and gdi_eafa_1 11 sites (17.58 um2, 15
+       devices), from the area figures of sign-off at commit 3dabd48, against
+       11.26 um2 for the kit's mux2_1 and 20.02 um2 for its fa_1, which also
+       has COUT. The area rows of the datasheets wait under
+       ``brief:views:datasheets``.
    * - R11 Swap patch
      - A patch that swaps A and B on the ``.subckt`` line is refused by the
        netlist reader. The build stops, and sign-off counts the crash as no
@@ -217,7 +229,10 @@ R10 Area goals
 
 The locked limits (``signoff/epilay.limits.toml``) were searched for an area
 entry, and none was found. Area is not gated, and the datasheets will set each
-cell beside its nearest kit cell.
+cell beside its nearest kit cell. The drawn cells came out smaller than the
+plan's estimate for the EAFA (11 sites against about 13) and equal to it for
+the mux (8 sites), because the EAFA's static NAND and NOR share their gate
+columns in both rows.
 
 R11 Swap patch
 ~~~~~~~~~~~~~~
@@ -696,3 +711,73 @@ in ``tests/test_cases.py``: no order routes as it stands, nor the best one
 grown by a column at any of the eight places that its bound leaves room for.
 An order that sets the stages of a multi-stage cell side by side, and
 contact choices that leave each poly contact a way out, are the next levers.
+
+Central cells findings
+----------------------
+
+Drawing gdi_mux2_1 and gdi_eafa_1 and running the level check over all five
+kit sections changed the circuit outline of the EAFA and the way the level
+check measures. The changes are kept here in the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1 The EAFA structure cannot be restored as drawn in the paper
+     - A restored F2 node gives only products of the form G & !N, so a GDI
+       AND and a GDI OR of B and CIN cannot both reach the select pair in
+       one polarity, and a GDI gate in front of the pair puts two pass
+       stages in series (rule 4). Restoring each of them and adding the
+       missing inversion takes about 23 devices.
+     - the cell misses rule 4 or grows past the plan's estimate
+     - Static NAND and NOR of B and CIN drive an nMOS pass pair on A and its
+       complement, and the restoring inverter drives SUM directly: 15
+       devices, one pass stage.
+     - ``make levels`` (gdi_eafa_1, 169 mV at fs, -40 C) and ``make truth``.
+   * - C2 A pass node may reach its output through an output stage
+     - The level check took the restoring inverter's output to be a cell
+       output. In gdi_mux2_1 it feeds the output stage, so the check stopped
+       with "its intended level is not known".
+     - a legal cell cannot be checked
+     - The node's intended level follows the output through at most one
+       output stage, and the keeper is left out when that stage is found.
+     - ``tests/test_levels.py``
+       (``test_stages_through_an_output_stage``).
+   * - C3 Fifteen points in one deck took minutes
+     - With every cell and the study in one deck per section, the DC sweep
+       of each switching point and the transient solved every copy at every
+       step. One run took 3 min 44 s on 8 cores and 18 min of processor
+       time.
+     - breaks the CI budget
+     - The switching point is the level of an inverter with its input tied
+       to its output, read back by a second copy driven there. The
+       transient has a deck of its own per section, with Gear integration
+       at a 1 ns step, because the trapezoidal method rang by up to 23 mV at
+       that step. The run took 22 s on 8 cores and 106 s of processor time.
+     - ``tests/test_levels.py`` (``test_switching_point_against_sweep``
+       within 2 mV at ss, -40 C; ``test_deck_keys_read_back``).
+   * - C4 A pMOS-passed low needs its load towards VDD
+     - The study first loaded every node with 1 GOhm to ground, which pulled
+       the pMOS-passed lows of AND, OR and MUX to 0 V and hid their misses.
+     - a miss reads as a pass
+     - The load goes to the rail opposite the intended level.
+     - ``tests/test_levels.py``
+       (``test_degraded_levels_against_study``, the AND low within 15 mV of
+       the plan's 0.72 V).
+   * - C5 gdi_eafa_1 builds close to its bound
+     - gdi_eafa_1 routes only with its fifth order or later, near its bound
+       of 6750 path searches. With NOR pMOS of 0.84 um it built, but not with
+       the fold-contact fault planted, which took one contact away. The
+       fault then ended in a failed build, which sign-off counts as no
+       catch.
+     - a fault cannot be judged, and small changes may stop the build
+     - The NOR pMOS are 0.65 um, with which the cell builds with and without
+       either fault. The margin of the build itself is not widened.
+     - Sign-off's faults check. The build's closeness to its bound stays
+       open: an order that keeps the select pair and the restoring stage
+       side by side is the next lever.

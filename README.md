@@ -9,8 +9,9 @@ You need Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and the tools Magic, Ne
 | command | what it does |
 | --- | --- |
 | `make` | sets up `.venv` on first use and builds every cell that has a schematic into `build/` |
-| `make check` | runs the unit tests and the level check, builds the cells, holds them to the template (`epilay check`), runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
-| `make levels` | runs the level check of every drawn cell with pass devices in ngspice and writes `build/levels/NAME.txt` |
+| `make check` | runs the unit tests, the EAFA truth table and the level check, builds the cells, holds them to the template (`epilay check`), runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
+| `make levels` | runs the level study of the basic GDI cell and the level check of every drawn cell with pass devices in ngspice, and writes `build/levels/study.txt` and `build/levels/NAME.txt` |
+| `make truth` | recomputes the EAFA truth table from the paper's Boolean expression, compares it row by row with the paper's Table 2 (`tests/fixtures/paper_table2.csv`) and with the SUM function in `cells/library.yaml`, and writes `build/study/eafa_truth.txt` |
 | `make views` | copies the built layout descriptions and LEF files into `layout/` and `lef/` for commit |
 | `make cases` | builds the layout cases of `tests/cases/layout` into `build/cases/` and runs `signoff run --only drc,lvs,lef,abutment,original` on them in a scratch configuration (outside CI) |
 
@@ -22,11 +23,15 @@ The project needs the `signoff` command, which judges every view: DRC in the KLa
 
 `signoff/epilay.limits.toml` is the specification's locked file and is never edited here.
 
+Sign-off also plants the generator's faults, each a patch in `tests/faults` that sign-off applies to a copy of the project before `make cells` rebuilds it, and each must turn a passing lvs item into a failing one. `fold_contact.patch` leaves the first rail diffusion that two fingers share without its contact, and `euler_merge.patch` runs two neighbouring strips of one threshold type together, so that two nets share a diffusion. Each patch says in its first lines that it is a deliberate test bug, and no switch in the product turns either bug on.
+
 ## GDI cells
 
 `cells/gdi_cell.spice` holds the basic GDI cell with the ports G, P, N and OUT and its bodies on VNB and VPB, as `gdi_cell` (standard pass nMOS) and `gdi_cell_lvt` (nfet_01v8_lvt). A schematic includes the file and sets the widths `wp` and `wn` in um on the instance (`XG A VPWR BN Y VNB VPB gdi_cell_lvt wn=0.65`). The reader names the flattened devices after the instance (`XG.MN`), and the pass devices are listed under those names in `cells/library.yaml`.
 
-`make levels` checks each restored pass node at schematic level: the degraded high level, the switching point of its restoring inverter and their margin, which must be 100 mV or more, the level to which the pass path pulls the node against its keeper, and the settled outputs at every input vector. It runs at tt (25 C, 1.80 V) and at ss (-40, 25 and 125 C, 1.60 V), with nfet_01v8 and nfet_01v8_lvt as the pass device, and fails when a point of the drawn circuit misses. `doc/circuits.rst` explains the figures and gives each cell's table.
+The library's GDI cells are gdi_and2_1 (X = A & B), gdi_mux2_1 (X = S ? A1 : A0) and gdi_eafa_1 (SUM of the paper's EAFA Design 1; its carry equals A, so the cell has no COUT pin). Every pass path is nMOS only, and each pass node is restored by a low-skewed inverter with a pMOS keeper.
+
+`make levels` checks each restored pass node at schematic level: the degraded high level, the switching point of its restoring inverter and their margin, which must be 100 mV or more, the level to which the pass path pulls the node against its keeper, and the settled outputs at every input vector. It also runs the basic GDI cell in the six functions of the paper's Table 1. It runs the kit sections tt (1.80 V), ss, sf and fs (1.60 V) and ff (1.95 V), each at -40, 25 and 125 C, with nfet_01v8 and nfet_01v8_lvt as the pass device, and fails when a point of a drawn circuit misses at a section the library carries (tt, ss, ff and fs). Note that the kit's fs is slow nMOS and fast pMOS. `doc/circuits.rst` explains the figures and gives each cell's table.
 
 ## Adding a cell
 
@@ -79,4 +84,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), and a 28-transistor mirror full adder. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, and a NAND2 whose A devices fold into three fingers beside unfolded B devices. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
