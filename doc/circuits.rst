@@ -809,13 +809,19 @@ Count and area
      - 2
      - none
      - none
+   * - the paper's 2:1 MUX as counted in Table 5
+     - 6
+     - none
+     - none
    * - sky130_fd_sc_hd__mux2_1
      - 12
      - 9 of 0.46 um
      - 11.26
 
 The seven devices beyond the paper's two are the select inverter, the keeper,
-the restoring inverter and the output stage. The device counts are read from
+the restoring inverter and the output stage. Table 5 counts 6 transistors for
+each 2:1 multiplexer of a 16-bit adder's accurate part (60 for ten, and 30
+for the five of the paper's own adders), against 9 here. The device counts are read from
 ``cells/gdi_mux2_1.spice`` and from the kit's SPICE netlist of mux2_1. The
 area is the ``gdi_mux2_1.area_um2`` figure of ``signoff run
 signoff/epilay.toml`` at commit 3dabd48, and in that run the cell passed the
