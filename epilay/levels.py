@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 from . import library, netlist, rules, template
+from .tables import aligned
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -664,7 +665,7 @@ def table(spec, result: list[Row]) -> str:
         device = row.model + (" (drawn)" if row.drawn else "")
         body.append((row.point.name, device, row.stage, f"{row.degraded:.3f}", f"{row.switching:.3f}",
                      f"{row.margin_uv / 1000:.0f}", f"{row.pull:.3f}", _verdict(misses, row.point)))
-    lines += _aligned(header, body)
+    lines += aligned(header, body)
 
     # worst drawn point
     drawn = [row for row in result if row.drawn and row.point.carried]
@@ -684,7 +685,7 @@ def table(spec, result: list[Row]) -> str:
             mark = "" if key not in row.wrong_outputs else " WRONG"
             cells.append(f"{row.outputs[key] * 1000:.0f}{mark}")
         body.append((row.point.name, row.model) + tuple(cells))
-    lines += _aligned(header, body)
+    lines += aligned(header, body)
     return "\n".join(lines) + "\n"
 
 
@@ -707,7 +708,7 @@ def study_table(result: list[StudyRow]) -> str:
         body.append((row.point.name, row.function, row.model, f"{row.high:.3f}", f"{row.low:.3f}",
                      f"{row.switching:.3f}", f"{row.margin_high_uv / 1000:.0f}", f"{row.margin_low_uv / 1000:.0f}",
                      f"{row.best_uv / 1000:.0f}", "pass" if not misses else "MISS: " + ", ".join(misses)))
-    lines += _aligned(header, body)
+    lines += aligned(header, body)
 
     # worst point of each function and device
     lines += ["", "Worst point of each function", ""]
@@ -720,16 +721,8 @@ def study_table(result: list[StudyRow]) -> str:
             low = worst(picked)
             body.append((function, model, low.point.name, f"{low.margin_uv / 1000:.0f}", f"{low.best_uv / 1000:.0f}",
                          f"{sum(not row.ok for row in picked)} of {len(picked)}"))
-    lines += _aligned(("function", "pass nMOS", "worst point", "margin mV", "best mV", "points missed"), body)
+    lines += aligned(("function", "pass nMOS", "worst point", "margin mV", "best mV", "points missed"), body)
     return "\n".join(lines) + "\n"
-
-
-def _aligned(header, body) -> list[str]:
-    widths = [max(len(str(line[column])) for line in [header] + body) for column in range(len(header))]
-    rule = "  ".join("-" * width for width in widths)
-    text = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)) for line in body]
-    return text + [rule]
 
 
 def main(argv=None) -> int:

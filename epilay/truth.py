@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from . import library
+from .tables import aligned
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -244,14 +245,6 @@ def report(rows: list[Row], table, differences: list[Difference], notes: list[st
     else:
         lines.append("Verdict: pass, Table 2 and the library agree with the EAFA expressions on all 8 rows")
     return "\n".join(lines) + "\n"
-
-
-def aligned(header, body) -> list[str]:
-    widths = [max(len(str(line[column])) for line in [header] + body) for column in range(len(header))]
-    rule = "  ".join("-" * width for width in widths)
-    text = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
-    return text + [rule]
 
 
 def main(argv=None) -> int:
