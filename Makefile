@@ -6,10 +6,11 @@ PY := $(VENV)/bin/python
 EPILAY := $(PY) -m epilay.cli
 SIGNOFF ?= signoff
 STAGE := scripts/stage
+LOGIC_CELLS = $(shell $(PY) -m epilay.characterise --list)
 
-.PHONY: all venv cells views test levels truth signoff cases check clean
+.PHONY: all venv cells extract models views test levels truth signoff cases check clean
 
-all: cells
+all: models
 
 venv: $(VENV)/.stamp
 
@@ -23,13 +24,23 @@ $(VENV)/.stamp: pyproject.toml
 cells: venv
 	$(STAGE) cells sh -c '$(EPILAY) build && $(EPILAY) check'
 
+# extract the drawn cells, characterise them at every corner, write Liberty and Verilog, and
+# hold the figures that sign-off does not simulate to a second simulation
+models: cells
+	$(STAGE) extraction $(SIGNOFF) extract signoff/epilay.toml $(LOGIC_CELLS)
+	$(STAGE) characterisation $(PY) -m epilay.characterise
+	$(STAGE) model-tests $(PY) -m pytest -s -m built tests/test_built.py
+
 # copy the built views that are committed
-views: cells
+views: models
 	cp build/layout/*.json layout/
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test: venv
-	$(STAGE) unit-tests $(PY) -m pytest
+	$(STAGE) unit-tests $(PY) -m pytest -m "not built"
 
 # level study of the basic GDI cell and level check of every drawn cell with pass devices
 levels: venv
@@ -51,7 +62,7 @@ check:
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory truth
 	$(MAKE) --no-print-directory levels
-	$(MAKE) --no-print-directory cells
+	$(MAKE) --no-print-directory models
 	@status=0; $(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml || status=$$?; \
 	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$status
 

@@ -7,12 +7,13 @@ operation, limits and mode changes, and budgets. The findings are set out in
 *Design review of the architecture*. This page keeps each finding with its
 failing case, its severity, its fix and the test or run that covers it.
 
-Only the first two parts of the plan are built so far. They consist of the
+Only the first three parts of the plan are built so far. They consist of the
 generator with the cells inv_1, gdi_and2_1, gdi_mux2_1, gdi_eafa_1 and tap_1,
 the rule table and its reader, the netlist reader, folding, Euler ordering,
 the negotiated router, the template with its check, the level study and check
-of restored pass nodes over the five kit sections, the EAFA truth table, and
-the fold-contact and Euler-merge faults. A finding whose fix lies in a
+of restored pass nodes over the five kit sections, the EAFA truth table, the
+ngspice harness with the characterisation at three corners, the Liberty and
+Verilog views, and the fold-contact, Euler-merge and A/B swap faults. A finding whose fix lies in a
 later part has no test yet. Its row names the entry
 in ``signoff/pending`` that stays open until that part is built, and you can
 see the open entries at the end of a ``make check`` run.
@@ -125,7 +126,11 @@ Findings
        longer (7.8, 23.4, then 49.6 s).
      - breaks the characterisation budget
      - One fresh process per cell and corner, with ``alter`` inside it.
-     - Nothing yet. The harness waits under ``brief:views:ngspice_harness``.
+     - ``tests/test_ngspice.py``
+       (``test_same_point_twice_gives_the_same_figure``: two sessions run in
+       two processes, neither of them the test's, and
+       ``test_second_circuit_in_one_session_refused``), and the
+       characterisation stage time that ``make models`` prints.
    * - R10 Area goals
      - The goals of 7 sites for gdi_mux2_1 and 12 for gdi_eafa_1 cannot be
        met, since the circuits need about 8 and 13.
@@ -144,7 +149,9 @@ Findings
        catch.
      - the fault would crash instead of being caught
      - The patch swaps the device connections inside the subcircuit.
-     - Nothing yet. The fault waits under ``brief:fault:ab_swap``.
+     - The fault ``eafa_ab_swap`` in ``signoff/epilay.toml``. The cell builds
+       and passes lvs with the patch, and ``logic:gdi_eafa_1`` fails (14 of
+       29 steps differ at tt_025C_1v80).
 
    * - R12 Gate-line poly contacts
      - A contact beside a gate needs a free side, so a 3-input NAND, an AOI21
@@ -239,9 +246,9 @@ R11 Swap patch
 
 The refusal that makes the patch crash is already tested.
 ``tests/test_netlist.py`` (``test_rejected[port_order.spice]``) shows that the
-reader stops on a port list that differs from the library. When you plant the
-fault, leave the ``.subckt`` line as it is and swap the connections of the
-devices.
+reader stops on a port list that differs from the library. The patch
+``tests/faults/eafa_ab_swap.patch`` leaves the ``.subckt`` line as it is and
+swaps A and B on every device, so the cell computes B ? (A & CIN) : (A | CIN).
 
 Template findings
 -----------------
@@ -781,3 +788,70 @@ check measures. The changes are kept here in the same columns.
      - Sign-off's faults check. The build's closeness to its bound stays
        open: an order that keeps the select pair and the restoring stage
        side by side is the next lever.
+
+Characterisation findings
+-------------------------
+
+The first characterisation runs of the four logic cells changed how a window
+between two edges is closed and how the harness reads commands. The last row
+is a property of the circuits that the tables show. They are kept here in the
+same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1 An output level alone does not close a window
+     - A window was closed once the output was within 2 % of its rail, and
+       the current at its end was taken as the standing current. On a slow
+       degraded-high edge the output stage still carried a short-circuit current
+       there, so gdi_and2_1's fall energy at ss_n40C_1v60 read from -10.9 to
+       15.9 fJ across one table.
+     - energy tables wrong by up to 26 fJ
+     - The standing current of each input state is its operating point. A
+       window is closed only when the supply current leaves less than 0.1 fJ
+       to its tail, and it doubles, up to four times, until it does.
+     - ``tests/test_built.py`` (``test_inv_1_energy_of_each_edge_against_a_second_simulation``,
+       within 0.1 % of a plain deck at one point) and sign-off's arcs check
+       of each pin's energy at every corner.
+   * - M2 A breakpoint 5 fs off the window's end
+     - Input corners were written with 7 digits, so the next edge began 5 fs
+       before the time at which the window's end was read. The current read
+       there was part of the next edge, and one inv_1 fall energy read
+       -40.4 fJ instead of -0.6 fJ.
+     - a single wrong table entry
+     - Input corners are written with 12 digits, and each window is read 1 %
+       of its length short of the next edge.
+     - The same test, and sign-off's arcs check.
+   * - M3 Control commands keep their case
+     - Through libngspice a command such as ``dc Vsweep`` is not folded to
+       lower case, and ngspice found no source of that name.
+     - a level deck fails on the harness
+     - Commands name devices in lower case.
+     - ``tests/test_levels.py`` (``test_switching_point_against_sweep``).
+   * - M4 Liberty readers differ on ^ beside &
+     - OpenSTA reads ``A&B^CIN`` as ``A&(B^CIN)``, while the project's own
+       evaluation reads it as ``(A&B)^CIN``. No cell uses such a function.
+     - a Liberty function could mean another gate
+     - The library reader refuses ^ beside & or | at one level of
+       parentheses.
+     - ``tests/test_library.py`` (``test_rejected[mixed_xor.yaml]``).
+   * - M5 Degraded highs are slow at ss_n40C_1v60
+     - Every GDI edge that raises a pass node through the lvt nMOS reaches
+       the restoring inverter's switching point slowly at ss, -40 C and
+       1.60 V. At a slew of 0.122 ns and 9.5 fF, gdi_and2_1's B to X fall
+       takes 2125 ps, gdi_mux2_1's S to X rise 1891 ps and gdi_eafa_1's
+       B to SUM fall 2167 ps, against 417, 511 and 1280 ps for the kit's
+       and2_1, mux2_1 and fa_1. At tt_025C_1v80 the same arcs take 341, 358
+       and 381 ps.
+     - slow corner timing of every GDI cell
+     - None yet. The cells keep the level margins of the level check; a
+       stronger keeper or a lower switching point of the restoring inverter
+       trades those margins for speed.
+     - The tables in ``lib/epilay__ss_n40C_1v60.lib``, which sign-off's arcs
+       check holds to ngspice. The finding stays open.

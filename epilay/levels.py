@@ -3,17 +3,15 @@
 from __future__ import annotations
 
 import argparse
-import concurrent.futures
 import dataclasses
 import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import library, netlist, rules, template
+from . import library, netlist, ngspice, rules, template
 from .tables import aligned
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,8 +28,7 @@ EDGE_NS = 0.1
 TRAN_STEP_NS = 1
 # an inverter driven at its switching point must give the same level back within this
 AGREE_V = 0.005
-MODEL_FILE = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+MODEL_FILE = ngspice.MODEL_FILE
 LINE = re.compile(r"^LEVEL (\S+) (\S+) (\S+)$")
 
 # kit sections with their supply, and the sections the library carries
@@ -559,20 +556,37 @@ def study_rows(values: dict[str, float], points: list[Point], models=PASS_MODELS
     return result
 
 
-def _run(folder: Path, deck: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+def split(deck: str) -> tuple[list[str], list[str]]:
+    """A deck's circuit lines and the commands of its control block."""
+    lines = [line for line in deck.splitlines() if line.strip().lower() != ".end"]
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise LevelError("ngspice is not on PATH") from None
-    text = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(text)
-    if done.returncode:
-        raise LevelError(f"ngspice exited with {done.returncode}, see {folder / 'ngspice.log'}")
+        start = next(at for at, line in enumerate(lines) if line.strip().lower() == ".control")
+        end = next(at for at, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise LevelError("the deck has no .control block") from None
+    return lines[:start], [line for line in lines[start + 1:end] if line.strip()]
+
+
+def _run(task: tuple[Path, str, str]) -> str:
+    """One deck in its own ngspice session; the output of its commands."""
+    folder, label, deck = task
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    circuit, commands = split(deck)
+    session = ngspice.Session(folder, label)
+    try:
+        session.load(circuit, "circuit")
+        return "\n".join(line for command in commands for line in session.command(command, label))
+    finally:
+        session.save_log()
+
+
+def run_deck(folder: Path, deck: str, label: str = "deck") -> str:
+    """One deck in a fresh process."""
+    try:
+        (_, text), = ngspice.pool(_run, [(folder, label, deck)], jobs=1)
+    except ngspice.SpiceError as error:
+        raise LevelError(str(error)) from None
     return text
 
 
@@ -610,18 +624,20 @@ def run(cells: list, points=POINTS, out: Path = ROOT / "build" / "levels", jobs:
             tasks[(section, vdd, "tran")] = (folder / "tran", *deck.render_tran(temps))
 
     values_by_section: dict[tuple[str, float], dict[str, float]] = {}
-    workers = jobs or os.cpu_count() or 1
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, max_tasks_per_child=1) as pool:
-        futures = {pool.submit(_run, folder, text): key for key, (folder, text, _) in tasks.items()}
-        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            key = futures[future]
-            folder, _, keys = tasks[key]
+    runs = [(folder, f"{key[0]} {key[1]:.2f} V {key[2]}", text) for key, (folder, text, _) in tasks.items()]
+    keys_of = {folder: key for key, (folder, _, _) in tasks.items()}
+    try:
+        finished = ngspice.pool(_run, runs, jobs)
+        for done, ((folder, _, _), text) in enumerate(finished, 1):
+            key = keys_of[folder]
             try:
-                values_by_section.setdefault(key[:2], {}).update(parse(future.result(), keys))
+                values_by_section.setdefault(key[:2], {}).update(parse(text, tasks[key][2]))
             except LevelError as error:
                 raise LevelError(f"{key[0]}: {error} (deck and log in {folder})") from None
             print(f"levels: {key[0]} at {key[1]:.2f} V, {'operating points' if key[2] == 'op' else 'transient'} "
                   f"done, {done} of {len(tasks)}", flush=True)
+    except ngspice.SpiceError as error:
+        raise LevelError(str(error)) from None
 
     result = Result({spec.name: [] for _, spec in cells}, [])
     for point in points:

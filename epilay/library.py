@@ -216,9 +216,15 @@ def _names(where: str, pin: str, expression: str) -> set[str]:
     def chain():
         nonlocal index
         operand()
+        operators = set()
         while index < len(tokens) and tokens[index] in ("&", "|", "^"):
+            operators.add(tokens[index])
             index += 1
             operand()
+
+        # Liberty readers differ from one another on ^ beside & or |
+        if "^" in operators and len(operators) > 1:
+            raise LibraryError(f"{where}: function of {pin}: ^ beside & or | needs parentheses in {expression!r}")
 
     chain()
     if index != len(tokens):

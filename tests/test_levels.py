@@ -251,9 +251,9 @@ def test_missing_section_fails_in_ngspice(tmp_path):
     deck.op.append(("probe", "v(vdd)"))
     text, _ = deck.render([25])
     with pytest.raises(levels.LevelError) as caught:
-        levels._run(tmp_path / "absent", text)
+        levels.run_deck(tmp_path / "absent", text, "absent section")
     print(f"section absent: {caught.value}")
-    assert "ngspice exited with" in str(caught.value)
+    assert "absent section: circuit: ngspice refused the circuit" in str(caught.value)
 
 
 def test_switching_point_against_sweep(tmp_path):
@@ -264,10 +264,10 @@ def test_switching_point_against_sweep(tmp_path):
     deck.lines.append("Vsweep sweep 0 0")
     deck.inverter(restore, "sweep", "sweep", "sweep_out")
     text, keys = deck.render([-40])
-    sweep = ["dc Vsweep 0 1.6 0.001", "meas dc crossing find v(sweep) when v(sweep_out)=v(sweep)",
+    sweep = ["dc vsweep 0 1.6 0.001", "meas dc crossing find v(sweep) when v(sweep_out)=v(sweep)",
              'echo "SWEEP $&crossing"']
     text = text.replace(".endc", "\n".join(sweep) + "\n.endc")
-    log = levels._run(tmp_path, text)
+    log = levels.run_deck(tmp_path, text, "sweep")
     values = levels.parse(log, keys)
     tied = levels.switching(values, POINT, "study")
     swept = float(next(line.split()[1] for line in log.splitlines() if line.startswith("SWEEP")))

@@ -24,6 +24,7 @@ REJECTED = [
     ("unknown_class.yaml", "class 'macro' is not one of logic, tap, fill"),
     ("bad_use.yaml", "port VPB must be inout with use power"),
     ("bad_function.yaml", "function of Y: operand missing"),
+    ("mixed_xor.yaml", "function of Y: ^ beside & or | needs parentheses"),
     ("nokit.yaml", "kit 'nokit__inv_1' does not name a sky130_fd_sc_hd__* cell"),
     ("nosuch.yaml", "no such library file"),
 ]

@@ -1,0 +1,183 @@
+"""Liberty writer and reader tests."""
+
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from epilay import liberty
+
+PROBLEM = re.compile(r"^\s*(warning|error)", re.IGNORECASE | re.MULTILINE)
+
+
+def arc(cells, cell: str, related: str, pin: str):
+    owner = next(entry for entry in cells if entry.name == cell)
+    return next(entry for entry in owner.arcs if entry.related == related and entry.pin == pin)
+
+
+def spoil_missing(cells):
+    arc(cells, "gdi_and2_1", "A", "X").cell_rise = None
+
+
+def spoil_nan(cells):
+    arc(cells, "gdi_mux2_1", "S", "X").fall_transition.values[2][5] = math.nan
+
+
+def spoil_negative(cells):
+    arc(cells, "gdi_eafa_1", "CIN", "SUM").cell_fall.values[0][0] = -1e-12
+
+
+def spoil_shape(cells):
+    arc(cells, "inv_1", "A", "Y").rise_transition.values.pop()
+
+
+def spoil_capacitance(cells):
+    next(entry for entry in cells if entry.name == "gdi_and2_1").pin("B").capacitance = None
+
+
+# spoiler, part of the message
+REFUSED = [
+    (spoil_missing, "gdi_and2_1 A->X cell_rise: table missing"),
+    (spoil_nan, "gdi_mux2_1 S->X fall_transition: value nan at slew index 2, load index 5"),
+    (spoil_negative, "gdi_eafa_1 CIN->SUM cell_fall: negative value"),
+    (spoil_shape, "inv_1 A->Y rise_transition: table does not match its 7 x 7 axes"),
+    (spoil_capacitance, "gdi_and2_1 B: input pin has no capacitance"),
+]
+
+
+@pytest.mark.parametrize("spoil, message", REFUSED, ids=[case[0].__name__ for case in REFUSED])
+def test_refused(characterised, spoil, message):
+    cells, corner = characterised
+    spoil(cells)
+    with pytest.raises(liberty.LibertyError) as caught:
+        liberty.write(cells, corner)
+    print(f"{spoil.__name__}: {caught.value}")
+    assert message in str(caught.value)
+
+
+def run(command: list[str], stdin: str | None = None) -> str:
+    if shutil.which(command[0]) is None:
+        pytest.fail(f"{command[0]} is not on PATH", pytrace=False)
+    result = subprocess.run(command, input=stdin, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"{command[0]} exited with {result.returncode}:\n{output}"
+    return output
+
+
+def test_tools_read(characterised, tmp_path):
+    cells, corner = characterised
+    path = tmp_path / f"{liberty.library_name(corner)}.lib"
+    path.write_text(liberty.write(cells, corner))
+
+    # read into OpenSTA and count the cells
+    output = run(["sta", "-no_init", "-no_splash"],
+                 f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    print(f"OpenSTA: {output.strip()}")
+    assert not PROBLEM.search(output), output
+    assert re.search(rf"^cells {len(cells)}$", output, re.MULTILINE), output
+
+    # read into Yosys as cell types
+    output = run(["yosys", "-p", f"read_liberty -lib {path}"])
+    imported = re.search(r"Imported (\d+) cell types", output)
+    print(f"Yosys: {imported.group(0) if imported else 'no cell types imported'}")
+    assert not PROBLEM.search(output), output
+    assert imported and int(imported.group(1)) == len(cells)
+
+
+def close(read: float, written: float) -> bool:
+    # seven significant digits are printed
+    return math.isclose(read, written, rel_tol=1e-6, abs_tol=1e-30)
+
+
+def same_table(read, written) -> bool:
+    if not all(close(a, b) for a, b in zip(read.slews, written.slews, strict=True)):
+        return False
+    if written.loads is None:
+        return read.loads is None and all(close(a, b) for a, b in zip(read.values, written.values, strict=True))
+    return (all(close(a, b) for a, b in zip(read.loads, written.loads, strict=True))
+            and all(close(a, b) for row, rows in zip(read.values, written.values, strict=True)
+                    for a, b in zip(row, rows, strict=True)))
+
+
+def test_round_trip(characterised):
+    cells, corner = characterised
+    text = liberty.write(cells, corner)
+    library = liberty.read(text)
+
+    # compare library attributes
+    print(f"library {library['name']}, units {library['units']}")
+    assert library["name"] == "epilay__tt_025C_1v80"
+    assert library["attributes"]["delay_model"] == "table_lookup"
+    assert library["attributes"]["nom_voltage"] == corner.vdd
+    assert library["attributes"]["nom_temperature"] == corner.temp
+    assert library["operating_conditions"] == {corner.name: {"process": 1.0, "temperature": corner.temp,
+                                                             "voltage": corner.vdd}}
+    assert library["voltage_map"] == {"VPWR": corner.vdd, "VGND": 0.0, "VPB": corner.vdd, "VNB": 0.0}
+    assert library["units"]["energy"] == 1e-12
+
+    # compare cells, pins and tables
+    tables = 0
+    for cell in cells:
+        read = library["cells"][cell.name]
+        assert close(read["area"], cell.area)
+        assert {name: pg["pg_type"] for name, pg in read["pg_pins"].items()} == \
+               {name: liberty.PG_TYPES[name] for name in cell.supplies}
+        if cell.kind != "logic":
+            print(f"{cell.name}: physical, keys {sorted(read)}")
+            assert read["dont_touch"] is True and read["dont_use"] is True and read["pins"] == {}
+            assert "cell_leakage_power" not in read
+            continue
+        assert close(read["cell_leakage_power"], cell.cell_leakage)
+        assert read["leakage_power"].keys() == cell.leakage.keys()
+        assert all(close(read["leakage_power"][state], watts) for state, watts in cell.leakage.items())
+        for pin in cell.pins:
+            entry = read["pins"][pin.name]
+            assert entry["direction"] == pin.direction
+            if pin.direction == "input":
+                assert close(entry["capacitance"], pin.capacitance)
+                assert close(entry["rise_capacitance"], pin.rise_capacitance)
+                assert same_table(entry["internal_power"][0]["rise_power"], pin.rise_energy)
+                assert same_table(entry["internal_power"][0]["fall_power"], pin.fall_energy)
+                tables += 2
+            else:
+                assert entry["function"] == f"({pin.function})"
+                assert close(entry["max_capacitance"], pin.max_capacitance)
+        for written in cell.arcs:
+            timing = [group for group in read["pins"][written.pin]["timing"] if group["related_pin"] == written.related]
+            power = [group for group in read["pins"][written.pin]["internal_power"]
+                     if group["related_pin"] == written.related]
+            assert len(timing) == 1 and len(power) == 1
+            assert timing[0]["timing_sense"] == written.sense
+            for kind in liberty.DELAYS:
+                assert same_table(timing[0][kind], getattr(written, kind)), f"{cell.name} {written.related} {kind}"
+            assert same_table(power[0]["rise_power"], written.rise_energy)
+            assert same_table(power[0]["fall_power"], written.fall_energy)
+            tables += 6
+        print(f"{cell.name}: {len(cell.pins)} pins, {len(cell.arcs)} arcs, {len(cell.leakage)} leakage states")
+    print(f"{tables} tables read back within 1e-6")
+
+    # check that negative energies survive
+    fall = library["cells"]["inv_1"]["pins"]["Y"]["internal_power"][0]["fall_power"]
+    assert min(min(row) for row in fall.values) < 0
+
+
+def test_repeatable(characterised):
+    cells, corner = characterised
+    first = liberty.write(cells, corner)
+    second = liberty.write(cells, corner)
+    print(f"two writes: {len(first)} and {len(second)} characters, identical {first == second}")
+    assert first == second
+    header = first.split("*/")[0]
+    assert "epilay.characterise" in header and "python -m epilay.characterise" in header
+    assert "Do not edit" in header
+
+
+def test_unreadable():
+    for text, message in (('library ("x") {\n  delay_model : "table_lookup"\n}\n', "line 3: expected ;"),
+                          ('library ("x") {\n  time_unit : "1ns";\n', "expected more text")):
+        with pytest.raises(liberty.LibertyError) as caught:
+            liberty.read(text)
+        print(f"refused: {caught.value}")
+        assert message in str(caught.value)

@@ -8,11 +8,12 @@ You need Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and the tools Magic, Ne
 
 | command | what it does |
 | --- | --- |
-| `make` | sets up `.venv` on first use and builds every cell that has a schematic into `build/` |
-| `make check` | runs the unit tests, the EAFA truth table and the level check, builds the cells, holds them to the template (`epilay check`), runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
+| `make` | sets up `.venv` on first use, builds every cell that has a schematic into `build/` and characterises the signed-off cells (`make models`) |
+| `make check` | runs the unit tests, the EAFA truth table and the level check, builds the cells, holds them to the template (`epilay check`), runs `make models`, runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
+| `make models` | extracts the logic cells with `signoff extract`, characterises them at the three corners, writes `build/lib/epilay__CORNER.lib` and `build/verilog/NAME.v`, and runs the tests that hold the new views to second simulations (`pytest -m built`) |
 | `make levels` | runs the level study of the basic GDI cell and the level check of every drawn cell with pass devices in ngspice, and writes `build/levels/study.txt` and `build/levels/NAME.txt` |
 | `make truth` | recomputes the EAFA truth table from the paper's Boolean expression, compares it row by row with the paper's Table 2 (`tests/fixtures/paper_table2.csv`) and with the SUM function in `cells/library.yaml`, and writes `build/study/eafa_truth.txt` |
-| `make views` | copies the built layout descriptions and LEF files into `layout/` and `lef/` for commit |
+| `make views` | copies the built layout descriptions, LEF, Liberty and Verilog files into `layout/`, `lef/`, `lib/` and `verilog/` for commit |
 | `make cases` | builds the layout cases of `tests/cases/layout` into `build/cases/` and runs `signoff run --only drc,lvs,lef,abutment,original` on them in a scratch configuration (outside CI) |
 
 A failed cell build removes that cell's old views from `build/`, so nothing stale is signed off.
@@ -24,6 +25,39 @@ The project needs the `signoff` command, which judges every view: DRC in the KLa
 `signoff/epilay.limits.toml` is the specification's locked file and is never edited here.
 
 Sign-off also plants the generator's faults, each a patch in `tests/faults` that sign-off applies to a copy of the project before `make cells` rebuilds it, and each must turn a passing lvs item into a failing one. `fold_contact.patch` leaves the first rail diffusion that two fingers share without its contact, and `euler_merge.patch` runs two neighbouring strips of one threshold type together, so that two nets share a diffusion. Each patch says in its first lines that it is a deliberate test bug, and no switch in the product turns either bug on.
+
+## Characterisation
+
+Every logic cell is characterised on the netlist that `signoff extract` writes (`build/extracted/NAME.spice`), with the kit's models in `libs.tech/combined/sky130.lib.spice`, at three corners.
+
+| corner | kit section | VDD | temperature | Liberty file |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/epilay__tt_025C_1v80.lib` |
+| ss_n40C_1v60 | ss | 1.60 V | -40 C | `lib/epilay__ss_n40C_1v60.lib` |
+| ss_125C_1v60 | ss | 1.60 V | 125 C | `lib/epilay__ss_125C_1v60.lib` |
+
+The logic cells use sign-off's default parasitics setting, `c` (capacitance only), which is what the extraction and sign-off's own simulation of the arcs use. A cell's wires are a few microns of li1 and met1, whose resistance is small beside that of the devices, and sign-off notes that C-only extraction ran 9 to 14 % faster than RC on a sky130 gate.
+
+`epilay/ngspice.py` drives libngspice (`/usr/local/lib/libngspice.so`) through ctypes. One session is one fresh process for one cell at one corner: it loads the kit's models and the cell once and runs every bench by changing the sources and loads with `alter`. A second circuit is never loaded into a process, because each further load of the kit's models in one process takes longer than the last. The pool size is a count (`--jobs`, by default the number of cores), each session has its own folder under `build/models/CORNER/NAME/` with its log, and no run has a time limit. An ngspice error, a measure that is not met, a missing model or netlist file, or an output that never settles fails the run with the cell, corner and bench named. The level check runs its decks on the same harness.
+
+`epilay/characterise.py` measures each cell as follows.
+
+| figure | how |
+| --- | --- |
+| delay | 50 % of the input's straight ramp to the last 50 % crossing of the output; the input ramp's 20 to 80 % time is the table's slew |
+| slew | 20 to 80 % of the output edge |
+| side states | every state of the other inputs in which the input moves the output; each table keeps the slowest state at every point |
+| tables | 7 input slews (10 ps to 1.5 ns) by 7 loads, 0.5 fF to 181 fF times the cell's drive; one transient gives the rise and the fall of a point |
+| internal energy | energy drawn from VPWR and VPB during the edge beyond the standing current, less the load's C V^2 on a rising output; the mean over the side states |
+| input pins | capacitance as charge over swing at 53 ps and the lightest load, the worst of every state and both edges; input energy where no output moves |
+| leakage | power from every source at each input state, at gmin = 1e-15, with the outputs checked against the function; `cell_leakage_power` is their mean |
+| max_capacitance | the last point of the load axis |
+
+Each window between two edges starts at the load's time constant through 60 kohm (at least 0.4 ns beyond the ramp) and doubles, up to four times, until every output is within 2 % of its rail and the supply current leaves less than 0.1 fJ to the tail. The longest window that an edge needed starts its next point. The Liberty files hold tap_1 as a physical cell (`dont_use`, `dont_touch`). The Verilog models (`verilog/NAME.v`) hold the function of `cells/library.yaml` and a `specify` block whose delays are the typical Liberty's cell_rise and cell_fall at index 3 of both axes (0.122 ns, 9.5 fF for a drive-1 cell). Both are regenerated from the extraction on every build, and sign-off compares the committed files with the rebuilt ones.
+
+`tests/test_built.py` runs after the characterisation and holds what sign-off does not simulate again to second simulations: the rise and the fall energy of inv_1 at one point each against a plain ngspice deck with integrals of the supply current, a leakage state of gdi_eafa_1 that sign-off did not pick against a plain operating point, each specify delay against the table entry it names, every max_capacitance against its load axis, and one point of inv_1 run again in a fresh session against the committed table.
+
+Sign-off plants one schematic fault in the characterised views: `eafa_ab_swap.patch` swaps A and B on every device of gdi_eafa_1 and leaves its `.subckt` line, so the layout and lvs follow the patched schematic and only `logic:gdi_eafa_1` can catch it.
 
 ## GDI cells
 
