@@ -388,11 +388,6 @@ def _characterise(task: Task, bench: Bench, slews, loads) -> Cell:
     return Cell(task.cell, task.area, task.kind, pins, arcs, leakage, task.supplies, bench.transients)
 
 
-def run_task(task: Task) -> Cell:
-    """A task in its own process."""
-    return characterise(task)
-
-
 # library
 
 def area(name: str, layouts: Path) -> float:
@@ -463,7 +458,7 @@ def main(argv=None) -> int:
         # longest sessions first
         work.sort(key=lambda task: -len(task.inputs) * (task.kind == "logic"))
         found: dict[str, dict[str, Cell]] = {corner.name: {} for corner in corners}
-        for done, (task, cell) in enumerate(ngspice.pool(run_task, work, arguments.jobs), 1):
+        for done, (task, cell) in enumerate(ngspice.pool(characterise, work, arguments.jobs), 1):
             found[task.corner.name][task.cell] = cell
             print(f"characterise: {task.label} done, {cell.transients} transients, {done} of {len(work)} sessions",
                   flush=True)

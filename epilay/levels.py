@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import itertools
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -258,9 +257,10 @@ def stages(schematic: netlist.Schematic, spec: library.CellSpec) -> list[Stage]:
 
 
 def model_path() -> Path:
-    if not os.environ.get("PDK_ROOT"):
-        raise LevelError("PDK_ROOT is not set, so the kit's models cannot be found")
-    return Path(os.environ["PDK_ROOT"]) / MODEL_FILE
+    try:
+        return ngspice.model_file()
+    except ngspice.SpiceError as error:
+        raise LevelError(str(error)) from None
 
 
 def model_sections(path: Path) -> set[str]:

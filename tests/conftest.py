@@ -1,6 +1,8 @@
 """Shared test data."""
 
 import itertools
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,16 @@ from epilay import library, timing
 
 ROOT = Path(__file__).resolve().parent.parent
 CHARACTERISED = ("inv_1", "gdi_and2_1", "gdi_mux2_1", "gdi_eafa_1", "tap_1")
+
+
+def tool(command: list[str], folder: Path | None = None, stdin: str | None = None) -> str:
+    """A tool's output; a missing tool or a failed run fails the test."""
+    if shutil.which(command[0]) is None:
+        pytest.fail(f"{command[0]} is not on PATH", pytrace=False)
+    result = subprocess.run(command, cwd=folder, input=stdin, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"{' '.join(command)} exited with {result.returncode}:\n{output}"
+    return output
 
 
 def plane(base: float, per_slew: float, per_load: float, slews, loads) -> timing.Table:

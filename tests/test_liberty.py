@@ -2,11 +2,10 @@
 
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from conftest import tool
 from epilay import liberty
 
 PROBLEM = re.compile(r"^\s*(warning|error)", re.IGNORECASE | re.MULTILINE)
@@ -57,14 +56,6 @@ def test_refused(characterised, spoil, message):
     assert message in str(caught.value)
 
 
-def run(command: list[str], stdin: str | None = None) -> str:
-    if shutil.which(command[0]) is None:
-        pytest.fail(f"{command[0]} is not on PATH", pytrace=False)
-    result = subprocess.run(command, input=stdin, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"{command[0]} exited with {result.returncode}:\n{output}"
-    return output
-
 
 def test_tools_read(characterised, tmp_path):
     cells, corner = characterised
@@ -72,14 +63,14 @@ def test_tools_read(characterised, tmp_path):
     path.write_text(liberty.write(cells, corner))
 
     # read into OpenSTA and count the cells
-    output = run(["sta", "-no_init", "-no_splash"],
-                 f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    output = tool(["sta", "-no_init", "-no_splash"],
+                  stdin=f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
     print(f"OpenSTA: {output.strip()}")
     assert not PROBLEM.search(output), output
     assert re.search(rf"^cells {len(cells)}$", output, re.MULTILINE), output
 
     # read into Yosys as cell types
-    output = run(["yosys", "-p", f"read_liberty -lib {path}"])
+    output = tool(["yosys", "-p", f"read_liberty -lib {path}"])
     imported = re.search(r"Imported (\d+) cell types", output)
     print(f"Yosys: {imported.group(0) if imported else 'no cell types imported'}")
     assert not PROBLEM.search(output), output

@@ -3,12 +3,11 @@
 import itertools
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import tool
 from epilay import library, liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,14 +24,6 @@ def typical(characterised):
     cells, corner = characterised
     return liberty.read(liberty.write(cells, corner))
 
-
-def run(command: list[str], folder: Path) -> str:
-    if shutil.which(command[0]) is None:
-        pytest.fail(f"{command[0]} is not on PATH", pytrace=False)
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"{' '.join(command)} exited with {result.returncode}:\n{output}"
-    return output
 
 
 def test_specify_delays(specs, typical):
@@ -65,7 +56,7 @@ def test_compiles(specs, typical, tmp_path):
         source = tmp_path / f"{name}.v"
         source.write_text(verilog.write(specs[name], typical))
         for defines in ([], ["-DUSE_POWER_PINS"]):
-            output = run(["iverilog", "-g2012", "-Wall", "-gspecify", *defines, "-o", "/dev/null", source.name],
+            output = tool(["iverilog", "-g2012", "-Wall", "-gspecify", *defines, "-o", "/dev/null", source.name],
                          tmp_path)
             print(f"{name} {' '.join(defines) or 'without power pins'}: compiled")
             assert output.strip() == "", output
@@ -120,8 +111,8 @@ module testbench;
     end
 endmodule
 """)
-    run(["iverilog", "-g2012", "-gspecify", "-o", "simulation", "testbench.v", "cell.v"], tmp_path)
-    output = run(["vvp", "-n", "simulation"], tmp_path)
+    tool(["iverilog", "-g2012", "-gspecify", "-o", "simulation", "testbench.v", "cell.v"], tmp_path)
+    output = tool(["vvp", "-n", "simulation"], tmp_path)
 
     # compare with library.evaluate
     rows = [line.split()[1:] for line in output.splitlines() if line.startswith("vector ")]
