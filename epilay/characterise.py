@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import itertools
 import json
-import os
 import sys
 import time
 import tomllib
@@ -436,7 +435,7 @@ def main(argv=None) -> int:
     parser.add_argument("--config", default="signoff/epilay.toml")
     parser.add_argument("--list", action="store_true", help="print the logic cells of the sign-off file and stop")
     parser.add_argument("--corners", nargs="*", default=list(timing.CORNERS))
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: cores)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: the cores this process may use)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--library", default="cells/library.yaml")
     arguments = parser.parse_args(argv)
@@ -480,7 +479,7 @@ def main(argv=None) -> int:
         return 1
     transients = sum(cell.transients for cells in found.values() for cell in cells.values())
     print(f"characterise: {len(work)} sessions, {transients} transients, "
-          f"{time.perf_counter() - start:.0f} s on {arguments.jobs or os.cpu_count()} workers")
+          f"{time.perf_counter() - start:.0f} s on {arguments.jobs or ngspice.cores()} workers")
     return 0
 
 

@@ -154,10 +154,15 @@ class Session:
         (self.folder / "ngspice.log").write_text("\n".join(self.lines) + "\n")
 
 
+def cores() -> int:
+    """The cores that this process may run on."""
+    return len(os.sched_getaffinity(0))
+
+
 def pool(function, tasks: list, jobs: int | None = None):
     """Run function(task) for each task, each in a fresh process, and yield (task, result) as
     they finish. The pool size is a count; no run has a time limit."""
-    workers = max(1, min(jobs or os.cpu_count() or 1, len(tasks) or 1))
+    workers = max(1, min(jobs or cores(), len(tasks) or 1))
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context,
                                                 max_tasks_per_child=1) as executor:
