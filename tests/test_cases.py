@@ -1,6 +1,11 @@
 """Layout cases."""
 
+import concurrent.futures
+import contextlib
+import io
 import json
+import multiprocessing
+import os
 import time
 from pathlib import Path
 
@@ -28,6 +33,31 @@ def setting():
     return table, template.derive(table), library.load(LIBRARY)
 
 
+def build(arguments):
+    """One case built through the command line in a worker: (status, printed text, seconds)."""
+    name, out = arguments
+    printed = io.StringIO()
+    start = time.perf_counter()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
+        status = cli.main(["--library", str(LIBRARY.relative_to(ROOT)), "--schematics", str(CASES.relative_to(ROOT)),
+                           "--out", str(out), "build", name])
+    return status, printed.getvalue(), time.perf_counter() - start
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every case built side by side, one process per core."""
+    folder = tmp_path_factory.mktemp("cases")
+    context = multiprocessing.get_context("spawn")
+    workers = len(os.sched_getaffinity(0))
+
+    # start the largest netlists first, so that no long build is left for the end
+    order = sorted(NAMES, key=lambda name: -(CASES / f"{name}.spice").stat().st_size)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        results = dict(zip(order, pool.map(build, [(name, folder / name) for name in order])))
+    return folder, results
+
+
 def test_every_netlist_has_an_entry():
     netlists = sorted(path.stem for path in CASES.glob("*.spice"))
     assert netlists == sorted(NAMES)
@@ -35,16 +65,14 @@ def test_every_netlist_has_an_entry():
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_case_builds_and_checks(setting, name, tmp_path, capsys):
+def test_case_builds_and_checks(setting, built, name, capsys):
     table, shape, cells = setting
 
-    # build through the command line
-    start = time.perf_counter()
-    status = cli.main(["--library", str(LIBRARY.relative_to(ROOT)), "--schematics", str(CASES.relative_to(ROOT)),
-                       "--out", str(tmp_path), "build", name])
-    seconds = time.perf_counter() - start
-    printed = capsys.readouterr()
-    reason = (printed.err.strip() or printed.out.strip()).removeprefix(f"epilay: {name}: FAILED: ")
+    # take the build made through the command line
+    folder, results = built
+    tmp_path = folder / name
+    status, printed, seconds = results[name]
+    reason = printed.strip().removeprefix(f"epilay: {name}: FAILED: ")
     if name in MISSES:
         with capsys.disabled():
             print(f"\n{name}: listed miss, build failed after {seconds:.2f} s: {reason}")
