@@ -84,11 +84,11 @@ Findings
        each stage is printed.
      - Partly. The CI run prints the time of each stage and the count of
        transients. A clean-clone run under ``taskset -c 0,1`` at commit
-       324a76a took 869 s, with 257 s of characterisation (3051 transients)
-       against its 16 minutes. Its unit
-       tests took 353 s against the 3 minutes of their stage, because the
-       layout cases build one after another. The timing of the full budget
-       waits until all stages exist, under ``brief:ci:two_cores``.
+       b68e889 took 776 s, with 240 s of characterisation (3051 transients)
+       against its 16 minutes. Its unit tests took 259 s against the 3
+       minutes of their stage, with the layout cases built side by side. The
+       timing of the full budget waits until all stages exist, under
+       ``brief:ci:two_cores``.
    * - R6 Skewed corners
      - At fs, -40 C and 1.60 V an nMOS-passed 1 stays below the switching
        point of the restoring inverter. At sf a pMOS-passed 0 stays above it.
