@@ -7,16 +7,19 @@ operation, limits and mode changes, and budgets. The findings are set out in
 *Design review of the architecture*. This page keeps each finding with its
 failing case, its severity, its fix and the test or run that covers it.
 
-Only the first three parts of the plan are built so far. They consist of the
-generator with the cells inv_1, gdi_and2_1, gdi_mux2_1, gdi_eafa_1 and tap_1,
-the rule table and its reader, the netlist reader, folding, Euler ordering,
-the negotiated router, the template with its check, the level study and check
-of restored pass nodes over the five kit sections, the EAFA truth table, the
-ngspice harness with the characterisation at three corners, the Liberty and
-Verilog views, and the fold-contact, Euler-merge and A/B swap faults. A finding whose fix lies in a
-later part has no test yet. Its row names the entry
-in ``signoff/pending`` that stays open until that part is built, and you can
-see the open entries at the end of a ``make check`` run.
+Most of the plan is built. It consists of the generator with the cells
+inv_1, inv_4, buf_2, gdi_and2_1, gdi_or2_1, gdi_mux2_1, gdi_mux2_2,
+gdi_eafa_1, conb_1, tap_1 and fill_1, the rule table and its reader, the
+netlist reader, folding, Euler ordering, the negotiated router, the template
+with its check, the level study and check of restored pass nodes over the
+five kit sections, the EAFA truth table, the ngspice harness with the
+characterisation at three corners, the Liberty and Verilog views, the swing
+study, the restoring-stage study, the proving block with its gate-level run,
+and the fold-contact, Euler-merge, A/B swap and swing-floor faults. gdi_fa_1
+is not built yet. A finding whose fix lies in a part that is not built has no
+test yet. Its row names the entry in ``signoff/pending`` that stays open
+until that part is built, and you can see the open entries at the end of a
+``make check`` run.
 
 Findings
 --------
@@ -1020,3 +1023,80 @@ Finding R13 of the design review is taken here with what covers it.
        the extracted inv_1 against the Liberty), the frontier of *Circuits*,
        section Restoring stage, and the level check, characterisation and
        sign-off of the chosen points in CI.
+
+Findings of the remaining row cells
+-----------------------------------
+
+Adding gdi_or2_1, gdi_mux2_2 and inv_4 to the library and to the block's
+slice gave these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1 A drive-2 output stage on a drive-1 restoring inverter
+     - gdi_mux2_2 drawn as gdi_mux2_1 with the output stage doubled
+       (restoring inverter Wn 0.785, Wp 0.42 um) took 1.185 times the A1 to X
+       fall of gdi_mux2_1 at twice the load, at tt_025C_1v80. A restoring pMOS
+       of 0.65 or 1.0 um moved the miss to the rise arcs (1.206 and 1.232
+       times), because its switching point rose.
+     - misses the drive
+     - The study sweeps the restoring inverter of a cell of drive 2 at twice
+       the widths of a drive-1 cell (Wn 0.84, 1.3 or 1.57 um and Wp 0.84, 1.3
+       or 2.0 um), so that the ratio, and with it the switching point, stays
+       that of the drive-1 sweep.
+     - ``tests/test_kitpoint.py``
+       (``test_mux2_2_at_twice_the_load_keeps_the_delay_of_mux2_1``) on the
+       committed Liberty, and ``tests/test_stages.py``
+       (``test_drive_2_sweeps_twice_the_restoring_widths``).
+   * - N2 The drive check cannot tell drives apart at ss_n40C_1v60
+     - In the Liberty of commit f56a2fb, each arc of gdi_mux2_1 at twice the
+       load takes at most 1.121 times its delay at the load at ss_n40C_1v60,
+       and at most 1.154 times at ss_125C_1v60. The degraded rise of the pass
+       node takes most of each arc there, so gdi_mux2_1 would pass as its
+       own drive-2 cell.
+     - a check that cannot fail
+     - The drive is held at tt_025C_1v80, arc by arc, where gdi_mux2_1 at
+       twice the load takes up to 1.257 times its delay (A0 to X rising).
+     - ``tests/test_kitpoint.py``
+       (``test_mux2_1_at_twice_the_load_is_refused``, and the limit on both
+       sides and the worst arc in both orders on made-up tables).
+   * - N3 The paper's gates were a table of terminals
+     - The study of the basic GDI cell built the paper's AND, OR and MUX from
+       a table in ``epilay/levels.py`` of the signal that each terminal
+       takes, so the circuits that the cell pages set beside the library's
+       were not SPICE that a reader could simulate.
+     - documentation
+     - ``cells/gdi_paper.spice`` holds the six functions of the paper's
+       Table 1 as subcircuits of ``gdi_cell`` with their bodies on VPB and
+       VNB, and the study reads them with the netlist reader. Each is checked
+       for one pMOS and one nMOS with a common gate and for its function at
+       switch level.
+     - ``tests/test_levels.py`` (the terminals of AND, OR and MUX by hand,
+       and five garbled subcircuits), and ``tests/test_built.py``
+       (``test_study_levels_match_the_table_of_terminals``: all 540 levels
+       within 1 mV of the table's study at commit f56a2fb).
+   * - N4 A slice cell that the Liberty lacks
+     - The slice in ``rtl/proof_top.v`` names its cells by hand. A misspelled
+       name would reach the flow, and the flow's handling of it was not tried.
+     - blocks the routed block
+     - The platform elaborates the block's RTL in Yosys against the typical
+       Liberty (``hierarchy -check``) before the flow runs, and stops with
+       the instance and the cell it names.
+     - ``tests/test_platform.py`` (``test_misspelled_slice_cell_is_named``,
+       a missing RTL file, RTL that does not parse, and the committed RTL
+       against the committed Liberty).
+   * - N5 A restored OR needs nine devices
+     - The F2 form gives !G | N at its node, so an OR needs an inverter on A
+       before the GDI cell, and the node needs two inversions after it, the
+       restoring inverter and an output stage. gdi_or2_1 takes 7 sites
+       against the 5 of or2_1.
+     - misses the area goal
+     - None within the rules. The cell page gives the measured reason, and
+       the goals item stands open in ``signoff/pending``.
+     - Sign-off's goals check.

@@ -74,6 +74,9 @@ def slice_outputs(inputs: int, specs: dict[str, library.CellSpec] | None = None)
         library.evaluate(specs["gdi_and2_1"].functions["X"], {"A": s0, "B": s1}),
         library.evaluate(specs["gdi_mux2_1"].functions["X"], {"A0": s0, "A1": s1, "S": s2}),
         library.evaluate(specs["buf_2"].functions["X"], {"A": s2}),
+        library.evaluate(specs["inv_4"].functions["Y"], {"A": s1}),
+        library.evaluate(specs["gdi_or2_1"].functions["X"], {"A": s1, "B": s2}),
+        library.evaluate(specs["gdi_mux2_2"].functions["X"], {"A0": s1, "A1": s0, "S": s2}),
     ]
     return sum(int(value) << index for index, value in enumerate(outputs))
 

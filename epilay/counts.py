@@ -15,7 +15,7 @@ GDI_CELLS = {"gdi_cell": 2, "gdi_cell_lvt": 2}  # the basic GDI cell holds one p
 
 # the paper's counts: the basic GDI cell of its Table 1, EAFA Design 1 of its Table 4, and the
 # 16-bit EAHSETA I of its Table 5 (12 common full adders of 18, 5 multiplexers of 6, 8 EAFA of 10)
-PAPER = {"gdi_and2_1": 2, "gdi_mux2_1": 2, "gdi_eafa_1": 10}
+PAPER = {"gdi_and2_1": 2, "gdi_or2_1": 2, "gdi_mux2_1": 2, "gdi_mux2_2": 2, "gdi_eafa_1": 10}
 PAPER_BLOCK = {"accurate upper half": 12 * 18 + 5 * 6, "approximate lower half": 8 * 10}
 
 

@@ -17,6 +17,7 @@ LOAD_PF = timing.LOADS[3] * 1e12  # 9.52 fF, times the drive
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 ENERGY_CORNER = "tt_025C_1v80"
 DELAY_CORNER = "ss_n40C_1v60"
+DRIVE_TOLERANCE = 0.15  # a drive-2 cell at twice the load against its drive-1 cell at the load
 
 
 class PointError(Exception):
@@ -115,6 +116,41 @@ def slowest_arc(library: str, cell: str, drive: int, pins: list[str] | None = No
     if not delays:
         raise PointError(f"{cell} has no delay table of an output")
     return max(delays) * 1e-9
+
+
+def arc_delays(library: str, cell: str, load: float) -> dict[tuple[str, str, str], float]:
+    """cell_rise and cell_fall of every arc at the datasheet slew and the given load, in ns, by output pin,
+    related pin and kind."""
+    found = {}
+    for pin, body in output_pins(cell_text(library, cell), None).items():
+        for arc in groups(body, r"timing\s*\(\s*\)\s*\{"):
+            related = re.search(r'related_pin\s*:\s*"?(\w+)"?', arc)
+            if related is None:
+                raise PointError(f"{cell}: an arc of {pin} has no related pin")
+            for kind in ("cell_rise", "cell_fall"):
+                table = group(arc, rf"{kind}\s*\(")
+                if table:
+                    found[(pin, related.group(1), kind)] = table_at(table[0], SLEW_NS, load)
+    if not found:
+        raise PointError(f"{cell} has no delay table of an output")
+    return found
+
+
+def held_drive(library: str, cell: str, drive: int, reference: str) -> tuple[tuple[str, str, str], float]:
+    """Each arc of a cell at drive times the datasheet load over the same arc of its drive-1 reference at the
+    datasheet load. The arc farthest from 1 is returned, and refused when it lies past the tolerance."""
+    ours, base = arc_delays(library, cell, LOAD_PF * drive), arc_delays(library, reference, LOAD_PF)
+    if ours.keys() != base.keys():
+        odd = sorted(set(ours) ^ set(base))
+        raise PointError(f"{cell} and {reference} differ in their arcs: {', '.join('/'.join(key) for key in odd)}")
+    ratios = {key: ours[key] / base[key] for key in ours}
+    key = max(ratios, key=lambda key: (abs(ratios[key] - 1), key))
+    ratio = ratios[key]
+    if abs(ratio - 1) > DRIVE_TOLERANCE:
+        raise PointError(f"{cell} at {drive} times the load takes {ratio:.3f} times the {key[2]} of {reference} "
+                         f"from {key[1]} to {key[0]} at the load, past {1 - DRIVE_TOLERANCE:g} to "
+                         f"{1 + DRIVE_TOLERANCE:g}")
+    return key, ratio
 
 
 def read(path: Path) -> str:

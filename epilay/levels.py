@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import itertools
+import json
 import math
 import re
 import sys
@@ -36,19 +37,19 @@ SECTIONS = {"tt": 1.80, "ss": 1.60, "ff": 1.95, "sf": 1.60, "fs": 1.60}
 TEMPERATURES = (-40, 25, 125)
 CARRIED = ("tt", "ss", "ff", "fs")
 
-# The basic GDI cell of the paper's Table 1: what its N, P and G terminals take, and the
-# function at OUT. Inputs are A, B and C; "0" and "1" are the rails.
+# functions of the paper's Table 1, each a subcircuit of STUDY_FILE, and the level expected at OUT
+STUDY_FILE = ROOT / "cells" / "gdi_paper.spice"
+STUDY_RULES = ROOT / "rules" / "sky130.yaml"
 FUNCTIONS = {
-    "F1": ("0", "B", "A", "!A&B"),
-    "F2": ("B", "1", "A", "!A|B"),
-    "OR": ("1", "B", "A", "A|B"),
-    "AND": ("B", "0", "A", "A&B"),
-    "MUX": ("C", "B", "A", "(!A&B)|(A&C)"),
-    "NOT": ("0", "1", "A", "!A"),
+    "F1": "!A&B",
+    "F2": "!A|B",
+    "OR": "A|B",
+    "AND": "A&B",
+    "MUX": "(!A&B)|(A&C)",
+    "NOT": "!A",
 }
-# widths in nm of the study's GDI devices and of its restoring inverter, which is the one
-# drawn in the library's cells
-STUDY_GDI = (420, 420)
+# Widths in nm (Wn, Wp) of the study's restoring inverter, the one of the first drawn GDI cells.
+# The restoring inverters of the library's cells now draw Wn 0.785 um.
 STUDY_RESTORE = (650, 420)
 
 
@@ -127,7 +128,7 @@ class Row:
 @dataclasses.dataclass
 class StudyRow:
     """One function of the basic GDI cell at one point: its worst high and low levels against the
-    switching point of the library's restoring inverter."""
+    switching point of the study's restoring inverter."""
     point: Point
     function: str
     model: str
@@ -459,30 +460,102 @@ def study_inverter() -> list[netlist.Device]:
             _device("RP", "pfet_01v8", "OUT", "IN", "VPWR", "VPB", wp)]
 
 
-def add_study(deck: Deck, models=PASS_MODELS):
+def study_spec(function: str) -> library.CellSpec:
+    """The entry that a function's subcircuit must match: its inputs in order, the supplies and OUT."""
+    expression = FUNCTIONS[function]
+    inputs = sorted({match.group(1) for match in library.TOKEN.finditer(expression) if match.group(1)})
+    ports = ([library.Port(pin, "input", "signal") for pin in inputs]
+             + [library.Port(name, "inout", use) for name, use in library.SUPPLIES.items()]
+             + [library.Port("OUT", "output", "signal")])
+    return library.CellSpec(f"gdi_{function.lower()}", "logic", tuple(ports), {"OUT": expression}, 1, "", ())
+
+
+def _subckt_at(path: Path, line: int) -> str | None:
+    """The .subckt whose lines hold a line of a file, or None."""
+    name = None
+    for number, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = text.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            name = words[1]
+        if number == line:
+            return name
+        if head == ".ends":
+            name = None
+    return None
+
+
+def _failed_function(path: Path, function: str, error: netlist.NetlistError) -> str:
+    """The function whose subcircuit holds the line of a reader's error, else the one being read."""
+    match = re.match(rf"{re.escape(str(path))}:(\d+): ", str(error))
+    if match is None or not path.is_file():
+        return function
+    name = _subckt_at(path, int(match.group(1)))
+    return next((other for other in FUNCTIONS if name and study_spec(other).name == name.lower()), function)
+
+
+def _check_gdi(where: str, schematic: netlist.Schematic, spec: library.CellSpec) -> None:
+    """One pMOS and one nMOS with a common gate and OUT, giving the function at switch level."""
+    ups = [part for part in schematic.devices if part.is_p]
+    downs = [part for part in schematic.devices if not part.is_p]
+    if len(ups) != 1 or len(downs) != 1:
+        raise LevelError(f"{where}: {len(ups)} pMOS and {len(downs)} nMOS, the basic GDI cell has one of each")
+    up, down = ups[0], downs[0]
+    if up.gate != down.gate or "OUT" not in (up.drain, up.source) or "OUT" not in (down.drain, down.source):
+        raise LevelError(f"{where}: the pMOS and nMOS do not share their gate and OUT")
+    if up.gate not in spec.inputs:
+        raise LevelError(f"{where}: the gate is on {up.gate}, which is no input")
+
+    # follow the device that conducts back to its far side at each vector
+    for vector in vectors(spec.inputs):
+        levels_of = {**vector, "VPWR": True, "VGND": False}
+        on = down if levels_of[up.gate] else up
+        far = on.source if on.drain == "OUT" else on.drain
+        expected = library.evaluate(spec.functions["OUT"], vector)
+        if levels_of.get(far) is not expected:
+            raise LevelError(f"{where}: at {' '.join(f'{pin}={int(value)}' for pin, value in vector.items())} "
+                             f"OUT takes {far}, but {spec.functions['OUT']} is {int(expected)}")
+
+
+def read_study(path: Path = STUDY_FILE, table_rules: rules.Rules | None = None) -> dict[str, netlist.Schematic]:
+    """Every function's subcircuit, flattened by the netlist reader and checked against its function."""
+    path = Path(path)
+    if table_rules is None:
+        table_rules = rules.load(STUDY_RULES)
+    shape = template.derive(table_rules)
+    functions = {}
+    for function in FUNCTIONS:
+        spec = study_spec(function)
+        try:
+            schematic = netlist.read(path, spec, table_rules, shape.wn_max, shape.wp_max, search=[path.parent],
+                                     wn_lvt_max=shape.wn_lvt_max)
+        except netlist.NetlistError as error:
+            failed = _failed_function(path, function, error)
+            raise LevelError(f"study of {path.name}: {failed} ({study_spec(failed).name}): {error}") from None
+        _check_gdi(f"study of {path.name}: {function} ({spec.name})", schematic, spec)
+        functions[function] = schematic
+    return functions
+
+
+def add_study(deck: Deck, functions: dict[str, netlist.Schematic], models=PASS_MODELS):
     """The basic GDI cell in each function of Table 1, at every input vector, loaded by the
-    library's restoring inverter and 1 GOhm to the rail opposite its intended level."""
+    study's restoring inverter and 1 GOhm to the rail opposite its intended level. The nMOS of
+    each function takes the pass model."""
     restore = study_inverter()
     deck.switching_point("study", restore, "study")
-    wp, wn = STUDY_GDI
-    for function, (n_side, p_side, gate, expression) in FUNCTIONS.items():
-        inputs = sorted({pin for pin in (n_side, p_side, gate) if pin not in ("0", "1")})
+    for function, schematic in functions.items():
+        spec = study_spec(function)
         for model in models:
-            for vector in vectors(tuple(inputs)):
+            for vector in vectors(spec.inputs):
                 tag = f"g_{function}_{model}_{vector_name(vector)}"
-
-                def level(pin, vector=vector):
-                    if pin in ("0", "1"):
-                        return "vdd" if pin == "1" else "0"
-                    return "vdd" if vector[pin] else "0"
-
                 out = f"{tag}_out"
-                deck.lines.append(f"X{tag}_p {out} {level(gate)} {level(p_side)} vdd {KIT}pfet_01v8 "
-                                  f"w={wp / 1000:g} l=0.15")
-                deck.lines.append(f"X{tag}_n {out} {level(gate)} {level(n_side)} 0 {KIT}{model} "
-                                  f"w={wn / 1000:g} l=0.15")
+                pins = {pin: "vdd" if value else "0" for pin, value in vector.items()}
+                nets = _cell_nets(tag, {**pins, "OUT": out})
+                for part in schematic.devices:
+                    deck.device(part, tag, nets, None if part.is_p else model)
+
                 # the load pulls against the level that the cell should bring
-                high = library.evaluate(expression, vector)
+                high = library.evaluate(spec.functions["OUT"], vector)
                 deck.lines.append(f"R{tag} {out} {'0' if high else 'vdd'} {LOAD}")
                 deck.inverter(restore, f"{tag}_r", out, f"{tag}_rout")
                 deck.op.append((f"study/{function}.{model}.{vector_name(vector)}", f"v({out})"))
@@ -563,8 +636,8 @@ def study_rows(values: dict[str, float], points: list[Point], models=PASS_MODELS
     result = []
     for point in points:
         level = switching(values, point, "study")
-        for function, (n_side, p_side, gate, expression) in FUNCTIONS.items():
-            inputs = tuple(sorted({pin for pin in (n_side, p_side, gate) if pin not in ("0", "1")}))
+        for function, expression in FUNCTIONS.items():
+            inputs = study_spec(function).inputs
             for model in models:
                 highs, lows = {}, {}
                 for vector in vectors(inputs):
@@ -614,13 +687,16 @@ def run_deck(folder: Path, deck: str, label: str = "deck") -> str:
 class Result:
     cells: dict[str, list[Row]]
     study: list[StudyRow]
+    functions: dict[str, netlist.Schematic] = dataclasses.field(default_factory=dict)
 
 
 def run(cells: list, points=POINTS, out: Path = ROOT / "build" / "levels", jobs: int | None = None,
-        models=PASS_MODELS, study: bool = True) -> Result:
+        models=PASS_MODELS, study: bool = True, study_file: Path = STUDY_FILE,
+        table_rules: rules.Rules | None = None) -> Result:
     """Run cells, each a (schematic, spec) pair, and the study of the basic GDI cell, with one
     ngspice process for each kit section and the temperatures inside it."""
     found = {spec.name: stages(schematic, spec) for schematic, spec in cells}
+    functions = read_study(study_file, table_rules) if study else {}
     model_file = model_path()
     sections = model_sections(model_file)
     missing = sorted({point.section for point in points} - sections)
@@ -637,7 +713,7 @@ def run(cells: list, points=POINTS, out: Path = ROOT / "build" / "levels", jobs:
         for schematic, spec in cells:
             add_cell(deck, schematic, spec, found[spec.name], models)
         if study:
-            add_study(deck, models)
+            add_study(deck, functions, models)
         folder = out / f"{section}_{vdd:.2f}"
         tasks[(section, vdd, "op")] = (folder / "op", *deck.render(temps))
         if deck.tran:
@@ -659,7 +735,7 @@ def run(cells: list, points=POINTS, out: Path = ROOT / "build" / "levels", jobs:
     except ngspice.SpiceError as error:
         raise LevelError(str(error)) from None
 
-    result = Result({spec.name: [] for _, spec in cells}, [])
+    result = Result({spec.name: [] for _, spec in cells}, [], functions)
     for point in points:
         values = values_by_section[(point.section, point.vdd)]
         for schematic, spec in cells:
@@ -725,9 +801,16 @@ def table(spec, result: list[Row]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def study_table(result: list[StudyRow]) -> str:
+def study_widths(functions: dict[str, netlist.Schematic], p_side: bool) -> str:
+    widths = sorted({part.w for schematic in functions.values() for part in schematic.devices
+                     if part.is_p == p_side})
+    return " or ".join(f"{width / 1000:g}" for width in widths)
+
+
+def study_table(result: list[StudyRow], functions: dict[str, netlist.Schematic]) -> str:
     wn, wp = STUDY_RESTORE
-    lines = [f"Level study of the basic GDI cell (Wp {STUDY_GDI[0] / 1000:g} um, Wn {STUDY_GDI[1] / 1000:g} um), "
+    lines = [f"Level study of the basic GDI cell (Wp {study_widths(functions, True)} um, "
+             f"Wn {study_widths(functions, False)} um), "
              f"restored by an inverter of Wn {wn / 1000:g} um and Wp {wp / 1000:g} um",
              "The kit's section fs is slow nMOS and fast pMOS, sf fast nMOS and slow pMOS.", ""]
     header = ("point", "function", "pass nMOS", "high V", "low V", "switching V", "margin high mV",
@@ -761,6 +844,13 @@ def study_table(result: list[StudyRow]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def study_records(result: list[StudyRow]) -> list[dict]:
+    """The study's rows with their levels in full, for study.json."""
+    return [{"section": row.point.section, "temp": row.point.temp, "vdd": row.point.vdd, "function": row.function,
+             "model": row.model, "high": row.high, "low": row.low, "switching": row.switching}
+            for row in result]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="epilay-levels", description="level check of restored pass nodes")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every drawn cell with pass devices)")
@@ -791,14 +881,15 @@ def main(argv=None) -> int:
             spec = specs[name]
             cells.append((netlist.read(folder / f"{name}.spice", spec, table_rules, shape.wn_max, shape.wp_max,
                                        search=[folder, ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max), spec))
-        result = run(cells, out=out, jobs=arguments.jobs)
+        result = run(cells, out=out, jobs=arguments.jobs, table_rules=table_rules)
     except (LevelError, netlist.NetlistError, library.LibraryError) as error:
         print(f"levels: FAILED: {error}", file=sys.stderr)
         return 1
 
-    # study of the basic cell
-    text = study_table(result.study)
+    # study of the basic cell, with its levels in full for later comparison
+    text = study_table(result.study, result.functions)
     (out / "study.txt").write_text(text)
+    (out / "study.json").write_text(json.dumps(study_records(result.study), indent=1) + "\n")
     print(text)
 
     failed = False

@@ -5,6 +5,8 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,6 +24,9 @@ FILL_CELL = "fill_1"
 TIE_CELL = "conb_1"
 BUFFER = ("buf_2", "A", "X")
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.MULTILINE)
+RTL = ("rtl/eahseta16.v", "rtl/proof_top.v")
+TOP = "proof_top"
+UNKNOWN = re.compile(r"Module `\\?(\S+)' referenced in module `\\?(\S+)' in cell `\\?(\S+)' is not part of the design")
 
 
 class PlatformError(Exception):
@@ -84,6 +89,29 @@ def check_gds(path: Path, cell: str) -> None:
         raise PlatformError(f"GDS {path} has no top cell {cell}")
 
 
+def check_rtl(verilog: list[Path], lib: Path, top: str = TOP) -> None:
+    """Refuse RTL that instantiates a cell the Liberty does not hold, naming the cell."""
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise PlatformError("yosys is not on the PATH, so the RTL's cells cannot be checked")
+    for path in [*verilog, lib]:
+        if not path.is_file():
+            raise PlatformError(f"{path} is missing")
+
+    # elaborate against the Liberty's cells as black boxes
+    script = "".join(f"read_verilog {path}; " for path in verilog)
+    script += f"read_liberty -lib {lib}; hierarchy -check -top {top}"
+    run = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    unknown = UNKNOWN.search(text)
+    if unknown:
+        cell, module, instance = unknown.groups()
+        raise PlatformError(f"{module} instantiates {cell} as {instance}, and {lib.name} has no such cell")
+    if run.returncode != 0:
+        lines = [line for line in text.splitlines() if line.strip()]
+        raise PlatformError(f"yosys cannot elaborate {top}: {lines[-1] if lines else 'no message'}")
+
+
 def config(kit: Path, layer_map: Path, lef: Path, lib: Path, gds: list[Path], tapcell: Path) -> str:
     flow = ROOT / "flow"
     lines = [
@@ -132,7 +160,8 @@ def config(kit: Path, layer_map: Path, lef: Path, lib: Path, gds: list[Path], ta
     return "\n".join(lines) + "\n"
 
 
-def assemble(build: Path, cells: list[str], tapcell_command: str, flow_home: Path, pdk: Path) -> Path:
+def assemble(build: Path, cells: list[str], tapcell_command: str, flow_home: Path, pdk: Path,
+             rtl: list[Path] | None = None) -> Path:
     """Write the platform folder and return it."""
     kit = flow_home / "platforms" / KIT_PLATFORM
 
@@ -151,6 +180,7 @@ def assemble(build: Path, cells: list[str], tapcell_command: str, flow_home: Pat
     lef_text = merged_lef(build / "lef" / "epilay_site.lef", lefs)
     lib = build / "lib" / f"epilay__{timing.TYPICAL}.lib"
     check_liberty(lib, cells)
+    check_rtl([ROOT / path for path in RTL] if rtl is None else rtl, lib)
     gds = [build / "gds" / f"{cell}.gds" for cell in cells]
     for path, cell in zip(gds, cells):
         check_gds(path, cell)

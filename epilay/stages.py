@@ -26,9 +26,13 @@ EXTRA_SITES = 1  # a point may take this many sites more than the drawn cell
 # the devices that each cell's sweep sizes
 SWEEPS = {
     "gdi_and2_1": {"passes": ("XG",), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
+    "gdi_or2_1": {"passes": ("XG",), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
     "gdi_mux2_1": {"passes": ("XP1", "XP0"), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
+    "gdi_mux2_2": {"passes": ("XP1", "XP0"), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
     "gdi_eafa_1": {"passes": ("XPD", "XPO"), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
 }
+# widths of a drive-1 cell's restoring inverter; a cell of drive 2 takes them twice, because its
+# restoring inverter drives an output stage of twice the gate width
 RESTORE_N = (0.42, 0.65, 0.785)
 RESTORE_P = (0.42, 0.65, 1.0)
 KEEPERS = (1, 2, 3)  # minimum-width pMOS in series
@@ -95,6 +99,12 @@ def _stack_keeper(text: str, device: str, count: int) -> str:
     for match in reversed(found[1:]):
         text = text[:match.start()] + text[match.end() + 1:]
     return text[:found[0].start()] + "\n".join(lines) + text[found[0].end():]
+
+
+def grid_of(drive: int) -> list[Sizing]:
+    """Every sizing of a cell of this drive."""
+    return [Sizing(round(restore_n * drive, 3), round(restore_p * drive, 3), keeper, passes)
+            for restore_n, restore_p, keeper, passes in itertools.product(RESTORE_N, RESTORE_P, KEEPERS, PASSES)]
 
 
 def schematic(text: str, cell: str, sizing: Sizing, name: str | None = None) -> str:
@@ -200,7 +210,6 @@ def study(cells: list[str], out: Path, jobs: int | None = None, grid=None,
     specs = library.load(ROOT / "cells" / "library.yaml")
     table_rules = rules.load(ROOT / "rules" / "sky130.yaml")
     shape = template.derive(table_rules)
-    grid = grid or [Sizing(*values) for values in itertools.product(RESTORE_N, RESTORE_P, KEEPERS, PASSES)]
     points: dict[str, Point] = {}
     drawn_sites = {}
 
@@ -210,7 +219,7 @@ def study(cells: list[str], out: Path, jobs: int | None = None, grid=None,
         drawn = json.loads((ROOT / "layout" / f"{cell}.json").read_text())
         drawn_sites[cell] = drawn["template"]["width"] // SITE_NM
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        for index, sizing in enumerate(grid):
+        for index, sizing in enumerate(grid or grid_of(specs[cell].drive)):
             key = f"{cell}_c{index}"
             folder = out / cell / f"c{index}"
             if folder.exists():

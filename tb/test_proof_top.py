@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 from epilay import adder
 
 SEED = 20221  # upper halves and slice inputs
-PORTS = {"A": 16, "B": 16, "S": 16, "COUT": 1, "SLICE_IN": 3, "SLICE_OUT": 4}
+PORTS = {"A": 16, "B": 16, "S": 16, "COUT": 1, "SLICE_IN": 3, "SLICE_OUT": 7}
 
 
 def vectors(pairs: int, seed: int = SEED):
@@ -62,7 +62,7 @@ async def every_lower_pair(dut):
             if failures <= 10:
                 dut._log.error(f"A = 0x{a:04x}, B = 0x{b:04x}: sum 0x{expected:05x} expected, "
                                f"{'X' if simulated is None else f'0x{simulated:05x}'} simulated; SLICE_IN "
-                               f"{slice_in:03b}: SLICE_OUT {expected_slice:04b} expected, {simulated_slice} simulated")
+                               f"{slice_in:03b}: SLICE_OUT {expected_slice:07b} expected, {simulated_slice} simulated")
         if count % 8192 == 0:
             dut._log.info(f"{count} vectors applied, {failures} mismatches")
 

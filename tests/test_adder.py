@@ -56,8 +56,9 @@ def test_lower_half_of_no_bits_is_refused():
 
 
 def test_slice_from_the_cell_functions():
-    # SLICE_IN = S2 S1 S0; outputs inv(S0), S0 & S1, S2 ? S1 : S0, S2
-    assert adder.slice_outputs(0b000) == 0b0001
-    assert adder.slice_outputs(0b011) == 0b0110
-    assert adder.slice_outputs(0b101) == 0b1000
-    assert adder.slice_outputs(0b110) == 0b1101
+    # SLICE_IN = S2 S1 S0; outputs inv(S0), S0 & S1, S2 ? S1 : S0, S2, inv(S1), S1 | S2, S2 ? S0 : S1
+    assert adder.slice_outputs(0b000) == 0b0010001
+    assert adder.slice_outputs(0b010) == 0b1100001
+    assert adder.slice_outputs(0b011) == 0b1100110
+    assert adder.slice_outputs(0b101) == 0b1111000
+    assert adder.slice_outputs(0b110) == 0b0101101

@@ -1,6 +1,7 @@
 """Level check tests."""
 
 import itertools
+import json
 from pathlib import Path
 
 import pytest
@@ -176,7 +177,7 @@ def test_deck_keys_read_back():
         spec = CELLS[name]
         schematic = read(ROOT / "cells" / f"{name}.spice", spec)
         levels.add_cell(decks, schematic, spec, levels.stages(schematic, spec))
-    levels.add_study(decks)
+    levels.add_study(decks, levels.read_study())
 
     # echo one level per key as ngspice would
     for text, keys in (decks.render([-40, 125]), decks.render_tran([-40, 125])):
@@ -190,8 +191,8 @@ def test_deck_keys_read_back():
     # the study asks for every vector of every function with both pass devices
     study = [key for key in decks.render([25])[1] if " study/" in key and "switching" not in key
              and "readback" not in key]
-    inputs = {name: len({pin for pin in terminals[:3] if pin not in ("0", "1")})
-              for name, terminals in levels.FUNCTIONS.items()}
+    inputs = {name: len(levels.study_spec(name).inputs) for name in levels.FUNCTIONS}
+    assert inputs == {"F1": 2, "F2": 2, "OR": 2, "AND": 2, "MUX": 3, "NOT": 1}
     assert len(study) == sum(2 ** count for count in inputs.values()) * len(levels.PASS_MODELS)
 
 
@@ -316,3 +317,138 @@ def test_no_kit_fails(monkeypatch, tmp_path):
     with pytest.raises(levels.LevelError, match="no model file"):
         levels.check(schematic, spec, out=tmp_path, jobs=1)
     print("level check without a kit fails before ngspice runs")
+
+
+# N, P and G of the paper's Table 1 as the subcircuits connect them, read by hand
+TABLE_1 = {
+    "F1": ("VGND", "B", "A"),
+    "F2": ("B", "VPWR", "A"),
+    "OR": ("VPWR", "B", "A"),
+    "AND": ("B", "VGND", "A"),
+    "MUX": ("C", "B", "A"),
+    "NOT": ("VGND", "VPWR", "A"),
+}
+
+# a copy of gdi_paper.spice with one change, and the function and part of the message that must name it
+GARBLED_STUDY = {
+    "missing": (".subckt gdi_and A B VGND VNB VPB VPWR OUT\nXG A VGND B OUT VNB VPB gdi_cell\n.ends gdi_and\n",
+                "", "AND (gdi_and)", "no .subckt gdi_and in this file"),
+    "node dropped": ("XG A B C OUT VNB VPB gdi_cell", "XG A B C OUT VNB gdi_cell", "MUX (gdi_mux)",
+                     "XG connects 5 nodes, but gdi_cell has 6 ports"),
+    "mosfet card": ("XG A B VPWR OUT VNB VPB gdi_cell", "MG A B VPWR OUT VNB VPB gdi_cell", "OR (gdi_or)",
+                    "MG is a MOSFET card"),
+    "wired as OR": ("XG A VGND B OUT VNB VPB gdi_cell", "XG A B VPWR OUT VNB VPB gdi_cell", "AND (gdi_and)",
+                    "at A=0 B=1 OUT takes B, but A&B is 0"),
+    "body on a rail": (".subckt gdi_not A VGND VNB VPB VPWR OUT\nXG A VPWR VGND OUT VNB VPB gdi_cell",
+                       ".subckt gdi_not A VGND VNB VPB VPWR OUT\nXG A VPWR VGND OUT VGND VPWR gdi_cell",
+                       "NOT (gdi_not)", "XG.MP: body on VPWR, but the body of a pMOS must be on VPB"),
+}
+
+
+def test_study_subcircuits_follow_table_1():
+    functions = levels.read_study()
+    print(f"subcircuits of {levels.STUDY_FILE.name}: {', '.join(functions)}")
+    assert list(functions) == list(TABLE_1)
+    for function, (n_side, p_side, gate) in TABLE_1.items():
+        schematic = functions[function]
+        devices = {part.name: part for part in schematic.devices}
+        up, down = devices["XG.MP"], devices["XG.MN"]
+        print(f"  {function}: ports {' '.join(schematic.ports)}, pMOS {up.drain} {up.gate} {up.source} {up.body}, "
+              f"nMOS {down.drain} {down.gate} {down.source} {down.body}")
+        assert len(devices) == 2
+        assert schematic.ports == [*sorted({n_side, p_side, gate} - {"VGND", "VPWR"}), "VGND", "VNB", "VPB", "VPWR",
+                                   "OUT"]
+        assert (up.model, up.drain, up.gate, up.source, up.body) == ("pfet_01v8", "OUT", gate, p_side, "VPB")
+        assert (down.model, down.drain, down.gate, down.source, down.body) == ("nfet_01v8", "OUT", gate, n_side, "VNB")
+        assert (up.w, up.l, down.w, down.l) == (420, 150, 420, 150)
+
+
+def test_study_and_or_mux_by_hand():
+    functions = levels.read_study()
+    terminals = {function: [(part.drain, part.gate, part.source, part.body) for part in functions[function].devices]
+                 for function in ("AND", "OR", "MUX")}
+    print(f"drain gate source body of the pMOS, then the nMOS: {terminals}")
+
+    # AND: N = B, P = 0, G = A
+    assert terminals["AND"] == [("OUT", "A", "VGND", "VPB"), ("OUT", "A", "B", "VNB")]
+
+    # OR: N = 1, P = B, G = A
+    assert terminals["OR"] == [("OUT", "A", "B", "VPB"), ("OUT", "A", "VPWR", "VNB")]
+
+    # MUX: N = C, P = B, G = A
+    assert terminals["MUX"] == [("OUT", "A", "B", "VPB"), ("OUT", "A", "C", "VNB")]
+
+
+def test_study_deck_ties_bodies_to_the_rails():
+    decks = levels.Deck("ss", 1.60, Path("models.lib"))
+    levels.add_study(decks, levels.read_study())
+    cells = [line.split() for line in decks.lines if line.startswith("Xg_MUX_nfet_01v8_lvt_011_")
+             and not line.startswith("Xg_MUX_nfet_01v8_lvt_011_r_")]
+    print(f"MUX at A=0 B=1 C=1 with the lvt pass nMOS: {[' '.join(words) for words in cells]}")
+    assert [words[1:6] for words in cells] == [
+        ["g_MUX_nfet_01v8_lvt_011_out", "0", "vdd", "vdd", "sky130_fd_pr__pfet_01v8"],
+        ["g_MUX_nfet_01v8_lvt_011_out", "0", "vdd", "0", "sky130_fd_pr__nfet_01v8_lvt"]]
+
+
+@pytest.mark.parametrize("case", list(GARBLED_STUDY))
+def test_garbled_study_fails(case, tmp_path):
+    old, new, function, message = GARBLED_STUDY[case]
+    text = (ROOT / "cells" / "gdi_paper.spice").read_text()
+    assert text.count(old) == 1, f"{case}: the change does not apply"
+    (tmp_path / "gdi_paper.spice").write_text(text.replace(old, new))
+    (tmp_path / "gdi_cell.spice").write_text((ROOT / "cells" / "gdi_cell.spice").read_text())
+
+    # the study stops before any deck is written
+    with pytest.raises(levels.LevelError) as caught:
+        levels.run([], points=[POINT], out=tmp_path / "run", jobs=1, study_file=tmp_path / "gdi_paper.spice")
+    print(f"{case}: {caught.value}")
+    assert f"{function}: " in str(caught.value)
+    assert message in str(caught.value)
+    assert not (tmp_path / "run").exists()
+
+
+def test_study_fixture_reads():
+    from test_built import STUDY_BEFORE, read_study_before
+
+    first = STUDY_BEFORE.read_text().splitlines()[0]
+    found = read_study_before(STUDY_BEFORE)
+    print(f"{STUDY_BEFORE.name}: {len(found)} levels, generated by: {first}")
+    assert "f56a2fb" in first and "python -m epilay.levels" in first
+    assert len(found) == len(levels.POINTS) * len(levels.FUNCTIONS) * len(levels.PASS_MODELS) * 3
+
+
+def test_study_records_read_back(tmp_path):
+    from test_built import read_study_json, study_key
+
+    rows = [levels.StudyRow(POINT, "MUX", "nfet_01v8_lvt", 0.98, 0.72, 0.706)]
+    path = tmp_path / "study.json"
+    path.write_text(json.dumps(levels.study_records(rows)))
+    found = read_study_json(path)
+    print(f"study.json of one row: {found}")
+    assert found == {study_key("ss", -40, 1.60, "MUX", "nfet_01v8_lvt", "high"): 0.98,
+                     study_key("ss", -40, 1.60, "MUX", "nfet_01v8_lvt", "low"): 0.72,
+                     study_key("ss", -40, 1.60, "MUX", "nfet_01v8_lvt", "switching"): 0.706}
+
+
+@pytest.mark.parametrize("offset_v, passes", [(0.0015, False), (-0.0015, False), (0.0005, True), (-0.0005, True)])
+def test_study_comparison_limit(offset_v, passes):
+    from test_built import STUDY_BEFORE, read_study_before, study_differences
+
+    expected = read_study_before(STUDY_BEFORE)
+    key = next(iter(expected))
+    found = {**expected, key: expected[key] + offset_v}
+    problems = study_differences(expected, found)
+    print(f"{key} moved by {offset_v * 1000:+.1f} mV: {problems}")
+    assert (not problems) is passes
+    assert passes or (len(problems) == 1 and problems[0].startswith(key))
+
+
+def test_study_comparison_needs_every_key():
+    from test_built import STUDY_BEFORE, read_study_before, study_differences
+
+    expected = read_study_before(STUDY_BEFORE)
+    key = next(iter(expected))
+    short = {name: value for name, value in expected.items() if name != key}
+    problems = [study_differences(expected, short), study_differences(short, expected)]
+    print(f"without {key}: {problems}")
+    assert problems == [[f"{key}: not in the new study"], [f"{key}: not in the fixture"]]

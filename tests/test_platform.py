@@ -1,9 +1,15 @@
 """Platform assembly tests."""
 
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from epilay import platform, timing
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBERTY = ROOT / "lib" / f"epilay__{timing.TYPICAL}.lib"
+BLOCK_RTL = [ROOT / path for path in platform.RTL]
 
 CELLS = ["inv_1", "tap_1", "fill_1", "conb_1", "buf_2"]
 COMMAND = "tapcell -distance 13.92 -tapcell_master tap_1 -endcap_master tap_1"
@@ -22,6 +28,10 @@ def lef(name: str) -> str:
             f"  SIZE 0.48 BY 3.33 ;\nEND {name}\n\nEND LIBRARY\n")
 
 
+def assemble(build, cells, command, flow_home, pdk):
+    return platform.assemble(build, cells, command, flow_home, pdk, rtl=[build / "top.v"])
+
+
 @pytest.fixture
 def views(tmp_path):
     """A build folder with a LEF, a Liberty cell and a GDS for each cell, and a kit platform folder."""
@@ -38,6 +48,7 @@ def views(tmp_path):
         library.write_gds(str(build / "gds" / f"{cell}.gds"))
     cells = "".join(f'  cell ("{cell}") {{ area : 1.6; }}\n' for cell in CELLS)
     (build / "lib" / f"epilay__{timing.TYPICAL}.lib").write_text(LIBERTY_HEAD + cells + "}\n")
+    (build / "top.v").write_text("module proof_top ();\n  inv_1 first ();\n  buf_2 second ();\nendmodule\n")
     kit = tmp_path / "flow" / "platforms" / "sky130hs"
     (kit / "lef").mkdir(parents=True)
     for name in ("lef/sky130_fd_sc_hs.tlef", "setRC.tcl", "sky130hs.lyt"):
@@ -50,7 +61,7 @@ def views(tmp_path):
 
 def test_platform_is_written(views):
     build, flow_home, pdk = views
-    folder = platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+    folder = assemble(build, CELLS, COMMAND, flow_home, pdk)
     merged = (folder / "merged.lef").read_text()
     print(f"platform written to {folder}")
     assert merged.count("MACRO ") == len(CELLS) and "SITE epilay_unit" in merged
@@ -67,7 +78,7 @@ def test_missing_view_is_named(views, folder, cell, what):
     path = build / folder / f"{cell}.{folder}"
     path.unlink()
     with pytest.raises(platform.PlatformError, match=f"{what} {path} is missing"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
 
 
 def test_missing_liberty_is_named(views):
@@ -75,7 +86,7 @@ def test_missing_liberty_is_named(views):
     path = build / "lib" / f"epilay__{timing.TYPICAL}.lib"
     path.unlink()
     with pytest.raises(platform.PlatformError, match=f"Liberty {path} is missing"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
 
 
 def test_liberty_without_cells_is_refused(views):
@@ -83,7 +94,7 @@ def test_liberty_without_cells_is_refused(views):
     path = build / "lib" / f"epilay__{timing.TYPICAL}.lib"
     path.write_text(LIBERTY_HEAD + "}\n")
     with pytest.raises(platform.PlatformError, match=f"Liberty {path} holds no cell"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
 
 
 def test_liberty_missing_one_cell_is_refused(views):
@@ -91,33 +102,33 @@ def test_liberty_missing_one_cell_is_refused(views):
     path = build / "lib" / f"epilay__{timing.TYPICAL}.lib"
     path.write_text(path.read_text().replace('  cell ("conb_1") { area : 1.6; }\n', ""))
     with pytest.raises(platform.PlatformError, match="has no cell conb_1"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
 
 
 def test_lef_of_another_cell_is_refused(views):
     build, flow_home, pdk = views
     (build / "lef" / "buf_2.lef").write_text(lef("inv_1"))
     with pytest.raises(platform.PlatformError, match="does not define buf_2"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
 
 
 def test_garbled_gds_is_refused(views):
     build, flow_home, pdk = views
     (build / "gds" / "inv_1.gds").write_bytes(b"not a stream file")
     with pytest.raises(platform.PlatformError, match="cannot be read"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
 
 
 def test_flow_without_a_buffer_is_refused(views):
     build, flow_home, pdk = views
     with pytest.raises(platform.PlatformError, match="buf_2, which is not a library cell"):
-        platform.assemble(build, [cell for cell in CELLS if cell != "buf_2"], COMMAND, flow_home, pdk)
+        assemble(build, [cell for cell in CELLS if cell != "buf_2"], COMMAND, flow_home, pdk)
 
 
 def test_missing_kit_platform_is_named(views, tmp_path):
     build, _, pdk = views
     with pytest.raises(platform.PlatformError, match="kit platform file .* is missing"):
-        platform.assemble(build, CELLS, COMMAND, tmp_path / "nokit", pdk)
+        assemble(build, CELLS, COMMAND, tmp_path / "nokit", pdk)
 
 
 def test_missing_layer_map_is_named(views):
@@ -125,4 +136,38 @@ def test_missing_layer_map_is_named(views):
     path = pdk / "libs.tech" / "klayout" / "tech" / "sky130A.map"
     path.unlink()
     with pytest.raises(platform.PlatformError, match=f"kit platform file {path} is missing"):
-        platform.assemble(build, CELLS, COMMAND, flow_home, pdk)
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
+
+
+def test_block_rtl_uses_only_liberty_cells():
+    print(f"checking {', '.join(path.name for path in BLOCK_RTL)} against {LIBERTY.name}")
+    platform.check_rtl(BLOCK_RTL, LIBERTY)
+
+
+def test_misspelled_slice_cell_is_named(tmp_path):
+    top = tmp_path / "proof_top.v"
+    text = (ROOT / "rtl" / "proof_top.v").read_text()
+    assert "gdi_or2_1  slice_or" in text
+    top.write_text(text.replace("gdi_or2_1  slice_or", "gdi_orr2_1 slice_or"))
+    with pytest.raises(platform.PlatformError, match="proof_top instantiates gdi_orr2_1 as slice_or, and "
+                                                     "epilay__tt_025C_1v80.lib has no such cell"):
+        platform.check_rtl([BLOCK_RTL[0], top], LIBERTY)
+
+
+def test_slice_cell_outside_the_liberty_stops_the_platform(views):
+    build, flow_home, pdk = views
+    (build / "top.v").write_text("module proof_top ();\n  inv_1 first ();\n  gdi_and2_1 second ();\nendmodule\n")
+    with pytest.raises(platform.PlatformError, match="instantiates gdi_and2_1 as second"):
+        assemble(build, CELLS, COMMAND, flow_home, pdk)
+
+
+def test_missing_rtl_is_named(tmp_path):
+    with pytest.raises(platform.PlatformError, match="proof_top.v is missing"):
+        platform.check_rtl([BLOCK_RTL[0], tmp_path / "proof_top.v"], LIBERTY)
+
+
+def test_rtl_that_does_not_elaborate_fails(tmp_path):
+    top = tmp_path / "proof_top.v"
+    top.write_text("module proof_top (;\nendmodule\n")
+    with pytest.raises(platform.PlatformError, match="yosys cannot elaborate proof_top"):
+        platform.check_rtl([top], LIBERTY)

@@ -144,3 +144,14 @@ def test_inv_1_load_step_adds_its_c_v2(tmp_path):
     print(f"inv_1 load step of 40 fF: supply energy up by {added * 1e15:.2f} fJ, C V^2 "
           f"{step * corner.vdd ** 2 * 1e15:.2f} fJ")
     assert added == pytest.approx(step * corner.vdd ** 2, rel=0.05, abs=0)
+
+
+def test_drive_2_sweeps_twice_the_restoring_widths():
+    single, double = stages.grid_of(1), stages.grid_of(2)
+    print(f"{len(single)} sizings at drive 1, {len(double)} at drive 2")
+    assert len(single) == len(double) == 54
+    assert stages.Sizing(0.785, 0.42, 1, 0.65) in single
+    assert stages.Sizing(1.57, 0.84, 1, 0.65) in double
+    assert {sizing.restore_n for sizing in double} == {0.84, 1.3, 1.57}
+    assert {sizing.restore_p for sizing in double} == {0.84, 1.3, 2.0}
+    assert {(sizing.keeper, sizing.passes) for sizing in double} == {(sizing.keeper, sizing.passes) for sizing in single}

@@ -6,7 +6,7 @@ module proof_top (A, B, S, COUT, SLICE_IN, SLICE_OUT);
     output [15:0] S;
     output COUT;
     input [2:0] SLICE_IN;
-    output [3:0] SLICE_OUT;
+    output [6:0] SLICE_OUT;
 
     wire [15:0] core_s;
     proof_top_core core (.A(A), .B(B), .S(core_s), .COUT(COUT), .SLICE_IN(SLICE_IN), .SLICE_OUT(SLICE_OUT));

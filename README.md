@@ -73,9 +73,9 @@ Sign-off plants one fault for the swing rows: `swing_floor.patch` adds a bleeder
 
 ## Proving block
 
-The block is the paper's 16-bit segmented adder. `rtl/eahseta16.v` instantiates the eight gdi_eafa_1 of the lower half, each taking the A of the bit below as its CIN, and a conb_1 whose LO is the CIN of bit 0. The upper half is written as behaviour: a 4-bit ripple part with A[7] as its carry in, then a 4-bit carry-select part. `rtl/proof_top.v` adds a slice that uses every row cell the adder leaves out, with each slice output on a port, because the flow's floorplan step removes logic that reaches no port. `epilay/adder.py` is the bit-level model of the adder.
+The block is the paper's 16-bit segmented adder. `rtl/eahseta16.v` instantiates the eight gdi_eafa_1 of the lower half, each taking the A of the bit below as its CIN, and a conb_1 whose LO is the CIN of bit 0. The upper half is written as behaviour: a 4-bit ripple part with A[7] as its carry in, then a 4-bit carry-select part. `rtl/proof_top.v` adds a slice that uses every row cell the adder leaves out (inv_1, inv_4, buf_2, gdi_and2_1, gdi_or2_1, gdi_mux2_1 and gdi_mux2_2), with each slice output on a port, because the flow's floorplan step removes logic that reaches no port. `epilay/adder.py` is the bit-level model of the adder.
 
-`python -m epilay.platform` assembles the OpenROAD-flow-scripts platform `epilay` under `build/platform/epilay`. It takes the technology LEF, KLayout technology and RC settings of the flow's sky130hs platform in `$FLOW_HOME`, the kit's KLayout layer map from `$PDK_ROOT`, and the project's own site and cell LEF (merged into one file), typical Liberty, GDS, tapcell script and PDN script. The flow's files in `flow/` hold the PDN (met1 rails 0.48 um wide, as in the cells), the routing tracks of the template, the global routing layers, the design's settings and its constraints. A missing or unreadable view stops the assembly with the file named, and so does a Liberty file that holds no cell or misses one. The flow's cells are buf_2 as its buffer, conb_1 as its tie cell, tap_1 as tap and end cap, and fill_1 as filler.
+`python -m epilay.platform` assembles the OpenROAD-flow-scripts platform `epilay` under `build/platform/epilay`. It takes the technology LEF, KLayout technology and RC settings of the flow's sky130hs platform in `$FLOW_HOME`, the kit's KLayout layer map from `$PDK_ROOT`, and the project's own site and cell LEF (merged into one file), typical Liberty, GDS, tapcell script and PDN script. The flow's files in `flow/` hold the PDN (met1 rails 0.48 um wide, as in the cells), the routing tracks of the template, the global routing layers, the design's settings and its constraints. A missing or unreadable view stops the assembly with the file named, and so does a Liberty file that holds no cell or misses one. Yosys then elaborates the block's RTL against the typical Liberty (`hierarchy -check`), so that a cell name in the RTL that the Liberty lacks stops the build with the instance and the name. The flow's cells are buf_2 as its buffer, conb_1 as its tie cell, tap_1 as tap and end cap, and fill_1 as filler.
 
 The flow needs a buffer cell: its global placement and its resizer stop with RSZ-0022 (no buffers found) on a library without one, so buf_2 is a library cell already. Its clock tree step needs a maximum slew, which the Liberty files give as `default_max_transition`, the end of the slew axis (1.5 ns). The KLayout technology's own layer map is not applied when the flow streams its DEF to GDS, which put every wire on made-up layers, so the platform names the kit's map file in `GDS_LAYER_MAP`.
 
@@ -89,11 +89,11 @@ The flow needs a buffer cell: its global placement and its resizer stop with RSZ
 
 `cells/gdi_cell.spice` holds the basic GDI cell with the ports G, P, N and OUT and its bodies on VNB and VPB, as `gdi_cell` (standard pass nMOS) and `gdi_cell_lvt` (nfet_01v8_lvt). A schematic includes the file and sets the widths `wp` and `wn` in um on the instance (`XG A VPWR BN Y VNB VPB gdi_cell_lvt wn=0.65`). The reader names the flattened devices after the instance (`XG.MN`), and the pass devices are listed under those names in `cells/library.yaml`.
 
-The library's GDI cells are gdi_and2_1 (X = A & B), gdi_mux2_1 (X = S ? A1 : A0) and gdi_eafa_1 (SUM of the paper's EAFA Design 1; its carry equals A, so the cell has no COUT pin). Every pass path is nMOS only, and each pass node is restored by a low-skewed inverter with a pMOS keeper.
+The library's GDI cells are gdi_and2_1 (X = A & B), gdi_or2_1 (X = A | B), gdi_mux2_1 and gdi_mux2_2 (X = S ? A1 : A0, the second with an output stage of drive 2) and gdi_eafa_1 (SUM of the paper's EAFA Design 1; its carry equals A, so the cell has no COUT pin). Every pass path is nMOS only, and each pass node is restored by a low-skewed inverter with a pMOS keeper.
 
-`make levels` checks each restored pass node at schematic level: the degraded high level, the switching point of its restoring inverter and their margin, which must be 100 mV or more, the level to which the pass path pulls the node against its keeper, and the settled outputs at every input vector. It also runs the basic GDI cell in the six functions of the paper's Table 1. It runs the kit sections tt (1.80 V), ss, sf and fs (1.60 V) and ff (1.95 V), each at -40, 25 and 125 C, with nfet_01v8 and nfet_01v8_lvt as the pass device, and fails when a point of a drawn circuit misses at a section the library carries (tt, ss, ff and fs). Note that the kit's fs is slow nMOS and fast pMOS. `doc/circuits.rst` explains the figures and gives each cell's table.
+`make levels` checks each restored pass node at schematic level: the degraded high level, the switching point of its restoring inverter and their margin, which must be 100 mV or more, the level to which the pass path pulls the node against its keeper, and the settled outputs at every input vector. It also runs the basic GDI cell in the six functions of the paper's Table 1, which `cells/gdi_paper.spice` holds as subcircuits (`gdi_and`, `gdi_or`, `gdi_mux` and so on) with their bodies on VPB and VNB, and writes the study's levels in full to `build/levels/study.json`. It runs the kit sections tt (1.80 V), ss, sf and fs (1.60 V) and ff (1.95 V), each at -40, 25 and 125 C, with nfet_01v8 and nfet_01v8_lvt as the pass device, and fails when a point of a drawn circuit misses at a section the library carries (tt, ss, ff and fs). Note that the kit's fs is slow nMOS and fast pMOS. `doc/circuits.rst` explains the figures and gives each cell's table.
 
-The restoring stage of each GDI cell (restoring inverter widths, keeper, pass width) is sized by the study that `make stages` runs outside CI (`epilay/stages.py`). It builds every sizing with the generator, keeps it only within one site of the drawn cell and with every carried level margin at 100 mV or more, measures the slowest arc at ss_n40C_1v60 and the energy of a cycle at tt_025C_1v80 at the datasheet point (slew 0.122 ns, load 9.52 fF times the drive) on the schematic, and writes the frontier to `build/stages/frontier.txt`. Each cell takes the frontier point with the least product of delay and energy, and `doc/circuits.rst` holds the frontier. `python -m epilay.kitpoint CELL ...` sets a cell's energy of a cycle and slowest arc from the committed Liberty beside its nearest sky130_fd_sc_hd cell's at the same point. Sign-off's goals check holds each logic cell to the sites of its nearest kit cell.
+The restoring stage of each GDI cell (restoring inverter widths, keeper, pass width) is sized by the study that `make stages` runs outside CI (`epilay/stages.py`). It builds every sizing with the generator, keeps it only within one site of the drawn cell and with every carried level margin at 100 mV or more, measures the slowest arc at ss_n40C_1v60 and the energy of a cycle at tt_025C_1v80 at the datasheet point (slew 0.122 ns, load 9.52 fF times the drive) on the schematic, and writes the frontier to `build/stages/frontier.txt`. Each cell takes the frontier point with the least product of delay and energy, and `doc/circuits.rst` holds the frontier. `python -m epilay.kitpoint CELL ...` sets a cell's energy of a cycle and slowest arc from the committed Liberty beside its nearest sky130_fd_sc_hd cell's at the same point. A unit test holds the drive of gdi_mux2_2 to gdi_mux2_1 there: at tt_025C_1v80 each arc of gdi_mux2_2 at twice the load must lie within 15 % of the same arc of gdi_mux2_1 at the single load. Sign-off's goals check holds each logic cell to the sites of its nearest kit cell.
 
 ## Adding a cell
 
