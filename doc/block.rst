@@ -26,16 +26,18 @@ OpenROAD-flow-scripts and signed off.
 
 The upper half is written as behaviour in ``rtl/eahseta16.v``, and synthesis
 maps it to whatever cells of the library suit it. ``rtl/proof_top.v`` adds a
-slice that instantiates inv_1, gdi_and2_1, gdi_mux2_1 and buf_2 once each,
-with every output on a port.
+slice that instantiates inv_1, inv_4, buf_2, gdi_and2_1, gdi_or2_1,
+gdi_mux2_1 and gdi_mux2_2 once each, with every output on a port. The
+platform elaborates the RTL in Yosys against the typical Liberty before the
+flow runs, so a slice cell that the Liberty lacks stops the build with its
+instance and name.
 
 Routed block
 ------------
 
 The figures below were printed by ``python -m epilay.block`` in the run of
-``make routed`` at commit 0d6d465, on 6 cores. That commit rebuilt the GDI
-cells at the points of the restoring-stage study (*Circuits*, section
-Restoring stage), and gdi_and2_1 grew from 6 to 7 sites.
+``make routed`` at commit 0f89668, on 6 cores. That commit added gdi_or2_1,
+gdi_mux2_2 and inv_4 to the library and to the slice.
 
 .. list-table::
    :header-rows: 1
@@ -43,34 +45,43 @@ Restoring stage), and gdi_and2_1 grew from 6 to 7 sites.
    * - Figure
      - Value
    * - core area
-     - 2992.2 um2
+     - 3068.9 um2
    * - utilisation (cells without fill over the core)
-     - 57.3 %
+     - 58.1 %
    * - cells
-     - 67 inv_1, 56 buf_2, 60 gdi_and2_1, 1 gdi_mux2_1, 22 gdi_eafa_1,
-       1 conb_1, 41 tap_1, 800 fill_1
+     - 23 inv_1, 2 inv_4, 59 buf_2, 40 gdi_and2_1, 36 gdi_or2_1,
+       1 gdi_mux2_1, 1 gdi_mux2_2, 21 gdi_eafa_1, 1 conb_1, 41 tap_1,
+       804 fill_1
    * - tapcell distance
      - 29.76 um (see *Tap distance*)
    * - worst path at tt_025C_1v80
-     - 2.845 ns
+     - 3.107 ns
    * - worst path at ss_n40C_1v60
-     - 16.341 ns
+     - 18.663 ns
    * - worst path at ss_125C_1v60
-     - 6.288 ns
+     - 6.990 ns
 
 The worst paths are OpenSTA's, from the project's Liberty at each corner and
 the flow's SPEF. The path at ss_n40C_1v60 is long because every GDI cell is
-slow there (finding M5 of the design review). The 56 buf_2 are the flow's
+slow there (finding M5 of the design review). The 59 buf_2 are the flow's
 buffers on the ports. The flow's global placement removed the slice's own
 buf_2 (its log reports one buffer removed), and a port buffer drives
-SLICE_OUT[3] in its place. The flow took 65 s on 6 cores in the same run.
+SLICE_OUT[3] in its place. The flow's stage took 75 s on 6 cores in the same
+run.
 
-Before the rebuild, in the clean-clone run of ``.ci/run`` at commit 93674fb
-on two cores, the core was 2709.3 um2 at 59.5 % utilisation, and the worst
-paths were 3.075, 17.994 and 6.279 ns at the same three corners. The cell
-counts are the same apart from the taps and fill that the larger core takes.
-The worst paths at tt_025C_1v80 and ss_n40C_1v60 are now 7 and 9 % shorter,
-and the one at ss_125C_1v60 is within 0.2 % of its old length.
+With gdi_or2_1 and inv_4 in the library, synthesis maps part of the upper
+half to 35 gdi_or2_1 and one inv_4, in place of gdi_and2_1 and inv_1. In the
+run of ``make routed`` at commit 0d6d465, before these cells, the core was
+2992.2 um2 at 57.3 % utilisation, with 67 inv_1, 56 buf_2, 60 gdi_and2_1,
+1 gdi_mux2_1 and 22 gdi_eafa_1, and the worst paths were 2.845, 16.341 and
+6.288 ns. The core is now 2.6 % larger, and the worst paths are 9, 14 and
+11 % longer. At ss_n40C_1v60 the slack to the 20 ns virtual clock is
+1.337 ns.
+
+Before the rebuild of the GDI cells at commit 0d6d465, in the clean-clone
+run of ``.ci/run`` at commit 93674fb on two cores, the core was 2709.3 um2
+at 59.5 % utilisation, and the worst paths were 3.075, 17.994 and 6.279 ns
+at the same three corners.
 
 Gate-level proof
 ----------------
@@ -84,7 +95,8 @@ compares every output bit with ``epilay/adder.py``, whose lower half reads the
 SUM of gdi_eafa_1 from ``cells/library.yaml``, and prints the operands with the
 expected and simulated sums at every mismatch. Before it simulates, the ports
 of the netlist are held to the model's. In the run of ``make routed`` at
-commit 0d6d465 every vector matched, and the testbench took 17 s.
+commit 0f89668 every vector matched, and the testbench took 24 s. The slice
+now has seven outputs, and each slice input drives two or three of its cells.
 
 Accuracy
 --------
@@ -96,8 +108,8 @@ the error distance of the block depends on the lower halves alone, so
 ``python -m epilay.adder`` takes the mean over all 65536 pairs of lower halves
 exactly. The paper's EAFA Design 2 has the same SUM as Design 1, so its
 GDI-EAHSETA II is the row to compare with. The library's figures were printed
-by ``python -m epilay.adder`` in the run of ``make routed`` at commit 0d6d465,
-and they are the same as at commit a34e285.
+by ``python -m epilay.adder`` in the run of ``make routed`` at commit 0f89668,
+and they are the same as at commits 0d6d465 and a34e285.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +158,21 @@ Design 1 ten.
      - 2 (GDI AND)
      - an inverter of B (2), and the keeper of two stacked pMOS (2) and
        restoring inverter (2) of the pass node
+   * - gdi_or2_1
+     - 9
+     - 2 (GDI OR)
+     - an inverter of A (2), the keeper and restoring inverter (3), and the
+       output stage (2)
    * - gdi_mux2_1
      - 9
      - 2 (GDI MUX)
      - an inverter of S (2), the keeper and restoring inverter (3), and the
        output stage (2)
+   * - gdi_mux2_2
+     - 9
+     - 2 (GDI MUX)
+     - as gdi_mux2_1, with a restoring inverter and an output stage of twice
+       the widths
    * - gdi_eafa_1
      - 15
      - 10 (EAFA Design 1)
@@ -165,7 +187,7 @@ cell's page.
 The paper's Table 5 counts GDI-EAHSETA I as 326 transistors: 12 common full
 adders of 18, five multiplexers of 6 and eight EAFA of 10. The same parts of
 the routed block hold the counts below, which ``python -m epilay.counts``
-printed in the run of ``make routed`` at commit 0d6d465 (its stage
+printed in the run of ``make routed`` at commit 0f89668 (its stage
 block-study):
 
 .. list-table::
@@ -177,18 +199,20 @@ block-study):
    * - approximate lower half (8 gdi_eafa_1 and conb_1)
      - 122
      - 80
-   * - accurate upper half (59 gdi_and2_1, 14 gdi_eafa_1, 66 inv_1)
-     - 814
+   * - accurate upper half (39 gdi_and2_1, 35 gdi_or2_1, 13 gdi_eafa_1,
+       22 inv_1, 1 inv_4)
+     - 868
      - 246
-   * - port buffers (56 buf_2)
-     - 224
+   * - port buffers (59 buf_2)
+     - 236
      - none
-   * - slice (inv_1, gdi_and2_1, gdi_mux2_1)
-     - 19
+   * - slice (inv_1, inv_4, gdi_and2_1, gdi_or2_1, gdi_mux2_1, gdi_mux2_2)
+     - 39
      - none
 
 The upper half is far larger than the paper's because the library has no full
-adder yet. Synthesis builds it from AND gates, inverters and the EAFA, and
-the paper's count assumes its 18-transistor common full adder. The second
-keeper device of gdi_and2_1 added 59 transistors to it, against 755 at
-commit a34e285.
+adder yet. Synthesis builds it from AND and OR gates, inverters and the EAFA,
+and the paper's count assumes its 18-transistor common full adder. It counted
+755 transistors at commit a34e285 and 814 at commit 0d6d465, when the second
+keeper device of gdi_and2_1 added 59. With gdi_or2_1 in the library it counts
+868.

@@ -124,9 +124,10 @@ rings, and the ringing would show in the settled levels.
 The degraded level and the switching point depend only on the width of the
 pass device and on the restoring inverter. Every drawn cell has pass devices
 of 0.65 um, so the cell pages below show the same degraded levels.
-gdi_and2_1 and gdi_mux2_1 also have the same restoring inverter (Wn 0.785,
-Wp 0.42 um) and show the same switching points. The restoring inverter of
-gdi_eafa_1 has a pMOS of 1.0 um, which raises its switching point. The pull
+gdi_and2_1, gdi_or2_1 and gdi_mux2_1 also have the same restoring inverter
+(Wn 0.785, Wp 0.42 um) and show the same switching points. The restoring
+inverter of gdi_eafa_1 has a pMOS of 1.0 um, which raises its switching
+point, and that of gdi_mux2_2 (Wn 1.57, Wp 0.84 um) lowers it slightly. The pull
 against the keeper and the settled outputs are the cell's own.
 
 The command writes ``build/levels/study.txt`` and ``build/levels/NAME.txt``
@@ -149,6 +150,13 @@ and as nfet_01v8_lvt. Its output is loaded by the restoring inverter
 (Wn 0.65, Wp 0.42 um, as drawn in every GDI cell before commit 0d6d465) and
 by 1 GOhm towards the rail opposite the level that the input vector should
 give. In the table, 0 and 1 are VGND and VPWR.
+
+The six functions are the subcircuits of ``cells/gdi_paper.spice``, and the
+study reads them with the netlist reader. Up to commit f56a2fb it built them
+from a table of terminals in ``epilay/levels.py``. ``tests/test_built.py``
+holds all 540 levels of the study to that table's run at commit f56a2fb
+within 1 mV, and in the run of ``make levels`` on the code of commit 0f89668
+the largest difference was 1 uV.
 
 .. list-table::
    :header-rows: 1
@@ -432,11 +440,17 @@ AND's window is so narrow (best 76 mV) that no switching point could leave
 100 mV. The F2 node has only the degraded high level, and its worst point is
 fs, -40 C, where a standard nMOS leaves 22 mV and an lvt nMOS 127 mV.
 
-The paper's AND, OR and MUX therefore appear in this study only. Their misses
-at the skewed sections are the reason for the forms that the library draws.
-The library passes through the nMOS only, and always with an lvt pass
-device. gdi_and2_1 uses the F2 form, and gdi_mux2_1 and gdi_eafa_1 use a pair
-of nMOS pass devices, whose node is likewise degraded on the high side only.
+The paper's AND, OR and MUX therefore appear in this study only, as the
+subcircuits ``gdi_and``, ``gdi_or`` and ``gdi_mux`` of
+``cells/gdi_paper.spice``, beside ``gdi_f1``, ``gdi_f2`` and ``gdi_not``. Each
+is one ``gdi_cell`` with its terminals tied as Table 1 gives and its bodies on
+VPB and VNB. The study reads them with the netlist reader and runs the nMOS
+both as nfet_01v8 and as nfet_01v8_lvt. Their misses at the skewed sections
+are the reason for the forms that the library draws. The library passes
+through the nMOS only, and always with an lvt pass device. gdi_and2_1 and
+gdi_or2_1 use the F2 form, and gdi_mux2_1, gdi_mux2_2 and gdi_eafa_1 use a
+pair of nMOS pass devices, whose node is likewise degraded on the high side
+only.
 
 gdi_and2_1
 ----------
@@ -646,6 +660,232 @@ strip with an empty column on each side in the nMOS row (Magic's lvtn.3a and
 lvtn.3b). With the single keeper drawn before commit 0d6d465 the cell took 6
 sites (9.59 um2 in the sign-off run at commit 3dabd48), and no sizing of the
 restoring-stage study built in fewer.
+
+gdi_or2_1
+---------
+
+gdi_or2_1 gives X = A | B. It is set here beside the paper's GDI OR
+(Figure 4), which is the basic cell of Table 1 in the row N = 1, P = B,
+G = A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Gate
+     - Drain, source
+     - Part
+   * - AP
+     - pfet_01v8
+     - 0.42
+     - A
+     - AN, VPWR
+     - input inverter
+   * - AN
+     - nfet_01v8
+     - 0.65
+     - A
+     - AN, VGND
+     - input inverter
+   * - XG.MP
+     - pfet_01v8
+     - 0.42
+     - AN
+     - Y, VPWR
+     - GDI cell, P = VPWR
+   * - XG.MN
+     - nfet_01v8_lvt
+     - 0.65
+     - AN
+     - Y, B
+     - GDI cell, N = B (pass device)
+   * - K
+     - pfet_01v8
+     - 0.42
+     - YN
+     - Y, VPWR
+     - keeper
+   * - RP
+     - pfet_01v8
+     - 0.42
+     - Y
+     - YN, VPWR
+     - restoring inverter
+   * - RN
+     - nfet_01v8
+     - 0.785
+     - Y
+     - YN, VGND
+     - restoring inverter
+   * - OP
+     - pfet_01v8
+     - 1.0
+     - YN
+     - X, VPWR
+     - output stage
+   * - ON
+     - nfet_01v8
+     - 0.65
+     - YN
+     - X, VGND
+     - output stage
+
+Every device has L = 0.15 um. The GDI cell works in the F2 form on AN = !A,
+so its node is Y = A | B, degraded high only when A is low and B is high.
+The restoring inverter gives YN = !Y, and the output stage turns it back
+into X.
+
+Changes from the paper's OR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - P on VPWR instead of B, N on B instead of VPWR
+     - The paper's OR passes B through the pMOS when A is low, and its low
+       level stops about a threshold above ground. In the study above that
+       level is 0.720 V at ss, -40 C and 0.780 V at sf, -40 C, above the
+       switching points of 0.706 and 0.607 V. Its high, passed from VPWR by
+       the nMOS, is degraded as well, so the node is degraded on both sides.
+       In the F2 form the pMOS only pulls up, and fully (rule 2).
+   * - G from an inverter on A
+     - With P on VPWR the cell gives !G | N, so G must be !A for the node to
+       be A | B.
+   * - nfet_01v8_lvt as the pass device
+     - At fs, -40 C and 1.60 V a standard device of the drawn width leaves a
+       margin of 98 mV, a miss, and the lvt device leaves 182 mV (level check
+       below).
+   * - Restoring inverter skewed low (Wn 0.785, Wp 0.42 um) with a pMOS keeper
+       from YN to Y
+     - The inverter's switching point lies below the degraded high level of Y
+       (rule 3). The keeper lifts Y to VPWR once YN has fallen. The widths
+       and the single keeper are the restoring-stage study's choice.
+   * - Output stage (Wn 0.65, Wp 1.0 um)
+     - The node holds the function itself, so it needs two inversions to
+       reach X from a static stage (rule 1). The widths are those of the
+       output inverter of sky130_fd_sc_hd__or2_1.
+
+Note that the node cannot be made the complement of the OR, which would let
+the restoring inverter drive X as in gdi_and2_1. The F2 form gives !G | N,
+and no choice of G and N among A, B and their complements gives
+!A & !B.
+
+Level check
+~~~~~~~~~~~
+
+The table was made by ``make levels`` at commit 0f89668, in the same form
+as for gdi_and2_1. ``build/levels/gdi_or2_1.txt`` holds all 15 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switching V
+     - Degraded V, nfet_01v8
+     - Margin mV, nfet_01v8
+     - Degraded V, nfet_01v8_lvt (drawn)
+     - Margin mV, nfet_01v8_lvt (drawn)
+     - Pulled to V (drawn)
+   * - tt, -40 C, 1.80 V
+     - 0.783
+     - 1.159
+     - 376
+     - 1.258
+     - 475
+     - 0.073
+   * - ss, -40 C, 1.60 V
+     - 0.700
+     - 0.936
+     - 237
+     - 1.005
+     - 306
+     - 0.049
+   * - ff, -40 C, 1.95 V
+     - 0.824
+     - 1.348
+     - 524
+     - 1.474
+     - 650
+     - 0.095
+   * - sf, -40 C, 1.60 V (not carried)
+     - 0.606
+     - 1.047
+     - 441
+     - 1.149
+     - 544
+     - 0.034
+   * - fs, -40 C, 1.60 V
+     - 0.809
+     - 0.907
+     - 98 (miss)
+     - 0.992
+     - 182
+     - 0.083
+
+Every point of the drawn circuit passes, and its worst margin is 182 mV at
+fs, -40 C and 1.60 V. The degraded levels and switching points are those of
+gdi_mux2_1, which has the same pass width and restoring inverter. The highest
+pull against the keeper is 0.171 V at ff, 125 C, and Y stays at least 572 mV
+below the switching point at every point. X settles at 0 mV for the vector 00
+and at VDD for 01, 10 and 11, at every point and with either device.
+
+Count and area
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Sites
+     - Area (um2)
+   * - gdi_or2_1
+     - 9
+     - 7 of 0.48 um
+     - 11.19
+   * - the paper's GDI OR (Table 1, Figure 4)
+     - 2
+     - none
+     - none
+   * - sky130_fd_sc_hd__or2_1
+     - 6
+     - 5 of 0.46 um
+     - 6.256
+
+The seven devices beyond the paper's two are the input inverter, the keeper,
+the restoring inverter and the output stage. The device count is read from
+``cells/gdi_or2_1.spice`` at commit 0f89668. The area is the
+``gdi_or2_1.area_um2`` figure of ``signoff run signoff/epilay.toml`` at commit
+0f89668, 7 sites of 0.48 um by 3.33 um. In that run the cell passed the
+drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs
+checks and its two swing rows. Its area missed the goals check, which holds it
+to the 5 sites of or2_1 (7.992 um2 in the library's sites), and that item
+stands open in ``signoff/pending``. A restored OR cannot take fewer devices
+in the F2 form (see the note above), and no sizing of the restoring-stage
+study built in fewer than 7 sites.
+
+Against the kit
+~~~~~~~~~~~~~~~
+
+gdi_or2_1 has three devices more than or2_1, so like gdi_and2_1 it takes the
+study's frontier point with the least product of delay and energy, and its
+ratios are given for the record. They are read from the Liberty of commit
+0f89668 by ``python -m epilay.kitpoint`` at the datasheet point.
+
+   ==========  =========  ========  =====  ===========  ========  =====
+   Cell        Energy fJ  Kit fJ    Ratio  Slowest ps   Kit ps    Ratio
+   ==========  =========  ========  =====  ===========  ========  =====
+   gdi_or2_1   63.3       19.6      3.23   1504         636       2.36
+   ==========  =========  ========  =====  ===========  ========  =====
+
+The energy ratio is the highest of the library. A switching of A moves the
+input inverter, the node, the restoring inverter and the output stage, and the
+pull-down of Y fights the keeper. or2_1 is a NOR and an inverter, six devices
+whose nodes swing from rail to rail with no fight.
 
 gdi_mux2_1
 ----------
@@ -858,6 +1098,226 @@ drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs
 checks, and the goals check, which holds it to the 9 sites of mux2_1. The cell
 has three devices fewer than the kit's mux2_1 and takes 1.53 um2 more, because
 each of its sites covers 1.60 um2 against the kit's 1.25 um2.
+
+gdi_mux2_2
+----------
+
+gdi_mux2_2 gives X = S ? A1 : A0 with twice the drive of gdi_mux2_1. It has
+the select inverter, the pass pair and the keeper of gdi_mux2_1, and a
+restoring inverter and an output stage of twice the widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Gate
+     - Drain, source
+     - Part
+   * - SP
+     - pfet_01v8
+     - 0.42
+     - S
+     - SN, VPWR
+     - select inverter
+   * - SN
+     - nfet_01v8
+     - 0.42
+     - S
+     - SN, VGND
+     - select inverter
+   * - P1
+     - nfet_01v8_lvt
+     - 0.65
+     - S
+     - M, A1
+     - pass device
+   * - P0
+     - nfet_01v8_lvt
+     - 0.65
+     - SN
+     - M, A0
+     - pass device
+   * - K
+     - pfet_01v8
+     - 0.42
+     - MN
+     - M, VPWR
+     - keeper
+   * - RP
+     - pfet_01v8
+     - 0.84
+     - M
+     - MN, VPWR
+     - restoring inverter
+   * - RN
+     - nfet_01v8
+     - 1.57
+     - M
+     - MN, VGND
+     - restoring inverter
+   * - OP
+     - pfet_01v8
+     - 2.0
+     - MN
+     - X, VPWR
+     - output stage
+   * - ON
+     - nfet_01v8
+     - 1.3
+     - MN
+     - X, VGND
+     - output stage
+
+Every device has L = 0.15 um. The generator folds RN, OP and ON into two
+fingers each. The changes from the paper's MUX are those of gdi_mux2_1, and
+this page gives only what differs.
+
+Drive
+~~~~~
+
+The output stage has the widths of the output stage of
+sky130_fd_sc_hd__mux2_2 (two fingers of 1.0 um pMOS and 0.65 um nMOS). Drawn
+first on the restoring inverter of gdi_mux2_1 (Wn 0.785, Wp 0.42 um), the
+cell was slower at twice the load than gdi_mux2_1 at the single load, by up
+to 18.5 % on the A1 to X fall at tt_025C_1v80, because that inverter then
+drives twice the gate width. A wider restoring pMOS alone raised the
+switching point and moved the loss to the rising arcs. The restoring-stage
+study therefore sweeps the restoring inverter of a cell of drive 2 at twice
+the widths of the drive-1 sweep, which keeps each ratio of nMOS to pMOS and
+with it the switching point, and the cell takes the study's choice
+(RN 1.57 RP 0.84 K 1 P 0.65).
+
+A unit test holds the drive on the committed Liberty at tt_025C_1v80 and the
+datasheet slew. Each arc of gdi_mux2_2 at 19.04 fF must lie within 15 % of the
+same arc of gdi_mux2_1 at 9.52 fF, and gdi_mux2_1 itself at 19.04 fF must
+fail. The test is made at tt, because at ss_n40C_1v60 the degraded rise of M
+takes most of each arc, and gdi_mux2_1 at twice the load stays within
+12.1 % of its own delay there. The table gives each arc at tt_025C_1v80 and a
+slew of 0.122 ns, read from the Liberty of commit 0f89668 with
+``epilay.kitpoint.arc_delays``. Delays are in ps.
+
+   ====  =====  ===================  ===================  =====  ====================  =====
+   From  Edge   gdi_mux2_1, 9.52 fF  gdi_mux2_2, 19.04 fF  Ratio  gdi_mux2_1, 19.04 fF  Ratio
+   ====  =====  ===================  ===================  =====  ====================  =====
+   A0    fall   251                  231                   0.921  286                   1.141
+   A0    rise   205                  200                   0.975  258                   1.257
+   A1    fall   245                  224                   0.914  280                   1.144
+   A1    rise   218                  212                   0.973  270                   1.243
+   S     fall   303                  286                   0.942  338                   1.116
+   S     rise   340                  337                   0.991  393                   1.156
+   ====  =====  ===================  ===================  =====  ====================  =====
+
+gdi_mux2_2 is up to 8.6 % faster at twice the load than gdi_mux2_1 at the
+single load, and gdi_mux2_1 at twice the load is up to 25.7 % slower.
+
+Level check
+~~~~~~~~~~~
+
+The table was made by ``make levels`` at commit 0f89668, in the same form
+as for gdi_and2_1. ``build/levels/gdi_mux2_2.txt`` holds all 15 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switching V
+     - Degraded V, nfet_01v8
+     - Margin mV, nfet_01v8
+     - Degraded V, nfet_01v8_lvt (drawn)
+     - Margin mV, nfet_01v8_lvt (drawn)
+     - Pulled to V (drawn)
+   * - tt, -40 C, 1.80 V
+     - 0.783
+     - 1.159
+     - 376
+     - 1.258
+     - 475
+     - 0.073
+   * - ss, -40 C, 1.60 V
+     - 0.707
+     - 0.936
+     - 230
+     - 1.005
+     - 299
+     - 0.049
+   * - ff, -40 C, 1.95 V
+     - 0.819
+     - 1.348
+     - 529
+     - 1.474
+     - 655
+     - 0.095
+   * - sf, -40 C, 1.60 V (not carried)
+     - 0.643
+     - 1.047
+     - 404
+     - 1.149
+     - 506
+     - 0.034
+   * - fs, -40 C, 1.60 V
+     - 0.782
+     - 0.907
+     - 126
+     - 0.992
+     - 210
+     - 0.083
+
+Every point of the drawn circuit passes, and its worst margin is 210 mV at
+fs, -40 C and 1.60 V. The restoring inverter's switching point is 27 mV lower
+there than that of gdi_mux2_1, so a standard pass device would pass at every
+point too (126 mV), and the lvt device is kept for its margin. The highest
+pull against the keeper is 0.171 V at ff, 125 C, and M stays at least 604 mV
+below the switching point at every point. X settles at 0 mV or at VDD as
+S ? A1 : A0 requires, at every vector and point and with either device.
+
+Count and area
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Sites
+     - Area (um2)
+   * - gdi_mux2_2
+     - 9
+     - 9 of 0.48 um
+     - 14.39
+   * - sky130_fd_sc_hd__mux2_2
+     - 14
+     - 9 of 0.46 um
+     - 11.26
+
+The device count is read from ``cells/gdi_mux2_2.spice`` at commit 0f89668 and
+from the kit's SPICE netlist of mux2_2, which draws its output stage as four
+devices. The area is the ``gdi_mux2_2.area_um2`` figure of ``signoff run
+signoff/epilay.toml`` at commit 0f89668, 9 sites of 0.48 um by 3.33 um,
+one more than gdi_mux2_1 because RN, OP and ON take two fingers each. In that
+run the cell passed the drc, abutment, lvs, pex, lef, original, rebuilt,
+logic, liberty, arcs and goals checks and its two swing rows.
+
+Against the kit
+~~~~~~~~~~~~~~~
+
+gdi_mux2_2 has five devices fewer than mux2_2, so it is held to the targets
+of gdi_mux2_1. The figures are read from the Liberty of commit 0f89668 by
+``python -m epilay.kitpoint`` at the datasheet point of a drive-2 cell (slew
+0.122 ns, load 19.04 fF).
+
+   ==========  =========  ========  =====  ===========  ========  =====
+   Cell        Energy fJ  Kit fJ    Ratio  Slowest ps   Kit ps    Ratio
+   ==========  =========  ========  =====  ===========  ========  =====
+   gdi_mux2_2  68.1       35.1      1.94   1694         886       1.91
+   ==========  =========  ========  =====  ===========  ========  =====
+
+The slowest arc meets the target of 2 times, and the energy misses the target
+of 1.5 times, so the cell keeps a row in ``signoff/pending``. The restoring
+inverter of twice the width draws more than that of gdi_mux2_1 on every
+switching of M, and the study's least-energy point would save 10 % of the
+energy on the schematic at 1.31 times the delay.
 
 gdi_eafa_1
 ----------
@@ -1329,6 +1789,112 @@ size is that of the kit's LEF (1.38 by 2.72 um). The area of conb_1 is the
 drc, abutment, lvs, pex, lef, original, rebuilt, logic and liberty checks.
 Each site covers 1.60 um2 against the kit's 1.25 um2.
 
+inv_4
+-----
+
+inv_4 gives Y = !A with four times the drive of inv_1. It is a static CMOS
+inverter whose devices have the widths of sky130_fd_sc_hd__inv_4, and the
+generator folds each into four fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Fingers
+     - Gate
+     - Drain, source
+   * - MP
+     - pfet_01v8
+     - 4.0
+     - 4 of 1.0 um
+     - A
+     - Y, VPWR
+   * - MN
+     - nfet_01v8
+     - 2.6
+     - 4 of 0.65 um
+     - A
+     - Y, VGND
+
+Both devices have L = 0.15 um. The kit cell draws the same widths as four
+separate devices of each kind, with a pfet_01v8_hvt as its pMOS.
+
+buf_2
+-----
+
+buf_2 gives X = A with twice the drive of inv_1. It is two static CMOS
+inverters with the widths of sky130_fd_sc_hd__buf_2, and the generator folds
+the second into two fingers of each kind. The block's flow takes it as its
+buffer and as the driver cell of its technology mapping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Fingers
+     - Gate
+     - Drain, source
+   * - MP1
+     - pfet_01v8
+     - 0.64
+     - 1
+     - A
+     - N, VPWR
+   * - MN1
+     - nfet_01v8
+     - 0.42
+     - 1
+     - A
+     - N, VGND
+   * - MP2
+     - pfet_01v8
+     - 2.0
+     - 2 of 1.0 um
+     - N
+     - X, VPWR
+   * - MN2
+     - nfet_01v8
+     - 1.3
+     - 2 of 0.65 um
+     - N
+     - X, VGND
+
+Every device has L = 0.15 um. The kit cell draws the same widths, with the
+second stage as two devices of each kind and pfet_01v8_hvt as its pMOS.
+
+Against the kit
+~~~~~~~~~~~~~~~
+
+The static cells are compared with their kit cells at the datasheet point as
+the GDI cells are. The figures are read from the Liberty of
+commit 0f89668 by ``python -m epilay.kitpoint``, at a load of 9.52 fF times
+the drive.
+
+   =====  =========  ========  =====  ===========  ========  =====  =======  =============
+   Cell   Energy fJ  Kit fJ    Ratio  Slowest ps   Kit ps    Ratio  Sites    Kit sites
+   =====  =========  ========  =====  ===========  ========  =====  =======  =============
+   inv_4  18.4       17.2      1.07   167          254       0.66   5        5 of 0.46 um
+   buf_2  31.7       27.2      1.17   274          334       0.82   4        4 of 0.46 um
+   =====  =========  ========  =====  ===========  ========  =====  =======  =============
+
+Both cells land within 1.2 times the kit's energy and are faster than the
+kit's cells at ss_n40C_1v60, as inv_1 is. The kit's pMOS are pfet_01v8_hvt,
+whose higher threshold slows them at the cold slow corner and cuts their
+leakage. The library draws pfet_01v8 throughout, so its static cells leak far
+more: in the same typical Liberty inv_4 leaks 1.009 nW averaged over its two
+states against 0.0045 nW for the kit's inv_4, and buf_2 0.602 nW against
+0.0039 nW.
+
+Each site of the library covers 1.60 um2 against the kit's 1.25 um2, so at
+the same number of sites inv_4 takes 7.99 um2 against 6.256 um2 and buf_2
+6.39 um2 against 5.00 um2. Both meet their goals in the sign-off run at
+commit 0f89668, where they also passed the drc, abutment, lvs, pex, lef,
+original, rebuilt, logic, liberty and arcs checks and their two swing rows.
+
 Restoring stage
 ---------------
 
@@ -1336,13 +1902,15 @@ The restoring stage of a GDI cell is the inverter that restores its pass
 node, the keeper on that node and the pass devices that drive it. Their
 widths set the margins of the level check, and they set most of the cell's
 delay and energy as well. The restoring-stage study sizes them for
-gdi_and2_1, gdi_mux2_1 and gdi_eafa_1. You run it with ``make stages``
+gdi_and2_1, gdi_or2_1, gdi_mux2_1, gdi_mux2_2 and gdi_eafa_1. You run it with ``make stages``
 (``python -m epilay.stages``), outside CI, and it writes
 ``build/stages/frontier.txt``.
 
 The study takes every combination of the values below, 54 candidates for
 each cell. A sizing is written as its four labels, so the cells drawn before
-commit 0d6d465 were all RN 0.65 RP 0.42 K 1 P 0.65.
+commit 0d6d465 were all RN 0.65 RP 0.42 K 1 P 0.65. A cell of drive 2 takes
+RN and RP at twice the values below, because its restoring inverter drives an
+output stage of twice the gate width.
 
 .. list-table::
    :header-rows: 1
@@ -1469,11 +2037,62 @@ or 14 sites, more than the 12 allowed. Every candidate that built within 12
 sites passed the level check. The chosen point is 2 % faster than the old one
 and draws 8 % less energy.
 
+gdi_or2_1 and gdi_mux2_2 took their points from two later runs of
+``python -m epilay.stages`` on 6 cores, with the code of commit 0f89668, except that the
+first run swept gdi_mux2_2 at the restoring widths of the drive-1 cells. The first run built the 108
+candidates of both cells in 986 s. gdi_or2_1 was drawn with a keeper of two
+devices in 8 sites at that run, so its candidates could take 9 sites.
+
+gdi_or2_1 kept 45 of its 54 candidates, and 8 are on the frontier.
+
+   ===========================  =====  =====  ======  ======  ====  ==============================
+   Sizing                       Sites  Delay  Energy  Margin  Pull  Note
+   ===========================  =====  =====  ======  ======  ====  ==============================
+   RN 0.785 RP 0.42 K 1 P 0.65  7      756    35.13   182     167   chosen
+   RN 0.785 RP 0.65 K 1 P 0.65  7      790    35.07   173     167
+   RN 0.65 RP 0.42 K 1 P 0.65   7      814    34.02   169     167
+   RN 0.785 RP 0.42 K 2 P 0.65  8      871    33.83   182     73    drawn at the run
+   RN 0.65 RP 0.42 K 2 P 0.65   8      942    32.86   169     73
+   RN 0.785 RP 0.42 K 2 P 0.42  8      1127   32.43   140     128
+   RN 0.65 RP 0.42 K 2 P 0.42   8      1213   31.45   127     128
+   RN 0.42 RP 0.42 K 2 P 0.65   8      1645   31.13   130     73
+   ===========================  =====  =====  ======  ======  ====  ==============================
+
+The 9 candidates that were refused have RN 0.42 and P 0.42 and missed the
+margin at fs, -40 C (81 or 88 mV). Unlike gdi_and2_1, gdi_or2_1 takes a single
+keeper. A second device saves only 1.3 fJ of 35.1 fJ here and costs 115 ps
+and a site. The keeper of gdi_or2_1 is gated by YN, an internal node that
+turns it off as soon as the restoring inverter switches, while the keeper of
+gdi_and2_1 is gated by X, which carries the load.
+
+In the first run gdi_mux2_2 swept the restoring widths of the drive-1 cells
+and chose RN 0.785 RP 0.42 K 1 P 0.65 (1136 ps, 40.26 fJ on the schematic),
+the point of gdi_mux2_1. That point misses the drive (see the gdi_mux2_2
+page), so the sweep of a cell of drive 2 now takes twice the restoring
+widths: RN 0.84, 1.3 or 1.57 um and RP 0.84, 1.3 or 2.0 um. The second run
+built the 54 candidates of gdi_mux2_2 in 245 s, with the cell drawn at the
+point of gdi_mux2_1 in 8 sites.
+
+gdi_mux2_2 kept 18 of its 54 candidates, and 3 are on the frontier.
+
+   ===========================  =====  =====  ======  ======  ====  ==============================
+   Sizing                       Sites  Delay  Energy  Margin  Pull  Note
+   ===========================  =====  =====  ======  ======  ====  ==============================
+   RN 1.57 RP 0.84 K 1 P 0.65   9      910    43.83   210     167   chosen
+   RN 1.3 RP 0.84 K 1 P 0.65    9      990    42.23   199     167
+   RN 0.84 RP 0.84 K 1 P 0.65   9      1191   39.51   174     167
+   ===========================  =====  =====  ======  ======  ====  ==============================
+
+Every keeper of two or three devices took 10 or 11 sites and was refused.
+Every single keeper built in 9 sites and passed the level check. Delay and
+energy are at 19.04 fF, twice the load of the drive-1 cells.
+
 Against the kit
 ~~~~~~~~~~~~~~~
 
-*Epilay architecture* holds gdi_mux2_1 and gdi_eafa_1 to at most 1.5 times
-the energy of a cycle at tt_025C_1v80 of their nearest kit cell, and to at
+*Epilay architecture* holds gdi_mux2_1, gdi_mux2_2 and gdi_eafa_1 to at
+most 1.5 times the energy of a cycle at tt_025C_1v80 of their nearest kit
+cell, and to at
 most 2 times its slowest arc at ss_n40C_1v60, both at the datasheet point.
 The table reads both from the Liberty of the extracted cells. It was printed
 by ``python -m epilay.kitpoint`` at commit 0d6d465, once on the committed
@@ -1490,12 +2109,16 @@ read at its SUM pin alone.
    gdi_mux2_1  sky130_fd_sc_hd__mux2_1   0d6d465  50.8    22.7    2.23   1727   893     1.93
    gdi_eafa_1  sky130_fd_sc_hd__fa_1     193bf75  62.2    26.2    2.37   2167   1424    1.52
    gdi_eafa_1  sky130_fd_sc_hd__fa_1     0d6d465  57.0    26.2    2.18   1977   1424    1.39
+   gdi_or2_1   sky130_fd_sc_hd__or2_1    0f89668  63.3    19.6    3.23   1504   636     2.36
+   gdi_mux2_2  sky130_fd_sc_hd__mux2_2   0f89668  68.1    35.1    1.94   1694   886     1.91
    ==========  ========================  =======  ======  ======  =====  =====  ======  =====
 
-Energy is in fJ and delay in ps, as above. gdi_mux2_1 and gdi_eafa_1 now meet
-the delay target and still miss the energy target, so both keep their rows
-in ``signoff/pending``. gdi_and2_1 has no target, and the table gives its
-ratios for the record.
+Energy is in fJ and delay in ps, as above. The rows of gdi_or2_1 and
+gdi_mux2_2 were printed by ``python -m epilay.kitpoint`` at commit 0f89668,
+and gdi_mux2_2 is read at its own load of 19.04 fF. gdi_mux2_1, gdi_mux2_2
+and gdi_eafa_1 meet the delay target and miss the energy target, so each
+keeps a row in ``signoff/pending``. gdi_and2_1 and gdi_or2_1 have no target,
+and the table gives their ratios for the record.
 
 The study's energies are on the schematic and sit below the Liberty's, and so
 do its delays, because the schematic has neither the diffusion areas nor the
@@ -1544,7 +2167,7 @@ Levels
 ~~~~~~
 
 The tables were made by ``python -m epilay.swing report``, the swing stage of
-``make models``, at commit 0d6d465. It runs ``signoff sim signoff/epilay.toml
+``make models``, at commit 0f89668. It runs ``signoff sim signoff/epilay.toml
 swing``, which simulates the deck on the extracted netlists at the three
 corners and five temperatures and leaves ``spec/values.csv`` and
 ``spec/table.md`` under ``build/signoff/epilay.sim.swing``. The rows set the
@@ -1559,15 +2182,24 @@ high level of each cell and the second the highest settled low level, both in
    inv_1       tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
    inv_1       ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    inv_1       ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
+   inv_4       tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
+   inv_4       ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
+   inv_4       ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    buf_2       tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
    buf_2       ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    buf_2       ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_and2_1  tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_and2_1  ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  99.9999
    gdi_and2_1  ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  99.9999
+   gdi_or2_1   tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
+   gdi_or2_1   ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
+   gdi_or2_1   ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_mux2_1  tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_mux2_1  ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_mux2_1  ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
+   gdi_mux2_2  tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
+   gdi_mux2_2  ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
+   gdi_mux2_2  ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_eafa_1  tt_025C_1v80  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_eafa_1  ss_n40C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    gdi_eafa_1  ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
@@ -1576,28 +2208,37 @@ high level of each cell and the second the highest settled low level, both in
    conb_1      ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    ==========  ============  ========  ========  ========  ========  ========
 
-   ==========  ============  ======  =======  =======  ======  =======
-   Cell        Corner        -40 C   0 C      25 C     85 C    125 C
-   ==========  ============  ======  =======  =======  ======  =======
-   inv_1       tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
-   inv_1       ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
-   inv_1       ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
-   buf_2       tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
-   buf_2       ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
-   buf_2       ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
-   gdi_and2_1  tt_025C_1v80  0.0000  0.0000   0.0000   0.0000  0.0002
-   gdi_and2_1  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0000  0.0001
-   gdi_and2_1  ss_125C_1v60  0.0000  0.0000   0.0000   0.0000  0.0001
-   gdi_mux2_1  tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
-   gdi_mux2_1  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
-   gdi_mux2_1  ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
-   gdi_eafa_1  tt_025C_1v80  0.0000  0.0000   0.0000   0.0005  0.0023
-   gdi_eafa_1  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0006
-   gdi_eafa_1  ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0006
-   conb_1      tt_025C_1v80  0.0000  -0.0000  0.0000   0.0000  -0.0000
-   conb_1      ss_n40C_1v60  0.0000  0.0000   -0.0000  0.0000  -0.0000
-   conb_1      ss_125C_1v60  0.0000  0.0000   -0.0000  0.0000  -0.0000
-   ==========  ============  ======  =======  =======  ======  =======
+   ==========  ============  =======  =======  =======  ======  =======
+   Cell        Corner        -40 C    0 C      25 C     85 C    125 C
+   ==========  ============  =======  =======  =======  ======  =======
+   inv_1       tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
+   inv_1       ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   inv_1       ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   inv_4       tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
+   inv_4       ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   inv_4       ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   buf_2       tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
+   buf_2       ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   buf_2       ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_and2_1  tt_025C_1v80  0.0000   0.0000   0.0000   0.0000  0.0002
+   gdi_and2_1  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0000  0.0001
+   gdi_and2_1  ss_125C_1v60  0.0000   0.0000   0.0000   0.0000  0.0001
+   gdi_or2_1   tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
+   gdi_or2_1   ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_or2_1   ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_1  tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
+   gdi_mux2_1  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_1  ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_2  tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
+   gdi_mux2_2  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_2  ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
+   gdi_eafa_1  tt_025C_1v80  0.0000   0.0000   0.0000   0.0005  0.0023
+   gdi_eafa_1  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0006
+   gdi_eafa_1  ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0006
+   conb_1      tt_025C_1v80  0.0000   -0.0000  0.0000   0.0000  -0.0000
+   conb_1      ss_n40C_1v60  -0.0000  0.0000   -0.0000  0.0000  -0.0000
+   conb_1      ss_125C_1v60  -0.0000  0.0000   -0.0000  0.0000  -0.0000
+   ==========  ============  =======  =======  =======  ======  =======
 
 Every output is driven by a static CMOS stage from the rails, so the high
 levels read 100.0000 % to four places, and the lows rise only with the
@@ -1613,9 +2254,12 @@ conb_1, whose levels are round-off about the rails:
    Cell        Margin  Level  Corner        Temperature
    ==========  ======  =====  ============  ===========
    inv_1       4.9971  low    tt_025C_1v80  125 C
+   inv_4       4.9971  low    tt_025C_1v80  125 C
    buf_2       4.9971  low    tt_025C_1v80  125 C
    gdi_and2_1  4.9998  low    tt_025C_1v80  125 C
+   gdi_or2_1   4.9971  low    tt_025C_1v80  125 C
    gdi_mux2_1  4.9971  low    tt_025C_1v80  125 C
+   gdi_mux2_2  4.9971  low    tt_025C_1v80  125 C
    gdi_eafa_1  4.9977  low    tt_025C_1v80  125 C
    conb_1      5.0000  low    ss_n40C_1v60  85 C
    ==========  ======  =====  ============  ===========
@@ -1638,15 +2282,24 @@ corner. It comes from the same run.
    inv_1       tt_025C_1v80  278.9       280.2         280.2       A
    inv_1       ss_n40C_1v60  0.01277     0.2181        0.2181      A
    inv_1       ss_125C_1v60  5257        5269          5269        A
+   inv_4       tt_025C_1v80  1116        1121          1121        A
+   inv_4       ss_n40C_1v60  0.05108     0.8726        0.8726      A
+   inv_4       ss_125C_1v60  2.103e+04   2.104e+04     2.104e+04   A
    buf_2       tt_025C_1v80  557.8       560.5         560.5       !A
    buf_2       ss_n40C_1v60  0.02714     0.4379        0.4379      !A
    buf_2       ss_125C_1v60  1.052e+04   1.053e+04     1.053e+04   !A
    gdi_and2_1  tt_025C_1v80  24.61       28.07         28.07       A&B
-   gdi_and2_1  ss_n40C_1v60  0.005176    1.593         1.593       A&B
+   gdi_and2_1  ss_n40C_1v60  0.005179    1.593         1.593       A&B
    gdi_and2_1  ss_125C_1v60  995.6       1012          1012        A&B
+   gdi_or2_1   tt_025C_1v80  302.1       305.8         305.8       !A&!B
+   gdi_or2_1   ss_n40C_1v60  0.01671     1.283         1.283       !A&!B
+   gdi_or2_1   ss_125C_1v60  6141        6159          6159        !A&!B
    gdi_mux2_1  tt_025C_1v80  302         305.6         307.3       A0&!A1&S
-   gdi_mux2_1  ss_n40C_1v60  0.01634     1.281         1.283       A0&!A1&S
+   gdi_mux2_1  ss_n40C_1v60  0.01633     1.281         1.283       A0&!A1&S
    gdi_mux2_1  ss_125C_1v60  6124        6150          6195        A0&!A1&S
+   gdi_mux2_2  tt_025C_1v80  581         586           587.7       A0&!A1&S
+   gdi_mux2_2  ss_n40C_1v60  0.03074     1.501         1.503       A0&!A1&S
+   gdi_mux2_2  ss_125C_1v60  1.139e+04   1.141e+04     1.145e+04   A0&!A1&S
    gdi_eafa_1  tt_025C_1v80  404.4       408.2         408.2       A&!B&CIN
    gdi_eafa_1  ss_n40C_1v60  0.03075     2.415         2.415       A&B&CIN
    gdi_eafa_1  ss_125C_1v60  8493        8521          8521        A&!B&CIN
@@ -1665,10 +2318,10 @@ VPB is a larger share of the whole. At ss_n40C_1v60 the channel leakage has
 all but gone, and nearly all of the current comes from VPB, which reaches the
 circuit only through the n-well and its junctions with the pMOS diffusions.
 The Liberty counts the power from every source, so it matches VPWR with VPB
-there, and VPWR alone reads 16 to 308 times less. With VPB, gdi_mux2_1
-reads up to 1 % below its Liberty figure. Its data inputs A0 and A1 reach the
-pass diffusions, so the input sources carry part of its leakage, which the
-Liberty counts and the supply currents do not.
+there, and VPWR alone reads 16 to 308 times less. With VPB, gdi_mux2_1 and
+gdi_mux2_2 read up to 1 % below their Liberty figures. Their data inputs A0
+and A1 reach the pass diffusions, so the input sources carry part of the
+leakage, which the Liberty counts and the supply currents do not.
 
 With VPB, gdi_eafa_1 now leaks 2.9 times as much as in the run at commit
 85a0660 at tt_025C_1v80 (408.2 against 140.6 pA) and 2.3 times as much at
@@ -1683,9 +2336,12 @@ at tt and 125 C, and it is leakage. conb_1's greatest figure is round-off:
    Cell        Static     Corner        Temperature, C
    ==========  =========  ============  ==============
    inv_1       2.872e+04  tt_025C_1v80  125
+   inv_4       1.149e+05  tt_025C_1v80  125
    buf_2       5.745e+04  tt_025C_1v80  125
    gdi_and2_1  6302       tt_025C_1v80  125
+   gdi_or2_1   3.438e+04  tt_025C_1v80  125
    gdi_mux2_1  3.435e+04  tt_025C_1v80  125
+   gdi_mux2_2  6.31e+04   tt_025C_1v80  125
    gdi_eafa_1  4.478e+04  tt_025C_1v80  125
    conb_1      8.674e-07  tt_025C_1v80  0
    ==========  =========  ============  ==============

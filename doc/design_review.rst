@@ -1044,7 +1044,10 @@ slice gave these findings.
        (restoring inverter Wn 0.785, Wp 0.42 um) took 1.185 times the A1 to X
        fall of gdi_mux2_1 at twice the load, at tt_025C_1v80. A restoring pMOS
        of 0.65 or 1.0 um moved the miss to the rise arcs (1.206 and 1.232
-       times), because its switching point rose.
+       times), because its switching point rose. The figures come from
+       ``python -m epilay.characterise gdi_mux2_2 gdi_mux2_1`` at tt and
+       ss_n40C_1v60 on each variant, runs made before commit 0f89668 whose
+       Liberty was not kept.
      - misses the drive
      - The study sweeps the restoring inverter of a cell of drive 2 at twice
        the widths of a drive-1 cell (Wn 0.84, 1.3 or 1.57 um and Wp 0.84, 1.3
