@@ -103,26 +103,12 @@ def energy_of_cycle(library: str, cell: str, drive: int, pins: list[str] | None 
     return max(sum(values) / len(values) for values in sums.values()) * 1e-12
 
 
-def slowest_arc(library: str, cell: str, drive: int, pins: list[str] | None = None) -> float:
-    """The slowest cell_rise or cell_fall of every arc, in seconds."""
-    text = cell_text(library, cell)
-    delays = []
-    for body in output_pins(text, pins).values():
-        for arc in groups(body, r"timing\s*\(\s*\)\s*\{"):
-            for kind in ("cell_rise", "cell_fall"):
-                found = group(arc, rf"{kind}\s*\(")
-                if found:
-                    delays.append(table_at(found[0], SLEW_NS, LOAD_PF * drive))
-    if not delays:
-        raise PointError(f"{cell} has no delay table of an output")
-    return max(delays) * 1e-9
-
-
-def arc_delays(library: str, cell: str, load: float) -> dict[tuple[str, str, str], float]:
+def arc_delays(library: str, cell: str, load: float,
+               pins: list[str] | None = None) -> dict[tuple[str, str, str], float]:
     """cell_rise and cell_fall of every arc at the datasheet slew and the given load, in ns, by output pin,
     related pin and kind."""
     found = {}
-    for pin, body in output_pins(cell_text(library, cell), None).items():
+    for pin, body in output_pins(cell_text(library, cell), pins).items():
         for arc in groups(body, r"timing\s*\(\s*\)\s*\{"):
             related = re.search(r'related_pin\s*:\s*"?(\w+)"?', arc)
             if related is None:
@@ -134,6 +120,11 @@ def arc_delays(library: str, cell: str, load: float) -> dict[tuple[str, str, str
     if not found:
         raise PointError(f"{cell} has no delay table of an output")
     return found
+
+
+def slowest_arc(library: str, cell: str, drive: int, pins: list[str] | None = None) -> float:
+    """The slowest cell_rise or cell_fall of every arc, in seconds."""
+    return max(arc_delays(library, cell, LOAD_PF * drive, pins).values()) * 1e-9
 
 
 def held_drive(library: str, cell: str, drive: int, reference: str) -> tuple[tuple[str, str, str], float]:
