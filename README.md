@@ -99,7 +99,9 @@ The restoring stage of each GDI cell (restoring inverter widths, keeper, pass wi
 
 1. Add the cell to `cells/library.yaml` with its ports in library order (inputs, VGND, VNB, VPB, VPWR, outputs), the function of each output, its drive, the nearest sky130_fd_sc_hd cell and its pass devices.
 2. Write `cells/NAME.spice` with one `.subckt` whose ports match that order. Use sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and, for pass devices only, sky130_fd_pr__nfet_01v8_lvt, with W and L in um (`XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15`).
-3. Run `make views`, add the cell and its port order to `signoff/epilay.toml`, and run `make check`.
+3. Add the cell, its port order and its area goal (the sites of its kit cell) to `signoff/epilay.toml`, and run `make views`.
+4. A GDI cell gets a sweep in `epilay/stages.py` and takes its restoring stage from `make stages`. A cell of drive 2 is swept at twice the restoring widths.
+5. Instantiate the cell in the slice of `rtl/proof_top.v` with its output on a port of its own, add that output to `slice_outputs` in `epilay/adder.py` and to the width of `SLICE_OUT` in `tb/test_proof_top.py`, and run `make check`.
 
 The netlist reader rejects, with file and line, a device outside those three, an lvt device that is not a pass device, a size below the minimum or off the 5 nm grid, a width that cannot fold, a body off VPB or VNB, a floating gate, an unknown subcircuit and a port order that differs from the library. A finger is at most 0.785 um wide in the nMOS row, 0.65 um for an lvt nMOS and 1.055 um in the pMOS row, so an nMOS between 0.785 (0.65 for lvt) and 0.84 um is refused.
 
