@@ -1198,16 +1198,16 @@ takes most of each arc, and gdi_mux2_1 at twice the load stays within
 slew of 0.122 ns, read from the Liberty of commit 0f89668 with
 ``epilay.kitpoint.arc_delays``. Delays are in ps.
 
-   ====  =====  ===================  ===================  =====  ====================  =====
-   From  Edge   gdi_mux2_1, 9.52 fF  gdi_mux2_2, 19.04 fF  Ratio  gdi_mux2_1, 19.04 fF  Ratio
-   ====  =====  ===================  ===================  =====  ====================  =====
-   A0    fall   251                  231                   0.921  286                   1.141
-   A0    rise   205                  200                   0.975  258                   1.257
-   A1    fall   245                  224                   0.914  280                   1.144
-   A1    rise   218                  212                   0.973  270                   1.243
-   S     fall   303                  286                   0.942  338                   1.116
-   S     rise   340                  337                   0.991  393                   1.156
-   ====  =====  ===================  ===================  =====  ====================  =====
+   ====  ====  ===================  ====================  =====  ====================  =====
+   From  Edge  gdi_mux2_1, 9.52 fF  gdi_mux2_2, 19.04 fF  Ratio  gdi_mux2_1, 19.04 fF  Ratio
+   ====  ====  ===================  ====================  =====  ====================  =====
+   A0    fall  251                  231                   0.921  286                   1.141
+   A0    rise  205                  200                   0.975  258                   1.257
+   A1    fall  245                  224                   0.914  280                   1.144
+   A1    rise  218                  212                   0.973  270                   1.243
+   S     fall  303                  286                   0.942  338                   1.116
+   S     rise  340                  337                   0.991  393                   1.156
+   ====  ====  ===================  ====================  =====  ====================  =====
 
 gdi_mux2_2 is up to 8.6 % faster at twice the load than gdi_mux2_1 at the
 single load, and gdi_mux2_1 at twice the load is up to 25.7 % slower.
