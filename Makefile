@@ -63,9 +63,9 @@ test: venv
 levels: venv
 	$(STAGE) levels $(PY) -m epilay.levels
 
-# EAFA truth table against the paper's Table 2 and the library's SUM
+# EAFA truth table against the paper's Table 2 and the library's SUM, and every schematic at switch level
 truth: venv
-	$(STAGE) truth $(PY) -m epilay.truth
+	$(STAGE) truth sh -c '$(PY) -m epilay.truth && $(PY) -m epilay.switch'
 
 signoff: cells
 	$(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml

@@ -24,6 +24,9 @@ MISSES = {
     "xor3_swap_2": "routing: no order routes as it stands, the wider search's neither; the best one grown by a "
                    "column at each of eight places still ends every choice with nets too close, until the "
                    "build's bound of path searches runs out",
+    "gdi_fa_1": "routing: the best order takes 18 gate columns in 11 diffusion strips, and thirteen nets "
+                "still come too close after every router pass until the build's bound of 10350 path searches "
+                "runs out",
 }
 
 

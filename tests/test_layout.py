@@ -1,10 +1,11 @@
 """Cell generation end to end."""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from epilay import check, gds, layout, library, netlist, rules, template
+from epilay import check, gds, layout, library, netlist, place, rules, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -283,3 +284,67 @@ def test_three_fingers_beside_an_unfolded_device_keep_gate_columns_aligned(setti
     print(f"nand2_fold_1 gate columns: {dict(sorted(columns.items()))}")
     assert all(len(rows) == 2 and rows["n"] == rows["p"] for rows in columns.values())
     assert sorted(rows["n"] for rows in columns.values()) == ["A", "A", "A", "B"]
+
+
+# growth of a placement whose contact search is stuck
+
+def stuck(gaps: tuple[int, ...], run: tuple[int, ...]) -> layout.Attempt:
+    """An attempt whose contact search found no assignment, stuck at a run of spread gate columns."""
+    return layout.Attempt(SimpleNamespace(gaps=gaps), layout.Effort(), place.Search([], 12, False, run),
+                          failure="no poly contact assignment exists")
+
+
+def routed(gaps: tuple[int, ...]) -> layout.Attempt:
+    return layout.Attempt(SimpleNamespace(gaps=gaps), layout.Effort(), routed=SimpleNamespace())
+
+
+def grow_with(outcomes, first: layout.Attempt):
+    """Grow a 10-column order; each placement's attempt comes from outcomes by its gaps."""
+    calls = []
+
+    def placed(gaps):
+        calls.append(gaps)
+        return outcomes(gaps)
+
+    result, grown = layout.grow(SimpleNamespace(name="stuck_1"), ([], 10), first, placed,
+                                lambda tried: layout.LayoutError("exhausted"))
+    return result, [entry["after_gate"] for entry in grown], calls
+
+
+def test_stuck_run_grows_inside_the_run_first():
+    result, grown, calls = grow_with(lambda gaps: routed(gaps) if gaps == (6,) else stuck(gaps, (1, 2)),
+                                     stuck((), (6, 7)))
+    print(f"stuck at gate columns 6 and 7: placements tried with gaps {calls}")
+    assert calls[0] == (6,) and grown == [6] and result.routed is not None
+
+
+def test_second_growth_reads_the_stuck_run_in_the_order_numbering():
+    # the first column goes after gate 3 and moves the run to spread columns 8 and 9, which are the
+    # order's gates 7 and 8, so the second column goes after gate 7
+    def outcomes(gaps):
+        if gaps == (3, 7):
+            return routed(gaps)
+        if gaps == (3,):
+            return stuck(gaps, (8, 9))
+        return stuck(gaps, (1, 2))
+
+    result, grown, calls = grow_with(outcomes, stuck((), (3, 4)))
+    second = [gaps for gaps in calls if len(gaps) == 2]
+    print(f"placements of the second round, in order: {second}")
+    assert second[0] == (3, 7) and grown == [3, 7] and result.routed is not None
+
+
+def test_later_stuck_run_counts_as_progress_in_both_orders():
+    early, late = stuck((4,), (2, 3)), stuck((4,), (8, 9))
+    assert layout.progress(late) > layout.progress(early)
+    assert max([early, late], key=layout.progress) is late
+    assert max([late, early], key=layout.progress) is late
+
+
+def test_stuck_growth_stops_at_its_room():
+    # the order's gates 5 and 6 stay stuck wherever the columns go
+    def outcomes(gaps):
+        return stuck(gaps, tuple(gate + sum(1 for gap in gaps if gate > gap) for gate in (5, 6)))
+
+    with pytest.raises(layout.LayoutError, match="3 more column"):
+        grow_with(outcomes, stuck((), (5, 6)))

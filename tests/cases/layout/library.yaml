@@ -559,3 +559,21 @@ cells:
     drive: 1
     kit: sky130_fd_sc_hd__xor3_1
     pass: []
+
+  # GDI full adder: three restored nMOS pass pairs (propagate, sum and carry)
+  gdi_fa_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: CIN, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: COUT, direction: output, use: signal}
+      - {name: SUM, direction: output, use: signal}
+    functions: {COUT: "(A&B)|(A&CIN)|(B&CIN)", SUM: "A^B^CIN"}
+    drive: 1
+    kit: sky130_fd_sc_hd__fa_1
+    pass: [PX1, PX0, PS1, PS0, PC1, PC0]

@@ -12,7 +12,7 @@ You need Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and the tools Magic, Ne
 | `make check` | runs the unit tests, the EAFA truth table and the level check, builds the cells, holds them to the template (`epilay check`), runs `make models` and `make routed`, runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
 | `make models` | extracts the logic cells with `signoff extract`, characterises them at the three corners, writes `build/lib/epilay__CORNER.lib` and `build/verilog/NAME.v`, runs the swing bench (`python -m epilay.swing report`), and runs the tests that hold the new views to second simulations (`pytest -m built`) |
 | `make levels` | runs the level study of the basic GDI cell and the level check of every drawn cell with pass devices in ngspice, and writes `build/levels/study.txt` and `build/levels/NAME.txt` |
-| `make truth` | recomputes the EAFA truth table from the paper's Boolean expression, compares it row by row with the paper's Table 2 (`tests/fixtures/paper_table2.csv`) and with the SUM function in `cells/library.yaml`, and writes `build/study/eafa_truth.txt` |
+| `make truth` | recomputes the EAFA truth table from the paper's Boolean expression, compares it row by row with the paper's Table 2 (`tests/fixtures/paper_table2.csv`) and with the SUM function in `cells/library.yaml`, and writes `build/study/eafa_truth.txt`; then `python -m epilay.switch` evaluates every cell schematic at switch level over all its input rows against its functions in `cells/library.yaml` |
 | `make views` | copies the built layout descriptions, LEF, Liberty and Verilog files and the swing deck into `layout/`, `lef/`, `lib/`, `verilog/` and `benches/` for commit |
 | `make block` | builds the views, assembles the OpenROAD platform under `build/platform/epilay` and places and routes the proving block into `build/block/6_final.odb` and `build/block/6_final.gds`; `make routed` does the same from views already built |
 | `make stages` | runs the restoring-stage study of the GDI cells (outside CI) and writes its frontier to `build/stages/frontier.txt` |
@@ -148,4 +148,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, and a NAND2 whose A devices fold into three fingers beside unfolded B devices. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, the schematic of gdi_fa_1 (a full adder of three restored nMOS pass pairs, which the generator cannot route yet), and a NAND2 whose A devices fold into three fingers beside unfolded B devices. `tests/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
