@@ -1103,3 +1103,21 @@ slice gave these findings.
      - None within the rules. The cell page gives the measured reason, and
        the goals item stands open in ``signoff/pending``.
      - Sign-off's goals check.
+   * - N6 An adder map that names a missing cell or maps too little
+     - The flow maps the full adders that Yosys extracts through the file
+       that ``ADDER_MAP_FILE`` names. A misspelled cell there, or a map that
+       leaves some full adders (or the sum of one) as gates, would reach the
+       flow and show only as an unknown cell or as a block that is larger
+       than it should be.
+     - blocks the routed block, or wastes area silently
+     - The upper half is its own module, ``eahseta16_upper``. Before the flow
+       runs, the platform synthesises it alone, extracts its full adders,
+       maps them through ``flow/cells_adders.v`` and stops when the map names
+       a cell that the typical Liberty lacks, maps none, or leaves a full
+       adder (three inputs, none constant) without an instance that drives
+       both its sum and carry. The map is set only once the library holds
+       gdi_fa_1.
+     - ``tests/test_platform.py`` (seven full adders mapped on the committed
+       RTL against the cell's pins alone; a misspelled cell, a map of another
+       cell type, a map that writes each sum back as gates, a missing and a
+       garbled map; the map set only with gdi_fa_1).

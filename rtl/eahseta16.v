@@ -23,14 +23,30 @@ module eahseta16 (
         end
     endgenerate
 
-    // upper half: 4-bit ripple part with carry in A[7]
-    wire [4:0] ripple = {1'b0, A[11:8]} + {1'b0, B[11:8]} + {4'b0, A[7]};
-    assign S[11:8] = ripple[3:0];
+    // upper half: exact, with carry in A[7]
+    eahseta16_upper upper (.A(A[15:8]), .B(B[15:8]), .CI(A[7]), .S(S[15:8]), .COUT(COUT));
 
-    // 4-bit carry-select part
-    wire [4:0] sum0 = {1'b0, A[15:12]} + {1'b0, B[15:12]};
-    wire [4:0] sum1 = {1'b0, A[15:12]} + {1'b0, B[15:12]} + 5'd1;
-    assign {COUT, S[15:12]} = ripple[4] ? sum1 : sum0;
+endmodule
+
+// Exact upper half: a 4-bit ripple part with carry in CI, and a 4-bit carry-select part on its
+// carry. Written as behaviour; flow/cells_adders.v maps its full adders to gdi_fa_1 once the library
+// holds that cell.
+module eahseta16_upper (
+    input  wire [7:0] A,
+    input  wire [7:0] B,
+    input  wire       CI,
+    output wire [7:0] S,
+    output wire       COUT
+);
+
+    // ripple part
+    wire [4:0] ripple = {1'b0, A[3:0]} + {1'b0, B[3:0]} + {4'b0, CI};
+    assign S[3:0] = ripple[3:0];
+
+    // carry-select part
+    wire [4:0] sum0 = {1'b0, A[7:4]} + {1'b0, B[7:4]};
+    wire [4:0] sum1 = {1'b0, A[7:4]} + {1'b0, B[7:4]} + 5'd1;
+    assign {COUT, S[7:4]} = ripple[4] ? sum1 : sum0;
 
 endmodule
 

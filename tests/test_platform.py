@@ -171,3 +171,65 @@ def test_rtl_that_does_not_elaborate_fails(tmp_path):
     top.write_text("module proof_top (;\nendmodule\n")
     with pytest.raises(platform.PlatformError, match="yosys cannot elaborate proof_top"):
         platform.check_rtl([top], LIBERTY)
+
+
+# the pins of gdi_fa_1, as the library does not hold the cell yet
+ADDER_PINS = ROOT / "tests" / "cases" / "techmap" / "gdi_fa_1_pins.lib"
+
+
+def test_upper_half_maps_its_full_adders_to_gdi_fa_1():
+    count = platform.check_adder_map(platform.ADDER_MAP, ADDER_PINS, BLOCK_RTL)
+    print(f"{platform.UPPER}: {count} full adders mapped to {platform.ADDER_CELL}, none left as gates")
+    # the 4-bit ripple part and the two carry-select chains, each less its half adder at bit 12
+    assert count == 7
+
+
+def test_misspelled_adder_cell_is_named(tmp_path):
+    wrong = tmp_path / "cells_adders.v"
+    text = platform.ADDER_MAP.read_text()
+    assert text.count("gdi_fa_1 fa (") == 1
+    wrong.write_text(text.replace("gdi_fa_1 fa (", "gdi_fa_l fa ("))
+    with pytest.raises(platform.PlatformError, match="cells_adders.v maps full adders of eahseta16_upper to gdi_fa_l, "
+                                                     "and gdi_fa_1_pins.lib has no such cell"):
+        platform.check_adder_map(wrong, ADDER_PINS, BLOCK_RTL)
+
+
+def test_adder_map_that_maps_nothing_is_refused(tmp_path):
+    other = tmp_path / "cells_adders.v"
+    other.write_text(platform.ADDER_MAP.read_text().replace('techmap_celltype = "$fa"', 'techmap_celltype = "$lut"'))
+    with pytest.raises(platform.PlatformError, match="maps no full adder of eahseta16_upper to gdi_fa_1"):
+        platform.check_adder_map(other, ADDER_PINS, BLOCK_RTL)
+
+
+def test_adder_map_that_leaves_a_full_adder_is_refused(tmp_path):
+    # a map that takes only the carry from gdi_fa_1 and writes each sum back as gates
+    text = platform.ADDER_MAP.read_text()
+    instance = "gdi_fa_1 fa (.A(A[i]), .B(B[i]), .CIN(C[i]), .COUT(X[i]), .SUM(Y[i]));"
+    assert text.count(instance) == 1
+    partial = tmp_path / "cells_adders.v"
+    partial.write_text(text.replace(instance, "gdi_fa_1 fa (.A(A[i]), .B(B[i]), .CIN(C[i]), .COUT(X[i]), .SUM());\n"
+                                              "                assign Y[i] = A[i] ^ B[i] ^ C[i];"))
+    with pytest.raises(platform.PlatformError, match="leaves 7 full adder\\(s\\) of eahseta16_upper as gates"):
+        platform.check_adder_map(partial, ADDER_PINS, BLOCK_RTL)
+
+
+def test_missing_adder_map_is_named(tmp_path):
+    with pytest.raises(platform.PlatformError, match="cells_adders.v is missing"):
+        platform.check_adder_map(tmp_path / "cells_adders.v", ADDER_PINS, BLOCK_RTL)
+
+
+def test_garbled_adder_map_fails(tmp_path):
+    garbled = tmp_path / "cells_adders.v"
+    garbled.write_text(platform.ADDER_MAP.read_text().replace("endmodule", ""))
+    with pytest.raises(platform.PlatformError, match="yosys cannot map the full adders of eahseta16_upper"):
+        platform.check_adder_map(garbled, ADDER_PINS, BLOCK_RTL)
+
+
+def test_adder_map_is_set_only_with_gdi_fa_1(views):
+    build, flow_home, pdk = views
+    folder = assemble(build, CELLS, COMMAND, flow_home, pdk)
+    assert "ADDER_MAP_FILE" not in (folder / "config.mk").read_text()
+    kit, layer_map = flow_home / "platforms" / "sky130hs", pdk / "libs.tech" / "klayout" / "tech" / "sky130A.map"
+    text = platform.config(kit, layer_map, folder / "merged.lef", build / "lib" / "x.lib", [], folder / "tapcell.tcl",
+                           platform.ADDER_MAP)
+    assert f"export ADDER_MAP_FILE = {platform.ADDER_MAP}" in text

@@ -73,9 +73,9 @@ Sign-off plants one fault for the swing rows: `swing_floor.patch` adds a bleeder
 
 ## Proving block
 
-The block is the paper's 16-bit segmented adder. `rtl/eahseta16.v` instantiates the eight gdi_eafa_1 of the lower half, each taking the A of the bit below as its CIN, and a conb_1 whose LO is the CIN of bit 0. The upper half is written as behaviour: a 4-bit ripple part with A[7] as its carry in, then a 4-bit carry-select part. `rtl/proof_top.v` adds a slice that uses every row cell the adder leaves out (inv_1, inv_4, buf_2, gdi_and2_1, gdi_or2_1, gdi_mux2_1 and gdi_mux2_2), with each slice output on a port, because the flow's floorplan step removes logic that reaches no port. `epilay/adder.py` is the bit-level model of the adder.
+The block is the paper's 16-bit segmented adder. `rtl/eahseta16.v` instantiates the eight gdi_eafa_1 of the lower half, each taking the A of the bit below as its CIN, and a conb_1 whose LO is the CIN of bit 0. The upper half, the module `eahseta16_upper`, is written as behaviour: a 4-bit ripple part with A[7] as its carry in, then a 4-bit carry-select part. `rtl/proof_top.v` adds a slice that uses every row cell the adder leaves out (inv_1, inv_4, buf_2, gdi_and2_1, gdi_or2_1, gdi_mux2_1 and gdi_mux2_2), with each slice output on a port, because the flow's floorplan step removes logic that reaches no port. `epilay/adder.py` is the bit-level model of the adder.
 
-`python -m epilay.platform` assembles the OpenROAD-flow-scripts platform `epilay` under `build/platform/epilay`. It takes the technology LEF, KLayout technology and RC settings of the flow's sky130hs platform in `$FLOW_HOME`, the kit's KLayout layer map from `$PDK_ROOT`, and the project's own site and cell LEF (merged into one file), typical Liberty, GDS, tapcell script and PDN script. The flow's files in `flow/` hold the PDN (met1 rails 0.48 um wide, as in the cells), the routing tracks of the template, the global routing layers, the design's settings and its constraints. A missing or unreadable view stops the assembly with the file named, and so does a Liberty file that holds no cell or misses one. Yosys then elaborates the block's RTL against the typical Liberty (`hierarchy -check`), so that a cell name in the RTL that the Liberty lacks stops the build with the instance and the name. The flow's cells are buf_2 as its buffer, conb_1 as its tie cell, tap_1 as tap and end cap, and fill_1 as filler.
+`python -m epilay.platform` assembles the OpenROAD-flow-scripts platform `epilay` under `build/platform/epilay`. It takes the technology LEF, KLayout technology and RC settings of the flow's sky130hs platform in `$FLOW_HOME`, the kit's KLayout layer map from `$PDK_ROOT`, and the project's own site and cell LEF (merged into one file), typical Liberty, GDS, tapcell script and PDN script. The flow's files in `flow/` hold the PDN (met1 rails 0.48 um wide, as in the cells), the routing tracks of the template, the global routing layers, the design's settings and its constraints. A missing or unreadable view stops the assembly with the file named, and so does a Liberty file that holds no cell or misses one. Yosys then elaborates the block's RTL against the typical Liberty (`hierarchy -check`), so that a cell name in the RTL that the Liberty lacks stops the build with the instance and the name. Once the library holds gdi_fa_1, the platform also sets the flow's adder map, `flow/cells_adders.v`, which maps every full adder that Yosys extracts to gdi_fa_1 and writes half adders (a constant input) back as gates. Before the flow runs, the platform synthesises `eahseta16_upper` alone through it and stops when the map names a cell that the Liberty lacks, maps no full adder, or leaves one as gates; its tests find seven full adders in the upper half. gdi_fa_1 does not build yet, so the routed block does not use the map. The flow's cells are buf_2 as its buffer, conb_1 as its tie cell, tap_1 as tap and end cap, and fill_1 as filler.
 
 The flow needs a buffer cell: its global placement and its resizer stop with RSZ-0022 (no buffers found) on a library without one, so buf_2 is a library cell already. Its clock tree step needs a maximum slew, which the Liberty files give as `default_max_transition`, the end of the slew axis (1.5 ns). The KLayout technology's own layer map is not applied when the flow streams its DEF to GDS, which put every wire on made-up layers, so the platform names the kit's map file in `GDS_LAYER_MAP`.
 
