@@ -35,9 +35,11 @@ instance and name.
 Routed block
 ------------
 
-The figures below were printed by ``python -m epilay.block`` in the run of
-``make routed`` at commit 0f89668, on 6 cores. That commit added gdi_or2_1,
-gdi_mux2_2 and inv_4 to the library and to the slice.
+The figures below were printed by ``python -m epilay.block`` in the
+clean-clone run of ``.ci/run`` at commit d162741, on two cores. That commit
+made the upper half its own module, ``eahseta16_upper``, which the flow
+flattens; its full adders are not mapped to gdi_fa_1 yet, as the cell does not
+build.
 
 .. list-table::
    :header-rows: 1
@@ -45,38 +47,45 @@ gdi_mux2_2 and inv_4 to the library and to the slice.
    * - Figure
      - Value
    * - core area
-     - 3068.9 um2
+     - 3017.8 um2
    * - utilisation (cells without fill over the core)
-     - 58.1 %
+     - 58.2 %
    * - cells
-     - 23 inv_1, 2 inv_4, 59 buf_2, 40 gdi_and2_1, 36 gdi_or2_1,
-       1 gdi_mux2_1, 1 gdi_mux2_2, 21 gdi_eafa_1, 1 conb_1, 41 tap_1,
-       804 fill_1
+     - 25 inv_1, 2 inv_4, 59 buf_2, 39 gdi_and2_1, 37 gdi_or2_1,
+       1 gdi_mux2_1, 1 gdi_mux2_2, 19 gdi_eafa_1, 1 conb_1, 41 tap_1,
+       790 fill_1
    * - tapcell distance
      - 29.76 um (see *Tap distance*)
    * - worst path at tt_025C_1v80
-     - 3.107 ns
+     - 3.183 ns
    * - worst path at ss_n40C_1v60
-     - 18.663 ns
+     - 19.261 ns
    * - worst path at ss_125C_1v60
-     - 6.990 ns
+     - 7.171 ns
 
 The worst paths are OpenSTA's, from the project's Liberty at each corner and
 the flow's SPEF. The path at ss_n40C_1v60 is long because every GDI cell is
 slow there (finding M5 of the design review). The 59 buf_2 are the flow's
 buffers on the ports. The flow's global placement removed the slice's own
 buf_2 (its log reports one buffer removed), and a port buffer drives
-SLICE_OUT[3] in its place. The flow's stage took 75 s on 6 cores in the same
-run.
+SLICE_OUT[3] in its place. The flow's stage took 80 s on two cores in the same
+run. At ss_n40C_1v60 the slack to the 20 ns virtual clock is 0.739 ns.
 
-With gdi_or2_1 and inv_4 in the library, synthesis maps part of the upper
-half to 35 gdi_or2_1 and one inv_4, in place of gdi_and2_1 and inv_1. In the
+In the run of ``make routed`` at commit 0f89668, on 6 cores, with the upper
+half written inside ``eahseta16``, the same library gave a core of
+3068.9 um2 at 58.1 % utilisation, with 23 inv_1, 40 gdi_and2_1,
+36 gdi_or2_1 and 21 gdi_eafa_1, and worst paths of 3.107, 18.663 and
+6.990 ns. Synthesis of the upper half as its own module, flattened by the
+flow, gives a core 1.7 % smaller and worst paths 2.4 to 3.2 % longer.
+
+With gdi_or2_1 and inv_4 in the library, synthesis at commit 0f89668 mapped
+part of the upper half to 35 gdi_or2_1 and one inv_4, in place of gdi_and2_1
+and inv_1. In the
 run of ``make routed`` at commit 0d6d465, before these cells, the core was
 2992.2 um2 at 57.3 % utilisation, with 67 inv_1, 56 buf_2, 60 gdi_and2_1,
 1 gdi_mux2_1 and 22 gdi_eafa_1, and the worst paths were 2.845, 16.341 and
-6.288 ns. The core is now 2.6 % larger, and the worst paths are 9, 14 and
-11 % longer. At ss_n40C_1v60 the slack to the 20 ns virtual clock is
-1.337 ns.
+6.288 ns. The core of 0f89668 was 2.6 % larger, its worst paths 9, 14 and
+11 % longer, and its slack at ss_n40C_1v60 1.337 ns.
 
 Before the rebuild of the GDI cells at commit 0d6d465, in the clean-clone
 run of ``.ci/run`` at commit 93674fb on two cores, the core was 2709.3 um2
