@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 EPILAY := $(PY) -m epilay.cli
 SIGNOFF ?= signoff
 STAGE := scripts/stage
-LOGIC_CELLS = $(shell $(PY) -m epilay.characterise --list)
+LOGIC_CELLS = $(shell $(PY) -m epilay.models.characterise --list)
 
 .PHONY: all venv cells characterised models views block routed stages test levels truth signoff cases check clean
 
@@ -27,13 +27,13 @@ cells: venv
 # extract the drawn cells, characterise them at every corner, and write Liberty, Verilog and the swing deck
 characterised: cells
 	$(STAGE) extraction $(SIGNOFF) extract signoff/epilay.toml $(LOGIC_CELLS)
-	$(STAGE) characterisation $(PY) -m epilay.characterise
-	$(PY) -m epilay.swing deck --output build/benches/swing.sp
+	$(STAGE) characterisation $(PY) -m epilay.models.characterise
+	$(PY) -m epilay.models.swing deck --output build/benches/swing.sp
 
 # run the committed swing deck, and hold the figures that sign-off does not simulate to a second simulation
 models: characterised
-	$(STAGE) swing $(PY) -m epilay.swing report
-	$(STAGE) model-tests $(PY) -m pytest -s -m built tests/test_built.py
+	$(STAGE) swing $(PY) -m epilay.models.swing report
+	$(STAGE) model-tests $(PY) -m pytest -s -m built tests/models/test_built.py
 
 # copy the built views that are committed; the swing stage reads the committed deck, so this does not wait for it
 views: characterised
@@ -50,29 +50,29 @@ block: characterised
 
 # the same from views already built
 routed:
-	$(STAGE) platform $(PY) -m epilay.platform
+	$(STAGE) platform $(PY) -m epilay.proof.platform
 	$(STAGE) block scripts/block
-	$(STAGE) block-report sh -c '$(PY) -m epilay.block && $(PY) -m pytest -s -m block tests/test_block_built.py'
-	$(STAGE) gate-sim $(PY) -m epilay.gatesim
-	$(STAGE) block-study sh -c '$(PY) -m epilay.adder && $(PY) -m epilay.counts'
+	$(STAGE) block-report sh -c '$(PY) -m epilay.proof.block && $(PY) -m pytest -s -m block tests/proof/test_block_built.py'
+	$(STAGE) gate-sim $(PY) -m epilay.proof.gatesim
+	$(STAGE) block-study sh -c '$(PY) -m epilay.proof.adder && $(PY) -m epilay.proof.counts'
 
 test: venv
 	$(STAGE) unit-tests $(PY) -m pytest -m "not built and not block"
 
 # level study of the basic GDI cell and level check of every drawn cell with pass devices
 levels: venv
-	$(STAGE) levels $(PY) -m epilay.levels
+	$(STAGE) levels $(PY) -m epilay.studies.levels
 
 # EAFA truth table against the paper's Table 2 and the library's SUM, and every schematic at switch level
 truth: venv
-	$(STAGE) truth sh -c '$(PY) -m epilay.truth && $(PY) -m epilay.switch'
+	$(STAGE) truth sh -c '$(PY) -m epilay.studies.truth && $(PY) -m epilay.studies.switch'
 
 signoff: cells
 	$(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml
 
 # restoring-stage study of the GDI cells, outside CI: build/stages/frontier.txt
 stages: venv
-	$(STAGE) stages $(PY) -m epilay.stages
+	$(STAGE) stages $(PY) -m epilay.studies.stages
 
 # build the layout cases into build/cases and sign them off, outside CI
 cases: cells
@@ -86,7 +86,7 @@ check:
 	$(MAKE) --no-print-directory models
 	$(MAKE) --no-print-directory routed
 	@status=0; $(STAGE) signoff $(SIGNOFF) run signoff/epilay.toml || status=$$?; \
-	echo "=== levels of the swing fault"; $(PY) -m epilay.swing fault || status=1; \
+	echo "=== levels of the swing fault"; $(PY) -m epilay.models.swing fault || status=1; \
 	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 clean:

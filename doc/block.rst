@@ -35,7 +35,7 @@ instance and name.
 Routed block
 ------------
 
-The figures below were printed by ``python -m epilay.block`` in the
+The figures below were printed by ``python -m epilay.proof.block`` in the
 clean-clone run of ``.ci/run`` at commit d162741, on two cores. That commit
 made the upper half its own module, ``eahseta16_upper``, which the flow
 flattens; its full adders are not mapped to gdi_fa_1 yet, as the cell does not
@@ -95,12 +95,12 @@ at the same three corners.
 Gate-level proof
 ----------------
 
-``python -m epilay.gatesim`` simulates the routed netlist
+``python -m epilay.proof.gatesim`` simulates the routed netlist
 (``build/block/6_final.v``) in Icarus Verilog with the library's Verilog
 models, driven by the cocotb testbench ``tb/test_proof_top.py``. The testbench
 applies all 65536 pairs of lower halves, each with an upper half and a slice
 input drawn from a fixed seed, and then the all-zero and all-one operands. It
-compares every output bit with ``epilay/adder.py``, whose lower half reads the
+compares every output bit with ``epilay/proof/adder.py``, whose lower half reads the
 SUM of gdi_eafa_1 from ``cells/library.yaml``, and prints the operands with the
 expected and simulated sums at every mismatch. Before it simulates, the ports
 of the netlist are held to the model's. In the run of ``make routed`` at
@@ -114,10 +114,10 @@ The paper measures an approximate adder by its mean error distance (MED, its
 equation (1)) and its normalised mean error distance (NMED, equation (2)),
 which is MED over the largest output D. Because the upper half adds exactly,
 the error distance of the block depends on the lower halves alone, so
-``python -m epilay.adder`` takes the mean over all 65536 pairs of lower halves
+``python -m epilay.proof.adder`` takes the mean over all 65536 pairs of lower halves
 exactly. The paper's EAFA Design 2 has the same SUM as Design 1, so its
 GDI-EAHSETA II is the row to compare with. The library's figures were printed
-by ``python -m epilay.adder`` in the run of ``make routed`` at commit 0f89668,
+by ``python -m epilay.proof.adder`` in the run of ``make routed`` at commit 0f89668,
 and they are the same as at commits 0d6d465 and a34e285.
 
 .. list-table::
@@ -149,7 +149,7 @@ here, and the library's figure is not tuned to meet it.
 Transistor counts
 -----------------
 
-``python -m epilay.counts`` counts the devices of each schematic, grouped
+``python -m epilay.proof.counts`` counts the devices of each schematic, grouped
 under the comment that heads each group of cards, and counts the routed block
 from its netlist. The basic GDI cell of the paper's Table 1 has two
 transistors, which its AND and MUX use alone, and its Table 4 gives EAFA
@@ -195,7 +195,7 @@ cell's page.
 
 The paper's Table 5 counts GDI-EAHSETA I as 326 transistors: 12 common full
 adders of 18, five multiplexers of 6 and eight EAFA of 10. The same parts of
-the routed block hold the counts below, which ``python -m epilay.counts``
+the routed block hold the counts below, which ``python -m epilay.proof.counts``
 printed in the run of ``make routed`` at commit 0f89668 (its stage
 block-study):
 

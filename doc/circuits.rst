@@ -153,7 +153,7 @@ give. In the table, 0 and 1 are VGND and VPWR.
 
 The six functions are the subcircuits of ``cells/gdi_paper.spice``, and the
 study reads them with the netlist reader. Up to commit f56a2fb it built them
-from a table of terminals in ``epilay/levels.py``. ``tests/test_built.py``
+from a table of terminals in ``epilay/studies/levels.py``. ``tests/models/test_built.py``
 holds all 540 levels of the study to that table's run at commit f56a2fb
 within 1 mV, and in the run of ``make levels`` on the code of commit 0f89668
 the largest difference was 1 uV.
@@ -874,7 +874,7 @@ Against the kit
 gdi_or2_1 has three devices more than or2_1, so like gdi_and2_1 it takes the
 study's frontier point with the least product of delay and energy, and its
 ratios are given for the record. They are read from the Liberty of commit
-0f89668 by ``python -m epilay.kitpoint`` at the datasheet point.
+0f89668 by ``python -m epilay.studies.kitpoint`` at the datasheet point.
 
    ==========  =========  ========  =====  ===========  ========  =====
    Cell        Energy fJ  Kit fJ    Ratio  Slowest ps   Kit ps    Ratio
@@ -1196,7 +1196,7 @@ fail. The test is made at tt, because at ss_n40C_1v60 the degraded rise of M
 takes most of each arc, and gdi_mux2_1 at twice the load stays within
 12.1 % of its own delay there. The table gives each arc at tt_025C_1v80 and a
 slew of 0.122 ns, read from the Liberty of commit 0f89668 with
-``epilay.kitpoint.arc_delays``. Delays are in ps.
+``epilay.studies.kitpoint.arc_delays``. Delays are in ps.
 
    ====  ====  ===================  ====================  =====  ====================  =====
    From  Edge  gdi_mux2_1, 9.52 fF  gdi_mux2_2, 19.04 fF  Ratio  gdi_mux2_1, 19.04 fF  Ratio
@@ -1304,7 +1304,7 @@ Against the kit
 
 gdi_mux2_2 has five devices fewer than mux2_2, so it is held to the targets
 of gdi_mux2_1. The figures are read from the Liberty of commit 0f89668 by
-``python -m epilay.kitpoint`` at the datasheet point of a drive-2 cell (slew
+``python -m epilay.studies.kitpoint`` at the datasheet point of a drive-2 cell (slew
 0.122 ns, load 19.04 fF).
 
    ==========  =========  ========  =====  ===========  ========  =====
@@ -1719,7 +1719,7 @@ cell on li1 alone, and the cell takes three sites.
 Levels
 ~~~~~~
 
-The tables were made by ``python -m epilay.swing report``, the swing stage of
+The tables were made by ``python -m epilay.models.swing report``, the swing stage of
 ``make models``, at commit 8685065. conb_1 has
 one input vector (no inputs), so the bench reads HI and LO once, with four
 inv_1 inputs on each, at every corner and temperature. HI gives
@@ -1754,7 +1754,7 @@ of conb_1 comes from the same kind of operating point and is round-off too
 (-0.013 fW at tt_025C_1v80, 0.078 fW at ss_n40C_1v60 and 0.054 fW at
 ss_125C_1v60), so note that it can be negative. Sign-off's arcs check has no arc
 of conb_1 to simulate and does not judge its leakage, so
-``tests/test_built.py`` holds the Liberty's figure at each corner to a plain
+``tests/models/test_built.py`` holds the Liberty's figure at each corner to a plain
 ngspice operating point within 1 fW.
 
 The Liberty cell has no input pins, no timing arcs and one leakage state
@@ -1871,7 +1871,7 @@ Against the kit
 
 The static cells are compared with their kit cells at the datasheet point as
 the GDI cells are. The figures are read from the Liberty of
-commit 0f89668 by ``python -m epilay.kitpoint``, at a load of 9.52 fF times
+commit 0f89668 by ``python -m epilay.studies.kitpoint``, at a load of 9.52 fF times
 the drive.
 
    =====  =========  ========  =====  ===========  ========  =====  =======  =============
@@ -1903,7 +1903,7 @@ node, the keeper on that node and the pass devices that drive it. Their
 widths set the margins of the level check, and they set most of the cell's
 delay and energy as well. The restoring-stage study sizes them for
 gdi_and2_1, gdi_or2_1, gdi_mux2_1, gdi_mux2_2 and gdi_eafa_1. You run it with ``make stages``
-(``python -m epilay.stages``), outside CI, and it writes
+(``python -m epilay.studies.stages``), outside CI, and it writes
 ``build/stages/frontier.txt``.
 
 The study takes every combination of the values below, 54 candidates for
@@ -1962,7 +1962,7 @@ delay and energy.
 Frontier
 ~~~~~~~~
 
-The tables were made by ``python -m epilay.stages`` with the code of commit
+The tables were made by ``python -m epilay.studies.stages`` with the code of commit
 193bf75 and the cells as drawn at that commit, on 6 cores. The run built 162
 candidates and took 1862 s. The cells were rebuilt at the chosen points in
 commit 0d6d465. Delay is the slowest arc in ps and energy the energy of a
@@ -2038,7 +2038,7 @@ sites passed the level check. The chosen point is 2 % faster than the old one
 and draws 8 % less energy.
 
 gdi_or2_1 and gdi_mux2_2 took their points from two later runs of
-``python -m epilay.stages`` on 6 cores, with the code of commit 0f89668, except that the
+``python -m epilay.studies.stages`` on 6 cores, with the code of commit 0f89668, except that the
 first run swept gdi_mux2_2 at the restoring widths of the drive-1 cells. The first run built the 108
 candidates of both cells in 986 s. gdi_or2_1 was drawn with a keeper of two
 devices in 8 sites at that run, so its candidates could take 9 sites.
@@ -2095,7 +2095,7 @@ most 1.5 times the energy of a cycle at tt_025C_1v80 of their nearest kit
 cell, and to at
 most 2 times its slowest arc at ss_n40C_1v60, both at the datasheet point.
 The table reads both from the Liberty of the extracted cells. It was printed
-by ``python -m epilay.kitpoint`` at commit 0d6d465, once on the committed
+by ``python -m epilay.studies.kitpoint`` at commit 0d6d465, once on the committed
 Liberty and once, with ``--lib``, on the Liberty of commit 193bf75. fa_1 is
 read at its SUM pin alone.
 
@@ -2114,7 +2114,7 @@ read at its SUM pin alone.
    ==========  ========================  =======  ======  ======  =====  =====  ======  =====
 
 Energy is in fJ and delay in ps, as above. The rows of gdi_or2_1 and
-gdi_mux2_2 were printed by ``python -m epilay.kitpoint`` at commit 0f89668,
+gdi_mux2_2 were printed by ``python -m epilay.studies.kitpoint`` at commit 0f89668,
 and gdi_mux2_2 is read at its own load of 19.04 fF. gdi_mux2_1, gdi_mux2_2
 and gdi_eafa_1 meet the delay target and miss the energy target, so each
 keeps a row in ``signoff/pending``. gdi_and2_1 and gdi_or2_1 have no target,
@@ -2125,7 +2125,7 @@ do its delays, because the schematic has neither the diffusion areas nor the
 wire capacitance of the extracted netlist. The study measures a cycle as the
 Liberty does. On inv_1 at commit 0d6d465 its measure (``stages.cycle``) gives
 3.13 fJ on ``cells/inv_1.spice`` and 5.93 fJ on the extracted netlist, where
-the Liberty gives 5.93 fJ. ``tests/test_built.py`` holds the figure on the
+the Liberty gives 5.93 fJ. ``tests/models/test_built.py`` holds the figure on the
 extracted netlist to the Liberty within 5 %. The study ranks sizings on the
 schematic, and the ratios against the kit come only from the Liberty.
 
@@ -2155,7 +2155,7 @@ high and to at most 5 % of VDD when it is low, at each corner and at -40, 0,
 (swing_high_CELL and swing_low_CELL) are the specification's, and sign-off's
 spec check judges them with the bench ``benches/swing.sp``.
 
-The bench is generated by ``python -m epilay.swing deck``. It steps each
+The bench is generated by ``python -m epilay.models.swing deck``. It steps each
 drawn logic cell through every input vector, counting up with the first input
 as the most significant bit, and holds each vector for 50 ns. Each output is
 loaded by the inputs of four inv_1 and is read 0.1 ns before the next edge.
@@ -2166,7 +2166,7 @@ from ideal sources at the rails, so a weak driver is not part of this study.
 Levels
 ~~~~~~
 
-The tables were made by ``python -m epilay.swing report``, the swing stage of
+The tables were made by ``python -m epilay.models.swing report``, the swing stage of
 ``make models``, at commit 0f89668. It runs ``signoff sim signoff/epilay.toml
 swing``, which simulates the deck on the extracted netlists at the three
 corners and five temperatures and leaves ``spec/values.csv`` and
@@ -2346,7 +2346,7 @@ at tt and 125 C, and it is leakage. conb_1's greatest figure is round-off:
    conb_1      8.674e-07  tt_025C_1v80  0
    ==========  =========  ============  ==============
 
-``tests/test_built.py`` holds inv_1's figure at tt_025C_1v80 and 25 C to the
+``tests/models/test_built.py`` holds inv_1's figure at tt_025C_1v80 and 25 C to the
 Liberty's leakage of the state A divided by 1.80 V (278.9 pA against 280.2 pA
 in the run above), within 25 %.
 
@@ -2358,7 +2358,7 @@ It adds a bleeder of three nMOS in series, each 0.42 um wide with its gate on
 VPWR, from X of gdi_and2_1 to VGND, and widens the output pMOS XRP from 0.42
 to 3.5 um to fight it. The fight lowers the high level of X, most of all at
 -40 C, where the bleeder is strongest against the pMOS. Only the copy is
-changed. The levels below were printed by ``python -m epilay.swing fault``
+changed. The levels below were printed by ``python -m epilay.models.swing fault``
 from the fault copy of ``signoff run signoff/epilay.toml`` at commit 0d6d465.
 They are the same, to the fourth place, as at commit 85a0660 before the cell
 was rebuilt. While X is high, the keeper and the output nMOS are both off, so

@@ -46,7 +46,7 @@ Findings
        chooses D = 29.76 um (62 sites). The own check of the placed DEF was
        dropped, because sign-off's drc judges the row cells between taps on
        the routed block and the project writes no check that sign-off makes.
-     - ``tests/test_taps.py`` (the chosen D within LU.2 and LU.3 and the next
+     - ``tests/studies/test_taps.py`` (the chosen D within LU.2 and LU.3 and the next
        site past them, a hand calculation of the row-start case, rows shorter
        than one distance, and the model against a recorded OpenROAD run in
        ``tests/cases/taps``), a Magic full-rule run of a three-row block at
@@ -62,12 +62,12 @@ Findings
        one empty column at a threshold change. The lvtn rules are taken from
        Magic's deck. lvtn is drawn over each lvt strip with lvtn.4b around
        every gate.
-     - ``tests/test_euler.py`` (``test_mixed_threshold`` and
+     - ``tests/generator/test_euler.py`` (``test_mixed_threshold`` and
        ``test_threshold_change_takes_a_break_and_an_empty_column``),
-       ``tests/test_place.py`` (``test_lvt_finger_gets_lvtn_and_a_break``,
+       ``tests/generator/test_place.py`` (``test_lvt_finger_gets_lvtn_and_a_break``,
        ``test_one_threshold_row_has_no_break`` and
        ``test_gdi_and2_1_lvt_pass_device_stands_apart``), the template check's
-       lvtn tests in ``tests/test_check.py``, and sign-off drc, abutment and
+       lvtn tests in ``tests/generator/test_check.py``, and sign-off drc, abutment and
        lvs on gdi_and2_1 in ``make check``.
    * - R3 Tap implants
      - Full-width logic implants put psdm on the n-tap of tap_1, so VPB is
@@ -76,7 +76,7 @@ Findings
      - tap_1 has its own implant bands, psdm over the p-tap at VGND and
        nsdm over the n-tap at VPWR. The template check reads implant edges by
        cell class.
-     - ``tests/test_check.py`` (``test_cell_passes``,
+     - ``tests/generator/test_check.py`` (``test_cell_passes``,
        ``test_tap_with_logic_implants`` and ``test_logic_with_tap_bands``),
        and sign-off drc, abutment and lvs on tap_1, which pass.
    * - R4 RTL of the block
@@ -115,7 +115,7 @@ Findings
        OR and MUX short at sf (pMOS-passed low of 0.780 V against 0.607 V) and
        the standard F2 device short at fs (22 mV), and gdi_and2_1, gdi_mux2_1
        and gdi_eafa_1 at 169 mV or more wherever the library is carried, at
-       commit 3dabd48. ``tests/test_levels.py`` holds the margins on both
+       commit 3dabd48. ``tests/studies/test_levels.py`` holds the margins on both
        sides, the worst picks in either order, a missing model section, the
        switching point against a DC sweep and the levels against the plan's
        study. Sign-off's swing rows pass for inv_1, gdi_and2_1, gdi_mux2_1
@@ -129,9 +129,9 @@ Findings
      - a legal netlist fails to build
      - The netlist reader rejects a W between the row maximum and 0.84 um with
        file and line. Fingers are near-equal, on the grid, and add up to W.
-     - ``tests/test_fold.py`` (``test_three_fingers``, ``test_window_width``,
+     - ``tests/generator/test_fold.py`` (``test_three_fingers``, ``test_window_width``,
        ``test_two_minimum_fingers``), ``tests/test_netlist.py``
-       (``test_rejected[w_080.spice]``), and ``tests/test_layout.py``
+       (``test_rejected[w_080.spice]``), and ``tests/generator/test_layout.py``
        (``test_three_fingers_beside_an_unfolded_device_keep_gate_columns_aligned``,
        the layout case nand2_fold_1). The fold-contact fault of sign-off
        shows that lvs catches a shared strip left without its contact.
@@ -147,7 +147,7 @@ Findings
        longer (7.8, 23.4, then 49.6 s).
      - breaks the characterisation budget
      - One fresh process per cell and corner, with ``alter`` inside it.
-     - ``tests/test_ngspice.py``
+     - ``tests/models/test_ngspice.py``
        (``test_same_point_twice_gives_the_same_figure``: two sessions run in
        two processes, neither of them the test's, and
        ``test_second_circuit_in_one_session_refused``), and the
@@ -186,13 +186,13 @@ Findings
        all gate runs that counts the crossing columns it closes, pins fixed
        before routing with met1 kept m1.2 from each access pad, and one more
        column where nothing fits.
-     - ``tests/test_place.py`` (``test_inner_gates_take_gate_line_contacts``
+     - ``tests/generator/test_place.py`` (``test_inner_gates_take_gate_line_contacts``
        for nand3_1, aoi21_1 and nand4_1, ``test_no_assignment_grows_by_one_column``
        and ``test_inner_column_keeps_a_strip_whole`` for the three inner gates
        of nand5_1, the two search tests and the two bound tests),
-       ``tests/test_route.py`` (``test_met1_keeps_clear_of_an_access_pad``,
+       ``tests/generator/test_route.py`` (``test_met1_keeps_clear_of_an_access_pad``,
        ``test_pins_of_two_nets_keep_their_pads_apart``), the template check's
-       access pad test, ``tests/test_cases.py`` on every case, and
+       access pad test, ``tests/generator/test_cases.py`` on every case, and
        ``make cases``.
 
 Notes
@@ -230,7 +230,7 @@ R3 Tap implants
 
 The template check holds inv_1 and tap_1 each to the implant rule of its
 class, and both pass as built. inv_1 drawn with the tap bands must fail, and so
-must tap_1 drawn with full-width bands. The bands are set in ``epilay/layout.py``
+must tap_1 drawn with full-width bands. The bands are set in ``epilay/generator/layout.py``
 (``wells`` and ``tap_bands``).
 
 R7 Folding window
@@ -296,7 +296,7 @@ here with the same columns as the findings above.
      - Rail ties are centred on the cell edge, so the flipped row's ties land
        exactly on them. Signal li1 in the nMOS row then starts 0.255 um above
        the edge (li.3 from the tie), and diffusion contacts at 0.335 um.
-     - ``tests/test_template.py`` (``test_rail_contacts_clear_the_flipped_row``)
+     - ``tests/generator/test_template.py`` (``test_rail_contacts_clear_the_flipped_row``)
        and sign-off drc and abutment on inv_1 and tap_1.
    * - T2 Implant corners
      - With implants ending at the rails, the bands of tap_1 met those of the
@@ -306,7 +306,7 @@ here with the same columns as the findings above.
      - Every cell carries the logic implant 0.19 um past each rail, and
        tap_1 puts its own bands between those edge bands, so no two bands of
        one implant meet at a corner.
-     - ``tests/test_check.py`` (tap_1 and inv_1 each by its own rule) and
+     - ``tests/generator/test_check.py`` (tap_1 and inv_1 each by its own rule) and
        sign-off drc and abutment.
    * - T3 Contact jogs
      - An end contact moves 0.02 um towards its gate, while the wire on its
@@ -325,7 +325,7 @@ here with the same columns as the findings above.
      - The n-well and psdm edge is derived from licon.9 (1.86 um), and the
        pMOS row starts difftap.8 above it. The widest pMOS finger drops from
        1.11 to 1.055 um.
-     - ``tests/test_template.py`` (``test_rows_against_hand_calculation``).
+     - ``tests/generator/test_template.py`` (``test_rows_against_hand_calculation``).
 
 Contact repair findings
 -----------------------
@@ -352,7 +352,7 @@ generator works. They are kept with the same columns.
      - a legal netlist fails to build
      - A side contact may also take its li1 pad upright along the column,
        at a small cost, which leaves 0.31 um to the next column.
-     - ``tests/test_cases.py`` on every case, and sign-off drc in
+     - ``tests/generator/test_cases.py`` on every case, and sign-off drc in
        ``make cases``.
    * - C2 Strips that cannot align
      - The Euler ordering placed each row as one unbroken strip, so two
@@ -363,8 +363,8 @@ generator works. They are kept with the same columns.
      - The alignment may leave one empty column inside a strip, across which
        the diffusion runs on. The same XOR now shares four gate columns, and
        the case xor2_1 five of its six.
-     - ``tests/test_euler.py`` (every ordering test holds strips to their
-       rows and columns), ``tests/test_place.py``
+     - ``tests/generator/test_euler.py`` (every ordering test holds strips to their
+       rows and columns), ``tests/generator/test_place.py``
        (``test_inner_column_keeps_a_strip_whole``), and sign-off lvs in
        ``make cases``.
    * - C3 Same-net spacing in the router
@@ -376,7 +376,7 @@ generator works. They are kept with the same columns.
      - A shape inside one of its own net passes, and a near piece of the
        same net passes where the net's own shapes, the step before on the
        same path included, cover the space between them.
-     - ``tests/test_route.py`` (``test_a_shape_inside_its_own_net_is_clear``
+     - ``tests/generator/test_route.py`` (``test_a_shape_inside_its_own_net_is_clear``
        and ``test_blocked_li1_goes_over_met1``), and sign-off drc in
        ``make cases``.
    * - C4 Nets walled in by earlier nets
@@ -386,8 +386,8 @@ generator works. They are kept with the same columns.
      - After a failure the failed net is routed alone, and the grid places
        it needs cost more for every net in the next attempt. This fix is
        replaced by the negotiated router of S3 below.
-     - ``tests/test_route.py`` (``test_walled_net_is_reported_by_name``) and
-       ``tests/test_cases.py``. The cases that still fail in routing are
+     - ``tests/generator/test_route.py`` (``test_walled_net_is_reported_by_name``) and
+       ``tests/generator/test_cases.py``. The cases that still fail in routing are
        listed there.
    * - C5 lvtn at the cell edge
      - An lvt finger at the bottom of the nMOS row (0.235 um) puts its lvtn
@@ -397,8 +397,8 @@ generator works. They are kept with the same columns.
      - lvt fingers start 0.37 um up (half of lvtn.2 and lvtn.4b), which
        limits an lvt finger to 0.65 um; the netlist reader refuses an lvt
        nMOS between 0.65 and 0.84 um.
-     - ``tests/test_template.py``, ``tests/test_netlist.py`` (the lvt fold
-       window), ``tests/test_place.py``
+     - ``tests/generator/test_template.py``, ``tests/test_netlist.py`` (the lvt fold
+       window), ``tests/generator/test_place.py``
        (``test_lvt_finger_gets_lvtn_and_a_break``), and sign-off abutment in
        ``make cases``.
 
@@ -434,9 +434,9 @@ the circuits work, and each is kept with the same columns.
        per row while an extra diffusion break lines up a shared gate. The
        alignment score still puts matched gates before columns. gdi_and2_1
        takes 6 sites with A, B and Y each in one column.
-     - ``tests/test_place.py``
+     - ``tests/generator/test_place.py``
        (``test_gdi_and2_1_rows_take_the_fewest_trails_and_line_up_shared_gates``),
-       ``tests/test_euler.py`` (``test_extra_trail_lines_up_every_gate``,
+       ``tests/generator/test_euler.py`` (``test_extra_trail_lines_up_every_gate``,
        and ``test_strip_runs_on_over_an_empty_column`` with the extra trails
        turned off).
    * - G2 In-cell met1
@@ -503,7 +503,7 @@ each fix changes how the generator works. They are kept with the same columns.
        common column. Of each mirror pair the order listed first is kept,
        and the row listed again in the leader's gate order keeps its first
        list too, so that the grouped order is scored at all.
-     - ``tests/test_euler.py`` (``test_chain_keeps_each_gate_net_in_one_run``,
+     - ``tests/generator/test_euler.py`` (``test_chain_keeps_each_gate_net_in_one_run``,
        ``test_routing_cost_by_hand`` and
        ``test_cheaper_routing_order_is_kept`` with the two orders given
        both ways), and the layout cases in ``make cases``.
@@ -520,8 +520,8 @@ each fix changes how the generator works. They are kept with the same columns.
        had been measured one column to the right of the run's end. (The
        count of crowded gates is replaced by finding D5, which contacts
        such gates side by side.)
-     - ``tests/test_euler.py`` (``test_crowded_counts_walls_in_both_rows``),
-       ``tests/test_place.py`` (``test_spread_takes_several_gaps`` and
+     - ``tests/generator/test_euler.py`` (``test_crowded_counts_walls_in_both_rows``),
+       ``tests/generator/test_place.py`` (``test_spread_takes_several_gaps`` and
        ``test_boundaries_skip_columns_already_added``).
    * - S3 The router repeated whole attempts
      - After a failed net the router routed every net again, up to twelve
@@ -537,10 +537,10 @@ each fix changes how the generator works. They are kept with the same columns.
        places where they met dearer for good. A run ends after ten passes,
        or after three that bring no fewer clashes. nand4_2, xor2_1 and
        mux2_1 now build and pass sign-off.
-     - ``tests/test_route.py`` (the walled net, the crossing nets that part
+     - ``tests/generator/test_route.py`` (the walled net, the crossing nets that part
        in a later pass, the pass bound, stalled passes just past and within
        the bound, and a build that reaches the bound and leaves no view), and
-       ``tests/test_cases.py``.
+       ``tests/generator/test_cases.py``.
    * - S4 The contact search on long runs
      - A state of the contact search held the option indices of its last
        two runs, so each of the 124 contacts of a 16-gate run was a state of
@@ -552,8 +552,8 @@ each fix changes how the generator works. They are kept with the same columns.
        runs instead, so choices that leave the same state merge, and two
        options whose bounding boxes are further apart than the widest
        spacing are taken to fit without a test. The chain needs 361 states.
-     - ``tests/test_place.py`` (``test_alike_contacts_merge_into_one_state``
-       and the bound tests), and ``tests/test_layout.py``
+     - ``tests/generator/test_place.py`` (``test_alike_contacts_merge_into_one_state``
+       and the bound tests), and ``tests/generator/test_layout.py``
        (``test_work_counts_of_two_cells``).
    * - S5 Work that follows failures
      - Build time followed the contact choices that failed to route, not
@@ -567,7 +567,7 @@ each fix changes how the generator works. They are kept with the same columns.
        fingers, finding D3). The board sorts its shapes into bins of two
        sites, and paths are A* searches towards the bounding box of their
        targets. The build prints its work by count.
-     - ``tests/test_layout.py`` (``test_work_counts_of_two_cells`` for
+     - ``tests/generator/test_layout.py`` (``test_work_counts_of_two_cells`` for
        gdi_and2_1 and buf_1_2_4_12, and ``test_build_search_bound`` at a
        bound of 0, which fails, and 1, which builds).
    * - S6 In-cell met1 after S3
@@ -580,13 +580,13 @@ each fix changes how the generator works. They are kept with the same columns.
        kept. gdi_and2_1 touched five tracks; since finding D5 it touches
        three. (Widened by finding D2: up to 32 fingers, and each order
        placed before any grows.)
-     - ``tests/test_euler.py`` (``test_orders_are_distinct_and_best_first``),
-       ``tests/test_layout.py`` (``test_work_counts_of_two_cells``, which
+     - ``tests/generator/test_euler.py`` (``test_orders_are_distinct_and_best_first``),
+       ``tests/generator/test_layout.py`` (``test_work_counts_of_two_cells``, which
        prints the order kept), and the ``met1_tracks`` entry of each layout
        description.
 
 The mirror full adder fa_mirror_1 stays a listed miss in
-``tests/test_cases.py``. Its order puts six nets across the middle of the
+``tests/generator/test_cases.py``. Its order puts six nets across the middle of the
 cell, and the poly contacts of the gates beside SUM and COUT close their
 columns to li1, so both outputs cross the band on met1 from row to row. Those
 met1 walls block the horizontal met1 that the other nets need. Every contact
@@ -629,7 +629,7 @@ so they are set out here in the same columns as the earlier changes to the archi
        two-trail order of nor4_2 keeps the inner nets short, and nor4_2 and
        aoi22_2 built at 10 sites, as many as the kit's nor4_2 and a22oi_2
        (aoi22_2 takes 9 since D5).
-     - ``tests/test_euler.py``
+     - ``tests/generator/test_euler.py``
        (``test_folded_stack_is_listed_with_a_break_that_keeps_its_inner_nets_together``;
        ``test_trail_order`` and ``test_nand6`` now take the best order of
        the fewest trails), and the layout cases nor4_2 and aoi22_2.
@@ -648,7 +648,7 @@ so they are set out here in the same columns as the earlier changes to the archi
        before and after this change on this machine, none of the 26
        earlier cases that built takes more sites, nor do xor2_pairs_1 and
        xor3_1, and nand3_2 takes one fewer.
-     - ``tests/test_layout.py`` (``test_work_counts_of_two_cells``) and the
+     - ``tests/generator/test_layout.py`` (``test_work_counts_of_two_cells``) and the
        site counts of ``make cases``.
    * - D3 Growth only for poly contacts, and a fixed bound
      - A cell grew only when its contact search found no assignment. A
@@ -662,7 +662,7 @@ so they are set out here in the same columns as the earlier changes to the archi
        the one with the fewest clashes, is kept. The bound scales with the
        fingers, and each placement may use a share of it (numbers in D6);
        a build that uses it up fails with the nets named.
-     - ``tests/test_layout.py`` (``test_build_search_bound`` at 1 and 2
+     - ``tests/generator/test_layout.py`` (``test_build_search_bound`` at 1 and 2
        searches a finger, ``test_search_bound_scales_with_the_fingers``,
        ``test_scaled_bound_just_inside_builds_and_just_past_fails_with_the_nets``
        for maj3_1 at 25 and 26 searches a finger,
@@ -683,10 +683,10 @@ so they are set out here in the same columns as the earlier changes to the archi
        placed before any grows. With the generator of this row xor2_swap_1
        built from the fifth order, at 9 sites, ungrown; since D5 it builds
        from the usual orders, and xor3_swap_1 from the wider search's.
-     - ``tests/test_euler.py``
+     - ``tests/generator/test_euler.py``
        (``test_wider_search_lists_orders_the_usual_one_misses``,
        ``test_order_key_is_one_for_an_order_and_its_mirror``) and
-       ``tests/test_place.py``
+       ``tests/generator/test_place.py``
        (``test_wider_order_search_comes_before_growth``).
    * - D5 Gate-line contacts closed four tracks
      - A gate-line contact's li1 was a pad along the gate, 0.33 um tall,
@@ -706,7 +706,7 @@ so they are set out here in the same columns as the earlier changes to the archi
        columns such gates would add, is removed from the rank and from the
        routing cost. nand5_1 builds in 6 sites without growing (7 before),
        and sign-off drc passes on every case built (``make cases``).
-     - ``tests/test_place.py``
+     - ``tests/generator/test_place.py``
        (``test_gate_line_bar_keeps_the_next_tracks_open``, with the bar and
        the upright pad,
        ``test_walled_gates_side_by_side_take_gate_line_contacts_on_alternate_tracks``;
@@ -726,16 +726,16 @@ so they are set out here in the same columns as the earlier changes to the archi
        finger and never fewer than 4000. fa_mirror_1 builds in 17 sites,
        grown after its gate 12. A failing build takes longer: xor3_swap_2
        stops at 10800 searches.
-     - ``tests/test_layout.py``
+     - ``tests/generator/test_layout.py``
        (``test_search_bound_scales_with_the_fingers``,
        ``test_growth_goes_where_the_clashes_were``), and fa_mirror_1 in
-       ``tests/test_cases.py`` and ``make cases``.
+       ``tests/generator/test_cases.py`` and ``make cases``.
 
 What is still open. Netlists of the failing classes with their devices in
 other orders were built too; xor2_swap_1, xor2_swap_2 and xor3_swap_1 are kept
 as cases and build. xor3_swap_2 (a three-input XOR with one pull-down pair
 and one pull-up pair of each stage the other way round) stays a listed miss
-in ``tests/test_cases.py``: no order routes as it stands, nor the best one
+in ``tests/generator/test_cases.py``: no order routes as it stands, nor the best one
 grown by a column at any of the eight places that its bound leaves room for.
 An order that sets the stages of a multi-stage cell side by side, and
 contact choices that leave each poly contact a way out, are the next levers.
@@ -774,7 +774,7 @@ check measures. The changes are kept here in the same columns.
      - a legal cell cannot be checked
      - The node's intended level follows the output through at most one
        output stage, and the keeper is left out when that stage is found.
-     - ``tests/test_levels.py``
+     - ``tests/studies/test_levels.py``
        (``test_stages_through_an_output_stage``).
    * - C3 Fifteen points in one deck took minutes
      - With every cell and the study in one deck per section, the DC sweep
@@ -787,14 +787,14 @@ check measures. The changes are kept here in the same columns.
        transient has a deck of its own per section, with Gear integration
        at a 1 ns step, because the trapezoidal method rang by up to 23 mV at
        that step. The run took 22 s on 8 cores and 106 s of processor time.
-     - ``tests/test_levels.py`` (``test_switching_point_against_sweep``
+     - ``tests/studies/test_levels.py`` (``test_switching_point_against_sweep``
        within 2 mV at ss, -40 C; ``test_deck_keys_read_back``).
    * - C4 A pMOS-passed low needs its load towards VDD
      - The study first loaded every node with 1 GOhm to ground, which pulled
        the pMOS-passed lows of AND, OR and MUX to 0 V and hid their misses.
      - a miss reads as a pass
      - The load goes to the rail opposite the intended level.
-     - ``tests/test_levels.py``
+     - ``tests/studies/test_levels.py``
        (``test_degraded_levels_against_study``, the AND low within 15 mV of
        the plan's 0.72 V).
    * - C5 gdi_eafa_1 builds close to its bound
@@ -837,7 +837,7 @@ same columns.
      - The standing current of each input state is its operating point. A
        window is closed only when the supply current leaves less than 0.1 fJ
        to its tail, and it doubles, up to four times, until it does.
-     - ``tests/test_built.py`` (``test_inv_1_energy_of_each_edge_against_a_second_simulation``,
+     - ``tests/models/test_built.py`` (``test_inv_1_energy_of_each_edge_against_a_second_simulation``,
        within 0.1 % of a plain deck at one point) and sign-off's arcs check
        of each pin's energy at every corner.
    * - M2 A breakpoint 5 fs off the window's end
@@ -854,7 +854,7 @@ same columns.
        lower case, and ngspice found no source of that name.
      - a level deck fails on the harness
      - Commands name devices in lower case.
-     - ``tests/test_levels.py`` (``test_switching_point_against_sweep``).
+     - ``tests/studies/test_levels.py`` (``test_switching_point_against_sweep``).
    * - M4 Liberty readers differ on ^ beside &
      - OpenSTA reads ``A&B^CIN`` as ``A&(B^CIN)``, while the project's own
        evaluation reads it as ``(A&B)^CIN``. No cell uses such a function.
@@ -874,7 +874,7 @@ same columns.
      - The restoring-stage study (R13) sized the restoring inverters and
        keepers. At commit 0d6d465 the slowest arcs at ss_n40C_1v60 are 1905,
        1727 and 1977 ps, 4.57, 1.93 and 1.39 times the kit cell's slowest arc
-       at the same point (``python -m epilay.kitpoint``). gdi_mux2_1 and
+       at the same point (``python -m epilay.studies.kitpoint``). gdi_mux2_1 and
        gdi_eafa_1 meet the plan's 2 times. gdi_and2_1 has no target.
      - The tables in ``lib/epilay__ss_n40C_1v60.lib``, which sign-off's arcs
        check holds to ngspice, and the frontier of *Circuits*, section
@@ -902,7 +902,7 @@ the same columns.
        same point with Gear integration reads 278.9 pA.
      - static current wrong by 300 times
      - The deck sets ``method=gear``, ``abstol=1e-15`` and ``gmin=1e-15``.
-     - ``tests/test_built.py``
+     - ``tests/models/test_built.py``
        (``test_inv_1_static_current_against_liberty_leakage``, against the
        Liberty's leakage at one point).
    * - W2 A transient 50 ns after an edge is not yet static
@@ -913,9 +913,9 @@ the same columns.
      - a crowbar current would be reported where none exists
      - The levels are read from the stepped cell, and the currents from a
        held copy of the cell at each vector, at its operating point.
-       ``python -m epilay.swing check`` refuses a current figure that leaves
+       ``python -m epilay.models.swing check`` refuses a current figure that leaves
        out a vector or sums VPWR and VPB of different copies.
-     - The same test, and ``tests/test_swing.py``
+     - The same test, and ``tests/models/test_swing.py``
        (``test_current_leaving_out_a_vector_is_refused``,
        ``test_supply_current_of_crossed_copies_is_refused``).
    * - W3 VPWR alone is not the leakage at -40 C
@@ -961,14 +961,14 @@ the library and the platform. They are kept in the same columns.
      - buf_2 becomes a library cell now, from its layout case, and is the
        flow's buffer and ABC's driver cell.
      - Sign-off's checks of buf_2 and its routed check, and
-       ``tests/test_platform.py`` (``test_flow_without_a_buffer_is_refused``).
+       ``tests/proof/test_platform.py`` (``test_flow_without_a_buffer_is_refused``).
    * - B2 The clock tree step needs a maximum slew
      - Clock tree synthesis stopped with CTS-0107 (no max slew found for the
        buffer), because the Liberty files gave no maximum transition.
      - blocks the routed block
      - The Liberty files give ``default_max_transition``, the end of the slew
        axis (1.5 ns).
-     - ``tests/test_liberty.py`` (``test_max_transition_is_the_slew_axis_end``).
+     - ``tests/models/test_liberty.py`` (``test_max_transition_is_the_slew_axis_end``).
    * - B3 The KLayout technology's layer map is not applied
      - Streaming the routed DEF with the sky130hs KLayout technology put every
        wire and via on layers 1 to 12, datatype 0. Sign-off's drc passed,
@@ -1015,10 +1015,10 @@ Finding R13 of the design review is taken here with what covers it.
        stacked keeper. The cells were rebuilt at their chosen points at
        commit 0d6d465. gdi_mux2_1 (2.23 times) and gdi_eafa_1 (2.18 times)
        still miss the energy target of 1.5 times and keep pending rows.
-     - ``tests/test_stages.py`` (dominance in both orders, a tie, a margin
+     - ``tests/studies/test_stages.py`` (dominance in both orders, a tie, a margin
        just under 100 mV refused, a candidate that does not build dropped
        with its reason, a missing section, and inv_1's load step against
-       C V^2), ``tests/test_built.py``
+       C V^2), ``tests/models/test_built.py``
        (``test_study_cycle_of_inv_1_against_liberty``, the study's measure on
        the extracted inv_1 against the Liberty), the frontier of *Circuits*,
        section Restoring stage, and the level check, characterisation and
@@ -1045,7 +1045,7 @@ slice gave these findings.
        fall of gdi_mux2_1 at twice the load, at tt_025C_1v80. A restoring pMOS
        of 0.65 or 1.0 um moved the miss to the rise arcs (1.206 and 1.232
        times), because its switching point rose. The figures come from
-       ``python -m epilay.characterise gdi_mux2_2 gdi_mux2_1`` at tt and
+       ``python -m epilay.models.characterise gdi_mux2_2 gdi_mux2_1`` at tt and
        ss_n40C_1v60 on each variant, runs made before commit 0f89668 whose
        Liberty was not kept.
      - misses the drive
@@ -1053,9 +1053,9 @@ slice gave these findings.
        the widths of a drive-1 cell (Wn 0.84, 1.3 or 1.57 um and Wp 0.84, 1.3
        or 2.0 um), so that the ratio, and with it the switching point, stays
        that of the drive-1 sweep.
-     - ``tests/test_kitpoint.py``
+     - ``tests/studies/test_kitpoint.py``
        (``test_mux2_2_at_twice_the_load_keeps_the_delay_of_mux2_1``) on the
-       committed Liberty, and ``tests/test_stages.py``
+       committed Liberty, and ``tests/studies/test_stages.py``
        (``test_drive_2_sweeps_twice_the_restoring_widths``).
    * - N2 The drive check cannot tell drives apart at ss_n40C_1v60
      - In the Liberty of commit f56a2fb, each arc of gdi_mux2_1 at twice the
@@ -1066,12 +1066,12 @@ slice gave these findings.
      - a check that cannot fail
      - The drive is held at tt_025C_1v80, arc by arc, where gdi_mux2_1 at
        twice the load takes up to 1.257 times its delay (A0 to X rising).
-     - ``tests/test_kitpoint.py``
+     - ``tests/studies/test_kitpoint.py``
        (``test_mux2_1_at_twice_the_load_is_refused``, and the limit on both
        sides and the worst arc in both orders on made-up tables).
    * - N3 The paper's gates were a table of terminals
      - The study of the basic GDI cell built the paper's AND, OR and MUX from
-       a table in ``epilay/levels.py`` of the signal that each terminal
+       a table in ``epilay/studies/levels.py`` of the signal that each terminal
        takes, so the circuits that the cell pages set beside the library's
        were not SPICE that a reader could simulate.
      - documentation
@@ -1080,8 +1080,8 @@ slice gave these findings.
        VNB, and the study reads them with the netlist reader. Each is checked
        for one pMOS and one nMOS with a common gate and for its function at
        switch level.
-     - ``tests/test_levels.py`` (the terminals of AND, OR and MUX by hand,
-       and five garbled subcircuits), and ``tests/test_built.py``
+     - ``tests/studies/test_levels.py`` (the terminals of AND, OR and MUX by hand,
+       and five garbled subcircuits), and ``tests/models/test_built.py``
        (``test_study_levels_match_the_table_of_terminals``: all 540 levels
        within 1 mV of the table's study at commit f56a2fb).
    * - N4 A slice cell that the Liberty lacks
@@ -1091,7 +1091,7 @@ slice gave these findings.
      - The platform elaborates the block's RTL in Yosys against the typical
        Liberty (``hierarchy -check``) before the flow runs, and stops with
        the instance and the cell it names.
-     - ``tests/test_platform.py`` (``test_misspelled_slice_cell_is_named``,
+     - ``tests/proof/test_platform.py`` (``test_misspelled_slice_cell_is_named``,
        a missing RTL file, RTL that does not parse, and the committed RTL
        against the committed Liberty).
    * - N5 A restored OR needs nine devices
@@ -1117,7 +1117,7 @@ slice gave these findings.
        adder (three inputs, none constant) without an instance that drives
        both its sum and carry. The map is set only once the library holds
        gdi_fa_1.
-     - ``tests/test_platform.py`` (seven full adders mapped on the committed
+     - ``tests/proof/test_platform.py`` (seven full adders mapped on the committed
        RTL against the cell's pins alone; a misspelled cell, a map of another
        cell type, a map that writes each sum back as gates, a missing and a
        garbled map; the map set only with gdi_fa_1).

@@ -7,7 +7,7 @@ a cell of one site with a p-tap under VGND and an n-tap under VPWR, which
 OpenROAD's ``tapcell`` places across the core and also as the end cap at both
 ends of every row. The distance that you give to
 ``tapcell -distance`` must keep every diffusion of every row cell within reach
-of a tap contact of the other type. The tap study in ``epilay/taps.py`` models
+of a tap contact of the other type. The tap study in ``epilay/studies/taps.py`` models
 the pattern that ``tapcell`` places, finds the worst distance from a
 diffusion to its nearest reachable tap contact for any floorplan, and picks the
 widest distance that keeps it within the kit's reach.
@@ -69,7 +69,7 @@ OpenROAD 26Q2 on floorplans made from the library's site and tap LEF, at
 distances of 14, 14.2, 29.76 and 30.24 um, with odd and even row counts, a
 flipped bottom row and rows of 1 to 261 sites. Two further distances, 0.5 nm
 apart, round to different database units. The script records every tap in
-``tests/cases/taps/openroad_taps.txt``, and ``tests/test_taps.py`` holds the
+``tests/cases/taps/openroad_taps.txt``, and ``tests/studies/test_taps.py`` holds the
 model to every row of that file.
 
 Worst distance
@@ -85,7 +85,7 @@ Rows of 1 to 6 and every row length up to two periods of the pattern are
 covered, and together they hold every kind of band and every way a row can
 end.
 
-The following table was printed by ``python -m epilay.taps`` at commit
+The following table was printed by ``python -m epilay.studies.taps`` at commit
 93674fb. The last three columns give the worst distance over both rules at each
 place along the row.
 
@@ -202,7 +202,7 @@ diffusion at the start of a row to be a whole D from the nearest tap. That
 holds only for rows without end caps.
 
 Other modules take the distance from ``taps.chosen_distance()``, and
-``python -m epilay.taps --tcl PATH`` writes the ``tapcell`` command with it.
+``python -m epilay.studies.taps --tcl PATH`` writes the ``tapcell`` command with it.
 The distance holds only when tap_1 is also the end cap, so a flow must run that
 command and never a platform's own ``tapcell`` script without
 ``-endcap_master``. A distance off the site grid can fail before the next site

@@ -7,10 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import check as template_check
-from . import gds, layout, lef, library, netlist, rules, template
+from .generator import check as template_check
+from .generator import gds, layout, lef, template
+from . import library, netlist, rules
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 class CellListError(Exception):

@@ -6,7 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
-from epilay import adder
+from epilay.proof import adder
 
 SEED = 20221  # upper halves and slice inputs
 PORTS = {"A": 16, "B": 16, "S": 16, "COUT": 1, "SLICE_IN": 3, "SLICE_OUT": 7}

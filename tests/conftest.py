@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from epilay import library, timing
+from epilay import library
+from epilay.models import timing
+from epilay.paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CHARACTERISED = ("inv_1", "gdi_and2_1", "gdi_mux2_1", "gdi_eafa_1", "conb_1", "tap_1", "fill_1")
 
 

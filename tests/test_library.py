@@ -1,12 +1,11 @@
 """Cell library tests."""
 
-from pathlib import Path
 
 import pytest
 
 from epilay import library
+from epilay.paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "library"
 
 CORE = ["inv_1", "inv_4", "buf_2", "gdi_and2_1", "gdi_or2_1", "gdi_mux2_1", "gdi_mux2_2",

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from epilay import library, netlist, rules, template
+from epilay import library, netlist, rules
+from epilay.generator import template
+from epilay.paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlist"
 
 RULES = rules.load(ROOT / "rules" / "sky130.yaml")

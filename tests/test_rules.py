@@ -1,13 +1,12 @@
 """Rule table tests."""
 
-from pathlib import Path
 
 import pytest
 import yaml
 
 from epilay import rules
+from epilay.paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 REAL = ROOT / "rules" / "sky130.yaml"
 CASES = ROOT / "tests" / "cases" / "rules"
 

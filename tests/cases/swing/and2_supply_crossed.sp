@@ -1,5 +1,5 @@
 * Swing case: the supply current of gdi_and2_1 sums VPWR and VPB of different copies
-* Written by tests/cases/swing/make_cases.py from python -m epilay.swing deck, then changed as the line above says.
+* Written by tests/cases/swing/make_cases.py from python -m epilay.models.swing deck, then changed as the line above says.
 
 .option method=gear abstol=1e-15 gmin=1e-15
 

@@ -1,5 +1,5 @@
 * Swing case: conb_1 at its one vector
-* Written by tests/cases/swing/make_cases.py from python -m epilay.swing deck, for this cell alone.
+* Written by tests/cases/swing/make_cases.py from python -m epilay.models.swing deck, for this cell alone.
 
 .option method=gear abstol=1e-15 gmin=1e-15
 

@@ -1,5 +1,5 @@
 * Swing case: gdi_eafa_1 through all eight vectors
-* Written by tests/cases/swing/make_cases.py from python -m epilay.swing deck, for this cell alone.
+* Written by tests/cases/swing/make_cases.py from python -m epilay.models.swing deck, for this cell alone.
 
 .option method=gear abstol=1e-15 gmin=1e-15
 

@@ -1,0 +1,108 @@
+"""Layout cases."""
+
+import concurrent.futures
+import contextlib
+import io
+import json
+import multiprocessing
+import os
+import time
+
+import pytest
+
+from epilay.generator import check, template
+from epilay import cli, library, netlist, rules
+from epilay.paths import ROOT
+
+CASES = ROOT / "tests" / "cases" / "layout"
+LIBRARY = CASES / "library.yaml"
+NAMES = list(library.load(LIBRARY))
+
+# Cases the generator cannot build yet. Each stays in the set and must still fail as listed, so that
+# the list is true; the reason sums up what the build printed.
+MISSES = {
+    "xor3_swap_2": "routing: no order routes as it stands, the wider search's neither; the best one grown by a "
+                   "column at each of eight places still ends every choice with nets too close, until the "
+                   "build's bound of path searches runs out",
+    "gdi_fa_1": "routing: the best order takes 18 gate columns in 11 diffusion strips, and thirteen nets "
+                "still come too close after every router pass until the build's bound of 10350 path searches "
+                "runs out",
+}
+
+
+@pytest.fixture(scope="module")
+def setting():
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    return table, template.derive(table), library.load(LIBRARY)
+
+
+def build(arguments):
+    """One case built through the command line in a worker: (status, printed text, seconds)."""
+    name, out = arguments
+    printed = io.StringIO()
+    start = time.perf_counter()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
+        status = cli.main(["--library", str(LIBRARY.relative_to(ROOT)), "--schematics", str(CASES.relative_to(ROOT)),
+                           "--out", str(out), "build", name])
+    return status, printed.getvalue(), time.perf_counter() - start
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every case built side by side, one process per core."""
+    folder = tmp_path_factory.mktemp("cases")
+    context = multiprocessing.get_context("spawn")
+    workers = len(os.sched_getaffinity(0))
+
+    # start the largest netlists first, so that no long build is left for the end
+    order = sorted(NAMES, key=lambda name: -(CASES / f"{name}.spice").stat().st_size)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        results = dict(zip(order, pool.map(build, [(name, folder / name) for name in order])))
+    return folder, results
+
+
+def test_every_netlist_has_an_entry():
+    netlists = sorted(path.stem for path in CASES.glob("*.spice"))
+    assert netlists == sorted(NAMES)
+    print(f"{len(NAMES)} cases, each with a netlist and a library entry")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_case_builds_and_checks(setting, built, name, capsys):
+    table, shape, cells = setting
+
+    # take the build made through the command line
+    folder, results = built
+    tmp_path = folder / name
+    status, printed, seconds = results[name]
+    reason = printed.strip().removeprefix(f"epilay: {name}: FAILED: ")
+    if name in MISSES:
+        with capsys.disabled():
+            print(f"\n{name}: listed miss, build failed after {seconds:.2f} s: {reason}")
+        assert status, f"{name} now builds; take it off the list of misses"
+        return
+    if status:
+        with capsys.disabled():
+            print(f"\n{name}: build failed after {seconds:.2f} s: {reason}")
+        pytest.fail(f"{name} does not build: {reason}", pytrace=False)
+
+    # hold it to the template
+    description = tmp_path / "layout" / f"{name}.json"
+    schematic = netlist.read(CASES / f"{name}.spice", cells[name], table, shape.wn_max, shape.wp_max,
+                             search=[CASES, ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max)
+    faults = check.check(description, tmp_path / "gds" / f"{name}.gds", table, spec=cells[name], schematic=schematic)
+
+    # every gate column is contacted
+    drawn = json.loads(description.read_text())
+    gates = {finger["column"] for finger in drawn["fingers"]}
+    contacted = {gate for contact in drawn["poly_contacts"] for gate in contact["gates"]}
+    assert gates == contacted, f"{name}: gate columns {sorted(gates - contacted)} have no poly contact"
+
+    # report the figures
+    result = "pass" if not faults else f"FAIL, {len(faults)} template faults"
+    with capsys.disabled():
+        print(f"\n{name}: {len(drawn['fingers'])} fingers, {drawn['template']['sites']} sites, "
+              f"{drawn['columns']} columns, {seconds:.2f} s, {result}; {cli.summary(drawn)}")
+        for fault in faults:
+            print(f"{name}: {fault}")
+    assert faults == []
