@@ -1121,3 +1121,79 @@ slice gave these findings.
        RTL against the cell's pins alone; a misspelled cell, a map of another
        cell type, a map that writes each sum back as gates, a missing and a
        garbled map; the map set only with gdi_fa_1).
+
+Findings of the review of capacity, code layout, energy and the comparison block
+--------------------------------------------------------------------------------
+
+Findings R14 to R18 of the design review came from a later reading of the
+router and placement code and of every committed layout. Each is taken here
+with what covers it. A row whose part is not built yet names its entry in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14 Capacity count
+     - A count that closes a step whenever any fixed shape or pad blocks it
+       misses the steps a net may take over its own strap, gate-contact bar
+       or access pad (9 open steps where 13 are usable at the cut over gate
+       6 of gdi_eafa_1), and a net that its own rail or gate-line bar already
+       joins across a cut would be counted as demand. Such an undercount
+       would refuse routable attempts of dense cells.
+     - sends a routable circuit to be redrawn
+     - Cuts at the gate lines; demand only from nets that their own fixed
+       shapes do not join across the cut; a step is open to a net unless
+       another net's shape or pad blocks it; the crossing nets are matched
+       to distinct open steps.
+     - Not built yet: ``brief:generator:capacity`` in ``signoff/pending``.
+   * - R15 Capacity as a search cost
+     - Ranking by capacity inside the order search would place and assign
+       about 2,400 pairs for gdi_eafa_1 (about 106 s against 1.6 s), and the
+       excess does not predict routing (gdi_eafa_1 routes only in the order
+       with the least slack).
+     - breaks the cells stage budget
+     - The count refuses complete attempts before routing and breaks ties
+       after the Euler rank; a refused attempt grows at its short cut first;
+       no committed cell may need more path searches than its layout
+       description records.
+     - Not built yet: ``brief:generator:capacity`` in ``signoff/pending``.
+   * - R16 Energy with the input pin
+     - Adding the Liberty ``capacitance`` of a GDI data input times V^2
+       counts the falling edge's charge, which the cell's own VPWR supplies
+       and internal energy already holds (gdi_mux2_1's A0: 3.43 fF on the
+       rise, 8.85 fF on the fall), an error of about 17.6 fJ.
+     - misstates every GDI cell's energy
+     - The datasheets add V times the charge of the pin's rising edge,
+       measured in the same bench and side state; the targets stay on
+       internal energy.
+     - Not built yet: ``brief:views:datasheets`` in ``signoff/pending``.
+   * - R17 Code layout
+     - The package had 31 modules in one folder; fourteen of them found the
+       project's root from their own depth, so a deeper folder would break
+       every path to ``build/``, ``cells/`` and ``lib/``, and the fold and
+       Euler fault patches named the old file paths.
+     - breaks the build and the planted faults once modules move
+     - The modules stand in ``epilay/generator``, ``epilay/models``,
+       ``epilay/studies`` and ``epilay/proof`` with ``cli``, ``library``,
+       ``netlist``, ``rules``, ``tables`` and ``paths`` in ``epilay/``; one
+       helper, ``epilay.paths.ROOT``, finds the root; the patches name
+       ``epilay/generator/place.py`` and ``epilay/generator/euler.py``.
+     - ``tests/test_imports.py`` (every module against the import rule and
+       for cycles, and copies with one import from a later folder added,
+       each named by module, line and target), sign-off's faults check
+       (fold_contact and euler_merge still caught) and its rebuilt check.
+   * - R18 Comparison block settings
+     - The Epilay block buffers its ports and the kit run could not, and the
+       constraint file sets no input transition or output load, so the kit's
+       paths start from ideal inputs (2.98 against 2.47 ns).
+     - misstates the comparison with the kit
+     - Every comparison block runs with eahseta16 as top, port buffering
+       off and one shared constraint file; the runs go outside CI as a make
+       target whose committed report names the commit and run.
+     - Not built yet: ``brief:block:kit_comparison`` in ``signoff/pending``.
