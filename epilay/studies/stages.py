@@ -26,13 +26,13 @@ PULL_POINT = ("fs", 125)
 SITE_NM = 480
 EXTRA_SITES = 1  # a point may take this many sites more than the drawn cell
 
-# the devices that each cell's sweep sizes
+# the devices that each cell's sweep sizes; a cell with several restored nodes sizes each alike
 SWEEPS = {
-    "gdi_and2_1": {"passes": ("XG",), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
-    "gdi_or2_1": {"passes": ("XG",), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
-    "gdi_mux2_1": {"passes": ("XP1", "XP0"), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
-    "gdi_mux2_2": {"passes": ("XP1", "XP0"), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
-    "gdi_eafa_1": {"passes": ("XPD", "XPO"), "restore_n": "XRN", "restore_p": "XRP", "keeper": "XK"},
+    "gdi_and2_1": {"passes": ("XG",), "restore_n": ("XRN",), "restore_p": ("XRP",), "keeper": ("XK",)},
+    "gdi_or2_1": {"passes": ("XG",), "restore_n": ("XRN",), "restore_p": ("XRP",), "keeper": ("XK",)},
+    "gdi_mux2_1": {"passes": ("XP1", "XP0"), "restore_n": ("XRN",), "restore_p": ("XRP",), "keeper": ("XK",)},
+    "gdi_mux2_2": {"passes": ("XP1", "XP0"), "restore_n": ("XRN",), "restore_p": ("XRP",), "keeper": ("XK",)},
+    "gdi_eafa_1": {"passes": ("XPD", "XPO"), "restore_n": ("XRN",), "restore_p": ("XRP",), "keeper": ("XK",)},
 }
 # widths of a drive-1 cell's restoring inverter; a cell of drive 2 takes them twice, because its
 # restoring inverter drives an output stage of twice the gate width
@@ -112,11 +112,14 @@ def grid_of(drive: int) -> list[Sizing]:
 
 def schematic(text: str, cell: str, sizing: Sizing, name: str | None = None) -> str:
     sweep = SWEEPS[cell]
-    text = _set_width(text, sweep["restore_n"], sizing.restore_n)
-    text = _set_width(text, sweep["restore_p"], sizing.restore_p)
+    for device in sweep["restore_n"]:
+        text = _set_width(text, device, sizing.restore_n)
+    for device in sweep["restore_p"]:
+        text = _set_width(text, device, sizing.restore_p)
     for device in sweep["passes"]:
         text = _set_width(text, device, sizing.passes)
-    text = _stack_keeper(text, sweep["keeper"], sizing.keeper)
+    for device in sweep["keeper"]:
+        text = _stack_keeper(text, device, sizing.keeper)
     if name:
         text = re.sub(rf"\b{cell}\b", name, text)
     return text

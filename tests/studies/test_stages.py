@@ -100,6 +100,35 @@ def test_stacked_keeper_is_sized_again():
     assert "XK2" not in single and "XKS1" not in single
 
 
+TWO_STAGES = """.subckt two A B VGND VNB VPB VPWR X
+XPA N1 A B VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XKA N1 M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XRPA M N1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XRNA M N1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.785 l=0.15
+XPB N2 M A VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XKB1 XKBS1 X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKB2 N2 X XKBS1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XRPB X N2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XRNB X N2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.785 l=0.15
+.ends two
+"""
+
+
+def test_every_restored_node_of_a_cell_is_sized(monkeypatch):
+    monkeypatch.setitem(stages.SWEEPS, "two", {"passes": ("XPA", "XPB"), "restore_n": ("XRNA", "XRNB"),
+                                               "restore_p": ("XRPA", "XRPB"), "keeper": ("XKA", "XKB")})
+    text = stages.schematic(TWO_STAGES, "two", stages.Sizing(0.65, 1.0, 3, 0.42))
+    print(text)
+    for node, restored in (("N1", "M"), ("N2", "X")):
+        stage = "A" if node == "N1" else "B"
+        assert f"XRN{stage} {restored} {node} VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
+        assert f"XRP{stage} {restored} {node} VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15" in text
+        assert (f"XK{stage}1 XK{stage}S1 {restored} VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                f"XK{stage}2 XK{stage}S2 {restored} XK{stage}S1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                f"XK{stage}3 {node} {restored} XK{stage}S2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15") in text
+    assert text.count("w=0.42 l=0.15") == 2 + 6
+
+
 def test_sizing_of_a_missing_device_fails():
     with pytest.raises(stages.StageError, match="no device XRN"):
         stages.schematic(".subckt gdi_and2_1 A\n.ends gdi_and2_1\n", "gdi_and2_1", DRAWN)
