@@ -521,6 +521,12 @@ def orders(fingers: list[Finger], rails=(), count: int = 1, widen: int = 1) -> l
     An order and its mirror image are one order. Widen multiplies the search's bounds: the
     arrangements listed per row and the pairs scored.
     """
+    return [ordered for _, ordered in ranked(fingers, rails, count, widen)]
+
+
+def ranked(fingers: list[Finger], rails=(), count: int = 1, widen: int = 1) -> list[tuple[tuple, tuple]]:
+    """The best orders as orders() gives them, each with its rank: the score and the extra trails
+    it takes. Orders whose ranks are equal tie."""
     if not fingers:
         raise EulerError("no fingers to order")
     _check(fingers)
@@ -538,30 +544,30 @@ def orders(fingers: list[Finger], rails=(), count: int = 1, widen: int = 1) -> l
     # gate, or keep a net's places together where one long trail would scatter them, as in a
     # folded series stack.
     row_fingers = {row: [finger for finger in ordered if finger.row == row] for row in ROWS}
-    ranked = []
+    scored = []
     for extra in range(EXTRA_TRAILS + 1):
         need = {row: len(covers[row]) + extra for row in ROWS}
         found = _pair(row_fingers, covers, need, rails, widen)
-        ranked += [(item, extra, index) for index, item in enumerate(found)]
+        scored += [(item, extra, index) for index, item in enumerate(found)]
 
     # Best rank first; a tie goes to fewer trails, then to the order scored first. The best order
     # of each count of trails comes before the rest, as a break that costs a column may still
     # save routing that the rank does not foresee.
-    ranked.sort(key=lambda entry: (tuple(-value for value in entry[0][0]), entry[1], entry[2]))
+    scored.sort(key=lambda entry: (tuple(-value for value in entry[0][0]), entry[1], entry[2]))
     leaders = {}
-    for entry in ranked:
+    for entry in scored:
         leaders.setdefault(entry[1], entry)
-    ranked = [entry for entry in ranked if leaders[entry[1]] is entry] + [
-        entry for entry in ranked if leaders[entry[1]] is not entry]
+    scored = [entry for entry in scored if leaders[entry[1]] is entry] + [
+        entry for entry in scored if leaders[entry[1]] is not entry]
     result, seen = [], set()
-    for (_, top, columns_top, bottom, columns_bottom), _, _ in ranked:
+    for (score, top, columns_top, bottom, columns_bottom), extra, _ in scored:
         strips = _strips("n", bottom, columns_bottom) + _strips("p", top, columns_top)
         width = max(columns_top + columns_bottom)
         drawn = _drawing(strips, width)
         if drawn in seen:
             continue
         seen |= {drawn, _drawing(strips, width, mirrored=True)}
-        result.append((strips, width))
+        result.append(((score, extra), (strips, width)))
         if len(result) == count:
             break
     return result

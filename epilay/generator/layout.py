@@ -8,7 +8,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import euler, place, route
+from . import capacity, euler, place, route
 from .geometry import rect
 from .template import HEIGHT, RAIL_WIDTH, Template
 from .wells import RAILS, rails, tap_shapes, wells
@@ -68,6 +68,7 @@ class Effort:
     """The work of a build, by count, summed over its placements."""
     choices: int = 0      # contact and pin choices tried
     refused: int = 0      # of those, refused by the router's quick test
+    short: int = 0        # of those, refused before routing as a gate line was short of steps
     passes: int = 0       # router passes over the nets
     ripups: int = 0       # nets torn up and routed again
     searches: int = 0     # router path searches
@@ -83,11 +84,17 @@ class Effort:
             self.searches += work.searches
 
     def to_json(self) -> dict:
-        return dataclasses.asdict(self)
+        # Leave the capacity count out where it is zero, so that the descriptions of cells the
+        # check never refused stay as they were.
+        entry = dataclasses.asdict(self)
+        if not entry["short"]:
+            del entry["short"]
+        return entry
 
 
 def effort_text(effort: dict) -> str:
-    return (f"{effort['choices']} contact and pin choice(s) ({effort['refused']} refused by the quick test), "
+    short = f", {effort['short']} by the capacity check" if effort.get("short") else ""
+    return (f"{effort['choices']} contact and pin choice(s) ({effort['refused']} refused by the quick test{short}), "
             f"{effort['passes']} router pass(es), {effort['ripups']} rip-up(s), {effort['searches']} path searches")
 
 
@@ -104,6 +111,8 @@ class Attempt:
     exhausted: bool = False   # stopped by the build's bound of path searches
     clashes: int | None = None                  # fewest clashing steps left by a routed choice
     congestion: dict = dataclasses.field(default_factory=dict)   # clashing steps per grid column, summed
+    short: capacity.Cut | None = None           # least short cut of the choices refused before routing
+    checked: int = 0                            # choices that passed the capacity check
 
 
 def build(spec, schematic, template: Template) -> dict:
@@ -120,14 +129,36 @@ def build(spec, schematic, template: Template) -> dict:
     fingers = len(place.fold_all(schematic, template))
     bound = search_bound(fingers)
     tries = ORDER_TRIES if fingers <= ORDER_FINGERS else 1
-    candidates = place.orders(schematic, template, tuple(RAILS), tries)
     effort = Effort()
+    searched: dict = {}
+
+    def ungrown(ordered) -> tuple[place.Placement, place.Search]:
+        """An order's placement without added columns and its contact search, each made once."""
+        key = euler.order_key(*ordered)
+        if key not in searched:
+            placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, ordered=ordered)
+            searched[key] = (placement, place.assign(template, placement))
+        return searched[key]
+
+    def room(ordered) -> int:
+        placement, search = ungrown(ordered)
+        return spare(spec, template, placement, signals, search)
+
+    def ranked(widen: int = 1) -> list:
+        """The best orders, ties of the Euler rank settled by the room at their tightest cut."""
+        return settle_ties(place.ranked_orders(schematic, template, tuple(RAILS), tries, widen), room)
+
+    candidates = ranked()
 
     def placed(number: int, gaps: tuple[int, ...], share: int) -> Attempt:
-        placement = place.place_rows(spec.name, spec.cls, schematic, template, ports, gaps=gaps,
-                                     ordered=candidates[number - 1])
+        ordered = candidates[number - 1]
+        if gaps:
+            placement, search = place.place_rows(spec.name, spec.cls, schematic, template, ports, gaps=gaps,
+                                                 ordered=ordered), None
+        else:
+            placement, search = ungrown(ordered)
         return attempt(spec, template, placement, signals, effort, min(bound, effort.searches + bound // share),
-                       bound)
+                       bound, search)
 
     def exhausted(tried: Attempt) -> LayoutError:
         return SearchBoundError(f"{spec.name}: {tried.failure}; {effort_text(effort.to_json())}")
@@ -163,8 +194,7 @@ def build(spec, schematic, template: Template) -> dict:
     # none routed as it stands: search the orders again, wider, and place the new ones
     if best is None:
         known = {euler.order_key(*ordered) for ordered in candidates}
-        wider = [ordered for ordered in place.orders(schematic, template, tuple(RAILS), tries, WIDEN)
-                 if euler.order_key(*ordered) not in known]
+        wider = [ordered for ordered in ranked(WIDEN) if euler.order_key(*ordered) not in known]
         for ordered in wider:
             candidates.append(ordered)
             number = len(candidates)
@@ -227,7 +257,9 @@ def grow(spec, ordered, result: Attempt, placed, exhausted, room: int = GROW_COL
         if len(gaps) == room:
             raise LayoutError(f"{spec.name}: {result.failure}; {room} more column(s) did not help "
                               f"(added after gate columns {list(gaps)}); {effort_text(effort.to_json())}")
-        if result.search is not None and result.search.assignments:
+        if result.search is not None and result.search.assignments and refused(result):
+            tried = beside_cut(ordered[1], gaps, result.short.after)
+        elif result.search is not None and result.search.assignments:
             tried = congested(ordered[1], gaps, result.congestion)
         else:
             stuck = result.search.stuck if result.search else None
@@ -281,26 +313,49 @@ def congested(columns: int, gaps: tuple[int, ...], congestion: dict[int, int]) -
     return sorted(inner, key=lambda gate: (-score.get(gate, 0), abs(gate - middle), gate))
 
 
+def beside_cut(columns: int, gaps: tuple[int, ...], after: int) -> list[int]:
+    """Gate columns of the order after which one more empty column may go, nearest a short cut
+    first. The cut's place is given as the gate line of the placement after which a new column
+    goes into it; all else is in the order's own numbering."""
+    place_of = {0: 0}
+    for own in range(1, columns + 1):
+        place_of[own + sum(1 for gap in gaps if own > gap)] = own
+    for gap in gaps:
+        place_of.setdefault(gap + 1 + sum(1 for other in gaps if gap > other), gap + 0.5)
+    at = place_of.get(after, columns / 2)
+    inner = [gate for gate in range(1, columns) if gate not in gaps]
+    return sorted(inner, key=lambda boundary: (abs(boundary - at), boundary))
+
+
+def refused(tried: Attempt) -> bool:
+    """Whether the capacity check refused every contact and pin choice of an attempt."""
+    return tried.short is not None and not tried.checked
+
+
 def progress(tried: Attempt) -> tuple:
     """How far an attempt got: a route; else contacts that routed with the fewest clashes; else
-    the later the run the contact search stuck at."""
+    choices that the capacity check refused, the least short first; else the later the run the
+    contact search stuck at."""
     if tried.routed is not None:
         return (2, 0)
     if tried.search is not None and tried.search.assignments:
+        if refused(tried):
+            return (1, -(1 << 31) - tried.short.short)
         return (1, -tried.clashes if tried.clashes is not None else -(1 << 30))
     stuck = tried.search.stuck if tried.search else None
     return (0, place.own_column(stuck[0], tried.placement.gaps) if stuck else 0)
 
 
 def attempt(spec, template: Template, placement: place.Placement, signals: list[str], effort: Effort,
-            bound: int, build_bound: int | None = None) -> Attempt:
+            bound: int, build_bound: int | None = None, search: place.Search | None = None) -> Attempt:
     """Contacts, pins and routes for one placement: the cheapest assignment that routes. No
     further choice is routed once the build's path searches reach bound, which is the build's own
-    bound (build_bound, the same unless given) or this placement's share of it."""
+    bound (build_bound, the same unless given) or this placement's share of it. A contact search
+    already made for the placement may be given."""
     build_bound = bound if build_bound is None else build_bound
     share = bound - effort.searches
     result = Attempt(placement, effort)
-    search = place.assign(template, placement)
+    search = place.assign(template, placement) if search is None else search
     result.search = search
     if not search.assignments:
         if search.bound_reached:
@@ -319,20 +374,13 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
     failures = []
     first_routed = 0
     for options in search.assignments:
-        contacts = [option.contact for option in options]
-        contact_shapes, lines = [], dict(placement.poly_lines)
-        for contact in contacts:
-            own = place.contact_shapes(template, placement, contact)
-            contact_shapes += own
-            for gate in contact.gates:
-                lines[gate] = place.line_to(template, lines[gate], own[1])
-        fixed = [s for s in base + contact_shapes + rails(placement.width) if s.layer in ("li1", "met1", "mcon")]
+        contacts, contact_shapes, lines, fixed = contacted(template, placement, options)
 
         # reserve the first open crossing column of each net that crosses the band
         blocked = set().union(*(option.blocks for option in options))
         first = sorted(net for net, columns in crossings.items() if columns - blocked)
         try:
-            choices = route.pin_sets(grid, fixed, signals, gate_nets)
+            choices = pin_choices(spec, grid, fixed, signals, gate_nets)
         except route.RouteError as error:
             failures.append(str(error))
             continue
@@ -349,6 +397,15 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
             effort.choices += 1
             patches = [patch for _, patch in pins.values() if patch is not None]
             keepouts = [route.access_pad(grid, node, port) for port, (node, _) in pins.items()]
+
+            # refuse a choice that leaves a gate line short of steps, before any path search
+            cut = capacity.check(grid, fixed + patches, keepouts)
+            if cut is not None:
+                effort.short += 1
+                if result.short is None or cut.short < result.short.short:
+                    result.short = cut
+                continue
+            result.checked += 1
             try:
                 routed = route.route(template, placement.columns, fixed + patches, nets,
                                      {port: node for port, (node, _) in pins.items()}, RAILS, keepouts, first)
@@ -372,8 +429,71 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
                 return result
     if result.routed is not None:
         return result
-    result.failure = f"no poly contact assignment routes ({failures[-1]})"
+    if result.short is not None and not result.checked:
+        result.failure = f"every contact and pin choice leaves a gate line short of steps ({result.short.text()})"
+    else:
+        result.failure = f"no poly contact assignment routes ({failures[-1]})"
     return result
+
+
+def contacted(template: Template, placement: place.Placement, options: list) -> tuple[list, list, dict, list]:
+    """One contact assignment drawn: its contacts, their shapes, the gate lines stretched to them,
+    and the li1, met1 and mcon that routing starts from."""
+    contacts = [option.contact for option in options]
+    contact_shapes, lines = [], dict(placement.poly_lines)
+    for contact in contacts:
+        own = place.contact_shapes(template, placement, contact)
+        contact_shapes += own
+        for gate in contact.gates:
+            lines[gate] = place.line_to(template, lines[gate], own[1])
+    fixed = [s for s in list(placement.shapes) + contact_shapes + rails(placement.width)
+             if s.layer in ("li1", "met1", "mcon")]
+    return contacts, contact_shapes, lines, fixed
+
+
+def cuts_of(grid: route.Grid, fixed: list, pins: dict) -> list[capacity.Cut]:
+    """The cuts of a contact assignment with a choice of pins, their patches and access pads."""
+    patches = [patch for _, patch in pins.values() if patch is not None]
+    pads = [route.access_pad(grid, node, port) for port, (node, _) in pins.items()]
+    return capacity.cuts(grid, fixed + patches, pads)
+
+
+def pin_choices(spec, grid: route.Grid, fixed: list, signals: list[str], gate_nets: set[str]) -> list[dict]:
+    return route.pin_sets(grid, fixed, signals, gate_nets, spec.outputs,
+                          lambda pins: capacity.worst(cuts_of(grid, fixed, pins)))
+
+
+def spare(spec, template: Template, placement: place.Placement, signals: list[str], search: place.Search) -> int:
+    """The most room that a contact and pin choice of a placement leaves at its tightest cut,
+    negative where every choice leaves a cut short; no path search is made."""
+    grid = route.Grid(template, placement.columns, RAILS)
+    gate_nets = set(placement.gate_nets.values())
+    best = None
+    for options in search.assignments:
+        fixed = contacted(template, placement, options)[3]
+        try:
+            choices = pin_choices(spec, grid, fixed, signals, gate_nets)
+        except route.RouteError:
+            continue
+        for pins in choices:
+            room = capacity.spare(cuts_of(grid, fixed, pins))
+            best = room if best is None else max(best, room)
+    return -(1 << 30) if best is None else best
+
+
+def settle_ties(listed: list, spare_of) -> list:
+    """Orders as the Euler search ranked them, with orders of equal rank put in order of the room
+    their choices leave at the tightest cut, the most first; equal room keeps the Euler order."""
+    ordered = [order for _, order in listed]
+    places: dict[tuple, list[int]] = {}
+    for index, (rank, _) in enumerate(listed):
+        places.setdefault(rank, []).append(index)
+    for indices in places.values():
+        if len(indices) > 1:
+            room = {index: spare_of(listed[index][1]) for index in indices}
+            for slot, index in zip(indices, sorted(indices, key=lambda index: -room[index])):
+                ordered[slot] = listed[index][1]
+    return ordered
 
 
 def met1_use(routed: route.Routed) -> tuple[int, int]:

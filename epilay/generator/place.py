@@ -139,8 +139,13 @@ def order(schematic, template: Template, rails=()):
 def orders(schematic, template: Template, rails=(), count: int = 1, widen: int = 1) -> list:
     """Up to count of the best Euler orders of a cell, best first, from a search whose bounds are
     widen times the usual; one empty order for a cell without devices."""
+    return [ordered for _, ordered in ranked_orders(schematic, template, rails, count, widen)]
+
+
+def ranked_orders(schematic, template: Template, rails=(), count: int = 1, widen: int = 1) -> list:
+    """The orders as orders() gives them, each with its Euler rank."""
     fingers = fold_all(schematic, template)
-    return euler.orders(fingers, rails, count, widen) if fingers else [([], 0)]
+    return euler.ranked(fingers, rails, count, widen) if fingers else [((), ([], 0))]
 
 
 def spread(strips, gaps: tuple[int, ...] = ()) -> list:

@@ -545,11 +545,15 @@ def pin_candidates(grid: Grid, fixed: list[Shape], net: str) -> list[tuple[tuple
     return found
 
 
-def pin_sets(grid: Grid, fixed: list[Shape], ports: list[str], gate_nets: set[str]) -> list[dict]:
+def pin_sets(grid: Grid, fixed: list[Shape], ports: list[str], gate_nets: set[str], outputs=(),
+             short=None) -> list[dict]:
     """Up to PIN_SETS choices of one crossing per signal port, their access pads apart by m1.2.
 
     Inputs prefer the crossing at their poly contact, outputs the outer tracks, where an access
-    pad closes the fewest met1 crossings of the band.
+    pad closes the fewest met1 crossings of the band. Given short, which tells whether a choice of
+    pins so far leaves a gate line without a step for each net that must cross it, an output whose
+    preferred crossing would do so where the pins before it did not takes the first crossing by
+    track that does not, an outer one with an li1 patch before an inner one without.
     """
     candidates = {port: pin_candidates(grid, fixed, port) for port in ports}
     preference = {True: (3, 4, 2, 5, 1, 6, 7), False: (1, 7, 6, 2, 5, 3, 4)}
@@ -558,16 +562,21 @@ def pin_sets(grid: Grid, fixed: list[Shape], ports: list[str], gate_nets: set[st
         chosen: dict[str, tuple[tuple[int, int], Shape | None]] = {}
         for port in ports:
             rank = preference[port in gate_nets]
-            ordered = sorted(candidates[port], key=lambda item: (
-                item[1] is not None, rank.index(item[0][1]), -item[0][0] if mirrored else item[0][0]))
-            for node, patch in ordered:
-                pad = access_pad(grid, node, port)
-                if all(gap(pad, access_pad(grid, other, name)) >= grid.space["met1"]
-                       for name, (other, _) in chosen.items()):
-                    chosen[port] = (node, patch)
-                    break
-            else:
+            side = (lambda item: -item[0][0]) if mirrored else (lambda item: item[0][0])
+            ordered = sorted(candidates[port], key=lambda item: (item[1] is not None, rank.index(item[0][1]),
+                                                                  side(item)))
+            free = [(node, patch) for node, patch in ordered
+                    if all(gap(access_pad(grid, node, port), access_pad(grid, other, name)) >= grid.space["met1"]
+                           for name, (other, _) in chosen.items())]
+            if not free:
                 raise RouteError(f"pin {port} has no track crossing with room for its access pad")
+            pick = free[0]
+
+            # look at the cuts before an output's pad is fixed
+            if short is not None and port in outputs and not short(chosen) and short({**chosen, port: pick}):
+                by_track = sorted(free, key=lambda item: (rank.index(item[0][1]), item[1] is not None, side(item)))
+                pick = next((item for item in by_track if not short({**chosen, port: item})), pick)
+            chosen[port] = pick
         if chosen not in sets:
             sets.append(chosen)
     return sets

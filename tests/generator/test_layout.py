@@ -229,7 +229,8 @@ def test_the_order_with_fewer_sites_is_kept(monkeypatch, narrow_first):
     narrow = next(ordered for ordered in found if ordered[1] == 3)
     wide = next(ordered for ordered in found if ordered[1] == 4)
     listed = [narrow, wide] if narrow_first else [wide, narrow]
-    monkeypatch.setattr(place, "orders", lambda *arguments, **options: list(listed))
+    monkeypatch.setattr(place, "ranked_orders", lambda *arguments, **options: [
+        ((index,), ordered) for index, ordered in enumerate(listed)])
     description = layout.build(cells["nand3_1"], schematic, shape)
     search = description["routing"]["contact_search"]
     print(f"nand3_1 with the {'narrow' if narrow_first else 'wide'} order first: "

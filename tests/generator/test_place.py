@@ -149,9 +149,9 @@ def test_wider_order_search_comes_before_growth(setting, monkeypatch):
 
     def listed(schematic, template, rails=(), count=1, widen=1):
         if widen == 1:
-            return [narrowest]
+            return [((0,), narrowest)]
         widened.append(widen)
-        return list(real)
+        return [((index,), ordered) for index, ordered in enumerate(real)]
 
     options = place.contact_options
 
@@ -162,7 +162,7 @@ def test_wider_order_search_comes_before_growth(setting, monkeypatch):
         return [(net, members, [option for option in choices if option.contact.kind == "side"])
                 for net, members, choices in found]
 
-    monkeypatch.setattr(place, "orders", listed)
+    monkeypatch.setattr(place, "ranked_orders", listed)
     monkeypatch.setattr(place, "contact_options", beside_only_in_one_strip)
     description = generate(setting, "nand5_1")
     search = description["routing"]["contact_search"]

@@ -131,6 +131,7 @@ You can build cells from another library file and folder with `epilay --library 
 | `epilay/generator/place.py`, `epilay/generator/route.py` | diffusion, contacts and poly, then a grid router on li1 and met1 |
 | `epilay/generator/wells.py` | the rails, wells, implants and taps of the template |
 | `epilay/generator/layout.py`, `epilay/generator/gds.py`, `epilay/generator/lef.py` | the build of each cell, its layout description and the writers that read it |
+| `epilay/generator/capacity.py` | the routing capacity check at the gate lines, made before any path search |
 | `epilay/generator/check.py` | the template check for what sign-off does not judge |
 
 ### Poly contacts
@@ -141,13 +142,15 @@ The search takes the gate runs from left to right and lists assignments in order
 
 Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router (`epilay/generator/route.py`) first routes each net alone on the fixed shapes, a quick test that fails at once, with the net named, when a net cannot be joined at all. Then it routes the nets in passes. In the first pass each net takes a path clear of the nets before it where one exists; where none does, it may come too close to their wires at a cost per step. After each pass the nets that came too close are torn up and routed again in the next pass, with that cost doubled and the grid places where they met dearer for good. A routing run ends when no two nets meet, after `ROUTER_PASSES` passes, or once `STALLED_PASSES` passes in a row bring no fewer clashes. Paths are A* searches over the grid, with the board's shapes sorted into bins so that a clearance test looks only at its neighbourhood.
 
+Before any path search, each contact and pin choice goes through a capacity check (`epilay/generator/capacity.py`). The router's horizontal steps cross the gate lines, so a net whose fixed li1 lies on both sides of a gate line, with no one piece of it reaching across (as a rail or a gate-line contact bar does), needs a track step of its own there, on li1 or met1. A step is open to a net unless the fixed shapes or the access pad of another net come too close to it, so a net may run over its own contact strap, bar or pad. The nets that cross a gate line must be matched to distinct open steps, and the nets that cross either gate line beside a contact column must each hold a track of that column. A choice for which no such matching exists is refused at once, and the build names the cut, its nets and the steps open to them. The check only refuses what the router cannot join, and a test replays the routes of every committed layout and every layout case through it. It cannot promise a route, so a dense cell that passes it may still use up its path searches. The pin chooser runs the check before it fixes an output's pin, and where the preferred crossing would leave a cut short it takes an outer track instead, with an li1 patch if need be. Orders of equal Euler rank are placed in order of the room that their choices leave at the tightest cut, and a placement whose choices were all refused grows into its short cut first.
+
 The router prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes with in-cell met1, up to four more (`MET1_TRIES` in `epilay/generator/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
 
 When no order routes as it stands, the best order grows by one empty gate column, and the build prints where and why. Where no contact assignment exists, the column goes next to the run that could not be contacted. Where assignments exist but every one routed ends with nets too close, the router's clashes of the last pass are counted per grid column, and the column goes where they were thickest, else from the middle. The cell grows one column at a time, up to three (`GROW_COLUMNS`), trying up to sixteen places for each (`GROW_TRIES`) and keeping the placement that got furthest: one that routes, else the one with the fewest clashes, else the one whose contact search stuck furthest to the right. The column goes inside a strip where it must, and the diffusion runs on across it. An order that did not route while a wider one did grows too, by no more columns than keep it narrower.
 
 A build's router path searches are bounded by the cell's size: 450 for each finger (`SEARCHES_PER_FINGER`), and never fewer than 4000 (`BUILD_SEARCHES_LEAST`). The best order's first placement may use a quarter of that bound, each further order a sixteenth and each grown placement a thirty-second. A placement that uses its share up without a route counts as congested and may grow. Once the build's own bound is used up, no further contact and pin choice is routed, and the build fails with the bound and the nets that still came too close.
 
-Each build prints, for each cell, the order it kept, the states the contact search used, the contact and pin choices it tried (and how many the quick test refused), the router passes, the nets torn up and the path searches. All of these are counts, and a test holds two fixed cells to theirs, so that a change that multiplies the work shows. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
+Each build prints, for each cell, the order it kept, the states the contact search used, the contact and pin choices it tried (and how many the quick test and the capacity check refused), the router passes, the nets torn up and the path searches. All of these are counts, and a test holds two fixed cells to theirs, so that a change that multiplies the work shows. A search that stops at its bound says so, and a build whose search stops with no assignment fails with that reason.
 
 ### Ordering
 
@@ -163,4 +166,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, the schematic of gdi_fa_1 (a full adder of three restored nMOS pass pairs, which the generator cannot route yet), and a NAND2 whose A devices fold into three fingers beside unfolded B devices. `tests/generator/test_cases.py` builds each one and holds it to the template check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, the schematic of gdi_fa_1 (a full adder of three restored nMOS pass pairs, which the generator cannot route yet), and a NAND2 whose A devices fold into three fingers beside unfolded B devices. Cells of many nets that span the cell stress the capacity check: a static four-input mux, a full adder of a three-input XOR and a mirror carry, the mirror full adder with drive-2 outputs, a half adder, a two-bit equality comparator and the XOR3 half of gdi_fa_1. `tests/generator/test_cases.py` builds each one, holds it to the template check and replays its routes through the capacity check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
