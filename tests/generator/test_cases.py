@@ -13,6 +13,7 @@ import pytest
 from epilay.generator import check, template
 from epilay import cli, library, netlist, rules
 from epilay.paths import ROOT
+from test_capacity import hold_routes
 
 CASES = ROOT / "tests" / "cases" / "layout"
 LIBRARY = CASES / "library.yaml"
@@ -21,12 +22,23 @@ NAMES = list(library.load(LIBRARY))
 # Cases the generator cannot build yet. Each stays in the set and must still fail as listed, so that
 # the list is true; the reason sums up what the build printed.
 MISSES = {
-    "xor3_swap_2": "routing: no order routes as it stands, the wider search's neither; the best one grown by a "
-                   "column at each of eight places still ends every choice with nets too close, until the "
-                   "build's bound of path searches runs out",
-    "gdi_fa_1": "routing: the best order takes 18 gate columns in 11 diffusion strips, and thirteen nets "
-                "still come too close after every router pass until the build's bound of 10350 path searches "
-                "runs out",
+    "xor3_swap_2": "routing: the capacity check passes all 61 contact and pin choices; no order routes as it "
+                   "stands, the wider search's neither, and the best one grown by a column at each of nine places "
+                   "still ends every choice with nets too close, until the build's bound of 10800 path searches "
+                   "runs out",
+    "gdi_fa_1": "routing: the capacity check refuses 20 of the 54 contact and pin choices, short by 2 to 4 at "
+                "contact column 7 of the 18-column orders, and passes the other 34, whose nets still come too "
+                "close until the build's bound of 10350 path searches runs out",
+    "fa_xor3_1": "routing: the capacity check passes 68 of the 71 contact and pin choices (3 are short by 1 at "
+                 "gate line 6), and the router still runs out of the build's bound of 16200 path searches with "
+                 "nets too close",
+    "fa_mirror_2": "routing: the capacity check passes 79 of the 100 contact and pin choices (21 are short by 1 "
+                   "or 2), and the router still runs out of the build's bound of 14400 path searches with nets "
+                   "too close",
+    "eq2_1": "routing: the capacity check passes all 85 contact and pin choices, and the router still runs out of "
+             "the build's bound of 12600 path searches with nets too close",
+    "gdi_xor3_1": "routing: the capacity check passes all 40 contact and pin choices, and the router still runs "
+                  "out of the build's bound of 8100 path searches with nets too close",
 }
 
 
@@ -98,11 +110,15 @@ def test_case_builds_and_checks(setting, built, name, capsys):
     contacted = {gate for contact in drawn["poly_contacts"] for gate in contact["gates"]}
     assert gates == contacted, f"{name}: gate columns {sorted(gates - contacted)} have no poly contact"
 
+    # its own routes through the capacity check
+    crossings = hold_routes(name, drawn, shape)
+
     # report the figures
     result = "pass" if not faults else f"FAIL, {len(faults)} template faults"
     with capsys.disabled():
         print(f"\n{name}: {len(drawn['fingers'])} fingers, {drawn['template']['sites']} sites, "
-              f"{drawn['columns']} columns, {seconds:.2f} s, {result}; {cli.summary(drawn)}")
+              f"{drawn['columns']} columns, {seconds:.2f} s, {result}, {crossings} cut crossings held; "
+              f"{cli.summary(drawn)}")
         for fault in faults:
             print(f"{name}: {fault}")
     assert faults == []

@@ -40,6 +40,13 @@ def test_library_cell_gives_its_function(name):
     assert found == []
 
 
+@pytest.mark.parametrize("name", ["mux4_1", "fa_xor3_1", "fa_mirror_2", "ha_1", "eq2_1", "gdi_xor3_1"])
+def test_dense_layout_case_gives_its_function(name):
+    found = switch.misses(read(CASES / f"{name}.spice", CASE_CELLS[name]), CASE_CELLS[name])
+    print(f"{name}: {len(found)} rows missed")
+    assert found == []
+
+
 def test_gdi_fa_1_gives_sum_and_majority():
     spec = CASE_CELLS["gdi_fa_1"]
     assert spec.functions == {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}

@@ -577,3 +577,107 @@ cells:
     drive: 1
     kit: sky130_fd_sc_hd__fa_1
     pass: [PX1, PX0, PS1, PS0, PC1, PC0]
+
+  # dense cells of the capacity check: many nets span the cell
+  mux4_1:
+    class: logic
+    ports:
+      - {name: A0, direction: input, use: signal}
+      - {name: A1, direction: input, use: signal}
+      - {name: A2, direction: input, use: signal}
+      - {name: A3, direction: input, use: signal}
+      - {name: S0, direction: input, use: signal}
+      - {name: S1, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "(A0&!S0&!S1)|(A1&S0&!S1)|(A2&!S0&S1)|(A3&S0&S1)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__mux4_1
+    pass: []
+
+  fa_xor3_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: CIN, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: COUT, direction: output, use: signal}
+      - {name: SUM, direction: output, use: signal}
+    functions: {COUT: "(A&B)|(CIN&(A|B))", SUM: "A^B^CIN"}
+    drive: 1
+    kit: sky130_fd_sc_hd__fa_1
+    pass: []
+
+  fa_mirror_2:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: CIN, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: COUT, direction: output, use: signal}
+      - {name: SUM, direction: output, use: signal}
+    functions: {COUT: "(A&B)|(CIN&(A|B))", SUM: "A^B^CIN"}
+    drive: 2
+    kit: sky130_fd_sc_hd__fa_2
+    pass: []
+
+  ha_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: COUT, direction: output, use: signal}
+      - {name: SUM, direction: output, use: signal}
+    functions: {COUT: "A&B", SUM: "A^B"}
+    drive: 1
+    kit: sky130_fd_sc_hd__ha_1
+    pass: []
+
+  gdi_xor3_1:
+    class: logic
+    ports:
+      - {name: A, direction: input, use: signal}
+      - {name: B, direction: input, use: signal}
+      - {name: C, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: X, direction: output, use: signal}
+    functions: {X: "A^B^C"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xor3_1
+    pass: [PT1, PT0, PS1, PS0]
+
+  # two-bit equality; the kit has none, so xnor2_1 stands nearest
+  eq2_1:
+    class: logic
+    ports:
+      - {name: A0, direction: input, use: signal}
+      - {name: A1, direction: input, use: signal}
+      - {name: B0, direction: input, use: signal}
+      - {name: B1, direction: input, use: signal}
+      - {name: VGND, direction: inout, use: ground}
+      - {name: VNB, direction: inout, use: ground}
+      - {name: VPB, direction: inout, use: power}
+      - {name: VPWR, direction: inout, use: power}
+      - {name: EQ, direction: output, use: signal}
+    functions: {EQ: "!(A0^B0)&!(A1^B1)"}
+    drive: 1
+    kit: sky130_fd_sc_hd__xnor2_1
+    pass: []
