@@ -10,6 +10,7 @@ from .template import HEIGHT, RAIL_WIDTH
 from .wells import RAILS
 
 LAYERS = ("li1", "met1")
+STEPS = tuple((layer, track) for layer in LAYERS for track in SIGNAL_TRACKS)
 
 
 class CapacityError(Exception):
@@ -97,9 +98,9 @@ def cuts(grid: Grid, fixed: list[Shape], keepouts: list[Shape] = ()) -> list[Cut
                 crossing.append(net)
         if not crossing:
             continue
-        steps = {step: blockers(grid, board, gate, *step) for step in all_steps()}
-        opened[gate] = {net: tuple(step for step, (others, owners) in steps.items()
-                                   if net in owners or others <= {net}) for net in crossing}
+        steps = [(step, *blockers(grid, board, gate, *step)) for step in STEPS]
+        opened[gate] = {net: tuple(step for step, others, owners in steps if net in owners or others <= {net})
+                        for net in crossing}
     found = [matched((gate,), open_steps) for gate, open_steps in opened.items()]
 
     # contact columns between two gate lines that nets cross
@@ -107,8 +108,10 @@ def cuts(grid: Grid, fixed: list[Shape], keepouts: list[Shape] = ()) -> list[Cut
         left, right = opened.get(column), opened.get(column + 1)
         if not left or not right:
             continue
-        nodes = {net: tuple(step for step in all_steps() if step in left.get(net, ()) or step in right.get(net, ()))
-                 for net in sorted(left.keys() | right.keys())}
+        nodes = {}
+        for net in sorted(left.keys() | right.keys()):
+            either = set(left.get(net, ())) | set(right.get(net, ()))
+            nodes[net] = tuple(step for step in STEPS if step in either)
         found.append(matched((column, column + 1), nodes))
     return found
 
@@ -121,7 +124,7 @@ def check(grid: Grid, fixed: list[Shape], keepouts: list[Shape] = ()) -> Cut | N
 
 def spare(found: list[Cut]) -> int:
     """Steps left over at the tightest cut, or the shortfall as a negative count."""
-    return min((cut.spare for cut in found), default=len(all_steps()))
+    return min((cut.spare for cut in found), default=len(STEPS))
 
 
 def worst(found: list[Cut]) -> Cut | None:
@@ -170,20 +173,14 @@ def group_spans(grid: Grid, fixed: list[Shape]) -> dict[str, list[tuple[int, int
     return found
 
 
-def all_steps() -> list[tuple[str, int]]:
-    return [(layer, track) for layer in LAYERS for track in SIGNAL_TRACKS]
-
-
 def blockers(grid: Grid, board: Board, gate: int, layer: str, track: int) -> tuple[set, set]:
     """Nets whose fixed shapes or pads come too close to a step across the gate line, and nets
     whose own fixed shape holds the whole step, for which it is free."""
     step = grid.edge_shapes((layer, gate - 1, track), (layer, gate, track), f"{layer}_x", None)[0]
     space = grid.space[layer]
-    box = (step.x0 - space, step.y0 - space, step.x1 + space, step.y1 + space)
-    near = board.near(layer, *box)
+    near = board.near(layer, step.x0 - space, step.y0 - space, step.x1 + space, step.y1 + space)
     owners = {other.net for other in near if inside(step, other)}
-    others = {other.net for other in near if gap(step, other) < space}
-    others |= {pad.net for pad in board.keepouts if pad.layer == layer and gap(step, pad) < space}
+    others = {other.net for other in near + board.keepouts if other.layer == layer and gap(step, other) < space}
     return others, owners
 
 
@@ -217,7 +214,7 @@ def matched(gates: tuple[int, ...], open_steps: dict[str, tuple]) -> Cut:
                 if owner[step] not in tight:
                     tight.add(owner[step])
                     frontier.append(owner[step])
-    order = {step: index for index, step in enumerate(all_steps())}
+    order = {step: index for index, step in enumerate(STEPS)}
     return Cut(gates, tuple(sorted(open_steps)), open_steps, len(nets) - len(unmatched), tuple(sorted(tight)),
                tuple(sorted(steps, key=order.get)))
 

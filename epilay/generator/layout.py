@@ -379,8 +379,9 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
         # reserve the first open crossing column of each net that crosses the band
         blocked = set().union(*(option.blocks for option in options))
         first = sorted(net for net, columns in crossings.items() if columns - blocked)
+        judge = judged(grid, fixed)
         try:
-            choices = pin_choices(spec, grid, fixed, signals, gate_nets)
+            choices = route.pin_sets(grid, fixed, signals, gate_nets, spec.outputs, judge)
         except route.RouteError as error:
             failures.append(str(error))
             continue
@@ -395,17 +396,17 @@ def attempt(spec, template: Template, placement: place.Placement, signals: list[
                 return result
             result.tried += 1
             effort.choices += 1
-            patches = [patch for _, patch in pins.values() if patch is not None]
-            keepouts = [route.access_pad(grid, node, port) for port, (node, _) in pins.items()]
 
             # refuse a choice that leaves a gate line short of steps, before any path search
-            cut = capacity.check(grid, fixed + patches, keepouts)
+            cut = judge(pins)
             if cut is not None:
                 effort.short += 1
                 if result.short is None or cut.short < result.short.short:
                     result.short = cut
                 continue
             result.checked += 1
+            patches = [patch for _, patch in pins.values() if patch is not None]
+            keepouts = [route.access_pad(grid, node, port) for port, (node, _) in pins.items()]
             try:
                 routed = route.route(template, placement.columns, fixed + patches, nets,
                                      {port: node for port, (node, _) in pins.items()}, RAILS, keepouts, first)
@@ -458,9 +459,18 @@ def cuts_of(grid: route.Grid, fixed: list, pins: dict) -> list[capacity.Cut]:
     return capacity.cuts(grid, fixed + patches, pads)
 
 
-def pin_choices(spec, grid: route.Grid, fixed: list, signals: list[str], gate_nets: set[str]) -> list[dict]:
-    return route.pin_sets(grid, fixed, signals, gate_nets, spec.outputs,
-                          lambda pins: capacity.worst(cuts_of(grid, fixed, pins)))
+def judged(grid: route.Grid, fixed: list):
+    """The capacity check of one contact assignment as a function of its pins, each choice of pins
+    checked once; the pin chooser and the refusal before routing ask it alike."""
+    known: dict[frozenset, capacity.Cut | None] = {}
+
+    def judge(pins: dict) -> capacity.Cut | None:
+        key = frozenset((port, node) for port, (node, _) in pins.items())
+        if key not in known:
+            known[key] = capacity.worst(cuts_of(grid, fixed, pins))
+        return known[key]
+
+    return judge
 
 
 def spare(spec, template: Template, placement: place.Placement, signals: list[str], search: place.Search) -> int:
@@ -472,7 +482,7 @@ def spare(spec, template: Template, placement: place.Placement, signals: list[st
     for options in search.assignments:
         fixed = contacted(template, placement, options)[3]
         try:
-            choices = pin_choices(spec, grid, fixed, signals, gate_nets)
+            choices = route.pin_sets(grid, fixed, signals, gate_nets, spec.outputs, judged(grid, fixed))
         except route.RouteError:
             continue
         for pins in choices:
