@@ -306,3 +306,25 @@ def test_output_pin_moves_to_an_outer_track_with_a_patch(shape):
 
     # an input keeps its crossing
     assert route.pin_sets(grid, fixed, ["Y"], {"Y"}, (), short)[0]["Y"][0] == (1, 3)
+
+
+def test_refused_choices_spend_no_path_search(monkeypatch):
+    from epilay import library, netlist
+
+    # nand3_1's best order, with the check made to find gate line 2 short at every choice
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    shape = template.derive(table)
+    cases = ROOT / "tests" / "cases" / "layout"
+    spec = library.load(cases / "library.yaml")["nand3_1"]
+    schematic = netlist.read(cases / "nand3_1.spice", spec, table, shape.wn_max, shape.wp_max)
+    placement = place.place_rows("nand3_1", spec.cls, schematic, shape, list(spec.port_names),
+                                 ordered=place.orders(schematic, shape, tuple(RAILS), 1)[0])
+    short = capacity.matched((2,), {"A": (("met1", 1),), "Y": (("met1", 1),)})
+    monkeypatch.setattr(capacity, "worst", lambda found: short)
+    effort = layout.Effort()
+    tried = layout.attempt(spec, shape, placement, ["A", "B", "C", "Y"], effort, 10 ** 6)
+    print(f"nand3_1 with every choice short: {tried.tried} choices, {effort.searches} path searches; {tried.failure}")
+    assert tried.routed is None and layout.refused(tried)
+    assert effort.searches == 0 and effort.short == tried.tried > 0
+    assert tried.failure.endswith(f"({short.text()})")
+    assert "nets A, Y must each cross it" in tried.failure
