@@ -142,7 +142,7 @@ The search takes the gate runs from left to right and lists assignments in order
 
 Pins are then fixed on li1 track crossings of their nets before routing, and the router keeps every met1 wire m1.2 clear of the met1 pad by which a block router reaches each pin. The router (`epilay/generator/route.py`) first routes each net alone on the fixed shapes, a quick test that fails at once, with the net named, when a net cannot be joined at all. Then it routes the nets in passes. In the first pass each net takes a path clear of the nets before it where one exists; where none does, it may come too close to their wires at a cost per step. After each pass the nets that came too close are torn up and routed again in the next pass, with that cost doubled and the grid places where they met dearer for good. A routing run ends when no two nets meet, after `ROUTER_PASSES` passes, or once `STALLED_PASSES` passes in a row bring no fewer clashes. Paths are A* searches over the grid, with the board's shapes sorted into bins so that a clearance test looks only at its neighbourhood.
 
-Before any path search, each contact and pin choice goes through a capacity check (`epilay/generator/capacity.py`). The router's horizontal steps cross the gate lines, so a net whose fixed li1 lies on both sides of a gate line, with no one piece of it reaching across (as a rail or a gate-line contact bar does), needs a track step of its own there, on li1 or met1. A step is open to a net unless the fixed shapes or the access pad of another net come too close to it, so a net may run over its own contact strap, bar or pad. The nets that cross a gate line must be matched to distinct open steps, and the nets that cross either gate line beside a contact column must each hold a track of that column. A choice for which no such matching exists is refused at once, and the build names the cut, its nets and the steps open to them. The check only refuses what the router cannot join, and a test replays the routes of every committed layout and every layout case through it. It cannot promise a route, so a dense cell that passes it may still use up its path searches. The pin chooser runs the check before it fixes an output's pin, and where the preferred crossing would leave a cut short it takes an outer track instead, with an li1 patch if need be. Orders of equal Euler rank are placed in order of the room that their choices leave at the tightest cut, and a placement whose choices were all refused grows into its short cut first.
+Before any path search, each contact and pin choice goes through a capacity check (`epilay/generator/capacity.py`). The router's horizontal steps cross the gate lines, so a net whose fixed li1 lies on both sides of a gate line, with no one piece of it reaching across (as a rail or a gate-line contact bar does), needs a track step of its own there, on li1 or met1. A step is open to a net unless the fixed shapes or the access pad of another net come too close to it, so a net may run over its own contact strap, bar or pad. The nets that cross a gate line must be matched to distinct open steps, and the nets that cross either gate line beside a contact column must each hold a track of that column. A choice for which no such matching exists is refused at once, and the build names the cut, its nets and the steps open to them. The check uses the router's own grouping and spacing test, so it refuses only choices that the router could not join, and a test replays the routes of every committed layout and every layout case through it. It cannot promise a route, so a dense cell that passes it may still use up its path searches. The pin chooser runs the check before it fixes an output's pin, and where the preferred crossing would leave a cut short it takes an outer track instead, with an li1 patch if need be. Orders of equal Euler rank are placed in order of the room that their choices leave at the tightest cut, and a placement whose choices were all refused grows into its short cut first.
 
 The router prefers li1, because in-cell met1 closes tracks that the block router needs: a met1 step costs several li1 steps, a vertical one most. Once one contact and pin choice routes with in-cell met1, up to four more (`MET1_TRIES` in `epilay/generator/layout.py`) are routed as well, and the one whose met1 touches the fewest tracks is kept. The tracks are listed under `met1_tracks` in the layout description.
 
