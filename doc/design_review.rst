@@ -1147,22 +1147,42 @@ with what covers it. A row whose part is not built yet names its entry in
        joins across a cut would be counted as demand. Such an undercount
        would refuse routable attempts of dense cells.
      - sends a routable circuit to be redrawn
-     - Cuts at the gate lines; demand only from nets that their own fixed
-       shapes do not join across the cut; a step is open to a net unless
-       another net's shape or pad blocks it; the crossing nets are matched
-       to distinct open steps.
-     - Not built yet: ``brief:generator:capacity`` in ``signoff/pending``.
+     - ``epilay/generator/capacity.py`` takes a cut at each gate line. Demand
+       comes only from nets whose fixed li1 groups, grouped as the router
+       groups them, lie on both sides with none reaching across. A step is
+       open to a net unless another net's fixed shape or access pad comes
+       within the router's spacing, or the net's own fixed shape holds the
+       whole step. The crossing nets are matched to distinct open steps, and
+       the nets that cross either gate line beside a contact column are
+       matched to distinct tracks of that column, since a step holds the
+       track at both its ends. At gate 6 of gdi_eafa_1, 13 steps are open to
+       its four crossing nets.
+     - ``tests/generator/test_capacity.py`` (the routes of the 11 committed
+       layouts replayed through the check with none refused, the check's
+       groups equal to the router's, 4 and 5 nets over 4 open steps, a rail
+       and a gate-line bar, a net's own strap, another net's pad, two nets
+       that compete for one step in both orders, the worst cut in both
+       orders, and garbled and empty placements), and
+       ``tests/generator/test_cases.py``, which replays the routes of every
+       case that builds.
    * - R15 Capacity as a search cost
      - Ranking by capacity inside the order search would place and assign
        about 2,400 pairs for gdi_eafa_1 (about 106 s against 1.6 s), and the
        excess does not predict routing (gdi_eafa_1 routes only in the order
        with the least slack).
      - breaks the cells stage budget
-     - The count refuses complete attempts before routing and breaks ties
-       after the Euler rank; a refused attempt grows at its short cut first;
-       no committed cell may need more path searches than its layout
-       description records.
-     - Not built yet: ``brief:generator:capacity`` in ``signoff/pending``.
+     - The check judges complete contact and pin choices only, and a refused
+       choice spends no path search. Orders that tie on the Euler rank go in
+       order of the room that their best choice leaves at the tightest cut.
+       A placement whose choices were all refused grows into its short cut
+       first. The pin chooser checks the cuts before it fixes an output's
+       pin and takes an outer track with an li1 patch where the preferred
+       crossing would leave a cut short. All 11 committed cells rebuild byte
+       for byte with the path searches that their descriptions record.
+     - Sign-off's rebuilt check, ``test_work_counts_of_two_cells``, and the
+       tests of ``tests/generator/test_capacity.py`` on a refusal that spends
+       no path search, growth in both orders and into the short cut, ties
+       in both orders and the output pin.
    * - R16 Energy with the input pin
      - Adding the Liberty ``capacitance`` of a GDI data input times V^2
        counts the falling edge's charge, which the cell's own VPWR supplies
