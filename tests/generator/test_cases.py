@@ -39,6 +39,12 @@ MISSES = {
              "the build's bound of 12600 path searches with nets too close",
     "gdi_xor3_1": "routing: the capacity check passes all 40 contact and pin choices, and the router still runs "
                   "out of the build's bound of 8100 path searches with nets too close",
+    "gdi_fa_xnor_1": "routing: the best order packs 21 fingers into 14 gate columns with the six lvt pass devices in "
+                     "one strip; the capacity check refuses 8 of the 54 contact and pin choices and passes the "
+                     "rest, whose nets still come too close until the build's bound of 9450 path searches runs out",
+    "gdi_fa_static_carry_1": "routing: the best order takes 15 gate columns and interleaves the static carry with "
+                             "the sum path; the capacity check passes all 49 contact and pin choices, and the router "
+                             "still runs out of the build's bound of 10800 path searches with nets too close",
 }
 
 

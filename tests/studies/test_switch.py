@@ -47,10 +47,11 @@ def test_dense_layout_case_gives_its_function(name):
     assert found == []
 
 
-def test_gdi_fa_1_gives_sum_and_majority():
-    spec = CASE_CELLS["gdi_fa_1"]
+@pytest.mark.parametrize("name", ["gdi_fa_1", "gdi_fa_xnor_1", "gdi_fa_static_carry_1"])
+def test_full_adder_case_gives_sum_and_majority(name):
+    spec = CASE_CELLS[name]
     assert spec.functions == {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}
-    schematic = read(CASES / "gdi_fa_1.spice", spec)
+    schematic = read(CASES / f"{name}.spice", spec)
     assert switch.misses(schematic, spec) == []
 
     # every row by hand
