@@ -1,6 +1,7 @@
 """Shared test data."""
 
 import itertools
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -90,3 +91,57 @@ def characterised() -> tuple[list[timing.Cell], timing.Corner]:
     """Made-up characterisation of a few library cells at the typical corner, new for every test."""
     specs = library.load(ROOT / "cells" / "library.yaml")
     return [synthetic(specs[name]) for name in CHARACTERISED], timing.Corner.named(timing.TYPICAL)
+
+
+# the level study against the figures of the table-of-terminals study that the subcircuits replaced
+
+STUDY_BEFORE = ROOT / "tests" / "cases" / "levels" / "study_before.txt"
+STUDY_QUANTITIES = ("high", "low", "switching")
+STUDY_LIMIT_UV = 1000
+
+
+def study_key(section, temp, vdd, function, model, quantity) -> str:
+    return f"{section} {int(temp)} C {float(vdd):.2f} V {function} {model} {quantity}"
+
+
+def read_study_before(path: Path) -> dict[str, float]:
+    """The fixture's levels by key; a line that does not read fails."""
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        assert len(words) == 5 + len(STUDY_QUANTITIES), f"{path.name}:{number}: not a row: {line!r}"
+        for quantity, text in zip(STUDY_QUANTITIES, words[5:]):
+            key = study_key(*words[:5], quantity)
+            assert key not in found, f"{path.name}:{number}: {key} given twice"
+            found[key] = float(text)
+    assert found, f"{path.name}: no row"
+    return found
+
+
+def read_study_json(path: Path) -> dict[str, float]:
+    """The levels that python -m epilay.studies.levels wrote in full, by key."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make levels writes it", pytrace=False)
+    found = {}
+    for record in json.loads(path.read_text()):
+        for quantity in STUDY_QUANTITIES:
+            key = study_key(record["section"], record["temp"], record["vdd"], record["function"], record["model"],
+                            quantity)
+            assert key not in found, f"{path.name}: {key} given twice"
+            found[key] = float(record[quantity])
+    assert found, f"{path.name}: no row"
+    return found
+
+
+def study_differences(expected: dict[str, float], found: dict[str, float],
+                      limit_uv: int = STUDY_LIMIT_UV) -> list[str]:
+    """Every key that either side lacks, and every level that moved by more than the limit."""
+    problems = [f"{key}: not in the new study" for key in expected if key not in found]
+    problems += [f"{key}: not in the fixture" for key in found if key not in expected]
+    for key in expected.keys() & found.keys():
+        moved = round(found[key] * 1e6) - round(expected[key] * 1e6)
+        if abs(moved) > limit_uv:
+            problems.append(f"{key}: {found[key]:.6f} V against {expected[key]:.6f} V, {moved / 1000:+.3f} mV")
+    return sorted(problems)

@@ -15,6 +15,7 @@ from .. import library, netlist, rules
 from ..models import ngspice
 from ..generator import template
 from ..tables import aligned
+from . import switch
 from ..paths import ROOT
 
 
@@ -83,12 +84,15 @@ class Stage:
     passes: list[netlist.Device]
     restore: list[netlist.Device]
     restored: str            # the restoring inverter's output, which gates the keeper
-    output: str              # the cell output that follows the node
+    output: str | None       # the cell output that follows the node, if one does
     inverted: bool           # the output is the node's complement
     keeper: tuple[netlist.Device, ...]  # one pMOS, or a stack of them from VPWR to the node
+    levels: dict[tuple[bool, ...], bool] | None = None  # the node's switch level by vector, where no output follows
 
     def high(self, spec, vector: dict[str, bool]) -> bool:
         """Whether the node is meant to be high at this input vector."""
+        if self.output is None:
+            return self.levels[tuple(vector[pin] for pin in spec.inputs)]
         value = library.evaluate(spec.functions[self.output], vector)
         return not value if self.inverted else value
 
@@ -235,6 +239,20 @@ def _keeper(devices, node, restored, most: int = KEEPER_STACK):
     return None
 
 
+def inner_levels(schematic: netlist.Schematic, spec: library.CellSpec, node: str) -> dict[tuple[bool, ...], bool]:
+    """An inner pass node's switch level at every input vector; a node left unset or in a fight fails."""
+    found = {}
+    for vector in vectors(spec.inputs):
+        try:
+            level = switch.settle(schematic, vector).get(node)
+        except switch.SwitchError as error:
+            raise LevelError(str(error)) from None
+        if level is None:
+            raise LevelError(f"{spec.name}: pass node {node} is set by no path at {switch.vector_text(vector)}")
+        found[tuple(vector[pin] for pin in spec.inputs)] = level
+    return found
+
+
 def stages(schematic: netlist.Schematic, spec: library.CellSpec) -> list[Stage]:
     """Each pass node with its restoring inverter and keeper."""
     devices = schematic.devices
@@ -264,16 +282,16 @@ def stages(schematic: netlist.Schematic, spec: library.CellSpec) -> list[Stage]:
         keepers = list(keeper)
 
         # the output is the restoring inverter's, or that of one output stage after it
+        stage = None if restored in spec.outputs else _inverter(devices, restored, leave=keepers)
         if restored in spec.outputs:
-            output, inverted = restored, True
+            found[node] = Stage(node, [device], restore, restored, restored, True, keeper)
+        elif stage is not None and stage[1] in spec.outputs:
+            found[node] = Stage(node, [device], restore, restored, stage[1], False, keeper)
         else:
-            stage = _inverter(devices, restored, leave=keepers)
-            if stage is None or stage[1] not in spec.outputs:
-                raise LevelError(f"{spec.name}: the restoring inverter of {node} drives {restored}, "
-                                 f"which is no output and drives no output stage, so its intended level "
-                                 f"is not known")
-            output, inverted = stage[1], False
-        found[node] = Stage(node, [device], restore, restored, output, inverted, keeper)
+            # An inner node that selects or feeds later stages follows no output, so its
+            # intended level at each vector is taken from the switch-level settle of the schematic.
+            found[node] = Stage(node, [device], restore, restored, None, False, keeper,
+                                inner_levels(schematic, spec, node))
     if not found:
         raise LevelError(f"{spec.name}: library.yaml lists no pass device")
     return list(found.values())

@@ -173,6 +173,28 @@ def test_stages_through_an_output_stage(name, node, restored, output, inverted):
     assert found[0].high(spec, vector) is (library.evaluate(spec.functions[output], vector) != inverted)
 
 
+def test_stages_of_a_full_adder_with_an_inner_node():
+    layout_cases = ROOT / "tests" / "cases" / "layout"
+    spec = library.load(layout_cases / "library.yaml")["gdi_fa_xnor_1"]
+    found = levels.stages(read(layout_cases / "gdi_fa_xnor_1.spice", spec), spec)
+    print(f"gdi_fa_xnor_1: {[(stage.node, stage.restored, stage.output, stage.inverted) for stage in found]}")
+    assert [(stage.node, stage.restored, stage.output, stage.inverted) for stage in found] == [
+        ("X", "XN", None, False), ("SN", "SUM", "SUM", True), ("K", "KN", "COUT", False)]
+
+    # X is A xnor B at every vector, SN the complement of SUM and K follows COUT
+    for vector in levels.vectors(spec.inputs):
+        a, b, carry = vector["A"], vector["B"], vector["CIN"]
+        assert found[0].high(spec, vector) is (a == b)
+        assert found[1].high(spec, vector) is not (a ^ b ^ carry)
+        assert found[2].high(spec, vector) is ((a and b) or (carry and (a or b)))
+
+
+def test_inner_node_set_by_no_path_fails():
+    spec = SPECS["gdi_fa_open_1"]
+    with pytest.raises(levels.LevelError, match="pass node X is set by no path at A=0 B=0 CIN=0"):
+        levels.stages(read(CASES / "gdi_fa_open_1.spice", spec), spec)
+
+
 def test_deck_keys_read_back():
     decks = levels.Deck("ss", 1.60, Path("models.lib"))
     for name in ("gdi_and2_1", "gdi_mux2_1"):
@@ -410,7 +432,7 @@ def test_garbled_study_fails(case, tmp_path):
 
 
 def test_study_fixture_reads():
-    from test_built import STUDY_BEFORE, read_study_before
+    from conftest import STUDY_BEFORE, read_study_before
 
     first = STUDY_BEFORE.read_text().splitlines()[0]
     found = read_study_before(STUDY_BEFORE)
@@ -420,7 +442,7 @@ def test_study_fixture_reads():
 
 
 def test_study_records_read_back(tmp_path):
-    from test_built import read_study_json, study_key
+    from conftest import read_study_json, study_key
 
     rows = [levels.StudyRow(POINT, "MUX", "nfet_01v8_lvt", 0.98, 0.72, 0.706)]
     path = tmp_path / "study.json"
@@ -434,7 +456,7 @@ def test_study_records_read_back(tmp_path):
 
 @pytest.mark.parametrize("offset_v, passes", [(0.0015, False), (-0.0015, False), (0.0005, True), (-0.0005, True)])
 def test_study_comparison_limit(offset_v, passes):
-    from test_built import STUDY_BEFORE, read_study_before, study_differences
+    from conftest import STUDY_BEFORE, read_study_before, study_differences
 
     expected = read_study_before(STUDY_BEFORE)
     key = next(iter(expected))
@@ -446,7 +468,7 @@ def test_study_comparison_limit(offset_v, passes):
 
 
 def test_study_comparison_needs_every_key():
-    from test_built import STUDY_BEFORE, read_study_before, study_differences
+    from conftest import STUDY_BEFORE, read_study_before, study_differences
 
     expected = read_study_before(STUDY_BEFORE)
     key = next(iter(expected))
