@@ -1670,6 +1670,240 @@ inverter. In that run the cell passed the drc, abutment, lvs, pex, lef,
 original, rebuilt, logic, liberty and arcs checks, and the goals check, which
 holds it to the 16 sites of fa_1.
 
+gdi_fa_1
+--------
+
+gdi_fa_1 is the exact full adder of the block's upper half, SUM = A ^ B ^ CIN
+and COUT = (A & B) | (A & CIN) | (B & CIN). The paper takes its accurate
+adder from its reference on GDI full adders and lists it in Table 4 as the
+common adder Design 1, with 18 transistors, 649.966 uW and 750.649 ps in its
+90 nm process. Only the labels of the paper's figures survive, so the circuit
+below is set beside that count and that description, not beside a drawing.
+
+The circuit is not a library cell yet, because the generator does not route
+it within its bound of path searches. It stands as the layout case
+``tests/cases/layout/gdi_fa_xnor_1.spice``, a listed miss of
+``tests/generator/test_cases.py``, and ``brief:cell:gdi_fa_1`` in
+``signoff/pending`` stays open.
+
+Three restored pass nodes make the adder. The node X takes A xnor B from a
+pair of nMOS pass devices, each gated by one input and fed by the other, with
+a series pMOS pull-up from VPWR that gives X its full high when A and B are
+both low. X is degraded high only and needs no input inverter. Its restoring
+inverter gives XN = A ^ B, and the pair X and XN selects both later stages.
+The sum node SN takes XN xnor CIN in the same form and is restored straight
+into SUM. The carry node K takes X ? A : CIN, which is the majority, and is
+restored into KN, after which a static output stage drives COUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W (um)
+     - Gate
+     - Drain, source
+     - Part
+   * - PXA
+     - nfet_01v8_lvt
+     - 0.65
+     - A
+     - X, B
+     - propagate pass pair
+   * - PXB
+     - nfet_01v8_lvt
+     - 0.65
+     - B
+     - X, A
+     - propagate pass pair
+   * - UXA, UXB
+     - pfet_01v8
+     - 0.42
+     - A, B
+     - X, XM, VPWR in series
+     - propagate pull-up
+   * - KX
+     - pfet_01v8
+     - 0.42
+     - XN
+     - X, VPWR
+     - keeper
+   * - RPX, RNX
+     - pfet_01v8, nfet_01v8
+     - 0.42, 0.785
+     - X
+     - XN
+     - restoring inverter
+   * - PSC
+     - nfet_01v8_lvt
+     - 0.65
+     - CIN
+     - SN, XN
+     - sum pass pair
+   * - PSX
+     - nfet_01v8_lvt
+     - 0.65
+     - XN
+     - SN, CIN
+     - sum pass pair
+   * - USX, USC
+     - pfet_01v8
+     - 0.42
+     - XN, CIN
+     - SN, SM, VPWR in series
+     - sum pull-up
+   * - KS
+     - pfet_01v8
+     - 0.42
+     - SUM
+     - SN, VPWR
+     - keeper
+   * - RPS, RNS
+     - pfet_01v8, nfet_01v8
+     - 1.0, 0.785
+     - SN
+     - SUM
+     - restoring inverter, the SUM output
+   * - PKA
+     - nfet_01v8_lvt
+     - 0.65
+     - X
+     - K, A
+     - carry pass pair
+   * - PKC
+     - nfet_01v8_lvt
+     - 0.65
+     - XN
+     - K, CIN
+     - carry pass pair
+   * - KK
+     - pfet_01v8
+     - 0.42
+     - KN
+     - K, VPWR
+     - keeper
+   * - RPK, RNK
+     - pfet_01v8, nfet_01v8
+     - 0.42, 0.785
+     - K
+     - KN
+     - restoring inverter
+   * - OP, ON
+     - pfet_01v8, nfet_01v8
+     - 1.0, 0.65
+     - KN
+     - COUT
+     - output stage
+
+Every device has L = 0.15 um. ``python -m epilay.studies.switch --library
+tests/cases/layout/library.yaml --schematics tests/cases/layout
+gdi_fa_xnor_1`` gives SUM and COUT on all 8 rows, and
+``tests/studies/test_switch.py`` holds the case to them.
+
+Changes from the paper's accurate adder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Each pass node restored by an inverter skewed low with a pMOS keeper
+     - Rule 3. The paper's count has no restoring stages; they are counted
+       here, as for every GDI cell of the library.
+   * - nMOS pass pairs with a series pMOS pull-up instead of a GDI cell with a
+       pMOS pass device
+     - A pMOS pass device leaves a low of 0.780 V at sf, -40 C (rule 2). In
+       the xnor form the only state in which no nMOS pulls the node is the one
+       in which both inputs are low, and the series pMOS from VPWR gives the
+       full high there, so the node is degraded high only and takes no input
+       inverter.
+   * - Sum and carry selected by X and its own restoring inverter's output
+     - The restored node and its complement are both full swing, so the
+       propagate signal needs no extra inverter for the select pair, and at
+       most one pass stage lies between two restoring stages (rule 4).
+   * - A static output stage on COUT
+     - The carry node's restoring inverter gives !COUT; rule 1 asks for a
+       static stage at the output, and the SUM output is the sum node's own
+       restoring inverter.
+   * - nfet_01v8_lvt as the six pass devices
+     - With standard devices the margins at fs, -40 C are 98, 85 and 98 mV
+       at X, SN and K, each a miss (level check below).
+
+Level check
+~~~~~~~~~~~
+
+``python -m epilay.studies.levels --library tests/cases/layout/library.yaml
+--schematics tests/cases/layout gdi_fa_xnor_1`` at commit a81996f, on the
+schematic, gave these least margins of the drawn circuit at each section over
+-40, 25 and 125 C. Every carried point passes, and every settled output is
+right. X follows no output, so its intended level at each vector is taken
+from the switch-level settle of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt, 1.80 V
+     - ss, 1.60 V
+     - ff, 1.95 V
+     - fs, 1.60 V
+     - sf, 1.60 V (not carried)
+   * - X
+     - 475 mV
+     - 306 mV
+     - 650 mV
+     - 182 mV
+     - 544 mV
+   * - SN
+     - 431 mV
+     - 271 mV
+     - 597 mV
+     - 170 mV
+     - 487 mV
+   * - K
+     - 475 mV
+     - 306 mV
+     - 650 mV
+     - 182 mV
+     - 544 mV
+
+Each least margin falls at -40 C. The node is pulled to at most 0.339 V against
+its held keeper (SN at fs, 125 C, where the switching point is 0.887 V).
+
+Count
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Devices
+   * - the schematic above
+     - 21 (six pass devices, four pull-up devices, three keepers, three
+       restoring inverters and the COUT output stage)
+   * - the paper's accurate adder (Table 4, common adder Design 1)
+     - 18
+   * - sky130_fd_sc_hd__fa_1
+     - 28
+   * - the first schematic, ``tests/cases/layout/gdi_fa_1.spice``
+     - 23 (three input inverters, three pass pairs, the propagate inverter,
+       three keepers and three restoring inverters)
+
+Layout
+~~~~~~
+
+The generator's best order packs the 21 fingers into 14 gate columns, which
+would be 15 sites (23.98 um2) against the 20.02 um2 of fa_1, and puts all six
+lvt pass devices into one strip, B|X|A|K|CIN|SN|XN. The five nets inside that
+strip stand between gate contacts that close the band to li1 there, so they
+can leave it only on met1 verticals side by side. In the build of
+``tests/generator/test_cases.py`` the capacity check refuses 8 of the 54
+contact and pin choices and passes the rest, so the build fails for
+congestion, not for a provable shortfall: it uses up its bound of 9450 path
+searches with nets still too close. The first schematic fails the same way at
+18 columns, where the check refuses 20 of its 54 choices.
+
 conb_1
 ------
 

@@ -1217,3 +1217,45 @@ with what covers it. A row whose part is not built yet names its entry in
        off and one shared constraint file; the runs go outside CI as a make
        target whose committed report names the commit and run.
      - Not built yet: ``brief:block:kit_comparison`` in ``signoff/pending``.
+
+Findings of the full adder
+--------------------------
+
+Work on gdi_fa_1 gave these findings. gdi_fa_1 is not a library cell yet,
+so ``brief:cell:gdi_fa_1`` in ``signoff/pending`` stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1 An inner restored node follows no output
+     - In the full adder of ``tests/cases/layout/gdi_fa_xnor_1.spice`` the
+       restoring inverter of the propagate node X drives XN, which selects
+       and feeds the sum and carry pass pairs and drives no output stage. The
+       level check took a node's intended level from the output that follows
+       it, so it refused the cell.
+     - blocks the level check of the full adder
+     - A pass node that no output follows takes its intended level at each
+       vector from the switch-level settle of the schematic, and a node that
+       no path sets at some vector fails with the vector named.
+     - ``tests/studies/test_levels.py``
+       (``test_stages_of_a_full_adder_with_an_inner_node``, X against A xnor
+       B at all 8 vectors, and ``test_inner_node_set_by_no_path_fails`` on
+       ``tests/cases/levels/gdi_fa_open_1.spice``).
+   * - F2 A slow supply tail never closes a window
+     - A copy of the project in which the static mirror adder of
+       ``tests/cases/layout/fa_mirror_1.spice`` stood as a library cell did
+       not characterise: at tt_025C_1v80, A to COUT with B = 0 and CIN = 1,
+       the supply current above its standing value fell only from 3.0 uA at
+       a window of 0.42 ns to 19 nA at 3.3 ns, where its energy over the
+       window was still 0.11 fJ against the 0.1 fJ that a settled window may
+       leave, and the run stopped after its four windows.
+     - would stop the characterisation of a static cell with such a tail
+     - None yet. The GDI full adder's schematic, characterised in the same
+       way without parasitics, settled at all three corners in 2997
+       transients.
+     - Open; no test holds it.
