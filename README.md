@@ -166,4 +166,4 @@ An lvt finger stands in a strip of its own, with an empty gate column between it
 
 ### Layout cases
 
-`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, the schematic of gdi_fa_1 (a full adder of three restored nMOS pass pairs, which the generator cannot route yet), and a NAND2 whose A devices fold into three fingers beside unfolded B devices. Cells of many nets that span the cell stress the capacity check: a static four-input mux, a full adder of a three-input XOR and a mirror carry, the mirror full adder with drive-2 outputs, a half adder, a two-bit equality comparator and the XOR3 half of gdi_fa_1. `tests/generator/test_cases.py` builds each one, holds it to the template check and replays its routes through the capacity check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
+`tests/cases/layout` holds static CMOS cells that the library does not carry, with their own library file: small gates, inverter and buffer chains of mixed drive from 14 to 53 fingers, a NAND whose A and B fingers interleave before an inverter of drive 4, two inverters of drive 8 in one cell, dense cells (three XOR2 whose pull-up and pull-down are each two separate series pairs, three three-input XOR of two such stages with their own inverters, a NOR4 of drive 2 whose pMOS stack folds, and an AOI22 of drive 2 folded in both rows), a 28-transistor mirror full adder, the first schematic of gdi_fa_1 (a full adder of three restored nMOS pass pairs) and two later ones (a 21-device full adder whose restored XNOR node selects sum and carry, and the same sum path with a static carry), none of which the generator can route yet, and a NAND2 whose A devices fold into three fingers beside unfolded B devices. Cells of many nets that span the cell stress the capacity check: a static four-input mux, a full adder of a three-input XOR and a mirror carry, the mirror full adder with drive-2 outputs, a half adder, a two-bit equality comparator and the XOR3 half of gdi_fa_1. `tests/generator/test_cases.py` builds each one, holds it to the template check and replays its routes through the capacity check. Cases that the generator cannot build yet are listed there with the reason, stay in the set, and must still fail as listed. `make cases` builds them into `build/cases` and takes every built case through sign-off drc, lvs, lef, abutment and original; it is not part of `make check`.
