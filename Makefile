@@ -24,11 +24,12 @@ $(VENV)/.stamp: pyproject.toml
 cells: venv
 	$(STAGE) cells sh -c '$(EPILAY) build && $(EPILAY) check'
 
-# extract the drawn cells, characterise them at every corner, and write Liberty, Verilog and the swing deck
+# extract the drawn cells, characterise them at every corner, and write Liberty, Verilog, the swing deck and the driver deck
 characterised: cells
 	$(STAGE) extraction $(SIGNOFF) extract signoff/epilay.toml $(LOGIC_CELLS)
 	$(STAGE) characterisation $(PY) -m epilay.models.characterise
 	$(PY) -m epilay.models.swing deck --output build/benches/swing.sp
+	$(PY) -m epilay.models.drivers deck --output build/benches/drivers.sp
 
 # run the committed swing deck, and hold the figures that sign-off does not simulate to a second simulation
 models: characterised
@@ -43,6 +44,7 @@ views: characterised
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/benches/swing.sp benches/
+	cp build/benches/drivers.sp benches/
 
 # build the views, assemble the OpenROAD platform from them, and place and route the proving block
 block: characterised

@@ -101,6 +101,12 @@ def _um(nm: int) -> str:
     return f"{nm / 1000:g}"
 
 
+def diffusion_inputs(schematic: Schematic, spec: CellSpec) -> list[str]:
+    """Input pins that reach the drain or source of a device, in library order."""
+    reached = {device.drain for device in schematic.devices} | {device.source for device in schematic.devices}
+    return [pin for pin in spec.inputs if pin in reached]
+
+
 def read(path: str | Path, spec: CellSpec, rules: Rules, wn_max: int, wp_max: int,
          search: list[Path] = (), wn_lvt_max: int | None = None) -> Schematic:
     path = Path(path)

@@ -85,6 +85,10 @@ The same deck holds a copy of each cell at every vector, with its inputs tied to
 
 Sign-off plants one fault for the swing rows: `swing_floor.patch` adds a bleeder of three always-on nMOS from X to VGND in gdi_and2_1 and widens its output pMOS to 3.5 um. The high level of X then falls just under 95 % at tt and -40 C alone, and `spec:swing_high_gdi_and2_1` must fail.
 
+## Driver bench
+
+Some inputs of the GDI cells reach the diffusion of a pass device instead of a gate (B of gdi_or2_1, A0 and A1 of gdi_mux2_1 and gdi_mux2_2). The cell that drives such a pin pulls the pass node low through the pass device against the node's keeper, so it must sink the keeper's current, and it must do so for every such input on its net. `benches/drivers.sp`, written by `python -m epilay.models.drivers deck`, puts each drawn logic cell's output on a net of these inputs, as many as the Liberty files let a flow place there. The receivers are taken in turn from each cell's first such input in library order, then each cell's second, with their other inputs held so that the output follows the net, and each output carries four inv_1 inputs. The count is the largest that keeps within the driver's `max_capacitance` and, where the Liberty gives one, its `max_fanout`, with the `capacitance` and `fanout_load` of each receiver's pin, at the corner whose Liberty allows the most. The driver's output goes from 1 to 0 after 50 ns, and the net and every receiver's output are read 0.1 ns before the next 50 ns step. The deck prints `CELL_high_pct` and `CELL_low_pct` over the net and the receivers of each driving cell, and the rows `drive_high_CELL` and `drive_low_CELL` of `signoff/epilay.toml` hold them to the swing floor at each corner and at -40, 25 and 125 C. `python -m epilay.models.drivers counts` prints the count on each driver.
+
 ## Proving block
 
 The block is the paper's 16-bit segmented adder. `rtl/eahseta16.v` instantiates the eight gdi_eafa_1 of the lower half, each taking the A of the bit below as its CIN, and a conb_1 whose LO is the CIN of bit 0. The upper half, the module `eahseta16_upper`, is written as behaviour: a 4-bit ripple part with A[7] as its carry in, then a 4-bit carry-select part. `rtl/proof_top.v` adds a slice that uses every row cell the adder leaves out (inv_1, inv_4, buf_2, gdi_and2_1, gdi_or2_1, gdi_mux2_1 and gdi_mux2_2), with each slice output on a port, because the flow's floorplan step removes logic that reaches no port. `epilay/proof/adder.py` is the bit-level model of the adder.
