@@ -39,6 +39,7 @@ SWEEPS = {
 RESTORE_N = (0.42, 0.65, 0.785)
 RESTORE_P = (0.42, 0.65, 1.0)
 KEEPERS = (1, 2, 3)  # minimum-width pMOS in series
+LEAST_KEEPER = 2  # on a node that an input pin reaches through a pass device
 PASSES = (0.42, 0.65)
 
 
@@ -143,6 +144,13 @@ def choose(points: list[Point]) -> Point:
     return min(found, key=lambda point: (point.delay * point.energy, point.sizing.label))
 
 
+def keeper_refusal(sizing: Sizing, pins: list[str]) -> str | None:
+    """Why a keeper is too strong for a node that the given input pins reach through a pass device."""
+    if pins and sizing.keeper < LEAST_KEEPER:
+        return f"keeper: {sizing.keeper} device, and {', '.join(pins)} reach a pass device"
+    return None
+
+
 def judge_levels(point: Point, rows: list[levels.Row]) -> None:
     """Refuse a point whose drawn circuit misses where the library is carried."""
     carried = [row for row in rows if row.drawn and row.point.carried]
@@ -245,6 +253,16 @@ def study(cells: list[str], out: Path, jobs: int | None = None, grid=None,
             point.reason = f"sites: {sites}, more than {drawn_sites[point.cell]} + {EXTRA_SITES}"
         if done % 20 == 0 or done == len(builds):
             print(f"stages: {done} of {len(builds)} candidates built, {time.perf_counter() - start:.0f} s", flush=True)
+
+    # A single keeper is too strong for a node that an input pin reaches through a pass device: the
+    # cell that drives the pin sinks the keeper's current, and inv_1 cannot pull four such inputs low.
+    for cell in cells:
+        drawn = netlist.read(ROOT / "cells" / f"{cell}.spice", specs[cell], table_rules, shape.wn_max, shape.wp_max,
+                             search=[ROOT / "cells"], wn_lvt_max=shape.wn_lvt_max)
+        pins = netlist.diffusion_inputs(drawn, specs[cell])
+        for point in points.values():
+            if point.cell == cell and point.reason is None:
+                point.reason = keeper_refusal(point.sizing, pins)
 
     # level check of the candidates that built, one batch per cell
     for cell in cells:

@@ -80,6 +80,16 @@ def test_no_carried_row_fails():
 
 # the schematics of a sizing
 
+@pytest.mark.parametrize("keeper, pins, refused", [(1, ["A0", "A1"], True), (2, ["A0", "A1"], False),
+                                                    (1, [], False), (3, ["B"], False)])
+def test_single_keeper_on_a_pin_reached_node_is_refused(keeper, pins, refused):
+    reason = stages.keeper_refusal(stages.Sizing(0.785, 0.42, keeper, 0.65), pins)
+    print(f"K {keeper} with {pins or 'no pin'} on diffusion: {reason}")
+    assert (reason is not None) is refused
+    if refused:
+        assert "A0, A1 reach a pass device" in reason
+
+
 def test_sizing_sets_widths_and_stacks_the_keeper():
     text = stages.schematic((ROOT / "cells" / "gdi_and2_1.spice").read_text(), "gdi_and2_1",
                             stages.Sizing(0.785, 0.65, 3, 0.42), "gdi_and2_1_c7")
