@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 STAGE := scripts/stage
 LOGIC_CELLS = $(shell $(PY) -m epilay.models.characterise --list)
 
-.PHONY: all venv cells characterised models views block routed stages test levels truth signoff cases check clean
+.PHONY: all venv cells characterised models views block routed stages fanout test levels truth signoff cases check clean
 
 all: models
 
@@ -75,6 +75,10 @@ signoff: cells
 # restoring-stage study of the GDI cells, outside CI: build/stages/frontier.txt
 stages: venv
 	$(STAGE) stages $(PY) -m epilay.studies.stages
+
+# fanout study of every driving cell on pass-diffusion inputs, outside CI: doc/fanout.txt
+fanout: characterised
+	$(STAGE) fanout $(PY) -m epilay.studies.fanout report
 
 # build the layout cases into build/cases and sign them off, outside CI
 cases: cells

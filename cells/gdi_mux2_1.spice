@@ -9,8 +9,9 @@ XSN SN S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 M S A1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 XP0 M SN A0 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 
-* restore M with a keeper from the restoring inverter
-XK M MN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* restore M with a keeper of two stacked pMOS from the restoring inverter
+XK1 KS MN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XK2 M MN KS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XRP MN M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XRN MN M VGND VNB sky130_fd_pr__nfet_01v8 w=0.785 l=0.15
 

@@ -9,8 +9,9 @@ XAN AN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * F2 form, Y = A | B, degraded high only
 XG AN VPWR B Y VNB VPB gdi_cell_lvt wp=0.42 wn=0.65
 
-* restore Y with a keeper from the restoring inverter
-XK Y YN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* restore Y with a keeper of two stacked pMOS from the restoring inverter
+XK1 KS YN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XK2 Y YN KS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XRP YN Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XRN YN Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.785 l=0.15
 

@@ -1259,3 +1259,20 @@ so ``brief:cell:gdi_fa_1`` in ``signoff/pending`` stays open.
        way without parasitics, settled at all three corners in 2997
        transients.
      - Open; no test holds it.
+
+Findings of the driver bench
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1 Keeper against the driving net
+     - inv_1 held four pass-diffusion inputs near a third of VDD at 125 C.
+     - breaks the swing floor
+     - Keepers of two stacked pMOS; Liberty fanout_load and max_fanout.
+     - Driver bench rows; ``doc/fanout.txt``.

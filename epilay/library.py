@@ -12,6 +12,7 @@ CLASSES = ("logic", "tap", "fill")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground")
 KEYS = ("class", "ports", "functions", "drive", "kit", "pass")
+OPTIONAL = ("max_fanout",)
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
 # supply pins in library order, with their use
@@ -40,6 +41,7 @@ class CellSpec:
     drive: int
     kit: str
     passes: tuple[str, ...]
+    max_fanout: tuple[tuple[str, int], ...] = ()  # pass-diffusion inputs that each output may drive
 
     @property
     def port_names(self) -> tuple[str, ...]:
@@ -80,7 +82,7 @@ def _cell(path: Path, name: str, entry) -> CellSpec:
     missing = [key for key in KEYS if key not in entry]
     if missing:
         raise LibraryError(f"{where}: missing keys: {', '.join(missing)}")
-    unknown = sorted(str(key) for key in entry if key not in KEYS)
+    unknown = sorted(str(key) for key in entry if key not in KEYS + OPTIONAL)
     if unknown:
         raise LibraryError(f"{where}: unknown keys: {', '.join(unknown)}")
 
@@ -97,7 +99,7 @@ def _cell(path: Path, name: str, entry) -> CellSpec:
 
     ports = _ports(where, entry["ports"])
     spec = CellSpec(name, cls, ports, _functions(where, entry["functions"], ports), drive, kit,
-                    _passes(where, entry["pass"]))
+                    _passes(where, entry["pass"]), _fanouts(where, entry.get("max_fanout", {}), ports))
 
     # class constraints
     if cls == "logic":
@@ -230,6 +232,18 @@ def _names(where: str, pin: str, expression: str) -> set[str]:
     if index != len(tokens):
         raise LibraryError(f"{where}: function of {pin}: stray {tokens[index]!r} in {expression!r}")
     return names
+
+
+def _fanouts(where: str, raw, ports: tuple[Port, ...]) -> tuple[tuple[str, int], ...]:
+    if not isinstance(raw, dict):
+        raise LibraryError(f"{where}: max_fanout must map output pins to counts")
+    outputs = [port.name for port in ports if port.direction == "output"]
+    for pin, count in raw.items():
+        if pin not in outputs:
+            raise LibraryError(f"{where}: max_fanout names {pin!r}, which is not an output")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise LibraryError(f"{where}: max_fanout of {pin} is {count!r}, not a whole number of at least 1")
+    return tuple((pin, raw[pin]) for pin in outputs if pin in raw)
 
 
 def _passes(where: str, raw) -> tuple[str, ...]:

@@ -57,14 +57,15 @@ def synthetic(spec: library.CellSpec) -> timing.Cell:
     for index, name in enumerate(spec.inputs):
         capacitance = (1.5 + 0.1 * index) * 1e-15
         pins.append(timing.Pin(name, "input", capacitance=capacitance, rise_capacitance=capacitance * 1.02,
-                               fall_capacitance=capacitance * 0.98,
+                               fall_capacitance=capacitance * 0.98, fanout_load=float(index == 0),
                                rise_energy=timing.Table(slews, None, [1e-15 + 0.2e-3 * slew for slew in slews]),
                                fall_energy=timing.Table(slews, None, [-0.8e-15 - 0.1e-3 * slew for slew in slews])))
 
     # make the output pins and arcs
     arcs = []
     for output in spec.outputs:
-        pins.append(timing.Pin(output, "output", function=spec.functions[output], max_capacitance=loads[-1]))
+        pins.append(timing.Pin(output, "output", function=spec.functions[output], max_capacitance=loads[-1],
+                               max_fanout=4 + len(spec.inputs)))
         for index, related in enumerate(spec.inputs):
             offset = 3e-12 * index
             others = [name for name in spec.inputs if name != related]

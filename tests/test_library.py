@@ -26,6 +26,10 @@ REJECTED = [
     ("mixed_xor.yaml", "function of Y: ^ beside & or | needs parentheses"),
     ("nokit.yaml", "kit 'nokit__inv_1' does not name a sky130_fd_sc_hd__* cell"),
     ("nosuch.yaml", "no such library file"),
+    ("fanout_input.yaml", "max_fanout names 'A', which is not an output"),
+    ("fanout_zero.yaml", "max_fanout of Y is 0, not a whole number of at least 1"),
+    ("fanout_fraction.yaml", "max_fanout of Y is 2.5, not a whole number of at least 1"),
+    ("fanout_list.yaml", "max_fanout must map output pins to counts"),
 ]
 
 

@@ -25,9 +25,9 @@ module gdi_mux2_1 (
     // delays in ns: cell_rise and cell_fall of the typical Liberty at index_1[3], index_2[3],
     // which is an input slew of 0.122474 ns and a load of 0.00952062 pF
     specify
-        (A0 => X) = (0.2054797, 0.2506131);
-        (A1 => X) = (0.2176402, 0.2450654);
-        (S => X) = (0.3398568, 0.3029905);
+        (A0 => X) = (0.2272772, 0.2576849);
+        (A1 => X) = (0.2402656, 0.2532176);
+        (S => X) = (0.3622652, 0.3123449);
     endspecify
 endmodule
 `endcelldefine

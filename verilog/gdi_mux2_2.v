@@ -25,9 +25,9 @@ module gdi_mux2_2 (
     // delays in ns: cell_rise and cell_fall of the typical Liberty at index_1[3], index_2[3],
     // which is an input slew of 0.122474 ns and a load of 0.01904124 pF
     specify
-        (A0 => X) = (0.2003661, 0.2307191);
-        (A1 => X) = (0.2117838, 0.2239467);
-        (S => X) = (0.3367164, 0.2855534);
+        (A0 => X) = (0.2152311, 0.2318251);
+        (A1 => X) = (0.222886, 0.2255531);
+        (S => X) = (0.3749895, 0.3036267);
     endspecify
 endmodule
 `endcelldefine

@@ -24,8 +24,8 @@ module gdi_or2_1 (
     // delays in ns: cell_rise and cell_fall of the typical Liberty at index_1[3], index_2[3],
     // which is an input slew of 0.122474 ns and a load of 0.00952062 pF
     specify
-        (A => X) = (0.2318846, 0.3212382);
-        (B => X) = (0.2115995, 0.2561185);
+        (A => X) = (0.2350239, 0.3267863);
+        (B => X) = (0.2290361, 0.260468);
     endspecify
 endmodule
 `endcelldefine

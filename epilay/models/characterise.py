@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import library
+from .. import library, netlist, rules
+from ..generator import template
 from . import ngspice, timing
 from .timing import Arc, Cell, Corner, Pin, Table, TimingError
 from ..paths import ROOT
@@ -47,6 +48,8 @@ class Task:
     area: float
     supplies: tuple[str, ...]
     folder: str
+    diffusion: tuple[str, ...] = ()  # input pins on the drain or source of a device
+    max_fanout: tuple[tuple[str, int], ...] = ()
 
     @property
     def function(self) -> dict[str, str]:
@@ -376,11 +379,12 @@ def _characterise(task: Task, bench: Bench, slews, loads) -> Cell:
                     quiet["fall"][i] += fall_energy / len(still)
                 progress()
         pins.append(Pin(related, "input", capacitance=max(rises + falls), rise_capacitance=max(rises),
-                        fall_capacitance=max(falls),
+                        fall_capacitance=max(falls), fanout_load=1.0 if related in task.diffusion else 0.0,
                         rise_energy=table(slews, None, quiet["rise"].tolist()) if still else None,
                         fall_energy=table(slews, None, quiet["fall"].tolist()) if still else None))
     for pin in task.outputs:
-        pins.append(Pin(pin, "output", function=task.function[pin], max_capacitance=loads[-1]))
+        pins.append(Pin(pin, "output", function=task.function[pin], max_capacitance=loads[-1],
+                        max_fanout=dict(task.max_fanout).get(pin)))
 
     # leakage in every state
     bench.session.command(f"option gmin={GMIN:g}", "leakage")
@@ -401,7 +405,25 @@ def area(name: str, layouts: Path) -> float:
     return shape["width"] * shape["height"] / 1e6
 
 
-def tasks(names: list[str], corners: list[Corner], specs: dict, build: Path) -> list[Task]:
+def diffusion_pins(specs: dict[str, library.CellSpec], cells: list[str], folder: Path = ROOT / "cells") -> dict[str, list[str]]:
+    """Input pins of each drawn logic cell that reach a drain or source in its schematic."""
+    table = rules.load(ROOT / "rules" / "sky130.yaml")
+    shape = template.derive(table)
+    found = {}
+    for name in cells:
+        spec = specs[name]
+        try:
+            schematic = netlist.read(folder / f"{name}.spice", spec, table, shape.wn_max, shape.wp_max,
+                                     search=[folder], wn_lvt_max=shape.wn_lvt_max)
+        except netlist.NetlistError as error:
+            raise CharacteriseError(str(error)) from None
+        found[name] = netlist.diffusion_inputs(schematic, spec)
+    return found
+
+
+def tasks(names: list[str], corners: list[Corner], specs: dict, build: Path,
+          schematics: Path = ROOT / "cells") -> list[Task]:
+    diffusion = diffusion_pins(specs, names, schematics)
     found = []
     for name in names:
         spec = specs[name]
@@ -410,7 +432,7 @@ def tasks(names: list[str], corners: list[Corner], specs: dict, build: Path) -> 
             found.append(Task(name, spec.cls, corner, str(build / "extracted" / f"{name}.spice"), spec.inputs,
                               spec.outputs, tuple(spec.functions.items()), spec.drive,
                               area(name, build / "layout"), supplies,
-                              str(build / "models" / corner.name / name)))
+                              str(build / "models" / corner.name / name), tuple(diffusion[name]), spec.max_fanout))
     return found
 
 

@@ -8,10 +8,10 @@ import itertools
 import sys
 from pathlib import Path
 
-from .. import library, netlist, rules
-from ..generator import template
+from .. import library
 from ..paths import ROOT
 from . import liberty, timing
+from .characterise import CharacteriseError, diffusion_pins
 from .swing_deck import GUARD_NS, HOLD_NS, LOAD_CELL, LOADS, OPTIONS, SwingError, _fold, _ns, _ports, _pwl
 
 BENCH = "drivers"
@@ -66,22 +66,6 @@ def mix(specs: dict[str, library.CellSpec], pins: dict[str, list[str]]) -> list[
     return receivers
 
 
-def diffusion_pins(specs: dict[str, library.CellSpec], cells: list[str], folder: Path = ROOT / "cells") -> dict[str, list[str]]:
-    """Input pins of each drawn logic cell that reach a drain or source in its schematic."""
-    table = rules.load(ROOT / "rules" / "sky130.yaml")
-    shape = template.derive(table)
-    found = {}
-    for name in cells:
-        spec = specs[name]
-        try:
-            schematic = netlist.read(folder / f"{name}.spice", spec, table, shape.wn_max, shape.wp_max,
-                                     search=[folder], wn_lvt_max=shape.wn_lvt_max)
-        except netlist.NetlistError as error:
-            raise DriverError(str(error)) from None
-        found[name] = netlist.diffusion_inputs(schematic, spec)
-    return found
-
-
 # how many receivers the shipped views allow
 
 def allowed(max_capacitance: float, max_fanout: float | None, loads: list[tuple[float, float]]) -> int:
@@ -103,8 +87,10 @@ def allowed(max_capacitance: float, max_fanout: float | None, loads: list[tuple[
         count += 1
 
 
-def counts(libraries: dict[str, dict], cases: list[tuple[str, str]], receivers: list[Receiver]) -> dict[tuple[str, str], int]:
-    """Receivers on each driver output: the most that any corner's Liberty allows."""
+def counts(libraries: dict[str, dict], cases: list[tuple[str, str]], receivers: list[Receiver],
+           fanout: bool = True) -> dict[tuple[str, str], int]:
+    """Receivers on each driver output: the most that any corner's Liberty allows, by capacitance and,
+    unless fanout is false, by fanout."""
     found = {}
     for cell, pin in cases:
         best = None
@@ -120,13 +106,19 @@ def counts(libraries: dict[str, dict], cases: list[tuple[str, str]], receivers: 
                 raise DriverError(f"{corner}: the Liberty has no {error}") from None
             if "max_capacitance" not in driver:
                 raise DriverError(f"{corner}: {cell} {pin} has no max_capacitance")
-            number = allowed(driver["max_capacitance"], driver.get("max_fanout"), loads)
+            number = allowed(driver["max_capacitance"], driver.get("max_fanout") if fanout else None, loads)
             best = number if best is None else max(best, number)
         found[(cell, pin)] = best
     return found
 
 
 # what each driver does
+
+def falls(spec: library.CellSpec, pin: str) -> bool:
+    """Whether the output is 0 at some input vector; a constant 1 fights no keeper."""
+    vectors = itertools.product((False, True), repeat=len(spec.inputs))
+    return any(not library.evaluate(spec.functions[pin], dict(zip(spec.inputs, bits))) for bits in vectors)
+
 
 def driver_steps(spec: library.CellSpec, pin: str) -> tuple[tuple[tuple[str, bool], ...], ...]:
     """Two input vectors, one input apart, that take the output from 1 to 0; a cell without inputs holds."""
@@ -152,6 +144,8 @@ def cases(specs: dict[str, library.CellSpec], drawn: list[str], receivers: list[
     for name in drawn:
         spec = specs[name]
         for pin in spec.outputs:
+            if (name, pin) not in numbers:
+                continue
             steps = driver_steps(spec, pin)
             levels = tuple(library.evaluate(spec.functions[pin], dict(step)) for step in steps)
             number = numbers[(name, pin)]
@@ -163,13 +157,20 @@ def cases(specs: dict[str, library.CellSpec], drawn: list[str], receivers: list[
 # the deck
 
 def deck(cases: list[Case], specs: dict[str, library.CellSpec]) -> str:
+    lines, longest = body(cases, specs)
+    return "\n".join([*HEADER, "", f".option {OPTIONS}", "", "* supply", "vvdd vdd 0 {vdd}", *lines, "",
+                      f".tran 0.1n {_ns(longest * HOLD_NS)} 0 1n", ".end", ""])
+
+
+def body(cases: list[Case], specs: dict[str, library.CellSpec], prefix: str = "") -> tuple[list[str], int]:
+    """The cases' sources, cells and measures, every name after the prefix, and the most steps of a case."""
     load = specs[LOAD_CELL]
-    lines = [*HEADER, "", f".option {OPTIONS}", "", "* supply", "vvdd vdd 0 {vdd}"]
+    lines = []
     longest = 1
     figures: dict[str, dict[bool, list[str]]] = {}
     for case in cases:
         spec = specs[case.cell]
-        tag = f"{case.cell}_{case.pin.lower()}"
+        tag = f"{prefix}{case.cell}_{case.pin.lower()}"
         net = f"net_{tag}"
         longest = max(longest, len(case.steps))
         lines += ["", f"* {case.cell} {case.pin} drives {len(case.receivers)} pass-diffusion inputs"]
@@ -225,11 +226,10 @@ def deck(cases: list[Case], specs: dict[str, library.CellSpec]) -> str:
     lines.append("")
     for cell, reads in figures.items():
         if reads[True]:
-            lines.append(f".meas tran {cell}_high_pct param='100*{_fold('min', reads[True])}/vdd'")
+            lines.append(f".meas tran {prefix}{cell}_high_pct param='100*{_fold('min', reads[True])}/vdd'")
         if reads[False]:
-            lines.append(f".meas tran {cell}_low_pct param='100*{_fold('max', reads[False])}/vdd'")
-    lines += ["", f".tran 0.1n {_ns(longest * HOLD_NS)} 0 1n", ".end", ""]
-    return "\n".join(lines)
+            lines.append(f".meas tran {prefix}{cell}_low_pct param='100*{_fold('max', reads[False])}/vdd'")
+    return lines, longest
 
 
 def read_libraries(folder: Path) -> dict[str, dict]:
@@ -247,10 +247,13 @@ def read_libraries(folder: Path) -> dict[str, dict]:
 
 def build(specs: dict[str, library.CellSpec], drawn: list[str], libraries: dict[str, dict],
           folder: Path = ROOT / "cells") -> list[Case]:
-    receivers = mix(specs, diffusion_pins(specs, drawn, folder))
+    try:
+        receivers = mix(specs, diffusion_pins(specs, drawn, folder))
+    except CharacteriseError as error:
+        raise DriverError(str(error)) from None
     if not receivers:
         raise DriverError("no drawn cell has an input pin on diffusion")
-    drivers = [(name, pin) for name in drawn for pin in specs[name].outputs]
+    drivers = [(name, pin) for name in drawn for pin in specs[name].outputs if falls(specs[name], pin)]
     return cases(specs, drawn, receivers, counts(libraries, drivers, receivers))
 
 

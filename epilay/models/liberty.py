@@ -213,6 +213,9 @@ def _input(lines: list[str], cell: timing.Cell, pin: timing.Pin) -> None:
         if value is not None:
             _finite(where, attribute, value)
             lines.append(f"{pad}{attribute} : {number(value / CAPACITANCE)};")
+    if pin.fanout_load is not None:
+        _finite(where, "fanout_load", pin.fanout_load)
+        lines.append(f"{pad}fanout_load : {number(pin.fanout_load)};")
     lines += [f'{pad}related_power_pin : "VPWR";', f'{pad}related_ground_pin : "VGND";']
 
     # add the energy drawn while the output holds
@@ -236,6 +239,9 @@ def _output(lines: list[str], cell: timing.Cell, pin: timing.Pin) -> None:
     if pin.max_capacitance is not None:
         _finite(where, "max_capacitance", pin.max_capacitance)
         lines.append(f"{pad}max_capacitance : {number(pin.max_capacitance / CAPACITANCE)};")
+    if pin.max_fanout is not None:
+        _finite(where, "max_fanout", pin.max_fanout)
+        lines.append(f"{pad}max_fanout : {number(pin.max_fanout)};")
     lines += [f'{pad}related_power_pin : "VPWR";', f'{pad}related_ground_pin : "VGND";']
 
     # write switching energy per arc

@@ -103,6 +103,8 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     max_capacitance: float | None = None
+    max_fanout: int | None = None  # output pins: fanout load that they may drive
+    fanout_load: float | None = None  # input pins: 1 for a pin on pass diffusion, 0 for a gate
     rise_energy: Table | None = None  # input pins: energy when the output stays, one-dimensional
     fall_energy: Table | None = None
 

@@ -17,6 +17,7 @@ TOP = "proof_top"
 INSTANCE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+\s|[A-Za-z_][A-Za-z0-9_$\[\]\.]*)\s*\(", re.MULTILINE)
 ARRIVAL = re.compile(r"^\s*(-?[0-9.]+)\s+data arrival time\s*$", re.MULTILINE)
 SLACK = re.compile(r"^\s*(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
+FANOUT = re.compile(r"^\s*(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(?:-?[0-9.]+\s+)?\((MET|VIOLATED)\)\s*$")  # OpenSTA may leave the slack blank
 KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule", "reg"}
 
 
@@ -46,6 +47,24 @@ def worst_path(report: str) -> tuple[float, float]:
     return arrival.pop(), float(slack[0][0])
 
 
+def worst_fanout(report: str) -> tuple[str, float, float]:
+    """The pin nearest its max_fanout in OpenSTA's fanout check, with its limit and fanout; a
+    violation, a missing section or a line that does not read fails."""
+    _, found, rest = report.partition("max fanout")
+    if not found:
+        raise BlockError("the timing report has no max fanout section")
+    rows = [line for line in rest.splitlines() if line.strip() and not line.startswith(("Pin", "---"))]
+    if not rows:
+        raise BlockError("the max fanout section names no pin")
+    match = FANOUT.match(rows[0])
+    if not match:
+        raise BlockError(f"the max fanout section cannot be read: {rows[0].strip()}")
+    pin, limit, fanout, verdict = match.groups()
+    if verdict != "MET" or float(fanout) > float(limit):
+        raise BlockError(f"{pin} drives a fanout load of {fanout}, more than its max_fanout of {limit}")
+    return pin, float(limit), float(fanout)
+
+
 def metrics(path: Path) -> dict[str, float]:
     try:
         data = json.loads(path.read_text())
@@ -73,6 +92,7 @@ def sta_script(corner: timing.Corner, build: Path) -> str:
         f"read_sdc {block / '6_final.sdc'}",
         f"read_spef {block / '6_final.spef'}",
         "report_checks -path_delay max -format full -digits 3",
+        "report_check_types -max_fanout",
         "exit",
     ]) + "\n"
 
@@ -109,8 +129,11 @@ def main(argv=None) -> int:
                  "cells: " + ", ".join(f"{name} {count}" for name, count in counts.items())
                  + f", tap_1 {figures['tap_cells']:.0f}, fill_1 {figures['fill_cells']:.0f}"]
         for name in timing.CORNERS:
-            arrival, slack = worst_path(run_sta(timing.Corner.named(name), build))
-            lines.append(f"worst path at {name}: {arrival:.3f} ns, slack {slack:.3f} ns")
+            report = run_sta(timing.Corner.named(name), build)
+            arrival, slack = worst_path(report.split("max fanout")[0])
+            pin, limit, fanout = worst_fanout(report)
+            lines.append(f"worst path at {name}: {arrival:.3f} ns, slack {slack:.3f} ns; "
+                         f"nearest its max_fanout: {pin}, {fanout:g} of {limit:g}")
     except (BlockError, timing.TimingError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

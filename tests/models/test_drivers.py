@@ -149,8 +149,7 @@ def test_tie_cell_holds():
 # the deck
 
 def generated(count: int = 3) -> str:
-    found = drivers.cases(SPECS, ["inv_1", "conb_1"], MIX, {("inv_1", "Y"): count, ("conb_1", "HI"): 2,
-                                                            ("conb_1", "LO"): 2})
+    found = drivers.cases(SPECS, ["inv_1", "conb_1"], MIX, {("inv_1", "Y"): count, ("conb_1", "LO"): 2})
     return drivers.deck(found, SPECS)
 
 
@@ -191,12 +190,17 @@ def test_figures_take_every_read_of_their_level():
     assert set(re.findall(r"inv_1_y\w*", low)) == lows
 
 
-def test_tie_cell_reads_each_output_at_its_own_level():
+def test_tie_cell_drives_its_low_output_alone():
     text = generated(3)
-    high = re.search(r"^\.meas tran conb_1_high_pct param='(.*)'$", text, re.MULTILINE).group(1)
     low = re.search(r"^\.meas tran conb_1_low_pct param='(.*)'$", text, re.MULTILINE).group(1)
-    assert "conb_1_hi_" in high and "conb_1_lo_" not in high
-    assert "conb_1_lo_" in low and "conb_1_hi_" not in low
+    assert "conb_1_lo_" in low and "conb_1_hi_" not in text
+    assert "conb_1_high_pct" not in text
+
+
+def test_constant_one_never_falls():
+    assert not drivers.falls(SPECS["conb_1"], "HI")
+    assert drivers.falls(SPECS["conb_1"], "LO")
+    assert drivers.falls(SPECS["inv_1"], "Y")
 
 
 def test_driver_input_falls_onto_the_low_step():

@@ -32,6 +32,14 @@ def spoil_shape(cells):
     arc(cells, "inv_1", "A", "Y").rise_transition.values.pop()
 
 
+def spoil_fanout_load(cells):
+    next(entry for entry in cells if entry.name == "gdi_mux2_1").pin("A0").fanout_load = math.inf
+
+
+def spoil_max_fanout(cells):
+    next(entry for entry in cells if entry.name == "inv_1").pin("Y").max_fanout = "six"
+
+
 def spoil_capacitance(cells):
     next(entry for entry in cells if entry.name == "gdi_and2_1").pin("B").capacitance = None
 
@@ -68,6 +76,8 @@ REFUSED = [
     (spoil_negative, "gdi_eafa_1 CIN->SUM cell_fall: negative value"),
     (spoil_shape, "inv_1 A->Y rise_transition: table does not match its 7 x 7 axes"),
     (spoil_capacitance, "gdi_and2_1 B: input pin has no capacitance"),
+    (spoil_fanout_load, "gdi_mux2_1 A0: fanout_load is inf"),
+    (spoil_max_fanout, "inv_1 Y: max_fanout is 'six'"),
     (spoil_tie_when, "conb_1: a cell without inputs has one leakage state and no when, not 'A'"),
     (spoil_tie_second_state, "conb_1: a cell without inputs has one leakage state and no when, not '', '!A'"),
     (spoil_tie_no_state, "conb_1: a cell without inputs has one leakage state and no when, not none"),
@@ -159,12 +169,14 @@ def test_round_trip(characterised):
             if pin.direction == "input":
                 assert close(entry["capacitance"], pin.capacitance)
                 assert close(entry["rise_capacitance"], pin.rise_capacitance)
+                assert entry["fanout_load"] == pin.fanout_load
                 assert same_table(entry["internal_power"][0]["rise_power"], pin.rise_energy)
                 assert same_table(entry["internal_power"][0]["fall_power"], pin.fall_energy)
                 tables += 2
             else:
                 assert entry["function"] == f"({pin.function})"
                 assert close(entry["max_capacitance"], pin.max_capacitance)
+                assert entry["max_fanout"] == pin.max_fanout
         for written in cell.arcs:
             timing = [group for group in read["pins"][written.pin]["timing"] if group["related_pin"] == written.related]
             power = [group for group in read["pins"][written.pin]["internal_power"]

@@ -69,3 +69,61 @@ def test_metrics_are_read(tmp_path):
 def test_missing_metrics_are_refused(tmp_path):
     with pytest.raises(block.BlockError, match="final report is missing"):
         block.metrics(tmp_path / "6_report.json")
+
+
+FANOUT = """max fanout
+
+Pin                                   Limit Fanout  Slack
+---------------------------------------------------------
+{pin}                                       {limit}      {fanout}      {slack} ({state})
+
+"""
+
+
+def test_fanout_within_its_limit_is_read():
+    report = FANOUT.format(pin="_12_/Y", limit=6, fanout=6, slack=0, state="MET")
+    assert block.worst_fanout(report) == ("_12_/Y", 6.0, 6.0)
+
+
+def test_fanout_just_past_its_limit_is_refused():
+    report = FANOUT.format(pin="_12_/Y", limit=6, fanout=7, slack=-1, state="VIOLATED")
+    with pytest.raises(block.BlockError, match="_12_/Y drives a fanout load of 7, more than its max_fanout of 6"):
+        block.worst_fanout(report)
+
+
+def test_report_without_a_fanout_section_is_refused():
+    with pytest.raises(block.BlockError, match="no max fanout section"):
+        block.worst_fanout(PATH.format(arrival="3.169", slack="16.831", state="MET"))
+
+
+def test_empty_fanout_section_is_refused():
+    with pytest.raises(block.BlockError, match="names no pin"):
+        block.worst_fanout("max fanout\n\nPin   Limit Fanout  Slack\n-----\n")
+
+
+def test_garbled_fanout_line_is_refused():
+    with pytest.raises(block.BlockError, match="cannot be read"):
+        block.worst_fanout(FANOUT.format(pin="_12_/Y", limit="six", fanout=7, slack=-1, state="VIOLATED"))
+
+
+@pytest.mark.parametrize("extra, verdict", [(0, "MET"), (1, "VIOLATED")])
+def test_shipped_liberty_bounds_a_net_of_pass_diffusion_inputs(tmp_path, extra, verdict):
+    from conftest import tool
+    from epilay import library
+    from epilay.paths import ROOT
+
+    bound = dict(library.load(ROOT / "cells" / "library.yaml")["inv_1"].max_fanout)["Y"]
+    count = bound + extra
+    lines = ["module top (a, s, x);", " input a, s;", f" output [{count - 1}:0] x;", " wire n;",
+             " inv_1 driver (.A(a), .Y(n));"]
+    lines += [f" gdi_mux2_1 r{index} (.A0(n), .A1(1'b0), .S(s), .X(x[{index}]));" for index in range(count)]
+    (tmp_path / "top.v").write_text("\n".join(lines + ["endmodule", ""]))
+    script = (f"read_liberty {ROOT / 'lib' / 'epilay__tt_025C_1v80.lib'}\nread_verilog {tmp_path / 'top.v'}\n"
+              "link_design top\nreport_check_types -max_fanout\nexit\n")
+    output = tool(["sta", "-no_init", "-no_splash"], stdin=script)
+    print(f"inv_1 into {count} A0 pins of gdi_mux2_1, max_fanout {bound}: {output.strip().splitlines()[-1]}")
+    if verdict == "MET":
+        assert block.worst_fanout(output) == ("driver/Y", float(bound), float(count))
+    else:
+        with pytest.raises(block.BlockError, match=f"driver/Y drives a fanout load of {count}"):
+            block.worst_fanout(output)

@@ -68,6 +68,8 @@ The logic cells use sign-off's default parasitics setting, `c` (capacitance only
 | input pins | capacitance as charge over swing at 53 ps and the lightest load, the worst of every state and both edges; input energy where no output moves |
 | leakage | power from every source at each input state, at gmin = 1e-15, with the outputs checked against the function; `cell_leakage_power` is their mean |
 | max_capacitance | the last point of the load axis |
+| fanout_load | 1 on an input pin that reaches the drain or source of a device in the cell's schematic (B of gdi_or2_1, A0 and A1 of the muxes), 0 on every other input |
+| max_fanout | the bound of `max_fanout` in `cells/library.yaml` on each output that can be 0 (see Driver bench) |
 
 Each window between two edges starts at the load's time constant through 60 kohm (at least 0.4 ns beyond the ramp) and doubles, up to four times, until every output is within 2 % of its rail and the supply current leaves less than 0.1 fJ to the tail. The longest window that an edge needed starts its next point. The Liberty files hold tap_1 and fill_1 as physical cells (`dont_use`, `dont_touch`). The Verilog models (`verilog/NAME.v`) hold the function of `cells/library.yaml` and a `specify` block whose delays are the typical Liberty's cell_rise and cell_fall at index 3 of both axes (0.122 ns, 9.5 fF for a drive-1 cell). The tie cell conb_1 has no inputs, so its Liberty cell has no arcs and a single leakage state without a `when`, and its model assigns the constants with no `specify` block. Both are regenerated from the extraction on every build, and sign-off compares the committed files with the rebuilt ones.
 
@@ -87,7 +89,25 @@ Sign-off plants one fault for the swing rows: `swing_floor.patch` adds a bleeder
 
 ## Driver bench
 
-Some inputs of the GDI cells reach the diffusion of a pass device instead of a gate (B of gdi_or2_1, A0 and A1 of gdi_mux2_1 and gdi_mux2_2). The cell that drives such a pin pulls the pass node low through the pass device against the node's keeper, so it must sink the keeper's current, and it must do so for every such input on its net. `benches/drivers.sp`, written by `python -m epilay.models.drivers deck`, puts each drawn logic cell's output on a net of these inputs, as many as the Liberty files let a flow place there. The receivers are taken in turn from each cell's first such input in library order, then each cell's second, with their other inputs held so that the output follows the net, and each output carries four inv_1 inputs. The count is the largest that keeps within the driver's `max_capacitance` and, where the Liberty gives one, its `max_fanout`, with the `capacitance` and `fanout_load` of each receiver's pin, at the corner whose Liberty allows the most. The driver's output goes from 1 to 0 after 50 ns, and the net and every receiver's output are read 0.1 ns before the next 50 ns step. The deck prints `CELL_high_pct` and `CELL_low_pct` over the net and the receivers of each driving cell, and the rows `drive_high_CELL` and `drive_low_CELL` of `signoff/epilay.toml` hold them to the swing floor at each corner and at -40, 25 and 125 C. `python -m epilay.models.drivers counts` prints the count on each driver.
+Some inputs of the GDI cells reach the diffusion of a pass device instead of a gate (B of gdi_or2_1, A0 and A1 of gdi_mux2_1 and gdi_mux2_2). The cell that drives such a pin pulls the pass node low through the pass device against the node's keeper, so it must sink the keeper's current, and it must do so for every such pin on its net. Against keepers of one minimum pMOS, inv_1 can pull only three such pins low at 125 C, so the keepers of these three cells are stacks of two minimum pMOS, and the Liberty files bound the count of such pins on a net: each such pin has `fanout_load : 1`, every other input `fanout_load : 0`, and each output that can be 0 has the `max_fanout` below. OpenSTA reports a net past the bound as a max fanout violation, and OpenROAD's `repair_design`, which the flow runs after placement and again after global routing, buffers it. Yosys does not read the bound, so a synthesised netlist may hold such a net until the flow repairs it, and `python -m epilay.proof.block` fails when OpenSTA finds the routed block past a bound.
+
+| output | max_fanout |
+| --- | --- |
+| inv_1 Y | 7 |
+| inv_4 Y | 28 |
+| buf_2 X | 14 |
+| gdi_and2_1 X | 8 |
+| gdi_or2_1 X | 7 |
+| gdi_mux2_1 X | 7 |
+| gdi_mux2_2 X | 14 |
+| gdi_eafa_1 SUM | 8 |
+| conb_1 LO | 4 |
+
+The output HI of conb_1 is never 0 and has no bound, because a net held high needs no current from its driver.
+
+`benches/drivers.sp`, written by `python -m epilay.models.drivers deck`, puts each drawn logic cell's output that can be 0 on a net of these pins, as many as the Liberty files let a flow place there. The receivers are taken in turn from each cell's first such pin in library order, then each cell's second, with their other inputs held so that the output follows the net, and each output carries four inv_1 inputs. The count is the largest that keeps within the driver's `max_capacitance` and `max_fanout` with the `capacitance` and `fanout_load` of each receiver's pin, at the corner whose Liberty allows the most. The driver's output goes from 1 to 0 after 50 ns (conb_1's LO holds 0), and the net and every receiver's output are read 0.1 ns before the end of each 50 ns step. The deck prints `CELL_high_pct` and `CELL_low_pct` over the net and the receivers of each driving cell, and the rows `drive_high_CELL` and `drive_low_CELL` of `signoff/epilay.toml` hold them to the swing floor at each corner and at -40, 25 and 125 C. `python -m epilay.models.drivers counts` prints the count on each driver.
+
+The bounds come from the fanout study, `make fanout` (`python -m epilay.studies.fanout report`, outside CI), which writes `doc/fanout.txt`. It runs the extracted netlists at the kit sections tt, ss and ff, at 1.60 and 1.80 V and at -40, 25 and 125 C. At each of these 18 points it finds the most receivers of the bench's mix that the net and every receiver's output hold to the swing floor 50 ns after the driver's output falls, up to the count that the driver's `max_capacitance` allows. It then tries each kind of pin alone at the least of these counts, and searches lower where one misses. A driver's bound is the least count over every point and kind. The study then runs the driver bench itself at all 18 points. `tests/studies/test_fanout.py` holds `cells/library.yaml` and the committed Liberty files to the committed report, and requires the bench to hold at every point of it.
 
 ## Proving block
 
