@@ -106,7 +106,8 @@ def energy_of_cycle(library: str, cell: str, drive: int, pins: list[str] | None 
 def arc_delays(library: str, cell: str, load: float,
                pins: list[str] | None = None) -> dict[tuple[str, str, str], float]:
     """cell_rise and cell_fall of every arc at the datasheet slew and the given load, in ns, by output pin,
-    related pin and kind."""
+    related pin and kind. Where a pin has several arcs from one related pin (the kit's conditional arcs),
+    the slowest is kept."""
     found = {}
     for pin, body in output_pins(cell_text(library, cell), pins).items():
         for arc in groups(body, r"timing\s*\(\s*\)\s*\{"):
@@ -116,7 +117,8 @@ def arc_delays(library: str, cell: str, load: float,
             for kind in ("cell_rise", "cell_fall"):
                 table = group(arc, rf"{kind}\s*\(")
                 if table:
-                    found[(pin, related.group(1), kind)] = table_at(table[0], SLEW_NS, load)
+                    key = (pin, related.group(1), kind)
+                    found[key] = max(found.get(key, 0.0), table_at(table[0], SLEW_NS, load))
     if not found:
         raise PointError(f"{cell} has no delay table of an output")
     return found

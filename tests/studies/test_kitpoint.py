@@ -55,6 +55,16 @@ def test_slowest_arc_is_read():
     assert kitpoint.slowest_arc(library(0.002, 0.005), "c", 1) == pytest.approx(expected * 1e-9, abs=1e-18)
 
 
+@pytest.mark.parametrize("first, second", [(1.0, 7.0), (7.0, 1.0)])
+def test_slowest_of_two_conditional_arcs_in_both_orders(first, second):
+    def arc(value):
+        return f"""timing () {{ related_pin : "A"; when : "B";
+                cell_rise ("t") {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{value}, {value}", "{value}, {value}"); }} }}"""
+    text = library(0.002, 0.005).replace('timing () { related_pin : "A";', f'{arc(first)}\n{arc(second)}\ntiming () {{ related_pin : "A";', 1)
+    print(f"arcs of {first} and {second} ns beside the table: {kitpoint.slowest_arc(text, 'c', 1) * 1e9:.3f} ns")
+    assert kitpoint.slowest_arc(text, "c", 1) == pytest.approx(7.0e-9, abs=1e-15)
+
+
 def test_missing_cell_fails():
     with pytest.raises(kitpoint.PointError, match="no cell nokit_cell"):
         kitpoint.energy_of_cycle(library(0.002, 0.005), "nokit_cell", 1)
