@@ -35,11 +35,10 @@ instance and name.
 Routed block
 ------------
 
-The figures below were printed by ``python -m epilay.proof.block`` in the
-clean-clone run of ``.ci/run`` at commit d162741, on two cores. That commit
-made the upper half its own module, ``eahseta16_upper``, which the flow
-flattens; its full adders are not mapped to gdi_fa_1 yet, as the cell does not
-build.
+The figures below were printed by ``python -m epilay.proof.block`` in the run
+of ``make routed`` at commit 2e3e224, on 8 cores. The upper half is its own
+module, ``eahseta16_upper``, which the flow flattens; its full adders are not
+mapped to gdi_fa_1 yet, as the cell does not build.
 
 .. list-table::
    :header-rows: 1
@@ -47,29 +46,39 @@ build.
    * - Figure
      - Value
    * - core area
-     - 3017.8 um2
+     - 2992.2 um2
    * - utilisation (cells without fill over the core)
-     - 58.2 %
+     - 57.4 %
    * - cells
-     - 25 inv_1, 2 inv_4, 59 buf_2, 39 gdi_and2_1, 37 gdi_or2_1,
+     - 28 inv_1, 1 inv_4, 59 buf_2, 37 gdi_and2_1, 31 gdi_or2_1,
        1 gdi_mux2_1, 1 gdi_mux2_2, 19 gdi_eafa_1, 1 conb_1, 41 tap_1,
-       790 fill_1
+       797 fill_1
    * - tapcell distance
      - 29.76 um (see *Tap distance*)
    * - worst path at tt_025C_1v80
-     - 3.183 ns
+     - 3.114 ns
    * - worst path at ss_n40C_1v60
-     - 19.261 ns
+     - 18.887 ns
    * - worst path at ss_125C_1v60
-     - 7.171 ns
+     - 7.003 ns
+   * - output nearest its max_fanout
+     - 1 of 7 pass-diffusion inputs
 
 The worst paths are OpenSTA's, from the project's Liberty at each corner and
 the flow's SPEF. The path at ss_n40C_1v60 is long because every GDI cell is
 slow there (finding M5 of the design review). The 59 buf_2 are the flow's
 buffers on the ports. The flow's global placement removed the slice's own
 buf_2 (its log reports one buffer removed), and a port buffer drives
-SLICE_OUT[3] in its place. The flow's stage took 80 s on two cores in the same
-run. At ss_n40C_1v60 the slack to the 20 ns virtual clock is 0.739 ns.
+SLICE_OUT[3] in its place. At ss_n40C_1v60 the slack to the 20 ns virtual
+clock is 1.113 ns. The same OpenSTA run checks every output against the
+Liberty's ``max_fanout`` (*Epilay*, section Driver bench), and the report
+fails when an output drives more pass-diffusion inputs than its bound.
+
+The clean-clone run of ``.ci/run`` at commit d162741, on two cores, before
+the keepers of gdi_or2_1, gdi_mux2_1 and gdi_mux2_2 were stacked, gave a core
+of 3017.8 um2 at 58.2 % utilisation, with 25 inv_1, 2 inv_4, 59 buf_2,
+39 gdi_and2_1, 37 gdi_or2_1 and 19 gdi_eafa_1, and worst paths of 3.183,
+19.261 and 7.171 ns. The flow's stage took 80 s on two cores in that run.
 
 In the run of ``make routed`` at commit 0f89668, on 6 cores, with the upper
 half written inside ``eahseta16``, the same library gave a core of
@@ -168,17 +177,17 @@ Design 1 ten.
      - an inverter of B (2), and the keeper of two stacked pMOS (2) and
        restoring inverter (2) of the pass node
    * - gdi_or2_1
-     - 9
+     - 10
      - 2 (GDI OR)
-     - an inverter of A (2), the keeper and restoring inverter (3), and the
-       output stage (2)
+     - an inverter of A (2), the keeper of two stacked pMOS and restoring
+       inverter (4), and the output stage (2)
    * - gdi_mux2_1
-     - 9
+     - 10
      - 2 (GDI MUX)
-     - an inverter of S (2), the keeper and restoring inverter (3), and the
-       output stage (2)
+     - an inverter of S (2), the keeper of two stacked pMOS and restoring
+       inverter (4), and the output stage (2)
    * - gdi_mux2_2
-     - 9
+     - 10
      - 2 (GDI MUX)
      - as gdi_mux2_1, with a restoring inverter and an output stage of twice
        the widths
@@ -196,7 +205,7 @@ cell's page.
 The paper's Table 5 counts GDI-EAHSETA I as 326 transistors: 12 common full
 adders of 18, five multiplexers of 6 and eight EAFA of 10. The same parts of
 the routed block hold the counts below, which ``python -m epilay.proof.counts``
-printed in the run of ``make routed`` at commit 0f89668 (its stage
+printed in the run of ``make routed`` at commit 2e3e224 (its stage
 block-study):
 
 .. list-table::
@@ -208,20 +217,22 @@ block-study):
    * - approximate lower half (8 gdi_eafa_1 and conb_1)
      - 122
      - 80
-   * - accurate upper half (39 gdi_and2_1, 35 gdi_or2_1, 13 gdi_eafa_1,
-       22 inv_1, 1 inv_4)
-     - 868
+   * - accurate upper half (36 gdi_and2_1, 30 gdi_or2_1, 11 gdi_eafa_1,
+       27 inv_1)
+     - 807
      - 246
    * - port buffers (59 buf_2)
      - 236
      - none
    * - slice (inv_1, inv_4, gdi_and2_1, gdi_or2_1, gdi_mux2_1, gdi_mux2_2)
-     - 39
+     - 42
      - none
 
 The upper half is far larger than the paper's because the library has no full
 adder yet. Synthesis builds it from AND and OR gates, inverters and the EAFA,
 and the paper's count assumes its 18-transistor common full adder. It counted
 755 transistors at commit a34e285 and 814 at commit 0d6d465, when the second
-keeper device of gdi_and2_1 added 59. With gdi_or2_1 in the library it counts
-868.
+keeper device of gdi_and2_1 added 59, and 868 at commit 0f89668 with
+gdi_or2_1 in the library. At commit 2e3e224, with a second keeper device in
+each gdi_or2_1, synthesis chose the cells of the table above, which count
+807.

@@ -701,12 +701,18 @@ G = A.
      - AN
      - Y, B
      - GDI cell, N = B (pass device)
-   * - K
+   * - K1
      - pfet_01v8
      - 0.42
      - YN
-     - Y, VPWR
-     - keeper
+     - KS, VPWR
+     - keeper, upper device
+   * - K2
+     - pfet_01v8
+     - 0.42
+     - YN
+     - Y, KS
+     - keeper, lower device
    * - RP
      - pfet_01v8
      - 0.42
@@ -735,7 +741,15 @@ G = A.
 Every device has L = 0.15 um. The GDI cell works in the F2 form on AN = !A,
 so its node is Y = A | B, degraded high only when A is low and B is high.
 The restoring inverter gives YN = !Y, and the output stage turns it back
-into X.
+into X. The keeper is two pMOS in series, joined at the inner net KS.
+
+Note that B reaches the diffusion of the pass device, not a gate. While A is
+low, the cell that drives B pulls Y low through the pass device against the
+keeper, so it must sink the keeper's current. The Liberty gives B a
+``fanout_load`` of 1 and A a ``fanout_load`` of 0, and the ``max_fanout`` of
+the driving output bounds how many such pins its net may carry (*Epilay*,
+section Driver bench). The level check drives B from an ideal source, so the
+driver takes no part in it.
 
 Changes from the paper's OR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -759,11 +773,15 @@ Changes from the paper's OR
      - At fs, -40 C and 1.60 V a standard device of the drawn width leaves a
        margin of 98 mV, a miss, and the lvt device leaves 182 mV (level check
        below).
-   * - Restoring inverter skewed low (Wn 0.785, Wp 0.42 um) with a pMOS keeper
-       from YN to Y
+   * - Restoring inverter skewed low (Wn 0.785, Wp 0.42 um) with a keeper of
+       two pMOS in series from VPWR to Y, gated by YN
      - The inverter's switching point lies below the degraded high level of Y
-       (rule 3). The keeper lifts Y to VPWR once YN has fallen. The widths
-       and the single keeper are the restoring-stage study's choice.
+       (rule 3). The keeper lifts Y to VPWR once YN has fallen. The driver of
+       B sinks the keeper's current through the pass device, and two minimum
+       devices in series pass less current than one, so a driver can pull
+       more such pins low. The Liberty bounds their count on a net (*Epilay*,
+       section Driver bench). The widths are the restoring-stage study's
+       choice.
    * - Output stage (Wn 0.65, Wp 1.0 um)
      - The node holds the function itself, so it needs two inversions to
        reach X from a static stage (rule 1). The widths are those of the
@@ -777,7 +795,7 @@ and no choice of G and N among A, B and their complements gives
 Level check
 ~~~~~~~~~~~
 
-The table was made by ``make levels`` at commit 0f89668, in the same form
+The table was made by ``make levels`` at commit 2e3e224, in the same form
 as for gdi_and2_1. ``build/levels/gdi_or2_1.txt`` holds all 15 points.
 
 .. list-table::
@@ -796,40 +814,40 @@ as for gdi_and2_1. ``build/levels/gdi_or2_1.txt`` holds all 15 points.
      - 376
      - 1.258
      - 475
-     - 0.073
+     - 0.032
    * - ss, -40 C, 1.60 V
      - 0.700
      - 0.936
      - 237
      - 1.005
      - 306
-     - 0.049
+     - 0.021
    * - ff, -40 C, 1.95 V
      - 0.824
      - 1.348
      - 524
      - 1.474
      - 650
-     - 0.095
+     - 0.043
    * - sf, -40 C, 1.60 V (not carried)
      - 0.606
      - 1.047
      - 441
      - 1.149
      - 544
-     - 0.034
+     - 0.014
    * - fs, -40 C, 1.60 V
      - 0.809
      - 0.907
      - 98 (miss)
      - 0.992
      - 182
-     - 0.083
+     - 0.036
 
 Every point of the drawn circuit passes, and its worst margin is 182 mV at
 fs, -40 C and 1.60 V. The degraded levels and switching points are those of
 gdi_mux2_1, which has the same pass width and restoring inverter. The highest
-pull against the keeper is 0.171 V at ff, 125 C, and Y stays at least 572 mV
+pull against the keeper is 0.078 V at ff, 125 C, and Y stays at least 592 mV
 below the switching point at every point. X settles at 0 mV for the vector 00
 and at VDD for 01, 10 and 11, at every point and with either device.
 
@@ -844,9 +862,9 @@ Count and area
      - Sites
      - Area (um2)
    * - gdi_or2_1
-     - 9
-     - 7 of 0.48 um
-     - 11.19
+     - 10
+     - 8 of 0.48 um
+     - 12.79
    * - the paper's GDI OR (Table 1, Figure 4)
      - 2
      - none
@@ -856,30 +874,33 @@ Count and area
      - 5 of 0.46 um
      - 6.256
 
-The seven devices beyond the paper's two are the input inverter, the keeper,
-the restoring inverter and the output stage. The device count is read from
-``cells/gdi_or2_1.spice`` at commit 0f89668. The area is the
-``gdi_or2_1.area_um2`` figure of ``signoff run signoff/epilay.toml`` at commit
-0f89668, 7 sites of 0.48 um by 3.33 um. In that run the cell passed the
-drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs
-checks and its two swing rows. Its area missed the goals check, which holds it
-to the 5 sites of or2_1 (7.992 um2 in the library's sites), and that item
-stands open in ``signoff/pending``. A restored OR cannot take fewer devices
-in the F2 form (see the note above), and no sizing of the restoring-stage
-study built in fewer than 7 sites.
+The eight devices beyond the paper's two are the input inverter, the two
+devices of the keeper, the restoring inverter and the output stage. The device
+counts of gdi_or2_1, gdi_mux2_1 and gdi_mux2_2 were printed by ``python -m
+epilay.proof.counts`` at commit 2e3e224. The area is the template width of
+``layout/gdi_or2_1.json`` at commit 2e3e224, 3840 nm or 8 sites of 0.48 um, by
+the template's height of 3.33 um. In the run of ``signoff run
+signoff/epilay.toml`` at commit 2e3e224 the cell passed the drc, abutment,
+lvs, pex, lef, original, rebuilt, logic, liberty and arcs checks, its two
+swing rows and its two driver rows. The goals check holds the cell to the 5
+sites of or2_1 (7.992 um2 in the library's sites), so its area misses, and
+that item stands open in ``signoff/pending``. A restored OR cannot take fewer
+devices in the F2 form (see the note on the node above), its keeper needs two
+devices (see the note on B), and every sizing of the restoring-stage study
+with such a keeper built in 8 sites.
 
 Against the kit
 ~~~~~~~~~~~~~~~
 
-gdi_or2_1 has three devices more than or2_1, so like gdi_and2_1 it takes the
+gdi_or2_1 has four devices more than or2_1, so like gdi_and2_1 it takes the
 study's frontier point with the least product of delay and energy, and its
 ratios are given for the record. They are read from the Liberty of commit
-0f89668 by ``python -m epilay.studies.kitpoint`` at the datasheet point.
+2e3e224 by ``python -m epilay.studies.kitpoint`` at the datasheet point.
 
    ==========  =========  ========  =====  ===========  ========  =====
    Cell        Energy fJ  Kit fJ    Ratio  Slowest ps   Kit ps    Ratio
    ==========  =========  ========  =====  ===========  ========  =====
-   gdi_or2_1   63.3       19.6      3.23   1504         636       2.36
+   gdi_or2_1   60.2       19.6      3.07   1711         636       2.69
    ==========  =========  ========  =====  ===========  ========  =====
 
 The energy ratio is the highest of the library. A switching of A moves the
@@ -929,12 +950,18 @@ devices.
      - SN
      - M, A0
      - pass device
-   * - K
+   * - K1
      - pfet_01v8
      - 0.42
      - MN
-     - M, VPWR
-     - keeper
+     - KS, VPWR
+     - keeper, upper device
+   * - K2
+     - pfet_01v8
+     - 0.42
+     - MN
+     - M, KS
+     - keeper, lower device
    * - RP
      - pfet_01v8
      - 0.42
@@ -962,11 +989,15 @@ devices.
 
 Every device has L = 0.15 um. The pass pair gives M = S ? A1 : A0, degraded
 high only. The restoring inverter gives MN = !M, and the output stage turns it
-back into X.
+back into X. The keeper is two pMOS in series, joined at the inner net KS.
 
 Note that A0 and A1 reach the diffusion of the pass devices, not a gate. The
-cell that drives them therefore pulls M low against the keeper through the
-pass device, while the level check drives them from ideal sources.
+cell that drives the selected input pulls M low through its pass device
+against the keeper, so it must sink the keeper's current. The Liberty gives
+A0 and A1 a ``fanout_load`` of 1 and S a ``fanout_load`` of 0, and the
+``max_fanout`` of the driving output bounds how many such pins its net may
+carry (*Epilay*, section Driver bench). The level check drives A0 and A1 from
+ideal sources, so the driver takes no part in it.
 
 Changes from the paper's MUX
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -988,12 +1019,16 @@ Changes from the paper's MUX
      - At fs, -40 C and 1.60 V a standard device of the drawn width leaves a
        margin of 98 mV, a miss, and the lvt device leaves 182 mV (level check
        below).
-   * - Restoring inverter skewed low (Wn 0.785, Wp 0.42 um) with a pMOS keeper
-       from MN to M
+   * - Restoring inverter skewed low (Wn 0.785, Wp 0.42 um) with a keeper of
+       two pMOS in series from VPWR to M, gated by MN
      - The inverter's switching point lies below the degraded high level of M
        (rule 3). The keeper lifts M to VPWR once MN has fallen, so that the
-       inverter's pMOS is off and no current crosses it. The widths are the
-       restoring-stage study's choice.
+       inverter's pMOS is off and no current crosses it. The driver of A0 or
+       A1 sinks the keeper's current through the pass device, and two minimum
+       devices in series pass less current than one, so a driver can pull
+       more such pins low. The Liberty bounds their count on a net (*Epilay*,
+       section Driver bench). The widths are the restoring-stage study's
+       choice.
    * - Output stage (Wn 0.65, Wp 1.0 um)
      - The restoring inverter's output is the complement of the selected
        input, so a second stage turns it back, and X is driven by a static
@@ -1003,7 +1038,7 @@ Changes from the paper's MUX
 Level check
 ~~~~~~~~~~~
 
-The table was made by ``make levels`` at commit 0d6d465, in the same form as
+The table was made by ``make levels`` at commit 2e3e224, in the same form as
 for gdi_and2_1. ``build/levels/gdi_mux2_1.txt`` holds all 15 points.
 
 .. list-table::
@@ -1022,39 +1057,39 @@ for gdi_and2_1. ``build/levels/gdi_mux2_1.txt`` holds all 15 points.
      - 376
      - 1.258
      - 475
-     - 0.073
+     - 0.032
    * - ss, -40 C, 1.60 V
      - 0.700
      - 0.936
      - 237
      - 1.005
      - 306
-     - 0.049
+     - 0.021
    * - ff, -40 C, 1.95 V
      - 0.824
      - 1.348
      - 524
      - 1.474
      - 650
-     - 0.095
+     - 0.043
    * - sf, -40 C, 1.60 V (not carried)
      - 0.606
      - 1.047
      - 441
      - 1.149
      - 544
-     - 0.034
+     - 0.014
    * - fs, -40 C, 1.60 V
      - 0.809
      - 0.907
      - 98 (miss)
      - 0.992
      - 182
-     - 0.083
+     - 0.036
 
 Every point of the drawn circuit passes, and its worst margin is 182 mV at
 fs, -40 C and 1.60 V. With the drawn devices the highest pull against the
-keeper is 0.171 V at ff, 125 C, and M stays at least 572 mV below the
+keeper is 0.078 V at ff, 125 C, and M stays at least 592 mV below the
 switching point at every point.
 X settles at 0 mV or at VDD as S ? A1 : A0 requires, at every vector and
 point and with either device.
@@ -1070,7 +1105,7 @@ Count and area
      - Sites
      - Area (um2)
    * - gdi_mux2_1
-     - 9
+     - 10
      - 8 of 0.48 um
      - 12.79
    * - the paper's GDI MUX (Table 1, Figure 3)
@@ -1086,18 +1121,20 @@ Count and area
      - 9 of 0.46 um
      - 11.26
 
-The seven devices beyond the paper's two are the select inverter, the keeper,
-the restoring inverter and the output stage. Table 5 counts 6 transistors for
-each 2:1 multiplexer of a 16-bit adder's accurate part (60 for ten, and 30 for
-the five of the paper's own adders), against 9 here. The device counts are
-read from ``cells/gdi_mux2_1.spice`` at commit 0d6d465 and from the kit's
-SPICE netlist of mux2_1. The area is the ``gdi_mux2_1.area_um2`` figure of
-``signoff run signoff/epilay.toml`` at commit 0d6d465, 8 sites of 0.48 um by
-3.33 um as before the wider restoring nMOS. In that run the cell passed the
-drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs
-checks, and the goals check, which holds it to the 9 sites of mux2_1. The cell
-has three devices fewer than the kit's mux2_1 and takes 1.53 um2 more, because
-each of its sites covers 1.60 um2 against the kit's 1.25 um2.
+The eight devices beyond the paper's two are the select inverter, the two
+devices of the keeper, the restoring inverter and the output stage. Table 5
+counts 6 transistors for each 2:1 multiplexer of a 16-bit adder's accurate
+part (60 for ten, and 30 for the five of the paper's own adders), against 10
+here. The count of gdi_mux2_1 is that of ``python -m epilay.proof.counts``
+(see gdi_or2_1), and that of mux2_1 is read from the kit's SPICE netlist. The
+area is the template width of ``layout/gdi_mux2_1.json`` at commit 2e3e224,
+3840 nm or 8 sites of 0.48 um, by 3.33 um. In the run of ``signoff run
+signoff/epilay.toml`` at commit 2e3e224 the cell passed the drc, abutment,
+lvs, pex, lef, original, rebuilt, logic, liberty and arcs checks, its two
+swing rows and its two driver rows. The goals check holds the cell to the 9
+sites of mux2_1, and its area meets the goal. The cell has two devices fewer
+than the kit's mux2_1 and takes 1.53 um2 more, because each of its sites
+covers 1.60 um2 against the kit's 1.25 um2.
 
 gdi_mux2_2
 ----------
@@ -1139,12 +1176,18 @@ restoring inverter and an output stage of twice the widths.
      - SN
      - M, A0
      - pass device
-   * - K
+   * - K1
      - pfet_01v8
      - 0.42
      - MN
-     - M, VPWR
-     - keeper
+     - KS, VPWR
+     - keeper, upper device
+   * - K2
+     - pfet_01v8
+     - 0.42
+     - MN
+     - M, KS
+     - keeper, lower device
    * - RP
      - pfet_01v8
      - 0.84
@@ -1187,35 +1230,36 @@ switching point and moved the loss to the rising arcs. The restoring-stage
 study therefore sweeps the restoring inverter of a cell of drive 2 at twice
 the widths of the drive-1 sweep, which keeps each ratio of nMOS to pMOS and
 with it the switching point, and the cell takes the study's choice
-(RN 1.57 RP 0.84 K 1 P 0.65).
+(RN 1.57 RP 0.84 K 2 P 0.65).
 
 A unit test holds the drive on the committed Liberty at tt_025C_1v80 and the
 datasheet slew. Each arc of gdi_mux2_2 at 19.04 fF must lie within 15 % of the
 same arc of gdi_mux2_1 at 9.52 fF, and gdi_mux2_1 itself at 19.04 fF must
 fail. The test is made at tt, because at ss_n40C_1v60 the degraded rise of M
 takes most of each arc, and gdi_mux2_1 at twice the load stays within
-12.1 % of its own delay there. The table gives each arc at tt_025C_1v80 and a
-slew of 0.122 ns, read from the Liberty of commit 0f89668 with
-``epilay.studies.kitpoint.arc_delays``. Delays are in ps.
+11.7 % of its own delay there. That figure and the table are read from the
+Liberty of commit 2e3e224 with ``epilay.studies.kitpoint.arc_delays``, the
+table at tt_025C_1v80 and a slew of 0.122 ns. Delays are in ps.
 
    ====  ====  ===================  ====================  =====  ====================  =====
    From  Edge  gdi_mux2_1, 9.52 fF  gdi_mux2_2, 19.04 fF  Ratio  gdi_mux2_1, 19.04 fF  Ratio
    ====  ====  ===================  ====================  =====  ====================  =====
-   A0    fall  251                  231                   0.921  286                   1.141
-   A0    rise  205                  200                   0.975  258                   1.257
-   A1    fall  245                  224                   0.914  280                   1.144
-   A1    rise  218                  212                   0.973  270                   1.243
-   S     fall  303                  286                   0.942  338                   1.116
-   S     rise  340                  337                   0.991  393                   1.156
+   A0    fall  258                  232                   0.900  293                   1.138
+   A0    rise  227                  215                   0.947  280                   1.234
+   A1    fall  253                  226                   0.891  289                   1.141
+   A1    rise  240                  223                   0.928  293                   1.221
+   S     fall  312                  304                   0.972  348                   1.114
+   S     rise  362                  375                   1.035  415                   1.147
    ====  ====  ===================  ====================  =====  ====================  =====
 
-gdi_mux2_2 is up to 8.6 % faster at twice the load than gdi_mux2_1 at the
-single load, and gdi_mux2_1 at twice the load is up to 25.7 % slower.
+gdi_mux2_2 at twice the load is up to 10.9 % faster than gdi_mux2_1 at the
+single load (A1 fall) and at most 3.5 % slower (S rise), and gdi_mux2_1 at
+twice the load is up to 23.4 % slower (A0 rise).
 
 Level check
 ~~~~~~~~~~~
 
-The table was made by ``make levels`` at commit 0f89668, in the same form
+The table was made by ``make levels`` at commit 2e3e224, in the same form
 as for gdi_and2_1. ``build/levels/gdi_mux2_2.txt`` holds all 15 points.
 
 .. list-table::
@@ -1234,41 +1278,41 @@ as for gdi_and2_1. ``build/levels/gdi_mux2_2.txt`` holds all 15 points.
      - 376
      - 1.258
      - 475
-     - 0.073
+     - 0.032
    * - ss, -40 C, 1.60 V
      - 0.707
      - 0.936
      - 230
      - 1.005
      - 299
-     - 0.049
+     - 0.021
    * - ff, -40 C, 1.95 V
      - 0.819
      - 1.348
      - 529
      - 1.474
      - 655
-     - 0.095
+     - 0.043
    * - sf, -40 C, 1.60 V (not carried)
      - 0.643
      - 1.047
      - 404
      - 1.149
      - 506
-     - 0.034
+     - 0.014
    * - fs, -40 C, 1.60 V
      - 0.782
      - 0.907
      - 126
      - 0.992
      - 210
-     - 0.083
+     - 0.036
 
 Every point of the drawn circuit passes, and its worst margin is 210 mV at
 fs, -40 C and 1.60 V. The restoring inverter's switching point is 27 mV lower
 there than that of gdi_mux2_1, so a standard pass device would pass at every
 point too (126 mV), and the lvt device is kept for its margin. The highest
-pull against the keeper is 0.171 V at ff, 125 C, and M stays at least 604 mV
+pull against the keeper is 0.078 V at ff, 125 C, and M stays at least 629 mV
 below the switching point at every point. X settles at 0 mV or at VDD as
 S ? A1 : A0 requires, at every vector and point and with either device.
 
@@ -1283,41 +1327,52 @@ Count and area
      - Sites
      - Area (um2)
    * - gdi_mux2_2
-     - 9
-     - 9 of 0.48 um
-     - 14.39
+     - 10
+     - 10 of 0.48 um
+     - 15.98
    * - sky130_fd_sc_hd__mux2_2
      - 14
      - 9 of 0.46 um
      - 11.26
 
-The device count is read from ``cells/gdi_mux2_2.spice`` at commit 0f89668 and
-from the kit's SPICE netlist of mux2_2, which draws its output stage as four
-devices. The area is the ``gdi_mux2_2.area_um2`` figure of ``signoff run
-signoff/epilay.toml`` at commit 0f89668, 9 sites of 0.48 um by 3.33 um,
-one more than gdi_mux2_1 because RN, OP and ON take two fingers each. In that
-run the cell passed the drc, abutment, lvs, pex, lef, original, rebuilt,
-logic, liberty, arcs and goals checks and its two swing rows.
+The count of gdi_mux2_2 is that of ``python -m epilay.proof.counts`` (see
+gdi_or2_1), and that of mux2_2 is read from the kit's SPICE netlist, which
+draws its output stage as four devices. The area is the template width of
+``layout/gdi_mux2_2.json`` at commit 2e3e224, 4800 nm or 10 sites of 0.48 um,
+by 3.33 um. That is two sites more than gdi_mux2_1. One comes from RN, OP and
+ON, which take two fingers each. The other is the column of the second keeper
+device, which the generator fits within the 8 sites of gdi_mux2_1 but did not
+find beside the output stage of drive 2. Every sizing of the restoring-stage
+study with a keeper of two devices built in 10 sites, where the cell drawn
+with a single keeper at commit 0aff358 took 9. In the run of ``signoff run
+signoff/epilay.toml`` at commit 2e3e224 the cell passed the drc, abutment,
+lvs, pex, lef, original, rebuilt, logic, liberty and arcs checks, its two
+swing rows and its two driver rows. The goals check holds the cell to the 9
+sites of mux2_2 (14.3856 um2 in the library's sites), so its area misses by
+one site, and that item stands open in ``signoff/pending``.
 
 Against the kit
 ~~~~~~~~~~~~~~~
 
-gdi_mux2_2 has five devices fewer than mux2_2, so it is held to the targets
-of gdi_mux2_1. The figures are read from the Liberty of commit 0f89668 by
+gdi_mux2_2 has four devices fewer than mux2_2, so it is held to the targets
+of gdi_mux2_1. The figures are read from the Liberty of commit 2e3e224 by
 ``python -m epilay.studies.kitpoint`` at the datasheet point of a drive-2 cell (slew
 0.122 ns, load 19.04 fF).
 
    ==========  =========  ========  =====  ===========  ========  =====
    Cell        Energy fJ  Kit fJ    Ratio  Slowest ps   Kit ps    Ratio
    ==========  =========  ========  =====  ===========  ========  =====
-   gdi_mux2_2  68.1       35.1      1.94   1694         886       1.91
+   gdi_mux2_2  68.7       35.1      1.96   1860         886       2.10
    ==========  =========  ========  =====  ===========  ========  =====
 
-The slowest arc meets the target of 2 times, and the energy misses the target
-of 1.5 times, so the cell keeps a row in ``signoff/pending``. The restoring
-inverter of twice the width draws more than that of gdi_mux2_1 on every
-switching of M, and the study's least-energy point would save 10 % of the
-energy on the schematic at 1.31 times the delay.
+The slowest arc misses the target of 2 times and the energy misses the target
+of 1.5 times, and both stand in the cell's row in ``signoff/pending``. The
+keeper of two devices slows the rise of M, and with the single keeper the
+slowest arc was 1.91 times the kit's (Liberty of commit 0f89668). The
+restoring inverter of twice the width draws more than that of gdi_mux2_1 on
+every switching of M, and the study's least-energy point (RN 0.84 RP 0.84
+K 2 P 0.42) would save 10 % of the energy on the schematic at 1.65 times the
+delay.
 
 gdi_eafa_1
 ----------
@@ -2171,17 +2226,21 @@ The template draws only L = 0.15 um, so a keeper cannot be made weaker by
 making it longer. A stack of minimum pMOS is the weaker keeper that the
 template can draw, and each device of the stack takes a gate column.
 
-Each candidate goes through three steps, and a candidate that fails one is
+Each candidate goes through four steps, and a candidate that fails one is
 refused with its reason:
 
 1. The generator builds the candidate's schematic. A candidate that does not
    build, or that takes more than one site more than the drawn cell, is
    refused.
-2. The level check runs the candidate at its 15 points, each kit section at
+2. Where an input pin of the cell reaches the node through a pass device (B
+   of gdi_or2_1, A0 and A1 of gdi_mux2_1 and gdi_mux2_2), a candidate with a
+   single keeper is refused. The keeper fights the cell that drives that pin,
+   which must sink the keeper's current through the pass device.
+3. The level check runs the candidate at its 15 points, each kit section at
    -40, 25 and 125 C. The candidate is refused when, at a section that the
    library carries, a margin is below 100 mV, the keeper wins against the
    pull-down, or an output settles on the wrong side.
-3. The characterisation's benches measure the schematic at the datasheet
+4. The characterisation's benches measure the schematic at the datasheet
    point, an input slew of 0.122 ns and a load of 9.52 fF times the drive
    (index 3 of both table axes). The delay is the slowest arc over every
    input, side state and edge at ss_n40C_1v60. The energy of a cycle is the
@@ -2196,9 +2255,10 @@ delay and energy.
 Frontier
 ~~~~~~~~
 
-The tables were made by ``python -m epilay.studies.stages`` with the code of commit
-193bf75 and the cells as drawn at that commit, on 6 cores. The run built 162
-candidates and took 1862 s. The cells were rebuilt at the chosen points in
+The tables of gdi_and2_1 and gdi_eafa_1 were made by ``python -m
+epilay.studies.stages`` with the code of commit 193bf75 and the cells as drawn
+at that commit, on 6 cores. The run built 162 candidates of these two cells
+and gdi_mux2_1 and took 1862 s. The cells were rebuilt at the chosen points in
 commit 0d6d465. Delay is the slowest arc in ps and energy the energy of a
 cycle in fJ, both on the schematic. Margin is the least level margin in mV at
 the sections that the library carries, and pull is the level in mV to which
@@ -2230,25 +2290,6 @@ second keeper device costs a site and 14 ps at the chosen widths, and it saves
 7.7 fJ of the 32.1 fJ that the cell draws with a single keeper. The chosen
 point is 9 % faster than the old one and draws 21 % less energy.
 
-gdi_mux2_1 kept 45 of its 54 candidates, and 7 are on the frontier.
-
-   ===========================  =====  =====  ======  ======  ====  ==============================
-   Sizing                       Sites  Delay  Energy  Margin  Pull  Note
-   ===========================  =====  =====  ======  ======  ====  ==============================
-   RN 0.785 RP 0.42 K 1 P 0.65  8      908    28.46   182     167   chosen
-   RN 0.785 RP 0.65 K 1 P 0.65  8      946    27.95   173     167
-   RN 0.65 RP 0.42 K 1 P 0.65   8      967    27.62   169     167   drawn before
-   RN 0.785 RP 0.42 K 2 P 0.65  8      1008   26.39   182     73
-   RN 0.65 RP 0.42 K 2 P 0.65   9      1078   25.72   169     73
-   RN 0.65 RP 0.42 K 2 P 0.42   9      1324   25.10   127     128
-   RN 0.42 RP 0.42 K 2 P 0.65   9      1781   24.55   130     73
-   ===========================  =====  =====  ======  ======  ====  ==============================
-
-Every keeper of gdi_mux2_1 fitted within 9 sites. The 9 candidates that were
-refused have RN 0.42 and P 0.42 and missed the margin at fs, -40 C (81 or
-88 mV). The old point is on the frontier, and the chosen one is 6 % faster
-at 3 % more energy.
-
 gdi_eafa_1 kept 7 of its 54 candidates, and 5 are on the frontier.
 
    ===========================  =====  =====  ======  ======  ====  ==============================
@@ -2271,55 +2312,127 @@ or 14 sites, more than the 12 allowed. Every candidate that built within 12
 sites passed the level check. The chosen point is 2 % faster than the old one
 and draws 8 % less energy.
 
-gdi_or2_1 and gdi_mux2_2 took their points from two later runs of
-``python -m epilay.studies.stages`` on 6 cores, with the code of commit 0f89668, except that the
-first run swept gdi_mux2_2 at the restoring widths of the drive-1 cells. The first run built the 108
-candidates of both cells in 986 s. gdi_or2_1 was drawn with a keeper of two
-devices in 8 sites at that run, so its candidates could take 9 sites.
+gdi_or2_1, gdi_mux2_1 and gdi_mux2_2 took their points from a later run,
+``python -m epilay.studies.stages gdi_or2_1 gdi_mux2_1 gdi_mux2_2`` with the
+code of commit 5af66de and the cells as drawn at commit 0aff358, on 5 workers.
+The run built the 162 candidates of the three cells in 1056 s. At commit
+0aff358 each cell had a single keeper and took 7, 8 and 9 sites, and a
+candidate could take one site more. The cells were rebuilt at the chosen
+points in commit 2e3e224. gdi_mux2_2 is swept at twice the restoring widths
+(RN 0.84, 1.3 or 1.57 um and RP 0.84, 1.3 or 2.0 um), and its delay and
+energy are at 19.04 fF, twice the load of the drive-1 cells. These tables
+give every kept point.
 
-gdi_or2_1 kept 45 of its 54 candidates, and 8 are on the frontier.
+Every single keeper of the three cells was refused, 18 candidates of each,
+because B of gdi_or2_1 and A0 and A1 of the muxes reach the node through a
+pass device, and the cell that drives such a pin sinks the keeper's current
+(*Epilay*, section Driver bench).
+
+gdi_or2_1 kept 15 of its 54 candidates, and 5 are on the frontier.
 
    ===========================  =====  =====  ======  ======  ====  ==============================
    Sizing                       Sites  Delay  Energy  Margin  Pull  Note
    ===========================  =====  =====  ======  ======  ====  ==============================
-   RN 0.785 RP 0.42 K 1 P 0.65  7      756    35.13   182     167   chosen
-   RN 0.785 RP 0.65 K 1 P 0.65  7      790    35.07   173     167
-   RN 0.65 RP 0.42 K 1 P 0.65   7      814    34.02   169     167
-   RN 0.785 RP 0.42 K 2 P 0.65  8      871    33.83   182     73    drawn at the run
+   RN 0.785 RP 0.42 K 2 P 0.65  8      871    33.83   182     73    chosen
+   RN 0.785 RP 0.65 K 2 P 0.65  8      907    34.45   173     73    off the frontier
    RN 0.65 RP 0.42 K 2 P 0.65   8      942    32.86   169     73
+   RN 0.785 RP 1 K 2 P 0.65     8      956    35.87   170     73    off the frontier
+   RN 0.65 RP 0.65 K 2 P 0.65   8      984    33.52   160     73    off the frontier
+   RN 0.65 RP 1 K 2 P 0.65      8      1043   34.95   158     73    off the frontier
    RN 0.785 RP 0.42 K 2 P 0.42  8      1127   32.43   140     128
+   RN 0.785 RP 0.65 K 2 P 0.42  8      1180   33.06   131     128   off the frontier
    RN 0.65 RP 0.42 K 2 P 0.42   8      1213   31.45   127     128
+   RN 0.785 RP 1 K 2 P 0.42     8      1250   34.47   127     128   off the frontier
+   RN 0.65 RP 0.65 K 2 P 0.42   8      1274   32.12   118     128   off the frontier
+   RN 0.65 RP 1 K 2 P 0.42      8      1356   33.55   116     128   off the frontier
    RN 0.42 RP 0.42 K 2 P 0.65   8      1645   31.13   130     73
+   RN 0.42 RP 0.65 K 2 P 0.65   8      1741   31.87   123     73    off the frontier
+   RN 0.42 RP 1 K 2 P 0.65      8      1869   33.35   123     73    off the frontier
    ===========================  =====  =====  ======  ======  ====  ==============================
 
-The 9 candidates that were refused have RN 0.42 and P 0.42 and missed the
-margin at fs, -40 C (81 or 88 mV). Unlike gdi_and2_1, gdi_or2_1 takes a single
-keeper. A second device saves only 1.3 fJ of 35.1 fJ here and costs 115 ps
-and a site. The keeper of gdi_or2_1 is gated by YN, an internal node that
-turns it off as soon as the restoring inverter switches, while the keeper of
-gdi_and2_1 is gated by X, which carries the load.
+Besides the 18 single keepers, the 18 keepers of three devices took 9 sites
+and were refused, and 3 candidates with RN 0.42, two keeper devices and P 0.42
+missed the margin at fs, -40 C (81 or 88 mV). Every kept point takes 8 sites.
+The chosen point has the widths of the cell as drawn at commit 0aff358 and a
+keeper of two devices. Against the single keeper at those widths (756 ps and
+35.13 fJ in the run on the code of commit 0f89668), it is 15 % slower and
+draws 4 % less energy.
 
-In the first run gdi_mux2_2 swept the restoring widths of the drive-1 cells
-and chose RN 0.785 RP 0.42 K 1 P 0.65 (1136 ps, 40.26 fJ on the schematic),
-the point of gdi_mux2_1. That point misses the drive (see the gdi_mux2_2
-page), so the sweep of a cell of drive 2 now takes twice the restoring
-widths: RN 0.84, 1.3 or 1.57 um and RP 0.84, 1.3 or 2.0 um. The second run
-built the 54 candidates of gdi_mux2_2 in 245 s, with the cell drawn at the
-point of gdi_mux2_1 in 8 sites.
-
-gdi_mux2_2 kept 18 of its 54 candidates, and 3 are on the frontier.
+gdi_mux2_1 kept 30 of its 54 candidates, and 4 are on the frontier.
 
    ===========================  =====  =====  ======  ======  ====  ==============================
    Sizing                       Sites  Delay  Energy  Margin  Pull  Note
    ===========================  =====  =====  ======  ======  ====  ==============================
-   RN 1.57 RP 0.84 K 1 P 0.65   9      910    43.83   210     167   chosen
-   RN 1.3 RP 0.84 K 1 P 0.65    9      990    42.23   199     167
-   RN 0.84 RP 0.84 K 1 P 0.65   9      1191   39.51   174     167
+   RN 0.785 RP 0.42 K 2 P 0.65  8      1008   26.39   182     73    chosen
+   RN 0.785 RP 0.65 K 2 P 0.65  8      1049   26.68   173     73    off the frontier
+   RN 0.65 RP 0.42 K 2 P 0.65   9      1078   25.72   169     73
+   RN 0.785 RP 0.42 K 3 P 0.65  9      1088   27.14   182     46    off the frontier
+   RN 0.785 RP 1 K 2 P 0.65     8      1103   27.57   170     73    off the frontier
+   RN 0.65 RP 0.65 K 2 P 0.65   9      1126   26.02   160     73    off the frontier
+   RN 0.785 RP 0.65 K 3 P 0.65  9      1131   27.73   173     46    off the frontier
+   RN 0.65 RP 0.42 K 3 P 0.65   9      1168   26.55   169     46    off the frontier
+   RN 0.785 RP 1 K 3 P 0.65     9      1187   28.87   170     46    off the frontier
+   RN 0.65 RP 1 K 2 P 0.65      8      1189   26.88   158     73    off the frontier
+   RN 0.65 RP 0.65 K 3 P 0.65   9      1218   27.12   160     46    off the frontier
+   RN 0.785 RP 0.42 K 2 P 0.42  8      1241   25.78   140     128   off the frontier
+   RN 0.65 RP 1 K 3 P 0.65      9      1283   28.21   158     46    off the frontier
+   RN 0.785 RP 0.65 K 2 P 0.42  8      1298   26.18   131     128   off the frontier
+   RN 0.65 RP 0.42 K 2 P 0.42   9      1324   25.10   127     128
+   RN 0.785 RP 0.42 K 3 P 0.42  9      1353   26.43   140     80    off the frontier
+   RN 0.785 RP 1 K 2 P 0.42     8      1373   27.23   127     128   off the frontier
+   RN 0.65 RP 0.65 K 2 P 0.42   9      1390   25.49   118     128   off the frontier
+   RN 0.785 RP 0.65 K 3 P 0.42  9      1410   27.15   131     80    off the frontier
+   RN 0.65 RP 0.42 K 3 P 0.42   9      1453   25.80   127     80    off the frontier
+   RN 0.65 RP 1 K 2 P 0.42      8      1477   26.50   116     128   off the frontier
+   RN 0.785 RP 1 K 3 P 0.42     9      1485   28.47   127     80    off the frontier
+   RN 0.65 RP 0.65 K 3 P 0.42   9      1519   26.51   118     80    off the frontier
+   RN 0.65 RP 1 K 3 P 0.42      9      1606   27.78   116     80    off the frontier
+   RN 0.42 RP 0.42 K 2 P 0.65   9      1781   24.55   130     73
+   RN 0.42 RP 0.65 K 2 P 0.65   9      1881   24.85   123     73    off the frontier
+   RN 0.42 RP 0.42 K 3 P 0.65   9      1970   25.48   130     46    off the frontier
+   RN 0.42 RP 1 K 2 P 0.65      8      2016   25.69   123     73    off the frontier
+   RN 0.42 RP 0.65 K 3 P 0.65   9      2073   26.04   123     46    off the frontier
+   RN 0.42 RP 1 K 3 P 0.65      9      2208   27.07   123     46    off the frontier
    ===========================  =====  =====  ======  ======  ====  ==============================
 
-Every keeper of two or three devices took 10 or 11 sites and was refused.
-Every single keeper built in 9 sites and passed the level check. Delay and
-energy are at 19.04 fF, twice the load of the drive-1 cells.
+Besides the 18 single keepers, 6 candidates with RN 0.42 and P 0.42 missed
+the margin at fs, -40 C (81 or 88 mV). Every keeper of two or three devices
+built within 9 sites. The chosen point has the widths of the cell as drawn at
+commit 0aff358 and a keeper of two devices. Against the single keeper at
+those widths (908 ps and 28.46 fJ in the run on the code of commit 193bf75),
+it is 11 % slower and draws 7 % less energy.
+
+gdi_mux2_2 kept 18 of its 54 candidates, and 4 are on the frontier.
+
+   ===========================  =====  =====  ======  ======  ====  ==============================
+   Sizing                       Sites  Delay  Energy  Margin  Pull  Note
+   ===========================  =====  =====  ======  ======  ====  ==============================
+   RN 1.57 RP 0.84 K 2 P 0.65   10     987    41.81   210     73    chosen
+   RN 1.57 RP 1.3 K 2 P 0.65    10     1030   43.10   206     73    off the frontier
+   RN 1.3 RP 0.84 K 2 P 0.65    10     1079   40.41   199     73
+   RN 1.57 RP 2 K 2 P 0.65      10     1093   45.26   202     73    off the frontier
+   RN 1.3 RP 1.3 K 2 P 0.65     10     1131   41.65   196     73    off the frontier
+   RN 1.3 RP 2 K 2 P 0.65       10     1207   43.71   193     73    off the frontier
+   RN 1.57 RP 0.84 K 2 P 0.42   10     1245   41.62   168     128   off the frontier
+   RN 1.57 RP 1.3 K 2 P 0.42    10     1306   43.18   164     128   off the frontier
+   RN 0.84 RP 0.84 K 2 P 0.65   10     1306   38.04   174     73
+   RN 1.3 RP 0.84 K 2 P 0.42    10     1358   40.14   157     128   off the frontier
+   RN 0.84 RP 1.3 K 2 P 0.65    10     1384   39.20   173     73    off the frontier
+   RN 1.57 RP 2 K 2 P 0.42      10     1393   45.79   160     128   off the frontier
+   RN 1.3 RP 1.3 K 2 P 0.42     10     1430   41.61   154     128   off the frontier
+   RN 0.84 RP 2 K 2 P 0.65      10     1496   41.10   170     73    off the frontier
+   RN 1.3 RP 2 K 2 P 0.42       10     1535   44.07   151     128   off the frontier
+   RN 0.84 RP 0.84 K 2 P 0.42   10     1633   37.66   132     128
+   RN 0.84 RP 1.3 K 2 P 0.42    10     1739   39.01   131     128   off the frontier
+   RN 0.84 RP 2 K 2 P 0.42      10     1891   41.25   128     128   off the frontier
+   ===========================  =====  =====  ======  ======  ====  ==============================
+
+Besides the 18 single keepers, the 18 keepers of three devices took 11 sites
+and were refused. Every keeper of two devices built in 10 sites and passed
+the level check. The chosen point has the widths of the cell as drawn at
+commit 0aff358 and a keeper of two devices. Against the single keeper at
+those widths (910 ps and 43.83 fJ in the run on the code of commit 0f89668),
+it is 8 % slower and draws 5 % less energy.
 
 Against the kit
 ~~~~~~~~~~~~~~~
@@ -2330,8 +2443,13 @@ cell, and to at
 most 2 times its slowest arc at ss_n40C_1v60, both at the datasheet point.
 The table reads both from the Liberty of the extracted cells. It was printed
 by ``python -m epilay.studies.kitpoint`` at commit 0d6d465, once on the committed
-Liberty and once, with ``--lib``, on the Liberty of commit 193bf75. fa_1 is
-read at its SUM pin alone.
+Liberty and once, with ``--lib``, on the Liberty of commit 193bf75, and the
+rows of gdi_or2_1, gdi_mux2_1 and gdi_mux2_2 marked 2e3e224 were printed at
+commit e23240b on the committed Liberty of commit 2e3e224. On that Liberty
+inv_1, gdi_and2_1 and gdi_eafa_1 read as in their 0d6d465 rows. fa_1 is read
+at its SUM pin alone, and where a kit cell has several arcs from one input to
+one output edge (the two arcs of S falling to X of mux2_1), the slowest is
+taken.
 
    ==========  ========================  =======  ======  ======  =====  =====  ======  =====
    Cell        Kit cell                  Liberty  Energy  Kit     Ratio  Delay  Kit     Ratio
@@ -2340,19 +2458,22 @@ read at its SUM pin alone.
    gdi_and2_1  sky130_fd_sc_hd__and2_1   193bf75  48.7    20.7    2.35   2125   417     5.10
    gdi_and2_1  sky130_fd_sc_hd__and2_1   0d6d465  40.4    20.7    1.95   1905   417     4.57
    gdi_mux2_1  sky130_fd_sc_hd__mux2_1   193bf75  49.9    22.7    2.20   1891   893     2.12
-   gdi_mux2_1  sky130_fd_sc_hd__mux2_1   0d6d465  50.8    22.7    2.23   1727   893     1.93
+   gdi_mux2_1  sky130_fd_sc_hd__mux2_1   2e3e224  49.1    22.7    2.16   1929   893     2.16
    gdi_eafa_1  sky130_fd_sc_hd__fa_1     193bf75  62.2    26.2    2.37   2167   1424    1.52
    gdi_eafa_1  sky130_fd_sc_hd__fa_1     0d6d465  57.0    26.2    2.18   1977   1424    1.39
-   gdi_or2_1   sky130_fd_sc_hd__or2_1    0f89668  63.3    19.6    3.23   1504   636     2.36
-   gdi_mux2_2  sky130_fd_sc_hd__mux2_2   0f89668  68.1    35.1    1.94   1694   886     1.91
+   gdi_or2_1   sky130_fd_sc_hd__or2_1    2e3e224  60.2    19.6    3.07   1711   636     2.69
+   gdi_mux2_2  sky130_fd_sc_hd__mux2_2   2e3e224  68.7    35.1    1.96   1860   886     2.10
    ==========  ========================  =======  ======  ======  =====  =====  ======  =====
 
-Energy is in fJ and delay in ps, as above. The rows of gdi_or2_1 and
-gdi_mux2_2 were printed by ``python -m epilay.studies.kitpoint`` at commit 0f89668,
-and gdi_mux2_2 is read at its own load of 19.04 fF. gdi_mux2_1, gdi_mux2_2
-and gdi_eafa_1 meet the delay target and miss the energy target, so each
-keeps a row in ``signoff/pending``. gdi_and2_1 and gdi_or2_1 have no target,
-and the table gives their ratios for the record.
+Energy is in fJ and delay in ps, as above, and gdi_mux2_2 is read at its own
+load of 19.04 fF. gdi_eafa_1 meets the delay target and misses the energy
+target. gdi_mux2_1 and gdi_mux2_2 miss both. The keeper of two stacked
+devices slows the rise of M, and it made both cells miss the delay target of
+2 times, which gdi_mux2_1 met with a single keeper at 1.93 times (Liberty of
+commit 0d6d465) and gdi_mux2_2 at 1.91 times (see its page). Each of the
+three cells keeps a row in ``signoff/pending``, the muxes with both energy
+and delay. gdi_and2_1 and gdi_or2_1 have no target, and the table gives their
+ratios for the record.
 
 The study's energies are on the schematic and sit below the Liberty's, and so
 do its delays, because the schematic has neither the diffusion areas nor the
@@ -2395,13 +2516,15 @@ as the most significant bit, and holds each vector for 50 ns. Each output is
 loaded by the inputs of four inv_1 and is read 0.1 ns before the next edge.
 ``CELL_high_pct`` is the lowest level read where the cell's function gives 1,
 and ``CELL_low_pct`` the highest level read where it gives 0. The inputs come
-from ideal sources at the rails, so a weak driver is not part of this study.
+from ideal sources at the rails. The driver bench holds each cell's output on
+a net of the pass-diffusion inputs that the Liberty allows (*Epilay*, section
+Driver bench).
 
 Levels
 ~~~~~~
 
 The tables were made by ``python -m epilay.models.swing report``, the swing stage of
-``make models``, at commit 0f89668. It runs ``signoff sim signoff/epilay.toml
+``make models``, at commit 2e3e224. It runs ``signoff sim signoff/epilay.toml
 swing``, which simulates the deck on the extracted netlists at the three
 corners and five temperatures and leaves ``spec/values.csv`` and
 ``spec/table.md`` under ``build/signoff/epilay.sim.swing``. The rows set the
@@ -2442,37 +2565,37 @@ high level of each cell and the second the highest settled low level, both in
    conb_1      ss_125C_1v60  100.0000  100.0000  100.0000  100.0000  100.0000
    ==========  ============  ========  ========  ========  ========  ========
 
-   ==========  ============  =======  =======  =======  ======  =======
-   Cell        Corner        -40 C    0 C      25 C     85 C    125 C
-   ==========  ============  =======  =======  =======  ======  =======
-   inv_1       tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
-   inv_1       ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   inv_1       ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   inv_4       tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
-   inv_4       ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   inv_4       ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   buf_2       tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
-   buf_2       ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   buf_2       ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_and2_1  tt_025C_1v80  0.0000   0.0000   0.0000   0.0000  0.0002
-   gdi_and2_1  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0000  0.0001
-   gdi_and2_1  ss_125C_1v60  0.0000   0.0000   0.0000   0.0000  0.0001
-   gdi_or2_1   tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
-   gdi_or2_1   ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_or2_1   ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_mux2_1  tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
-   gdi_mux2_1  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_mux2_1  ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_mux2_2  tt_025C_1v80  0.0000   0.0000   0.0000   0.0006  0.0029
-   gdi_mux2_2  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_mux2_2  ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0008
-   gdi_eafa_1  tt_025C_1v80  0.0000   0.0000   0.0000   0.0005  0.0023
-   gdi_eafa_1  ss_n40C_1v60  0.0000   0.0000   0.0000   0.0001  0.0006
-   gdi_eafa_1  ss_125C_1v60  0.0000   0.0000   0.0000   0.0001  0.0006
-   conb_1      tt_025C_1v80  0.0000   -0.0000  0.0000   0.0000  -0.0000
-   conb_1      ss_n40C_1v60  -0.0000  0.0000   -0.0000  0.0000  -0.0000
-   conb_1      ss_125C_1v60  -0.0000  0.0000   -0.0000  0.0000  -0.0000
-   ==========  ============  =======  =======  =======  ======  =======
+   ==========  ============  ======  =======  =======  ======  =======
+   Cell        Corner        -40 C   0 C      25 C     85 C    125 C
+   ==========  ============  ======  =======  =======  ======  =======
+   inv_1       tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
+   inv_1       ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   inv_1       ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   inv_4       tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
+   inv_4       ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   inv_4       ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   buf_2       tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
+   buf_2       ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   buf_2       ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_and2_1  tt_025C_1v80  0.0000  0.0000   0.0000   0.0000  0.0002
+   gdi_and2_1  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0000  0.0001
+   gdi_and2_1  ss_125C_1v60  0.0000  0.0000   0.0000   0.0000  0.0001
+   gdi_or2_1   tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
+   gdi_or2_1   ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_or2_1   ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_1  tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
+   gdi_mux2_1  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_1  ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_2  tt_025C_1v80  0.0000  0.0000   0.0000   0.0006  0.0029
+   gdi_mux2_2  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_mux2_2  ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0008
+   gdi_eafa_1  tt_025C_1v80  0.0000  0.0000   0.0000   0.0005  0.0023
+   gdi_eafa_1  ss_n40C_1v60  0.0000  0.0000   0.0000   0.0001  0.0006
+   gdi_eafa_1  ss_125C_1v60  0.0000  0.0000   0.0000   0.0001  0.0006
+   conb_1      tt_025C_1v80  0.0000  -0.0000  0.0000   0.0000  -0.0000
+   conb_1      ss_n40C_1v60  0.0000  0.0000   -0.0000  0.0000  -0.0000
+   conb_1      ss_125C_1v60  0.0000  0.0000   -0.0000  0.0000  -0.0000
+   ==========  ============  ======  =======  =======  ======  =======
 
 Every output is driven by a static CMOS stage from the rails, so the high
 levels read 100.0000 % to four places, and the lows rise only with the
@@ -2525,17 +2648,17 @@ corner. It comes from the same run.
    gdi_and2_1  tt_025C_1v80  24.61       28.07         28.07       A&B
    gdi_and2_1  ss_n40C_1v60  0.005179    1.593         1.593       A&B
    gdi_and2_1  ss_125C_1v60  995.6       1012          1012        A&B
-   gdi_or2_1   tt_025C_1v80  302.1       305.8         305.8       !A&!B
-   gdi_or2_1   ss_n40C_1v60  0.01671     1.283         1.283       !A&!B
-   gdi_or2_1   ss_125C_1v60  6141        6159          6159        !A&!B
-   gdi_mux2_1  tt_025C_1v80  302         305.6         307.3       A0&!A1&S
-   gdi_mux2_1  ss_n40C_1v60  0.01633     1.281         1.283       A0&!A1&S
-   gdi_mux2_1  ss_125C_1v60  6124        6150          6195        A0&!A1&S
-   gdi_mux2_2  tt_025C_1v80  581         586           587.7       A0&!A1&S
-   gdi_mux2_2  ss_n40C_1v60  0.03074     1.501         1.503       A0&!A1&S
-   gdi_mux2_2  ss_125C_1v60  1.139e+04   1.141e+04     1.145e+04   A0&!A1&S
+   gdi_or2_1   tt_025C_1v80  292.1       295.8         295.8       !A&!B
+   gdi_or2_1   ss_n40C_1v60  0.01643     1.282         1.282       !A&!B
+   gdi_or2_1   ss_125C_1v60  5847        5868          5868        !A&!B
+   gdi_mux2_1  tt_025C_1v80  292         295.7         297.3       A0&!A1&S
+   gdi_mux2_1  ss_n40C_1v60  0.01605     1.281         1.283       A0&!A1&S
+   gdi_mux2_1  ss_125C_1v60  5829        5859          5904        A0&!A1&S
+   gdi_mux2_2  tt_025C_1v80  571         576.1         577.7       A0&!A1&S
+   gdi_mux2_2  ss_n40C_1v60  0.03046     1.501         1.503       A0&!A1&S
+   gdi_mux2_2  ss_125C_1v60  1.109e+04   1.112e+04     1.116e+04   A0&!A1&S
    gdi_eafa_1  tt_025C_1v80  404.4       408.2         408.2       A&!B&CIN
-   gdi_eafa_1  ss_n40C_1v60  0.03075     2.415         2.415       A&B&CIN
+   gdi_eafa_1  ss_n40C_1v60  0.03074     2.415         2.415       A&B&CIN
    gdi_eafa_1  ss_125C_1v60  8493        8521          8521        A&!B&CIN
    conb_1      tt_025C_1v80  4.337e-07   -6.505e-06    -7.373e-06  any
    conb_1      ss_n40C_1v60  -4.337e-07  4.814e-05     4.901e-05   any
@@ -2553,7 +2676,7 @@ all but gone, and nearly all of the current comes from VPB, which reaches the
 circuit only through the n-well and its junctions with the pMOS diffusions.
 The Liberty counts the power from every source, so it matches VPWR with VPB
 there, and VPWR alone reads 16 to 308 times less. With VPB, gdi_mux2_1 and
-gdi_mux2_2 read up to 1 % below their Liberty figures. Their data inputs A0
+gdi_mux2_2 read 0.1 to 0.8 % below their Liberty figures. Their data inputs A0
 and A1 reach the pass diffusions, so the input sources carry part of the
 leakage, which the Liberty counts and the supply currents do not.
 
@@ -2573,9 +2696,9 @@ at tt and 125 C, and it is leakage. conb_1's greatest figure is round-off:
    inv_4       1.149e+05  tt_025C_1v80  125
    buf_2       5.745e+04  tt_025C_1v80  125
    gdi_and2_1  6302       tt_025C_1v80  125
-   gdi_or2_1   3.438e+04  tt_025C_1v80  125
-   gdi_mux2_1  3.435e+04  tt_025C_1v80  125
-   gdi_mux2_2  6.31e+04   tt_025C_1v80  125
+   gdi_or2_1   3.226e+04  tt_025C_1v80  125
+   gdi_mux2_1  3.222e+04  tt_025C_1v80  125
+   gdi_mux2_2  6.097e+04  tt_025C_1v80  125
    gdi_eafa_1  4.478e+04  tt_025C_1v80  125
    conb_1      8.674e-07  tt_025C_1v80  0
    ==========  =========  ============  ==============
