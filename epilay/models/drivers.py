@@ -101,7 +101,8 @@ def counts(libraries: dict[str, dict], cases: list[tuple[str, str]], receivers: 
                 loads = []
                 for receiver in receivers:
                     entry = cells[receiver.cell]["pins"][receiver.pin]
-                    loads.append((entry["capacitance"], entry.get("fanout_load", 1.0)))
+                    # OpenSTA counts a pin without fanout_load as none
+                    loads.append((entry["capacitance"], entry.get("fanout_load", 0.0)))
             except KeyError as error:
                 raise DriverError(f"{corner}: the Liberty has no {error}") from None
             if "max_capacitance" not in driver:

@@ -71,9 +71,9 @@ def test_count_is_the_greatest_over_the_corners(first, second):
     assert found == {("inv_1", "Y"): 5}
 
 
-def test_pin_without_fanout_load_counts_one():
-    found = drivers.counts({"tt": liberty(1000, max_fanout=4)}, [("inv_1", "Y")], MIX)
-    assert found == {("inv_1", "Y"): 4}
+def test_pin_without_fanout_load_counts_none():
+    found = drivers.counts({"tt": liberty(90, max_fanout=4)}, [("inv_1", "Y")], MIX)
+    assert found == {("inv_1", "Y"): 10}
 
 
 def test_fanout_bound_of_the_liberty_is_taken():

@@ -10,12 +10,13 @@ You need Python 3.11, the SKY130A PDK under `$PDK_ROOT`, and the tools Magic, Ne
 | --- | --- |
 | `make` | sets up `.venv` on first use, builds every cell that has a schematic into `build/` and characterises the signed-off cells (`make models`) |
 | `make check` | runs the unit tests, the EAFA truth table and the level check, builds the cells, holds them to the template (`epilay check`), runs `make models` and `make routed`, runs `signoff run signoff/epilay.toml` and prints `signoff/pending` |
-| `make models` | extracts the logic cells with `signoff extract`, characterises them at the three corners, writes `build/lib/epilay__CORNER.lib` and `build/verilog/NAME.v`, runs the swing bench (`python -m epilay.models.swing report`), and runs the tests that hold the new views to second simulations (`pytest -m built`) |
+| `make models` | extracts the logic cells with `signoff extract`, characterises them at the three corners, writes `build/lib/epilay__CORNER.lib`, `build/verilog/NAME.v` and the driver deck, runs the swing bench (`python -m epilay.models.swing report`), and runs the tests that hold the new views to second simulations (`pytest -m built`) |
 | `make levels` | runs the level study of the basic GDI cell and the level check of every drawn cell with pass devices in ngspice, and writes `build/levels/study.txt` and `build/levels/NAME.txt` |
 | `make truth` | recomputes the EAFA truth table from the paper's Boolean expression, compares it row by row with the paper's Table 2 (`tests/fixtures/paper_table2.csv`) and with the SUM function in `cells/library.yaml`, and writes `build/study/eafa_truth.txt`; then `python -m epilay.studies.switch` evaluates every cell schematic at switch level over all its input rows against its functions in `cells/library.yaml` |
-| `make views` | copies the built layout descriptions, LEF, Liberty and Verilog files and the swing deck into `layout/`, `lef/`, `lib/`, `verilog/` and `benches/` for commit |
+| `make views` | copies the built layout descriptions, LEF, Liberty and Verilog files and the swing and driver decks into `layout/`, `lef/`, `lib/`, `verilog/` and `benches/` for commit |
 | `make block` | builds the views, assembles the OpenROAD platform under `build/platform/epilay` and places and routes the proving block into `build/block/6_final.odb` and `build/block/6_final.gds`; `make routed` does the same from views already built |
 | `make stages` | runs the restoring-stage study of the GDI cells (outside CI) and writes its frontier to `build/stages/frontier.txt` |
+| `make fanout` | runs the fanout study of every output that can be 0 on pass-diffusion inputs (outside CI) and writes `doc/fanout.txt` |
 | `make cases` | builds the layout cases of `tests/cases/layout` into `build/cases/` and runs `signoff run --only drc,lvs,lef,abutment,original` on them in a scratch configuration (outside CI) |
 
 A failed cell build removes that cell's old views from `build/`, so nothing stale is signed off.
@@ -28,8 +29,8 @@ The package is grouped by the step that its modules serve.
 | --- | --- | --- |
 | `epilay/` | `cli`, `library`, `netlist`, `rules`, `tables`, `paths` | the `epilay` command, the cell library, the schematic reader, the rule table, text tables and the project's root |
 | `epilay/generator/` | `template`, `geometry`, `fold`, `euler`, `place`, `route`, `wells`, `layout`, `gds`, `lef`, `check` | the layout of each cell and its template check |
-| `epilay/models/` | `ngspice`, `characterise`, `timing`, `liberty`, `verilog`, `swing`, `swing_deck`, `swing_check`, `swing_report` | characterisation, the Liberty and Verilog views and the swing bench |
-| `epilay/studies/` | `levels`, `truth`, `switch`, `stages`, `taps`, `kitpoint` | the level study and check, the truth checks, the restoring-stage and tap studies and the kit comparison point |
+| `epilay/models/` | `ngspice`, `characterise`, `timing`, `liberty`, `verilog`, `swing`, `swing_deck`, `swing_check`, `swing_report`, `drivers` | characterisation, the Liberty and Verilog views, the swing bench and the driver bench |
+| `epilay/studies/` | `levels`, `truth`, `switch`, `stages`, `taps`, `kitpoint`, `fanout` | the level study and check, the truth checks, the restoring-stage, tap and fanout studies and the kit comparison point |
 | `epilay/proof/` | `platform`, `block`, `adder`, `gatesim`, `counts` | the OpenROAD platform, the routed block's report, the adder model, the gate-level run and the transistor counts |
 
 A module imports from its own folder, from `epilay/` itself and from an earlier folder of the table, and only `cli.py` imports from every folder. `tests/test_imports.py` holds the package to that rule and to no import cycle. Every path into `build/`, `cells/` and `lib/` starts from `epilay.paths.ROOT`, which is the nearest folder above the package that holds `pyproject.toml` and `cells/`. The tests mirror the folders (`tests/generator/` and so on), and the tests of `epilay/` itself stand in `tests/`.
@@ -138,8 +139,9 @@ The restoring stage of each GDI cell (restoring inverter widths, keeper, pass wi
 1. Add the cell to `cells/library.yaml` with its ports in library order (inputs, VGND, VNB, VPB, VPWR, outputs), the function of each output, its drive, the nearest sky130_fd_sc_hd cell and its pass devices.
 2. Write `cells/NAME.spice` with one `.subckt` whose ports match that order. Use sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and, for pass devices only, sky130_fd_pr__nfet_01v8_lvt, with W and L in um (`XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15`).
 3. Add the cell, its port order and its area goal (the sites of its kit cell) to `signoff/epilay.toml`, and run `make views`.
-4. A GDI cell gets a sweep in `epilay/studies/stages.py` and takes its restoring stage from `make stages`. A cell of drive 2 is swept at twice the restoring widths.
-5. Instantiate the cell in the slice of `rtl/proof_top.v` with its output on a port of its own, add that output to `slice_outputs` in `epilay/proof/adder.py` and to the width of `SLICE_OUT` in `tb/test_proof_top.py`, and run `make check`.
+4. A GDI cell gets a sweep in `epilay/studies/stages.py` and takes its restoring stage from `make stages`. A cell of drive 2 is swept at twice the restoring widths. A keeper on a node that an input pin reaches through a pass device has at least two devices.
+5. Run `make fanout`, give each output that can be 0 the `max_fanout` of `doc/fanout.txt` in `cells/library.yaml`, and run `make views` again. A new input on pass diffusion joins the driver bench's mix, so every bound must be found again.
+6. Instantiate the cell in the slice of `rtl/proof_top.v` with its output on a port of its own, add that output to `slice_outputs` in `epilay/proof/adder.py` and to the width of `SLICE_OUT` in `tb/test_proof_top.py`, and run `make check`.
 
 The netlist reader rejects, with file and line, a device outside those three, an lvt device that is not a pass device, a size below the minimum or off the 5 nm grid, a width that cannot fold, a body off VPB or VNB, a floating gate, an unknown subcircuit and a port order that differs from the library. A finger is at most 0.785 um wide in the nMOS row, 0.65 um for an lvt nMOS and 1.055 um in the pMOS row, so an nMOS between 0.785 (0.65 for lvt) and 0.84 um is refused.
 
