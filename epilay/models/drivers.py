@@ -30,6 +30,7 @@ class Receiver:
     cell: str
     pin: str
     side: tuple[tuple[str, bool], ...]  # the other inputs, held so that the outputs follow the pin
+    preset: tuple[tuple[str, bool], ...] = ()  # the other inputs, set so that the outputs are 1 whatever the pin
 
 
 @dataclasses.dataclass(frozen=True)
@@ -39,6 +40,10 @@ class Case:
     steps: tuple[tuple[tuple[str, bool], ...], ...]  # driver inputs of each 50 ns step
     levels: tuple[bool, ...]  # the net's level at each step
     receivers: tuple[Receiver, ...]
+    preset: bool = False  # the receivers start from their preset and then follow the net
+
+    def sides(self, receiver: Receiver, step: int) -> dict[str, bool]:
+        return dict(receiver.preset if self.preset and step == 0 else receiver.side)
 
 
 # the mix of receivers
@@ -54,6 +59,18 @@ def follow_state(spec: library.CellSpec, pin: str) -> tuple[tuple[str, bool], ..
     raise DriverError(f"{spec.name}: no state of the other inputs lets {', '.join(spec.outputs)} follow {pin}")
 
 
+def preset_state(spec: library.CellSpec, pin: str) -> tuple[tuple[str, bool], ...]:
+    """The first state of the other inputs, counting up, in which every output is 1 whatever the pin."""
+    others = [name for name in spec.inputs if name != pin]
+    for bits in itertools.product((False, True), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if all(library.evaluate(spec.functions[output], {**side, pin: value})
+               for output in spec.outputs for value in (False, True)):
+            return tuple(side.items())
+    raise DriverError(f"{spec.name}: no state of the other inputs holds {', '.join(spec.outputs)} at 1 "
+                      f"whatever {pin}")
+
+
 def mix(specs: dict[str, library.CellSpec], pins: dict[str, list[str]]) -> list[Receiver]:
     """Each cell's first pass-diffusion input in library order, then each cell's second, and so on."""
     order = [name for name in specs if pins.get(name)]
@@ -62,7 +79,7 @@ def mix(specs: dict[str, library.CellSpec], pins: dict[str, list[str]]) -> list[
         for name in order:
             if rank < len(pins[name]):
                 pin = pins[name][rank]
-                receivers.append(Receiver(name, pin, follow_state(specs[name], pin)))
+                receivers.append(Receiver(name, pin, follow_state(specs[name], pin), preset_state(specs[name], pin)))
     return receivers
 
 
@@ -122,9 +139,10 @@ def falls(spec: library.CellSpec, pin: str) -> bool:
 
 
 def driver_steps(spec: library.CellSpec, pin: str) -> tuple[tuple[tuple[str, bool], ...], ...]:
-    """Two input vectors, one input apart, that take the output from 1 to 0; a cell without inputs holds."""
+    """Two input vectors, one input apart, that take the output from 1 to 0; a cell without inputs holds
+    its output for two steps."""
     if not spec.inputs:
-        return ((),)
+        return ((), ())
     for moved in spec.inputs:
         others = [name for name in spec.inputs if name != moved]
         for bits in itertools.product((False, True), repeat=len(others)):
@@ -151,7 +169,9 @@ def cases(specs: dict[str, library.CellSpec], drawn: list[str], receivers: list[
             levels = tuple(library.evaluate(spec.functions[pin], dict(step)) for step in steps)
             number = numbers[(name, pin)]
             chosen = tuple(receivers[index % len(receivers)] for index in range(number))
-            found.append(Case(name, pin, steps, levels, chosen))
+            # A tie cell's net never falls, so its receivers fall onto it instead: each starts from a
+            # state that holds its output at 1, and its pass node is then pulled down through the net.
+            found.append(Case(name, pin, steps, levels, chosen, preset=not spec.inputs))
     return found
 
 
@@ -190,13 +210,21 @@ def body(cases: list[Case], specs: dict[str, library.CellSpec], prefix: str = ""
 
         # the receivers, each with four inv_1 inputs on its output
         reads = {True: [], False: []}
+        moving = {}
         for index, receiver in enumerate(case.receivers, 1):
             target = specs[receiver.cell]
             name = f"r{index}_{tag}"
-            side = dict(receiver.side)
             pins = {port.name: ("0" if port.use == "ground" else "vdd") for port in target.ports
                     if port.name in library.SUPPLIES}
-            pins.update({pin: ("vdd" if side[pin] else "0") for pin in side})
+            for pin in dict(receiver.side):
+                levels = tuple(case.sides(receiver, step)[pin] for step in range(len(case.steps)))
+                if len(set(levels)) == 1:
+                    pins[pin] = "vdd" if levels[0] else "0"
+                    continue
+                if levels not in moving:
+                    moving[levels] = f"side{len(moving)}_{tag}"
+                    lines.append(f"v{moving[levels]} {moving[levels]} 0 {_pwl(list(levels))}")
+                pins[pin] = moving[levels]
             pins[receiver.pin] = net
             pins.update({output: f"{output.lower()}_{name}" for output in target.outputs})
             lines.append(f"x{name} {_ports(target, pins)} {receiver.cell}")
@@ -214,7 +242,7 @@ def body(cases: list[Case], specs: dict[str, library.CellSpec], prefix: str = ""
             reads[level].append(measure)
             for index, receiver in enumerate(case.receivers, 1):
                 target = specs[receiver.cell]
-                values = {**dict(receiver.side), receiver.pin: level}
+                values = {**case.sides(receiver, step), receiver.pin: level}
                 for output in target.outputs:
                     measure = f"{tag}_r{index}_{output.lower()}_v{step}"
                     lines.append(f".meas tran {measure} find v({output.lower()}_r{index}_{tag}) at={at}")

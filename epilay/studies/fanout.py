@@ -75,11 +75,6 @@ def holds(figures: dict[str, float], cell: str, high: float, low: float, kinds=(
         raise FanoutError(f"the run printed no {error}") from None
 
 
-def kinds_of(case: drivers.Case) -> tuple[str, ...]:
-    """The figures that a case prints: high where the net is ever 1, low where it is ever 0."""
-    return tuple(kind for kind, level in (("high", True), ("low", False)) if level in case.levels)
-
-
 def parse(text: str, where: str) -> dict[str, float]:
     figures = {}
     for line in text.splitlines():
@@ -168,7 +163,7 @@ def search(specs, searches: dict, netlists: list[Path], out: Path, high: float, 
             if entry.done:
                 continue
             count = entry.probe()
-            if probe_key(key, entry, count) in record:
+            if probe_key(specs, key, entry, count) in record:
                 continue
             pending.setdefault(key[3], []).append((key, count, f"p{number}_"))
 
@@ -188,7 +183,7 @@ def search(specs, searches: dict, netlists: list[Path], out: Path, high: float, 
                     body, steps = drivers.body([case], specs, prefix)
                     lines += body
                     longest = max(longest, steps)
-                    kinds[key] = kinds_of(case)
+                    kinds[key] = printed("\n".join(body))[prefix + cell]
                 label = f"round{rounds}_{point.section}_{point.vdd:g}_{point.temp}_{index}"
                 deck = "\n".join([f"* fanout probes at {point.name}", f".option {drivers.OPTIONS}",
                                   "vvdd vdd 0 {vdd}", *lines, f".tran 0.1n {longest * drivers.HOLD_NS:g}n 0 1n"])
@@ -199,13 +194,14 @@ def search(specs, searches: dict, netlists: list[Path], out: Path, high: float, 
         for label, chunk in members.items():
             for key, count, prefix in chunk:
                 entry = searches[key]
-                record[probe_key(key, entry, count)] = holds(results[label], prefix + entry.cell, high, low, kinds[key])
+                record[probe_key(specs, key, entry, count)] = holds(results[label], prefix + entry.cell, high, low,
+                                                                    kinds[key])
 
         # move every open search by its verdict
         for key, entry in searches.items():
             if not entry.done:
                 count = entry.probe()
-                if record[probe_key(key, entry, count)]:
+                if record[probe_key(specs, key, entry, count)]:
                     entry.low = count
                 else:
                     entry.high = count
@@ -216,10 +212,13 @@ def search(specs, searches: dict, netlists: list[Path], out: Path, high: float, 
     return {key: entry.low for key, entry in searches.items()}
 
 
-def probe_key(key: tuple, entry: Search, count: int) -> str:
+def probe_key(specs, key: tuple, entry: Search, count: int) -> str:
+    """A probe's driver, count and point, with a digest of its circuit, so that a verdict is taken again
+    only for the same circuit."""
     cell, pin, _, point = key
-    kinds = "+".join(f"{receiver.cell}.{receiver.pin}" for receiver in entry.receivers)
-    return f"{cell} {pin} {kinds} {count} {point.section} {point.vdd:g} {point.temp}"
+    case, = drivers.cases(specs, [cell], list(entry.receivers), {(cell, pin): count})
+    digest = hashlib.sha256("\n".join(drivers.body([case], specs)[0]).encode()).hexdigest()[:16]
+    return f"{cell} {pin} {count} {point.section} {point.vdd:g} {point.temp} {digest}"
 
 
 def study(specs, cases: list[tuple[str, str]], mixes: list[tuple[drivers.Receiver, ...]], netlists: list[Path],
@@ -278,6 +277,9 @@ def report(found: dict, mixes, points, deck_runs: dict[Point, dict[str, float]],
         lines.append(f"driver {cell} {pin} bound {bound} of {ceilings[(cell, pin)]}")
         for index, name in enumerate(names):
             counts = [found[(cell, pin, index, point)] for point in points]
+            if index and all(count == bound for count in counts):
+                lines.append(f"  {name}: holds {bound} at every point")
+                continue
             least = min(counts)
             worst = [point.name for point, count in zip(points, counts) if count == least]
             lines.append(f"  {name}: least {least} at {', '.join(worst)}; "
@@ -328,6 +330,8 @@ def main(argv=None) -> int:
     parser.add_argument("--reuse", action="store_true", help="take the probes of an earlier run on the same netlists")
     arguments = parser.parse_args(argv)
     start = time.perf_counter()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     try:
         specs = library.load(ROOT / "cells" / "library.yaml")
         drawn = drawn_cells(ROOT / arguments.config, specs)
@@ -373,8 +377,6 @@ def main(argv=None) -> int:
                  for point in POINTS]
         runs = run_all(tasks, arguments.jobs)
         deck_runs = {point: runs[f"bench_{point.section}_{point.vdd:g}_{point.temp}"] for point in POINTS}
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
         text = report(found, mixes, POINTS, deck_runs, printed(deck), high, low, commit, time.perf_counter() - start,
                       ceilings, reused)
     except (FanoutError, drivers.DriverError, CharacteriseError, library.LibraryError) as error:

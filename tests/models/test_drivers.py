@@ -30,9 +30,9 @@ def liberty(max_capacitance_ff, max_fanout=None, capacitance_ff=9.0, fanout_load
                                               "A1": pin(capacitance_ff, fanout_load)}}}}
 
 
-MIX = [drivers.Receiver("gdi_or2_1", "B", (("A", False),)),
-       drivers.Receiver("gdi_mux2_1", "A0", (("A1", False), ("S", False))),
-       drivers.Receiver("gdi_mux2_1", "A1", (("A0", False), ("S", True)))]
+MIX = [drivers.Receiver("gdi_or2_1", "B", (("A", False),), (("A", True),)),
+       drivers.Receiver("gdi_mux2_1", "A0", (("A1", False), ("S", False)), (("A1", True), ("S", True))),
+       drivers.Receiver("gdi_mux2_1", "A1", (("A0", False), ("S", True)), (("A0", True), ("S", False)))]
 
 
 # receivers that the Liberty allows
@@ -118,12 +118,12 @@ def test_pass_diffusion_pins_of_the_library():
 
 def test_mix_takes_each_cell_in_turn():
     found = drivers.mix(SPECS, {"gdi_or2_1": ["B"], "gdi_mux2_1": ["A0", "A1"], "gdi_mux2_2": ["A0", "A1"]})
-    assert [(receiver.cell, receiver.pin, dict(receiver.side)) for receiver in found] == [
-        ("gdi_or2_1", "B", {"A": False}),
-        ("gdi_mux2_1", "A0", {"A1": False, "S": False}),
-        ("gdi_mux2_2", "A0", {"A1": False, "S": False}),
-        ("gdi_mux2_1", "A1", {"A0": False, "S": True}),
-        ("gdi_mux2_2", "A1", {"A0": False, "S": True})]
+    assert [(receiver.cell, receiver.pin, dict(receiver.side), dict(receiver.preset)) for receiver in found] == [
+        ("gdi_or2_1", "B", {"A": False}, {"A": True}),
+        ("gdi_mux2_1", "A0", {"A1": False, "S": False}, {"A1": True, "S": True}),
+        ("gdi_mux2_2", "A0", {"A1": False, "S": False}, {"A1": True, "S": True}),
+        ("gdi_mux2_1", "A1", {"A0": False, "S": True}, {"A0": True, "S": False}),
+        ("gdi_mux2_2", "A1", {"A0": False, "S": True}, {"A0": True, "S": False})]
 
 
 def test_pin_that_no_state_lets_the_output_follow_is_refused():
@@ -142,8 +142,14 @@ def test_driver_steps_take_the_output_from_one_to_zero():
             assert values == [True, False] and len(moved) == 1
 
 
-def test_tie_cell_holds():
-    assert drivers.driver_steps(SPECS["conb_1"], "LO") == ((),)
+def test_tie_cell_holds_for_two_steps():
+    assert drivers.driver_steps(SPECS["conb_1"], "LO") == ((), ())
+
+
+def test_pin_that_no_state_holds_at_one_is_refused():
+    with pytest.raises(drivers.DriverError, match="no state of the other inputs holds X at 1 whatever A0"):
+        drivers.preset_state(SPECS["gdi_and2_1"].__class__(
+            "odd", "logic", SPECS["gdi_mux2_1"].ports, {"X": "A0&S"}, 1, "sky130_fd_sc_hd__mux2_1", ()), "A0")
 
 
 # the deck
@@ -190,11 +196,24 @@ def test_figures_take_every_read_of_their_level():
     assert set(re.findall(r"inv_1_y\w*", low)) == lows
 
 
-def test_tie_cell_drives_its_low_output_alone():
+def test_tie_cell_lets_its_receivers_fall_onto_its_net():
     text = generated(3)
+    high = re.search(r"^\.meas tran conb_1_high_pct param='(.*)'$", text, re.MULTILINE).group(1)
     low = re.search(r"^\.meas tran conb_1_low_pct param='(.*)'$", text, re.MULTILINE).group(1)
-    assert "conb_1_lo_" in low and "conb_1_hi_" not in text
-    assert "conb_1_high_pct" not in text
+    print(f"conb_1 high: {high}\nconb_1 low: {low}")
+
+    # the receivers start at 1 and read 0 once they follow the net, which reads 0 throughout
+    assert set(re.findall(r"conb_1_lo_r\d_x_v\d", high)) == {"conb_1_lo_r1_x_v0", "conb_1_lo_r2_x_v0"}
+    assert set(re.findall(r"conb_1_lo\w*_v\d", low)) == {"conb_1_lo_v0", "conb_1_lo_v1", "conb_1_lo_r1_x_v1",
+                                                          "conb_1_lo_r2_x_v1"}
+    assert "conb_1_hi_" not in text
+
+    # the or2 receiver's A falls and the mux receiver's S and A1 fall, each from its preset
+    sources = dict(re.findall(r"^v(side\d_conb_1_lo) \S+ 0 (pwl\(.*\))$", text, re.MULTILINE))
+    assert set(sources.values()) == {"pwl(0 {vdd} 50n {vdd} 50.1n 0)"}
+    receivers = re.findall(r"^xr\d_conb_1_lo (.*)$", text, re.MULTILINE)
+    assert receivers[0].split()[:2] == ["side0_conb_1_lo", "net_conb_1_lo"]
+    assert receivers[1].split()[:3] == ["net_conb_1_lo", "side0_conb_1_lo", "side0_conb_1_lo"]
 
 
 def test_constant_one_never_falls():

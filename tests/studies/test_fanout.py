@@ -121,9 +121,12 @@ def test_report_reads_back(tmp_path):
     point = fanout.Point("ff", 1.6, -40)
     found = {("inv_1", "Y", 0, point): 6, ("inv_1", "Y", 1, point): 6}
     runs = {point: {"inv_1_high_pct": 100.0, "inv_1_low_pct": 0.1}}
-    text = fanout.report(found, [(MUX, MUX), (MUX,)], [point], runs, {"inv_1": ("high", "low")}, 95, 5,
+    other = drivers.Receiver("gdi_or2_1", "B", (("A", False),), (("A", True),))
+    text = fanout.report(found, [(other, MUX), (MUX,)], [point], runs, {"inv_1": ("high", "low")}, 95, 5,
                          "abc1234", 12.0, {("inv_1", "Y"): 21})
     print(text)
+    assert "  mix: least 6 at ff 1.60 V -40 C; ff/1.6/-40=6" in text
+    assert "  gdi_mux2_1 A0 alone: holds 6 at every point" in text
     (tmp_path / "fanout.txt").write_text(text)
     read = fanout.read_report(tmp_path / "fanout.txt")
     assert read["commit"] == "abc1234"
@@ -192,7 +195,7 @@ def test_search_finds_each_bound_and_keeps_every_probe(monkeypatch, tmp_path):
     found = fanout.search(SPECS, searches, [ROOT / "none.spice"], tmp_path, 95, 5, 1, record)
     print(f"found {sorted(set(found.values()))}, {len(record)} probes kept")
     assert {key[0]: count for key, count in found.items()} == {"inv_1": 6, "buf_2": 13}
-    assert record[fanout.probe_key(("inv_1", "Y", 0, points[0]), searches[("inv_1", "Y", 0, points[0])], 7)] is False
+    assert record[fanout.probe_key(SPECS, ("inv_1", "Y", 0, points[0]), searches[("inv_1", "Y", 0, points[0])], 7)] is False
 
     # a second search takes every verdict from the record and runs nothing
     monkeypatch.setattr(fanout, "run_all", lambda tasks, jobs: pytest.fail("ran again") if tasks else {})
