@@ -154,6 +154,27 @@ def test_missing_report_is_refused(tmp_path):
 
 # the committed report, library and Liberty
 
+def test_library_bounds_are_those_of_the_committed_report():
+    read = fanout.read_report()
+    print(f"report of commit {read['commit']}: bounds {read['bounds']}")
+    for name in DRAWN:
+        spec = SPECS[name]
+        bounds = dict(spec.max_fanout)
+        for pin in spec.outputs:
+            if drivers.falls(spec, pin):
+                assert bounds.get(pin) == read["bounds"][(name, pin)], f"{name} {pin}"
+            else:
+                assert pin not in bounds, f"{name} {pin} never falls, so it takes no bound"
+
+
+def test_committed_bench_holds_at_every_point_of_the_report():
+    read = fanout.read_report()
+    fast = {fanout.Point("ff", vdd, temp) for vdd in (1.6, 1.8) for temp in (-40, 125)}
+    print(f"bench runs: {sorted((point.name, held) for point, held in read['bench'].items())}")
+    assert set(read["bench"]) == set(fanout.POINTS) and fast <= set(read["bench"])
+    assert all(read["bench"].values())
+
+
 def test_committed_liberty_carries_the_fanout_attributes():
     pins = drivers.diffusion_pins(SPECS, DRAWN)
     libraries = drivers.read_libraries(ROOT / "lib")

@@ -106,7 +106,7 @@ Some inputs of the GDI cells reach the diffusion of a pass device instead of a g
 
 The output HI of conb_1 is never 0 and has no bound, because a net held high needs no current from its driver.
 
-`benches/drivers.sp`, written by `python -m epilay.models.drivers deck`, puts each drawn logic cell's output that can be 0 on a net of these pins, as many as the Liberty files let a flow place there. The receivers are taken in turn from each cell's first such pin in library order, then each cell's second, with their other inputs held so that the output follows the net, and each output carries four inv_1 inputs. The count is the largest that keeps within the driver's `max_capacitance` and `max_fanout` with the `capacitance` and `fanout_load` of each receiver's pin, at the corner whose Liberty allows the most. The driver's output goes from 1 to 0 after 50 ns (conb_1's LO holds 0), and the net and every receiver's output are read 0.1 ns before the end of each 50 ns step. The deck prints `CELL_high_pct` and `CELL_low_pct` over the net and the receivers of each driving cell, and the rows `drive_high_CELL` and `drive_low_CELL` of `signoff/epilay.toml` hold them to the swing floor at each corner and at -40, 25 and 125 C. `python -m epilay.models.drivers counts` prints the count on each driver.
+`benches/drivers.sp`, written by `python -m epilay.models.drivers deck`, puts each drawn logic cell's output that can be 0 on a net of these pins, as many as the Liberty files let a flow place there. The receivers are taken in turn from each cell's first such pin in library order, then each cell's second, with their other inputs held so that the output follows the net, and each output carries four inv_1 inputs. The count is the largest that keeps within the driver's `max_capacitance` and `max_fanout` with the `capacitance` and `fanout_load` of each receiver's pin, at the corner whose Liberty allows the most. The driver's output goes from 1 to 0 after 50 ns, and the net and every receiver's output are read 0.1 ns before the end of each 50 ns step. The LO of conb_1 holds 0 throughout, so its receivers start from a state of their other inputs that holds their outputs at 1 (A = 1 on gdi_or2_1, S and the other data input selecting a 1 on a mux) and step after 50 ns to the state in which they follow the net, which then pulls each pass node down against its keeper. The deck prints `CELL_high_pct` and `CELL_low_pct` over the net and the receivers of each driving cell, and the rows `drive_high_CELL` and `drive_low_CELL` of `signoff/epilay.toml` hold them to the swing floor at each corner and at -40, 25 and 125 C. `python -m epilay.models.drivers counts` prints the count on each driver.
 
 The bounds come from the fanout study, `make fanout` (`python -m epilay.studies.fanout report`, outside CI), which writes `doc/fanout.txt`. It runs the extracted netlists at the kit sections tt, ss and ff, at 1.60 and 1.80 V and at -40, 25 and 125 C. At each of these 18 points it finds the most receivers of the bench's mix that the net and every receiver's output hold to the swing floor 50 ns after the driver's output falls, up to the count that the driver's `max_capacitance` allows. It then tries each kind of pin alone at the least of these counts, and searches lower where one misses. A driver's bound is the least count over every point and kind. The study then runs the driver bench itself at all 18 points. `tests/studies/test_fanout.py` holds `cells/library.yaml` and the committed Liberty files to the committed report, and requires the bench to hold at every point of it.
 
