@@ -18,12 +18,13 @@ from .. import library
 from ..models import drivers, ngspice
 from ..models.characterise import CharacteriseError
 from ..models.swing import drawn_cells
+from ..models.swing_deck import SwingError
+from ..models.swing_report import parse_log
 from ..paths import ROOT
 
 SECTIONS = ("tt", "ss", "ff")
 VDDS = (1.6, 1.8)
 TEMPERATURES = (-40, 25, 125)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 REPORT = ROOT / "doc" / "fanout.txt"
 CEILING = 128  # no driver is searched past this count
 FIRST_PROBE = 4
@@ -76,15 +77,10 @@ def holds(figures: dict[str, float], cell: str, high: float, low: float, kinds=(
 
 
 def parse(text: str, where: str) -> dict[str, float]:
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise FanoutError(f"{where}: {match.group(1)} = {match.group(2)} cannot be read") from None
-    return figures
+    try:
+        return parse_log(text, where)
+    except SwingError as error:
+        raise FanoutError(str(error)) from None
 
 
 # one run of a deck at one point
