@@ -65,12 +65,14 @@ mapped to gdi_fa_1 yet, as the cell does not build.
      - 1 of 7 pass-diffusion inputs
 
 The worst paths are OpenSTA's, from the project's Liberty at each corner and
-the flow's SPEF. The path at ss_n40C_1v60 is long because every GDI cell is
-slow there (finding M5 of the design review). The 59 buf_2 are the flow's
-buffers on the ports. The flow's global placement removed the slice's own
-buf_2 (its log reports one buffer removed), and a port buffer drives
-SLICE_OUT[3] in its place. At ss_n40C_1v60 the slack to the 20 ns virtual
-clock is 1.113 ns. The same OpenSTA run checks every output against the
+the flow's SPEF. They leave out the keeper current that pass-diffusion inputs
+draw from their drivers, which makes OpenSTA optimistic on a net of many such
+inputs. The block's nets stay far under their bounds. The path at
+ss_n40C_1v60 is long because every GDI cell is slow there (finding M5 of the
+design review). The 59 buf_2 are the flow's buffers on the ports. The flow's
+global placement removed the slice's own buf_2 (its log reports one buffer
+removed), and a port buffer drives SLICE_OUT[3] in its place. At ss_n40C_1v60
+the slack to the 20 ns virtual clock is 1.113 ns. The same OpenSTA run checks every output against the
 Liberty's ``max_fanout`` (*Epilay*, section Driver bench), and the report
 fails when an output drives more pass-diffusion inputs than its bound.
 

@@ -749,7 +749,9 @@ keeper, so it must sink the keeper's current. The Liberty gives B a
 ``fanout_load`` of 1 and A a ``fanout_load`` of 0, and the ``max_fanout`` of
 the driving output bounds how many such pins its net may carry (*Epilay*,
 section Driver bench). The level check drives B from an ideal source, so the
-driver takes no part in it.
+driver takes no part in it. The arcs from B are characterised from an ideal
+source too, so OpenSTA's delay is optimistic when the pin's driver also drives
+other such pins (*Epilay*, section Driver bench).
 
 Changes from the paper's OR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -997,7 +999,10 @@ against the keeper, so it must sink the keeper's current. The Liberty gives
 A0 and A1 a ``fanout_load`` of 1 and S a ``fanout_load`` of 0, and the
 ``max_fanout`` of the driving output bounds how many such pins its net may
 carry (*Epilay*, section Driver bench). The level check drives A0 and A1 from
-ideal sources, so the driver takes no part in it.
+ideal sources, so the driver takes no part in it. The arcs from A0 and A1 are
+characterised from ideal sources too, so OpenSTA's delay is optimistic when
+the driver of such a pin also drives other such pins (*Epilay*, section Driver
+bench).
 
 Changes from the paper's MUX
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1216,6 +1221,11 @@ restoring inverter and an output stage of twice the widths.
 Every device has L = 0.15 um. The generator folds RN, OP and ON into two
 fingers each. The changes from the paper's MUX are those of gdi_mux2_1, and
 this page gives only what differs.
+
+Note that A0 and A1 reach the diffusion of the pass devices, as on
+gdi_mux2_1, and have the same ``fanout_load``. The arcs from them are
+characterised from ideal sources, so OpenSTA's delay is optimistic when the driver of such a
+pin also drives other such pins (*Epilay*, section Driver bench).
 
 Drive
 ~~~~~

@@ -1276,3 +1276,8 @@ Findings of the driver bench
      - breaks the swing floor
      - Keepers of two stacked pMOS; Liberty fanout_load and max_fanout.
      - Driver bench rows; ``doc/fanout.txt``.
+   * - D2 Keeper current outside OpenSTA
+     - A falling inv_1 net at its max_fanout of such inputs was far slower than OpenSTA's sum.
+     - optimistic timing
+     - Stated in the README, circuit pages and block page.
+     - Pending row of the driver study.

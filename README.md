@@ -104,6 +104,8 @@ Some inputs of the GDI cells reach the diffusion of a pass device instead of a g
 | gdi_eafa_1 SUM | 8 |
 | conb_1 LO | 4 |
 
+Each such pin is given in the Liberty as a capacitance alone, but its keeper draws current from the net until the pass node falls, so OpenSTA's delay through a falling net of such pins is optimistic, and far more so near the bound.
+
 The output HI of conb_1 is never 0 and has no bound, because a net held high needs no current from its driver.
 
 `benches/drivers.sp`, written by `python -m epilay.models.drivers deck`, puts each drawn logic cell's output that can be 0 on a net of these pins, as many as the Liberty files let a flow place there. The receivers are taken in turn from each cell's first such pin in library order, then each cell's second, with their other inputs held so that the output follows the net, and each output carries four inv_1 inputs. The count is the largest that keeps within the driver's `max_capacitance` and `max_fanout` with the `capacitance` and `fanout_load` of each receiver's pin, at the corner whose Liberty allows the most. The driver's output goes from 1 to 0 after 50 ns, and the net and every receiver's output are read 0.1 ns before the end of each 50 ns step. The LO of conb_1 holds 0 throughout, so its receivers start from a state of their other inputs that holds their outputs at 1 (A = 1 on gdi_or2_1, S and the other data input selecting a 1 on a mux) and step after 50 ns to the state in which they follow the net, which then pulls each pass node down against its keeper. The deck prints `CELL_high_pct` and `CELL_low_pct` over the net and the receivers of each driving cell, and the rows `drive_high_CELL` and `drive_low_CELL` of `signoff/epilay.toml` hold them to the swing floor at each corner and at -40, 25 and 125 C. `python -m epilay.models.drivers counts` prints the count on each driver.
