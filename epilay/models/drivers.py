@@ -274,16 +274,26 @@ def read_libraries(folder: Path) -> dict[str, dict]:
     return libraries
 
 
-def build(specs: dict[str, library.CellSpec], drawn: list[str], libraries: dict[str, dict],
-          folder: Path = ROOT / "cells") -> list[Case]:
+def receivers_of(specs: dict[str, library.CellSpec], drawn: list[str], folder: Path = ROOT / "cells") -> list[Receiver]:
+    """The mix of the drawn cells' pass-diffusion inputs; a library without one fails."""
     try:
         receivers = mix(specs, diffusion_pins(specs, drawn, folder))
     except CharacteriseError as error:
         raise DriverError(str(error)) from None
     if not receivers:
         raise DriverError("no drawn cell has an input pin on diffusion")
-    drivers = [(name, pin) for name in drawn for pin in specs[name].outputs if falls(specs[name], pin)]
-    return cases(specs, drawn, receivers, counts(libraries, drivers, receivers))
+    return receivers
+
+
+def driving(specs: dict[str, library.CellSpec], drawn: list[str]) -> list[tuple[str, str]]:
+    """Every output of the drawn cells that can be 0."""
+    return [(name, pin) for name in drawn for pin in specs[name].outputs if falls(specs[name], pin)]
+
+
+def build(specs: dict[str, library.CellSpec], drawn: list[str], libraries: dict[str, dict],
+          folder: Path = ROOT / "cells") -> list[Case]:
+    receivers = receivers_of(specs, drawn, folder)
+    return cases(specs, drawn, receivers, counts(libraries, driving(specs, drawn), receivers))
 
 
 def main(argv=None) -> int:

@@ -16,7 +16,6 @@ from pathlib import Path
 
 from .. import library
 from ..models import drivers, ngspice
-from ..models.characterise import CharacteriseError
 from ..models.swing import drawn_cells
 from ..models.swing_deck import SwingError
 from ..models.swing_report import parse_log
@@ -336,11 +335,9 @@ def main(argv=None) -> int:
         missing = [str(path) for path in netlists if not path.exists()]
         if missing:
             raise FanoutError(f"no extracted netlist: {', '.join(missing)}")
-        receivers = drivers.mix(specs, drivers.diffusion_pins(specs, drawn))
-        if not receivers:
-            raise FanoutError("no drawn cell has an input pin on diffusion")
+        receivers = drivers.receivers_of(specs, drawn)
         mixes = [tuple(receivers)] + [(receiver,) for receiver in receivers]
-        cases = [(name, pin) for name in drawn for pin in specs[name].outputs if drivers.falls(specs[name], pin)]
+        cases = drivers.driving(specs, drawn)
         out = ROOT / arguments.out
         ceilings = drivers.counts(drivers.read_libraries(ROOT / arguments.lib), cases, receivers, fanout=False)
 
@@ -375,7 +372,7 @@ def main(argv=None) -> int:
         deck_runs = {point: runs[f"bench_{point.section}_{point.vdd:g}_{point.temp}"] for point in POINTS}
         text = report(found, mixes, POINTS, deck_runs, printed(deck), high, low, commit, time.perf_counter() - start,
                       ceilings, reused)
-    except (FanoutError, drivers.DriverError, CharacteriseError, library.LibraryError) as error:
+    except (FanoutError, drivers.DriverError, library.LibraryError) as error:
         print(f"fanout: {error}", file=sys.stderr)
         return 1
     (ROOT / arguments.report).write_text(text)

@@ -116,6 +116,20 @@ def test_pass_diffusion_pins_of_the_library():
                      "gdi_eafa_1": []}
 
 
+def test_cells_of_gate_inputs_alone_give_no_receivers():
+    with pytest.raises(drivers.DriverError, match="no drawn cell has an input pin on diffusion"):
+        drivers.receivers_of(SPECS, ["inv_1", "gdi_and2_1"])
+
+
+def test_missing_schematic_gives_no_receivers(tmp_path):
+    with pytest.raises(drivers.DriverError):
+        drivers.receivers_of(SPECS, ["gdi_or2_1"], tmp_path)
+
+
+def test_driving_outputs_leave_out_a_constant_one():
+    assert drivers.driving(SPECS, ["conb_1", "inv_1"]) == [("conb_1", "LO"), ("inv_1", "Y")]
+
+
 def test_mix_takes_each_cell_in_turn():
     found = drivers.mix(SPECS, {"gdi_or2_1": ["B"], "gdi_mux2_1": ["A0", "A1"], "gdi_mux2_2": ["A0", "A1"]})
     assert [(receiver.cell, receiver.pin, dict(receiver.side), dict(receiver.preset)) for receiver in found] == [
